@@ -1,0 +1,1 @@
+"""Views of a cell: pictures, CDL, LEF, Verilog, Liberty."""
