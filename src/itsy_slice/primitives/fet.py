@@ -14,7 +14,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..tech import Tech, default_tech
+from ..tech import RuleError, Tech, default_tech
 from .canvas import Canvas, DeviceLine
 
 
@@ -53,13 +53,19 @@ def _licon_ys(w: int, tech: Tech) -> list[int]:
 
 def fet_row(device: str, w: int, l: int, gates: list[Gate], nets: list[str],
             contacted: list[bool] | None = None, body: str = "B",
-            tech: Tech | None = None, who: str = "") -> Canvas:
+            tech: Tech | None = None, who: str = "",
+            gate_x: list[int] | None = None, licon_window: tuple[int, int] | None = None) -> Canvas:
     """One diffusion strip with len(gates) gates and len(gates)+1 regions.
 
     `nets[i]` names region i (left to right); `contacted[i]` says whether it
     gets a licon column (the two end regions always do).  Ports: ``sd{i}``
     (li1 column of a contacted region), ``g{i}`` (li1 pad of a contacted gate).
     Devices are listed left to right, drain = the left region.
+
+    `gate_x` (optional) fixes the left edge of each gate (nm, from the left
+    diffusion edge, which stays at x = 0); a region shorter than its rule
+    raises RuleError.  `licon_window` (y0, y1) keeps the S/D licons, and so
+    their li1 columns, inside a band (nm, diffusion bottom at y = 0).
     """
     t = tech or default_tech()
     r = t.rule
@@ -93,17 +99,39 @@ def fet_row(device: str, w: int, l: int, gates: list[Gate], nets: list[str],
             if a.contact and a.contact == b.contact and a.net != b.net:
                 length = max(length, pad_w + r("poly.2") - l)
         lengths.append(t.snap_up(length))
-    xs_gate = []
-    x = lengths[0]
-    for i in range(ng):
-        xs_gate.append(x)
-        x += l + lengths[i + 1]
-    total = x
+    if gate_x is None:
+        xs_gate = []
+        x = lengths[0]
+        for i in range(ng):
+            xs_gate.append(x)
+            x += l + lengths[i + 1]
+        total = x
+    else:
+        if len(gate_x) != ng:
+            raise ValueError(f"{who or device}: gate_x needs {ng} entries, got {len(gate_x)}")
+        xs_gate = list(gate_x)
+        got = [xs_gate[0]] + [xs_gate[i + 1] - xs_gate[i] - l for i in range(ng - 1)]
+        for i, (have, need) in enumerate(zip(got, lengths)):
+            if have < need:
+                raise RuleError(f"{who or device}: region {i} ({nets[i]}) is {have} nm long, "
+                                f"needs {need} nm (poly.7 / licon.11 / poly.2)")
+        total = xs_gate[-1] + l + lengths[-1]
+        lengths = got + [lengths[-1]]
     c = Canvas(t)
     c.rect("diff", 0, 0, total, w)
 
     # source/drain contacts
-    ys = _licon_ys(w, t)
+    if licon_window is None:
+        ys = _licon_ys(w, t)
+    else:
+        lo = max(licon_window[0], r("licon.5a"))
+        hi = min(licon_window[1], w - r("licon.5a"))
+        if hi - lo < lc:
+            raise RuleError(f"{who or device}: no room for a licon between y={lo} and y={hi} nm "
+                            f"on a {w} nm wide strip (licon.1, licon.5a)")
+        ys = [lo + v for v in _licon_ys(hi - lo + 2 * r("licon.5a"), t)]
+        ys = [y - r("licon.5a") for y in ys]
+        ys = [min(max(y, lo), hi - lc) for y in ys]
     li_lo, li_hi = ys[0] - r("li.5"), ys[-1] + lc + r("li.5")
     region_x0 = [0] + [xg + l for xg in xs_gate]
     for i in range(ng + 1):

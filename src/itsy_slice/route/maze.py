@@ -40,7 +40,7 @@ class MazeRouter:
         `edge_margin[layer]` keeps wires that far from the area's left/right edges."""
         r = tech.rule
         self.t = tech
-        self.g = tech.grid
+        self.g = 2 * tech.grid          # 10 nm: a quarter of the nodes of the 5 nm grid
         self.area = area
         self.shapes = list(shapes)
         self.width = {"li1": r("li.1"), "met1": r("m1.1")}
@@ -96,8 +96,8 @@ class MazeRouter:
     def _points_in(self, rect: Rect) -> tuple[slice, slice]:
         """Centre points whose wire square lies inside `rect`."""
         x0, y0, _, _ = self.area
-        h = self.width[rect.layer] // 2
         g = self.g
+        h = self.width[rect.layer] // 2 - (g - self.t.grid)   # a wire may overhang by < one step
         i0 = -(-(rect.x0 + h - x0) // g)
         i1 = (rect.x1 - h - x0) // g
         j0 = -(-(rect.y0 + h - y0) // g)
@@ -105,12 +105,20 @@ class MazeRouter:
         return slice(max(i0, 0), min(i1, self.nx - 1) + 1), slice(max(j0, 0), min(j1, self.ny - 1) + 1)
 
     # -- search -------------------------------------------------------------
-    def route(self, net: str, terminals: list[Rect], via_cost: int = 60,
-              bend_cost: int = 12, met1_cost: int = 2) -> list[Rect]:
-        """Connect the terminals (li1/met1 rects of `net`); return new shapes."""
+    def route(self, net: str, terminals: list[Rect], via_cost: int = 30,
+              bend_cost: int = 6, met1_cost: int = 2, keep_clear: list[Rect] = (),
+              clear_cost: int = 6) -> list[Rect]:
+        """Connect the terminals (li1/met1 rects of `net`); return new shapes.
+        `keep_clear` are terminals of nets not yet routed: met1 over them
+        costs `clear_cost` more per step, so their via access stays open."""
         if len(terminals) < 2:
             return []
         blk = self._blocked(net)
+        pen = np.zeros((self.nx, self.ny), bool)
+        for rect in keep_clear:
+            self._paint(pen, rect, self.m1_pad // 2 + self.space["met1"] + self.width["met1"] // 2)
+        self._pen = pen
+        self._clear_cost = clear_cost
         lid = {L: k for k, L in enumerate(LAYERS)}
         term_masks = []
         for rect in terminals:
@@ -145,67 +153,203 @@ class MazeRouter:
         self.shapes += [NetShape(net, r) for r in new_rects]
         return new_rects
 
+    # -- negotiated congestion (PathFinder) over all nets ----------------------
+    def route_all(self, nets: dict[str, list[Rect]], order: list[str] | None = None,
+                  max_iter: int = 12, via_cost: int = 30, bend_cost: int = 6,
+                  met1_cost: int = 2) -> dict[str, list[Rect]]:
+        """Route every net; wires of different nets may overlap while the
+        negotiation runs (at a growing price), never in the result.  Raises
+        RouteError naming the nets still in conflict after max_iter rounds."""
+        order = order or sorted(nets, key=lambda n: (-len(nets[n]), n))
+        order = [n for n in order if len(nets[n]) > 1]
+        hard = {n: self._blocked(n) for n in order}
+        hist = {L: np.zeros((self.nx, self.ny)) for L in ("li1", "met1", "via")}
+        routes: dict[str, list[Rect]] = {n: [] for n in order}
+        pres = 0.5
+        for it in range(max_iter):
+            for net in order:
+                soft = self._soft(routes, net)
+                self._soft_now = soft
+                self._hist = hist
+                self._pres = pres
+                try:
+                    routes[net] = self._route_net(net, nets[net], hard[net], via_cost,
+                                                  bend_cost, met1_cost)
+                finally:
+                    self._soft_now = None
+            bad = self._conflicts(routes)
+            if not bad:
+                for n in order:
+                    self.shapes += [NetShape(n, r) for r in routes[n]]
+                return routes
+            for n in bad:
+                soft = self._soft(routes, n)
+                for L in hist:
+                    own = np.zeros((self.nx, self.ny), bool)
+                    for r in routes[n]:
+                        if (L == "via" and r.layer == "mcon") or r.layer == L:
+                            self._paint(own, r, 1)
+                    hist[L] += 0.5 * (own & (soft[L] > 0))
+            pres *= 1.6
+        err = RouteError("nets " + ", ".join(sorted(bad)) + f" still conflict after {max_iter} rounds")
+        err.routes = routes
+        raise err
+
+    def _soft(self, routes, net):
+        """How many other nets' routed wires forbid each point (per layer)."""
+        soft = {L: np.zeros((self.nx, self.ny), np.int16) for L in ("li1", "met1", "via")}
+        for other, rects in routes.items():
+            if other == net:
+                continue
+            m = {L: np.zeros((self.nx, self.ny), bool) for L in soft}
+            for r in rects:
+                if r.layer in LAYERS:
+                    self._paint(m[r.layer], r, self.space[r.layer] + self.width[r.layer] // 2)
+                    pad = self.mcon // 2 if r.layer == "li1" else self.m1_pad // 2
+                    self._paint(m["via"], r, self.space[r.layer] + pad)
+                elif r.layer == "mcon":
+                    self._paint(m["via"], r, self.mcon_space + self.mcon // 2)
+            for L in soft:
+                soft[L] += m[L]
+        return soft
+
+    def _conflicts(self, routes) -> set[str]:
+        bad = set()
+        for net, rects in routes.items():
+            soft = self._soft(routes, net)
+            for r in rects:
+                L = "via" if r.layer == "mcon" else r.layer
+                if L not in soft:
+                    continue
+                # test the wire's centre points against the other nets' areas
+                shrink = (self.mcon // 2) if L == "via" else self.width[L] // 2
+                core = Rect(r.layer, r.x0 + shrink, r.y0 + shrink, r.x1 - shrink, r.y1 - shrink)
+                m = np.zeros((self.nx, self.ny), bool)
+                self._paint(m, core, 1)
+                if (soft[L] & m).any() if soft[L].dtype == bool else (soft[L][m] > 0).any():
+                    bad.add(net)
+                    break
+        return bad
+
+    def _route_net(self, net, terminals, blk, via_cost, bend_cost, met1_cost) -> list[Rect]:
+        lid = {L: k for k, L in enumerate(LAYERS)}
+        masks = []
+        for rect in terminals:
+            if rect.layer not in LAYERS:
+                raise RouteError(f"net {net}: terminal on {rect.layer} is not routable (li1/met1 only)")
+            m = np.zeros((2, self.nx, self.ny), bool)
+            si, sj = self._points_in(rect)
+            m[lid[rect.layer], si, sj] = True
+            if not m.any():
+                raise RouteError(f"net {net}: terminal {rect} is narrower than a wire")
+            masks.append(m)
+        self._pen = np.zeros((self.nx, self.ny), bool)
+        self._clear_cost = 0
+        tree = masks[0].copy()
+        left = list(range(1, len(terminals)))
+        out: list[Rect] = []
+        while left:
+            goal = np.zeros_like(tree)
+            for k in left:
+                goal |= masks[k]
+            path = self._astar(net, tree, goal, blk, via_cost, bend_cost, met1_cost,
+                               [terminals[k] for k in left])
+            if path is None:
+                raise RouteError(f"net {net}: no route to " +
+                                 ", ".join(str(terminals[k]) for k in left))
+            for p in path:
+                tree[p] = True
+            left = [k for k in left if not any(masks[k][p] for p in path)]
+            out += self._rects(path)
+        return out
+
     def _astar(self, net, tree, goal, blk, via_cost, bend_cost, met1_cost, targets):
+        """A* over (layer, i, j, direction); flat Python lists for speed."""
         x0, y0, _, _ = self.area
         g = self.g
+        nx, ny = self.nx, self.ny
+        pen = self._pen
+        clear_cost = self._clear_cost
+        soft = getattr(self, "_soft_now", None)
         free = np.stack([~blk["li1"], ~blk["met1"]])
         free |= tree | goal
-        via_ok = ~blk["via"]
+        cost_arr = np.zeros((2, nx, ny), np.int64)
+        cost_arr[0] += 1
+        cost_arr[1] += met1_cost + clear_cost * pen
+        via_arr = np.full((nx, ny), via_cost, np.int64)
+        if soft is not None:
+            pres, hist = self._pres, self._hist
+            cost_arr[0] += (10 * (hist["li1"] + pres * soft["li1"])).astype(np.int64)
+            cost_arr[1] += (10 * (hist["met1"] + pres * soft["met1"])).astype(np.int64)
+            via_arr += (30 * (hist["via"] + pres * soft["via"])).astype(np.int64)
+        via_ok = (~blk["via"]) | (tree[0] & tree[1])
+        via_ok &= free[0] & free[1]
+        FREE = free.ravel().tolist()
+        COST = cost_arr.ravel().tolist()
+        VIA = np.where(via_ok, via_arr, -1).ravel().tolist()
+        GOAL = (goal & ~tree).ravel().tolist()
+        plane = nx * ny
         tb = [((t.x0 - x0) // g, (t.y0 - y0) // g, (t.x1 - x0) // g, (t.y1 - y0) // g) for t in targets]
+        W = 1.5          # weighted A*: a little longer paths, far fewer expansions
 
         def h(i, j):
-            best = None
+            best = 1 << 30
             for a, b, c, d in tb:
                 dx = a - i if i < a else (i - c if i > c else 0)
                 dy = b - j if j < b else (j - d if j > d else 0)
-                v = dx + dy
-                best = v if best is None or v < best else best
-            return best
+                if dx + dy < best:
+                    best = dx + dy
+            return W * best
 
-        start = np.argwhere(tree)
+        heappush, heappop = heapq.heappush, heapq.heappop
         openq = []
-        cost = {}
+        best = {}
         prev = {}
-        for L, i, j in start:
-            s = (int(L), int(i), int(j), -1)
-            cost[s] = 0
-            heapq.heappush(openq, (h(i, j), 0, s))
-        nx, ny = self.nx, self.ny
-        steps = ((1, 0), (-1, 0), (0, 1), (0, -1))
+        for L, i, j in np.argwhere(tree):
+            idx = (int(L) * nx + int(i)) * ny + int(j)
+            st = idx * 5 + 4
+            best[st] = 0
+            heappush(openq, (h(int(i), int(j)), 0, st))
+        # neighbour offsets in the flat index, with the bounds they need
         while openq:
-            f, c, s = heapq.heappop(openq)
-            if cost.get(s, 1 << 60) < c:
+            f, c, st = heappop(openq)
+            if best.get(st, 1 << 60) < c:
                 continue
-            L, i, j, d = s
-            if goal[L, i, j] and not tree[L, i, j]:
-                path = [(L, i, j)]
-                while s in prev:
-                    s = prev[s]
-                    path.append((s[0], s[1], s[2]))
+            idx, d = divmod(st, 5)
+            if GOAL[idx]:
+                path = []
+                while True:
+                    L, rem = divmod(idx, plane)
+                    i, j = divmod(rem, ny)
+                    path.append((L, i, j))
+                    if st not in prev:
+                        break
+                    st = prev[st]
+                    idx = st // 5
                 path.reverse()
-                # drop leading points that are already on the tree
                 while len(path) > 1 and tree[path[1]]:
                     path.pop(0)
                 return path
-            unit = 1 if L == 0 else met1_cost
-            for k, (di, dj) in enumerate(steps):
-                a, b = i + di, j + dj
-                if 0 <= a < nx and 0 <= b < ny and free[L, a, b]:
-                    nc = c + unit + (bend_cost if d not in (-1, k) else 0)
-                    ns = (L, a, b, k)
-                    if nc < cost.get(ns, 1 << 60):
-                        cost[ns] = nc
-                        prev[ns] = s
-                        heapq.heappush(openq, (nc + h(a, b), nc, ns))
-            if via_ok[i, j] or (tree[0, i, j] and tree[1, i, j]):
-                L2 = 1 - L
-                if free[L2, i, j]:
-                    nc = c + via_cost
-                    ns = (L2, i, j, -1)
-                    if nc < cost.get(ns, 1 << 60):
-                        cost[ns] = nc
-                        prev[ns] = s
-                        heapq.heappush(openq, (nc + h(i, j), nc, ns))
+            L, rem = divmod(idx, plane)
+            i, j = divmod(rem, ny)
+            for k, (a, b, nidx) in enumerate(((i + 1, j, idx + ny), (i - 1, j, idx - ny),
+                                              (i, j + 1, idx + 1), (i, j - 1, idx - 1))):
+                if 0 <= a < nx and 0 <= b < ny and FREE[nidx]:
+                    nc = c + COST[nidx] + (bend_cost if d != 4 and d != k else 0)
+                    ns = nidx * 5 + k
+                    if nc < best.get(ns, 1 << 60):
+                        best[ns] = nc
+                        prev[ns] = st
+                        heappush(openq, (nc + h(a, b), nc, ns))
+            v = VIA[rem]
+            if v >= 0:
+                nidx = idx + plane if L == 0 else idx - plane
+                nc = c + v
+                ns = nidx * 5 + 4
+                if nc < best.get(ns, 1 << 60):
+                    best[ns] = nc
+                    prev[ns] = st
+                    heappush(openq, (nc + h(i, j), nc, ns))
         return None
 
     def _rects(self, path) -> list[Rect]:

@@ -37,6 +37,7 @@ class Tech:
     site_width: int
     row_height: int
     track_pitch: int
+    row: dict = field(repr=False)
     layers: dict = field(repr=False)
     rules: dict = field(repr=False)
     devices: dict = field(repr=False)
@@ -68,7 +69,7 @@ class Tech:
 
 
 def _build(path: Path, data: dict) -> Tech:
-    for k in ("grid", "site_width", "row_height", "track_pitch", "layers", "rules", "devices"):
+    for k in ("grid", "site_width", "row_height", "track_pitch", "row", "layers", "rules", "devices"):
         if k not in data:
             raise ValueError(f"{path}: technology table lacks {k!r}")
     for name, val in data["rules"].items():
@@ -77,7 +78,7 @@ def _build(path: Path, data: dict) -> Tech:
     devices = {n: Device(name=n, **d) for n, d in data["devices"].items()}
     layers = {n: tuple(v) for n, v in data["layers"].items()}
     return Tech(path=path, grid=data["grid"], site_width=data["site_width"],
-                row_height=data["row_height"], track_pitch=data["track_pitch"],
+                row_height=data["row_height"], track_pitch=data["track_pitch"], row=dict(data["row"]),
                 layers=layers, rules=dict(data["rules"]), devices=devices)
 
 

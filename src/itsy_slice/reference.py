@@ -1,0 +1,711 @@
+"""Reference block: rtl/rca.v synthesised onto sky130_fd_sc_hd with ORFS,
+then Magic LVS/DRC/R+C extraction and ngspice against the Verilog model.
+
+    python -m itsy_slice.reference build [--variant fa|nofa ...]
+    python -m itsy_slice.reference lvs|drc|pex|area [--variant ...]
+    python -m itsy_slice.reference sim [--variant ...] [--corner tt|ss ...] [--random N]
+    python -m itsy_slice.reference all          # everything, independent jobs in parallel
+
+Everything is written under build/reference/ (ORFS WORK_HOME is
+build/reference/<variant>/orfs); one JSON result per step in
+build/reference/results/.  Needs $FLOW_HOME (ORFS flow dir) and $PDK_ROOT.
+
+Also home of `evaluate_verilog`, the project's generic iverilog evaluator.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[2]
+RTL = REPO / "rtl" / "rca.v"
+FLOW_DIR = REPO / "flows" / "reference"
+BUILD = REPO / "build" / "reference"
+RESULTS = BUILD / "results"
+TOP = "rca"
+WIDTH = 8
+VARIANTS = ("fa", "nofa")
+# corner -> (model section, supply V, temperature C, vector period s)
+CORNERS = {"tt": ("tt", 1.80, 25.0, 5e-9), "ss": ("ss", 1.60, 100.0, 9e-9)}
+T_EDGE = 50e-12        # PWL edge at the driver inputs
+T_SAMPLE = 0.1e-9      # outputs are sampled this long before the next vector
+# ngspice TSTEP, which also caps the internal time step: delays differ by
+# 0.1 % from a 10 ps run at 20 ps, 0.5 % at 50 ps, 3 % at 100 ps (fa, tt)
+T_STEP = float(os.environ.get("ITSY_REFERENCE_TSTEP", "50e-12"))
+RANDOM_SEED = 20261216
+# random vectors per sim run; CI keeps the default, a deeper run sets
+# ITSY_REFERENCE_RANDOM (or --random)
+DEFAULT_RANDOM = 4
+
+
+class ToolMissing(RuntimeError):
+    pass
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def ncpu() -> int:
+    """CPUs this process may use (nproc), not the machine's total."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+
+
+def log(msg: str) -> None:
+    sys.stdout.write(f"[reference {time.strftime('%H:%M:%S')}] {msg}\n")
+    sys.stdout.flush()
+
+
+def require_tools(*tools: str) -> None:
+    missing = [t for t in tools if shutil.which(t) is None]
+    if missing:
+        raise ToolMissing(f"reference flow needs {', '.join(missing)} on PATH (not found)")
+
+
+def env_dir(name: str, must_contain: str) -> Path:
+    val = os.environ.get(name)
+    if not val:
+        raise ToolMissing(f"${name} is not set (needed for {must_contain})")
+    p = Path(val)
+    if not (p / must_contain).exists():
+        raise ToolMissing(f"${name}={val} has no {must_contain}")
+    return p
+
+
+def pdk_root() -> Path:
+    return env_dir("PDK_ROOT", "sky130A/libs.tech/magic/sky130A.magicrc")
+
+
+def flow_home() -> Path:
+    return env_dir("FLOW_HOME", "Makefile")
+
+
+def run(cmd, cwd: Path, logfile: Path, env=None, stdin=subprocess.DEVNULL) -> dict:
+    """Run cmd with output to logfile; return rc, wall and CPU seconds (the
+    CPU time includes every descendant the child waited for)."""
+    cwd.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    with open(logfile, "w") as out:
+        try:
+            p = subprocess.Popen(cmd, cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
+                                 stdin=stdin, env={**os.environ, **(env or {})})
+        except FileNotFoundError as e:
+            raise ToolMissing(f"cannot start {cmd[0]}: {e}") from e
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    return {"rc": p.returncode, "wall_s": round(time.monotonic() - t0, 2),
+            "cpu_s": round(ru.ru_utime + ru.ru_stime, 2), "log": str(logfile)}
+
+
+def write_json(path: Path, data) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1) + "\n")
+    tmp.replace(path)
+
+
+def result_path(step: str, variant: str, corner: str | None = None) -> Path:
+    return RESULTS / f"{variant}_{step}{'_' + corner if corner else ''}.json"
+
+
+# ---------------------------------------------------------------- iverilog
+def verilog_ports(files, top: str, params: dict | None = None) -> dict:
+    """{port: (direction, width)} of `top`, read with Yosys write_json."""
+    require_tools("yosys")
+    with tempfile.TemporaryDirectory(dir=_scratch()) as tmp:
+        js = Path(tmp) / "ports.json"
+        chp = " ".join(f"-chparam {k} {v}" for k, v in (params or {}).items())
+        script = (" ".join(f"read_verilog -sv {Path(f).resolve()};" for f in files)
+                  + f" hierarchy -top {top} {chp}; write_json {js}")
+        r = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+        if r.returncode:
+            raise FlowError(f"yosys could not read {top} from {files}:\n{r.stderr[-2000:]}")
+        mods = json.loads(js.read_text())["modules"]
+    mod = next((m for n, m in mods.items() if n == top or n.startswith(f"$paramod\\{top}\\")), None)
+    if mod is None:
+        raise FlowError(f"module {top} not found in {files}")
+    return {n: (p["direction"], len(p["bits"])) for n, p in mod["ports"].items()}
+
+
+def _scratch() -> Path:
+    d = REPO / "build" / "verilog_eval"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def evaluate_verilog(files, top: str, vectors: list[dict], params: dict | None = None,
+                     ports: dict | None = None, settle_ns: float = 100.0) -> list[dict]:
+    """Evaluate a Verilog model with iverilog/vvp.
+
+    files: Verilog sources; top: module to evaluate; vectors: one dict per
+    vector {input port: int}; params: parameter overrides; ports:
+    {name: ("input"|"output", width)} (read with Yosys when omitted).
+    Each vector is applied, then the outputs are read `settle_ns` later.
+    Returns one dict per vector {output port: int}, or the bit string
+    (e.g. '1x0') when an output is not fully 0/1.
+    """
+    require_tools("iverilog", "vvp")
+    ports = ports or verilog_ports(files, top, params)
+    ins = [(n, w) for n, (d, w) in ports.items() if d == "input"]
+    outs = [(n, w) for n, (d, w) in ports.items() if d == "output"]
+    if not outs:
+        raise FlowError(f"{top} has no outputs")
+    for k, v in enumerate(vectors):
+        for n, w in ins:
+            if n not in v:
+                raise FlowError(f"vector {k}: input {n} missing")
+            if not 0 <= v[n] < (1 << w):
+                raise FlowError(f"vector {k}: {n}={v[n]} does not fit {w} bit(s)")
+        extra = set(v) - {n for n, _ in ins}
+        if extra:
+            raise FlowError(f"vector {k}: {sorted(extra)} are not inputs of {top}")
+    in_w = sum(w for _, w in ins)
+    pstr = "#(" + ", ".join(f".{k}({v})" for k, v in params.items()) + ") " if params else ""
+    tb = ["`timescale 1ns/1ps", "module evaluate_tb;"]
+    tb += [f"  reg [{w - 1}:0] \\{n} ;" for n, w in ins]
+    tb += [f"  wire [{w - 1}:0] \\{n} ;" for n, w in outs]
+    tb.append(f"  reg [{max(in_w, 1) - 1}:0] mem [0:{max(len(vectors), 1) - 1}];")
+    tb.append("  integer k, fd;")
+    tb.append(f"  {top} {pstr}dut (" + ", ".join(f".\\{n} (\\{n} )" for n, _ in ports.items()) + ");")
+    tb += ["  initial begin", '    $readmemb("vectors.mem", mem);', '    fd = $fopen("outputs.txt", "w");',
+           f"    for (k = 0; k < {len(vectors)}; k = k + 1) begin"]
+    if ins:
+        tb.append("      {" + ", ".join(f"\\{n} " for n, _ in ins) + "} = mem[k];")
+    tb.append(f"      #{settle_ns};")
+    tb.append('      $fdisplay(fd, "' + " ".join("%b" for _ in outs) + '", '
+              + ", ".join(f"\\{n} " for n, _ in outs) + ");")
+    tb += ["    end", "    $fclose(fd);", "    $finish;", "  end", "endmodule"]
+    with tempfile.TemporaryDirectory(dir=_scratch()) as tmp:
+        tmp = Path(tmp)
+        (tmp / "tb.v").write_text("\n".join(tb) + "\n")
+        (tmp / "vectors.mem").write_text("".join(
+            "".join(format(v[n], f"0{w}b") for n, w in ins) + "\n" for v in vectors) or "0\n")
+        srcs = [str(Path(f).resolve()) for f in files]
+        r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-s", "evaluate_tb", "-o", "tb.vvp",
+                            "tb.v", *srcs], cwd=tmp, capture_output=True, text=True)
+        if r.returncode:
+            raise FlowError(f"iverilog failed on {top}:\n{r.stdout}{r.stderr}")
+        r = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp, capture_output=True, text=True)
+        if r.returncode:
+            raise FlowError(f"vvp failed on {top}:\n{r.stdout}{r.stderr}")
+        lines = (tmp / "outputs.txt").read_text().split()
+    if len(lines) != len(vectors) * len(outs):
+        raise FlowError(f"vvp wrote {len(lines)} values, expected {len(vectors) * len(outs)}")
+    res = []
+    for k in range(len(vectors)):
+        row = {}
+        for j, (n, _) in enumerate(outs):
+            bits = lines[k * len(outs) + j]
+            row[n] = int(bits, 2) if set(bits) <= {"0", "1"} else bits
+        res.append(row)
+    return res
+
+
+# ---------------------------------------------------------------- vectors
+def carry_chain_vectors(n: int = WIDTH) -> list[dict]:
+    """Vectors where one input bit changes and the carry ripples through all
+    n bits, rising and falling, through both operands."""
+    m, half = (1 << n) - 1, (1 << (n - 1)) - 1
+    seq = [(m, 0, 0), (m, 0, 1), (m, 0, 0),          # ci -> co through a = 1..1
+           (0, m, 0), (0, m, 1), (0, m, 0),          # ci -> co through b = 1..1
+           (0, half, 0), (1, half, 0), (0, half, 0)]  # a[0] -> s[n-1], 0..01 + 01..1
+    return [{"a": a, "b": b, "ci": c} for a, b, c in seq]
+
+
+def random_vectors(count: int, n: int = WIDTH, seed: int = RANDOM_SEED) -> list[dict]:
+    rng = random.Random(seed)
+    return [{"a": rng.getrandbits(n), "b": rng.getrandbits(n), "ci": rng.getrandbits(1)}
+            for _ in range(count)]
+
+
+def sim_vectors(n_random: int) -> list[dict]:
+    return carry_chain_vectors() + random_vectors(n_random)
+
+
+# ---------------------------------------------------------------- ORFS
+def orfs_dirs(variant: str) -> tuple[Path, Path]:
+    work = BUILD / variant / "orfs"
+    return work, work / "results" / "sky130hd" / TOP / variant
+
+
+def build(variants=VARIANTS, cores: int | None = None) -> dict:
+    """ORFS synth -> GDS for each variant, in parallel, from scratch."""
+    require_tools("make", "yosys", "openroad", "klayout")
+    fh = flow_home()
+    # split nproc between the parallel runs: oversubscribed OpenMP threads
+    # made one global placement 30x slower (125 s CPU instead of 1 s)
+    cores = cores or max(1, ncpu() // len(variants))
+    procs = {}
+    pool = ThreadPoolExecutor(len(variants))
+    for v in variants:
+        check_variant(v)
+        work, res = orfs_dirs(v)
+        shutil.rmtree(work, ignore_errors=True)      # never reuse an earlier run
+        work.mkdir(parents=True)
+        cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
+               f"NUM_CORES={cores}", f"FLOW_VARIANT={v}", f"USE_FA={1 if v == 'fa' else 0}",
+               f"WORK_HOME={work}"]
+        log(f"build {v}: ORFS (NUM_CORES={cores}), log {work / 'make.log'}")
+        procs[v] = pool.submit(run, cmd, work, work / "make.log")
+    out = {}
+    while procs:
+        time.sleep(5)
+        for v, fut in list(procs.items()):
+            if fut.done():
+                r = fut.result()
+                work, res = orfs_dirs(v)
+                ok = r["rc"] == 0 and (res / "6_final.gds").exists()
+                out[v] = {"variant": v, "ok": ok, "num_cores": cores, **r, "gds": str(res / "6_final.gds")}
+                write_json(result_path("build", v), out[v])
+                log(f"build {v}: {'done' if ok else 'FAILED rc=' + str(r['rc'])} "
+                    f"({r['wall_s']} s wall, {r['cpu_s']} s CPU)")
+                del procs[v]
+            else:
+                logs = sorted((orfs_dirs(v)[0] / "logs").rglob("*.log"), key=os.path.getmtime)
+                log(f"build {v}: running {logs[-1].stem if logs else 'synthesis'}")
+    pool.shutdown()
+    bad = [v for v, r in out.items() if not r["ok"]]
+    if bad:
+        raise FlowError(f"ORFS failed for {bad}; see {[out[v]['log'] for v in bad]}")
+    return out
+
+
+def check_variant(v: str) -> None:
+    if v not in VARIANTS:
+        raise FlowError(f"unknown variant {v!r}; expected one of {VARIANTS}")
+
+
+def final_gds(variant: str) -> Path:
+    check_variant(variant)
+    gds = orfs_dirs(variant)[1] / "6_final.gds"
+    if not gds.exists():
+        raise FlowError(f"{gds} missing: run `python -m itsy_slice.reference build --variant {variant}` first")
+    return gds
+
+
+def magic_cmd(script: str) -> list[str]:
+    rc = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(FLOW_DIR / script)]
+
+
+# ---------------------------------------------------------------- area
+def area(variant: str) -> dict:
+    require_tools("openroad")
+    res = orfs_dirs(variant)[1]
+    final_gds(variant)
+    work = BUILD / variant / "area"
+    r = run(["openroad", "-exit", "-no_init", str(FLOW_DIR / "area.tcl")], work, work / "area.log",
+            env={"RES": str(res)})
+    txt = Path(r["log"]).read_text()
+    try:
+        die = [float(x) for x in re.search(r"AREA_DIE_UM (\S+) (\S+)", txt).groups()]
+        core = [float(x) for x in re.search(r"AREA_CORE_UM (\S+) (\S+)", txt).groups()]
+        design, util = re.search(r"Design area (\S+) um\^2 (\S+)% utilization", txt).groups()
+        ncell, logic = re.search(r"AREA_LOGIC_CELLS (\d+) (\S+)", txt).groups()
+    except AttributeError:
+        raise FlowError(f"openroad area report incomplete, see {r['log']}") from None
+    cells: dict[str, int] = {}
+    for m in re.finditer(r"AREA_CELL \S+ (\S+)", txt):
+        cells[m.group(1)] = cells.get(m.group(1), 0) + 1
+    out = {"variant": variant, "die_um": die, "core_um": core, "core_um2": round(core[0] * core[1], 3),
+           "design_area_um2": float(design), "utilization_pct": float(util),
+           "logic_cells": int(ncell), "logic_cell_area_um2": float(logic), "cell_usage": cells,
+           "wall_s": r["wall_s"]}
+    write_json(result_path("area", variant), out)
+    log(f"area {variant}: core {core[0]:.2f} x {core[1]:.2f} um, design area {design} um^2 "
+        f"(incl. taps, {util}%), {ncell} logic cells {logic} um^2")
+    return out
+
+
+# ---------------------------------------------------------------- LVS
+def powered_netlist(variant: str) -> Path:
+    """write_verilog -include_pwr_gnd of the routed block (LVS schematic)."""
+    require_tools("openroad")
+    final_gds(variant)
+    work = BUILD / variant / "lvs"
+    out = work / f"{TOP}.pwr.v"
+    r = run(["openroad", "-exit", "-no_init", str(FLOW_DIR / "pwr_verilog.tcl")], work,
+            work / "pwr_verilog.log", env={"RES": str(orfs_dirs(variant)[1]), "OUT": str(out)})
+    if r["rc"] or not out.exists():
+        raise FlowError(f"openroad write_verilog failed, see {r['log']}")
+    return out
+
+
+def extract_lvs(variant: str) -> Path:
+    require_tools("magic")
+    gds = final_gds(variant)
+    work = BUILD / variant / "lvs" / "ext"           # magic drops .ext files in cwd
+    shutil.rmtree(work, ignore_errors=True)
+    out = work / f"{TOP}.ext.spice"
+    r = run(magic_cmd("magic_ext_lvs.tcl"), work, work / "magic_ext.log",
+            env={"GDS": str(gds), "TOP": TOP, "OUT": out.name})
+    if r["rc"] or not out.exists():
+        raise FlowError(f"magic extraction failed, see {r['log']}")
+    return out
+
+
+def netgen_lvs(layout: Path, netlist: Path, work: Path) -> dict:
+    """Compare; the verdict comes from the report (netgen exits 0 either way)."""
+    require_tools("netgen")
+    pdk_root()
+    report = work / "lvs.rpt"
+    report.unlink(missing_ok=True)
+    r = run(["netgen", "-batch", "source", str(FLOW_DIR / "netgen_lvs.tcl")], work, work / "netgen.log",
+            env={"LAYOUT": str(layout), "VNET": str(netlist), "TOP": TOP, "REPORT": str(report)})
+    if not report.exists():
+        raise FlowError(f"netgen wrote no report, see {r['log']}")
+    txt = report.read_text()
+    final = re.search(r"Final result:\s*(.*)", txt)
+    verdict = final.group(1).strip() if final else "no final result"
+    problems = [p for p in ("Property errors were found", "failed pin matching", "do not match",
+                            "Netlists do not match") if p in txt]
+    match = verdict.startswith("Circuits match uniquely") and not problems
+    return {"match": match, "verdict": verdict, "problems": problems, "report": str(report),
+            "wall_s": r["wall_s"]}
+
+
+def lvs(variant: str) -> dict:
+    log(f"lvs {variant}: powered netlist, Magic extraction, netgen")
+    t0 = time.monotonic()
+    netlist = powered_netlist(variant)
+    layout = extract_lvs(variant)
+    res = netgen_lvs(layout, netlist, layout.parent.parent)
+    out = {"variant": variant, **res, "layout": str(layout), "netlist": str(netlist),
+           "wall_s": round(time.monotonic() - t0, 2)}
+    write_json(result_path("lvs", variant), out)
+    log(f"lvs {variant}: {'MATCH' if res['match'] else 'MISMATCH'} ({res['verdict']} {res['problems']})")
+    return out
+
+
+def plant_lvs_fault(netlist_text: str, cell: str, pin: str) -> tuple[str, str]:
+    """Rewire input `pin` of the first instance of `cell` (regex on the one
+    instance, not a Verilog parser) onto the first a/b bit it does not
+    already use. Returns (new text, description)."""
+    m = re.search(rf"\b{re.escape(cell)}\s+(\S+)\s*\((.*?)\);", netlist_text, re.S)
+    if not m:
+        raise FlowError(f"no instance of {cell} in the netlist")
+    inst, body = m.group(1), m.group(2)
+    pm = re.search(rf"\.{re.escape(pin)}\(([^)]*)\)", body)
+    if not pm:
+        raise FlowError(f"{cell} {inst} has no pin {pin}")
+    used = set(re.findall(r"\(([^)]*)\)", body))
+    new = next(f"{p}[{i}]" for i in range(WIDTH) for p in "ab" if f"{p}[{i}]" not in used)
+    body2 = body[:pm.start(1)] + new + body[pm.end(1):]
+    text = netlist_text[:m.start(2)] + body2 + netlist_text[m.end(2):]
+    return text, f"{cell} {inst} .{pin}({pm.group(1)}) -> .{pin}({new})"
+
+
+def lvs_fault(variant: str, cell: str, pin: str) -> dict:
+    """LVS of the real layout against a netlist with one input rewired
+    (run after lvs(), whose extraction and powered netlist it reuses)."""
+    lay = BUILD / variant / "lvs" / "ext" / f"{TOP}.ext.spice"
+    good = BUILD / variant / "lvs" / f"{TOP}.pwr.v"
+    if not lay.exists() or not good.exists():
+        raise FlowError(f"run lvs for {variant} before the planted-fault LVS")
+    work = BUILD / variant / "lvs_fault"
+    work.mkdir(parents=True, exist_ok=True)
+    text, what = plant_lvs_fault(good.read_text(), cell, pin)
+    bad = work / f"{TOP}.fault.pwr.v"
+    bad.write_text(text)
+    res = netgen_lvs(lay, bad, work)
+    out = {"variant": variant, "fault": what, **res}
+    write_json(result_path("lvs_fault", variant), out)
+    log(f"lvs fault {variant}: {what}: {'MATCH (not caught!)' if res['match'] else 'caught'} ({res['verdict']})")
+    return out
+
+
+# ---------------------------------------------------------------- DRC
+def drc(variant: str, gds: Path | None = None, tag: str = "drc") -> dict:
+    """Magic DRC, full style, hierarchical and flattened; all must be 0."""
+    require_tools("magic")
+    gds = gds or final_gds(variant)
+    work = BUILD / variant / tag
+    shutil.rmtree(work, ignore_errors=True)
+    log(f"{tag} {variant}: Magic drc(full) on {gds.name}")
+    r = run(magic_cmd("magic_drc.tcl"), work, work / "magic_drc.log", env={"GDS": str(gds), "TOP": TOP})
+    txt = Path(r["log"]).read_text()
+    counts = {k: int(n) for k, n in re.findall(r"^DRC_COUNT (\w+) (\d+)", txt, re.M)}
+    if set(counts) != {"hier", "flat"}:
+        raise FlowError(f"magic DRC did not finish (rc {r['rc']}), see {r['log']}")
+    rules = {}
+    for k, n, why in re.findall(r"^DRC_WHY (\w+) (\d+) (.*)$", txt, re.M):
+        rules[f"{k}: {why}"] = int(n)
+    out = {"variant": variant, "gds": str(gds), "count_hier": counts["hier"], "count_flat": counts["flat"],
+           "rules": rules, "rc": r["rc"], "clean": r["rc"] == 0 and not any(counts.values()),
+           "wall_s": r["wall_s"], "cpu_s": r["cpu_s"]}
+    write_json(result_path(tag, variant), out)
+    log(f"{tag} {variant}: {counts['hier']} errors hierarchical, {counts['flat']} flat")
+    return out
+
+
+# ---------------------------------------------------------------- PEX + ngspice
+def pex(variant: str) -> dict:
+    require_tools("magic")
+    gds = final_gds(variant)
+    work = BUILD / variant / "pex"
+    shutil.rmtree(work, ignore_errors=True)
+    out = work / f"{TOP}.pex.spice"
+    log(f"pex {variant}: Magic flat R+C extraction (extresist)")
+    r = run(magic_cmd("magic_pex.tcl"), work, work / "magic_pex.log",
+            env={"GDS": str(gds), "TOP": TOP, "OUT": out.name})
+    if r["rc"] or not out.exists():
+        raise FlowError(f"magic R+C extraction failed, see {r['log']}")
+    lines = out.read_text().splitlines()
+    count = {k: sum(1 for ln in lines if ln[:1].upper() == k) for k in "RCX"}
+    res = {"variant": variant, "netlist": str(out), "resistors": count["R"], "capacitors": count["C"],
+           "fets": count["X"], "wall_s": r["wall_s"]}
+    if not count["R"] or not count["X"]:
+        raise FlowError(f"{out} has {count['R']} resistors and {count['X']} devices: no R+C extraction")
+    write_json(result_path("pex", variant), res)
+    log(f"pex {variant}: {count['R']} R, {count['C']} C, {count['X']} FETs")
+    return res
+
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    # the port order is Magic's, not alphabetical: read it from the .subckt line
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)\n(?!\+)", netlist.read_text(), re.S | re.M | re.I)
+    if not m:
+        raise FlowError(f"no .subckt {name} in {netlist}")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def port_bit(port: str) -> tuple[str, int]:
+    m = re.fullmatch(r"(\w+)\[(\d+)\]", port)
+    return (m.group(1), int(m.group(2))) if m else (port, 0)
+
+
+SUPPLY = {"VDD": "vdd", "VPWR": "vdd", "VPB": "vdd", "VSS": "0", "VGND": "0", "VNB": "0"}
+
+
+def write_bench(netlist: Path, corner: str, vectors: list[dict], work: Path) -> tuple[Path, Path]:
+    """ngspice bench: every input driven by a kit inv_1 from a PWL source,
+    every output loaded by one kit inv_1 input."""
+    section, vdd, temp, period = CORNERS[corner]
+    pdk = pdk_root() / "sky130A"
+    nodes = {}
+    for p in subckt_ports(netlist, TOP):
+        base, i = port_bit(p)
+        if p in SUPPLY:
+            nodes[p] = SUPPLY[p]
+        elif base in ("a", "b", "ci", "s", "co"):
+            nodes[p] = f"n_{base}_{i}" if "[" in p else f"n_{base}"
+        else:
+            raise FlowError(f"{netlist}: unexpected port {p}")
+    inv = "sky130_fd_sc_hd__inv_1"
+    tb = [f"* {TOP} reference bench, corner {corner} ({vdd} V, {temp} C), {len(vectors)} vectors",
+          f".lib {pdk}/libs.tech/combined/sky130.lib.spice {section}",
+          f".include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+          f".include {netlist}", f".temp {temp}", ".options gmin=1e-15 klu", f"Vvdd vdd 0 {vdd}"]
+    save = []
+    for p, node in nodes.items():
+        base, i = port_bit(p)
+        if base in ("a", "b", "ci"):
+            pts = []
+            for k, v in enumerate(vectors):
+                lvl = 0.0 if (v[base] >> i) & 1 else vdd     # inv_1 inverts
+                pts += [f"{k * period + (T_EDGE if k else 0):.6g} {lvl}", f"{(k + 1) * period:.6g} {lvl}"]
+            tb.append(f"Vin_{node} in_{node} 0 PWL({' '.join(pts)})")
+            tb.append(f"Xdrv_{node} in_{node} 0 0 vdd vdd {node} {inv}")
+            save.append(node)
+        elif base in ("s", "co"):
+            tb.append(f"Xload_{node} {node} 0 0 vdd vdd ld_{node} {inv}")
+            save.append(node)
+    tb.append(f"Xdut {' '.join(nodes.values())} {TOP}")
+    data = work / f"tb_{corner}.dat"
+    tb += [f".save {' '.join(f'v({n})' for n in save)}", f".tran {T_STEP:.6g} {len(vectors) * period:.6g}",
+           ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+           f"wrdata {data.name} {' '.join(f'v({n})' for n in save)}", ".endc", ".end"]
+    deck = work / f"tb_{corner}.spice"
+    # ngspice otherwise runs OpenMP threads that cost CPU but save no time;
+    # the benches run as parallel processes instead
+    (work / ".spiceinit").write_text("set num_threads=1\n")
+    deck.write_text("\n".join(tb) + "\n")
+    return deck, data
+
+
+def read_wrdata(path: Path) -> tuple[list[float], dict[str, list[float]]]:
+    lines = path.read_text().split("\n")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", n) for n in lines[0].split()[1:]]
+    t, cols = [], {n: [] for n in names}
+    for ln in lines[1:]:
+        f = ln.split()
+        if len(f) == len(names) + 1:
+            t.append(float(f[0]))
+            for n, x in zip(names, f[1:]):
+                cols[n].append(float(x))
+    return t, cols
+
+
+def value_at(t: list[float], y: list[float], when: float) -> float:
+    import bisect
+    k = min(max(bisect.bisect_left(t, when), 1), len(t) - 1)
+    t0, t1 = t[k - 1], t[k]
+    return y[k - 1] + (y[k] - y[k - 1]) * ((when - t0) / (t1 - t0) if t1 > t0 else 0.0)
+
+
+def crossing(t, y, level, start, stop) -> float | None:
+    """First time in [start, stop] where y crosses level."""
+    import bisect
+    k = max(bisect.bisect_left(t, start), 1)
+    while k < len(t) and t[k] <= stop:
+        if (y[k - 1] - level) * (y[k] - level) <= 0 and y[k] != y[k - 1]:
+            return t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
+        k += 1
+    return None
+
+
+def bus_bits(vec: dict) -> dict:
+    """{'n_a_3': 0|1, ...} for every input and output bit of one vector."""
+    out = {}
+    for name, val in vec.items():
+        for i in range(1 if name in ("ci", "co") else WIDTH):
+            out[f"n_{name}" if name in ("ci", "co") else f"n_{name}_{i}"] = (val >> i) & 1
+    return out
+
+
+DELAY_ARCS = {"ci->co": ("n_ci", "n_co"), f"a0->s{WIDTH - 1}": ("n_a_0", f"n_s_{WIDTH - 1}")}
+
+
+def sim(variant: str, corner: str, n_random: int | None = None) -> dict:
+    """Extracted R+C netlist in ngspice vs iverilog on rtl/rca.v."""
+    if corner not in CORNERS:
+        raise FlowError(f"unknown corner {corner!r}; expected one of {list(CORNERS)}")
+    require_tools("ngspice")
+    n_random = default_random() if n_random is None else n_random
+    netlist = BUILD / variant / "pex" / f"{TOP}.pex.spice"
+    if not netlist.exists():
+        raise FlowError(f"{netlist} missing: run `python -m itsy_slice.reference pex --variant {variant}`")
+    vectors = sim_vectors(n_random)
+    expected = evaluate_verilog([RTL], TOP, vectors, params={"N": WIDTH})
+    work = BUILD / variant / f"sim_{corner}"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    deck, data = write_bench(netlist, corner, vectors, work)
+    _, vdd, _, period = CORNERS[corner]
+    log(f"sim {variant} {corner}: {len(vectors)} vectors ({len(vectors) - n_random} carry-chain, "
+        f"{n_random} random) x {period * 1e9:g} ns")
+    r = run(["ngspice", "-b", deck.name], work, work / f"ngspice_{corner}.log")
+    if r["rc"] or not data.exists():
+        raise FlowError(f"ngspice failed (rc {r['rc']}), see {r['log']}")
+    t, cols = read_wrdata(data)
+    rows, fails = [], []
+    for k, (v, e) in enumerate(zip(vectors, expected)):
+        when = (k + 1) * period - T_SAMPLE
+        bits = bus_bits(e)
+        got = {n: value_at(t, cols[n], when) for n in bits}
+        bad = [n for n, b in bits.items() if (got[n] > vdd / 2) != bool(b)
+               or min(abs(got[n]), abs(vdd - got[n])) > 0.1 * vdd]
+        sim_sum = sum((got[f"n_s_{i}"] > vdd / 2) << i for i in range(WIDTH)) + ((got["n_co"] > vdd / 2) << WIDTH)
+        rows.append({**v, "expected": e, "sim_s_co": sim_sum, "ok": not bad})
+        if bad:
+            fails.append({"vector": k, **v, "expected": e, "wrong": {n: round(got[n], 3) for n in bad}})
+    # delays of the single-input-change carry-chain vectors, 50 % to 50 %
+    delays = {arc: [] for arc in DELAY_ARCS}
+    for k in range(1, len(vectors)):
+        before, after = bus_bits(vectors[k - 1]), bus_bits(vectors[k])
+        changed = [n for n in before if before[n] != after[n]]
+        eb, ea = bus_bits(expected[k - 1]), bus_bits(expected[k])
+        for arc, (src, dst) in DELAY_ARCS.items():
+            if changed == [src] and eb[dst] != ea[dst]:
+                t_in = crossing(t, cols[src], vdd / 2, k * period, (k + 1) * period)
+                t_out = crossing(t, cols[dst], vdd / 2, t_in or k * period, (k + 1) * period)
+                if t_in is None or t_out is None:
+                    raise FlowError(f"{arc}: no 50% crossing in vector {k} ({variant} {corner})")
+                delays[arc].append({"vector": k, "edge": "rise" if ea[dst] else "fall",
+                                    "delay_ns": round((t_out - t_in) * 1e9, 4)})
+    worst = {arc: max(d["delay_ns"] for d in ds) for arc, ds in delays.items() if ds}
+    out = {"variant": variant, "corner": corner, "vdd": vdd, "temp_c": CORNERS[corner][2],
+           "period_ns": period * 1e9, "vectors": len(vectors), "random_vectors": n_random,
+           "random_seed": RANDOM_SEED, "load": "one sky130_fd_sc_hd__inv_1 input per output",
+           "driver": "sky130_fd_sc_hd__inv_1 per input, PWL 50 ps edges",
+           "sample": f"{T_SAMPLE * 1e9:g} ns before the next vector",
+           "pass": not fails, "failures": fails, "worst_delay_ns": worst, "delays": delays,
+           "wall_s": r["wall_s"], "cpu_s": r["cpu_s"], "rows": rows}
+    write_json(result_path("sim", variant, corner), out)
+    log(f"sim {variant} {corner}: {len(vectors) - len(fails)}/{len(vectors)} vectors match, "
+        f"worst {worst} ns, ngspice {r['wall_s']} s")
+    return out
+
+
+def default_random() -> int:
+    val = os.environ.get("ITSY_REFERENCE_RANDOM", str(DEFAULT_RANDOM))
+    if not val.isdigit():
+        raise FlowError(f"ITSY_REFERENCE_RANDOM={val!r} is not a vector count")
+    return int(val)
+
+
+# ---------------------------------------------------------------- all
+def run_all(variants=VARIANTS, corners=tuple(CORNERS), n_random=None) -> dict:
+    """Build from scratch, then LVS/DRC/area/PEX and the ngspice runs, each
+    independent job in parallel. Returns every step's result."""
+    import resource
+    require_tools("make", "yosys", "openroad", "klayout", "magic", "netgen", "ngspice", "iverilog", "vvp")
+    pdk_root(), flow_home()
+    t0, cpu0 = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    out = {"build": build(variants)}
+    t_build = time.monotonic() - t0
+    with ThreadPoolExecutor(max(ncpu(), 4)) as pool:
+        futs = {(step, v): pool.submit(fn, v) for v in variants
+                for step, fn in (("lvs", lvs), ("drc", drc), ("area", area), ("pex", pex))}
+        for (step, v), f in futs.items():
+            out.setdefault(step, {})[v] = f.result()
+        sims = {(v, c): pool.submit(sim, v, c, n_random) for v in variants for c in corners}
+        out["sim"] = {f"{v}_{c}": f.result() for (v, c), f in sims.items()}
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ok = (all(r["match"] for r in out["lvs"].values()) and all(r["clean"] for r in out["drc"].values())
+          and all(r["pass"] for r in out["sim"].values()))
+    summary = {"pass": ok, "wall_s": round(time.monotonic() - t0, 1), "build_wall_s": round(t_build, 1),
+               "cpu_s": round(cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime, 1),
+               "cpu_count": ncpu(),
+               "area": {v: {k: r[k] for k in ("core_um2", "design_area_um2", "logic_cells",
+                                              "logic_cell_area_um2")} for v, r in out["area"].items()},
+               "worst_delay_ns": {k: r["worst_delay_ns"] for k, r in out["sim"].items()},
+               "vectors": {k: r["vectors"] for k, r in out["sim"].items()}}
+    write_json(RESULTS / "summary.json", summary)
+    log(f"all: {'PASS' if ok else 'FAIL'} in {summary['wall_s']} s wall, {summary['cpu_s']} s CPU")
+    out["summary"] = summary
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m itsy_slice.reference", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("step", choices=["build", "lvs", "drc", "pex", "area", "sim", "all"])
+    ap.add_argument("--variant", action="append", choices=VARIANTS, help="default: both")
+    ap.add_argument("--corner", action="append", choices=list(CORNERS), help="default: tt and ss")
+    ap.add_argument("--random", type=int, default=None,
+                    help=f"random vectors per sim (default $ITSY_REFERENCE_RANDOM or {DEFAULT_RANDOM})")
+    ap.add_argument("--cores", type=int, default=None, help="ORFS NUM_CORES per variant (default: nproc / variants)")
+    a = ap.parse_args(argv)
+    variants = a.variant or list(VARIANTS)
+    corners = a.corner or list(CORNERS)
+    try:
+        if a.step == "build":
+            build(variants, a.cores)
+            return 0
+        if a.step == "all":
+            return 0 if run_all(variants, corners, a.random)["summary"]["pass"] else 1
+        jobs = ([(sim, (v, c, a.random)) for v in variants for c in corners] if a.step == "sim"
+                else [({"lvs": lvs, "drc": drc, "pex": pex, "area": area}[a.step], (v,)) for v in variants])
+        with ThreadPoolExecutor(len(jobs)) as pool:
+            res = [f.result() for f in [pool.submit(fn, *args) for fn, args in jobs]]
+        good = {"lvs": lambda r: r["match"], "drc": lambda r: r["clean"],
+                "sim": lambda r: r["pass"]}.get(a.step, lambda r: True)
+        return 0 if all(good(r) for r in res) else 1
+    except (ToolMissing, FlowError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
