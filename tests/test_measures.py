@@ -13,6 +13,9 @@ from itsy_slice.characterize import (KIT_CELLS, CellSpec, CharacterizationError,
                                      check_function, euler_walk, kit_cell_spec, measure_cell,
                                      measure_many, transitions)
 
+# module-scoped fixtures share one workdir: keep this file on one xdist worker
+pytestmark = pytest.mark.xdist_group("measures")
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRATCH = ROOT / "build" / "test_characterize"
 CASES = ROOT / "tests" / "cases" / "characterize"

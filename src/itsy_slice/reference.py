@@ -15,6 +15,7 @@ Also home of `evaluate_verilog`, the project's generic iverilog evaluator.
 from __future__ import annotations
 
 import argparse
+import bisect
 import json
 import os
 import random
@@ -41,7 +42,7 @@ T_EDGE = 50e-12        # PWL edge at the driver inputs
 T_SAMPLE = 0.1e-9      # outputs are sampled this long before the next vector
 # ngspice TSTEP, which also caps the internal time step: delays differ by
 # 0.1 % from a 10 ps run at 20 ps, 0.5 % at 50 ps, 3 % at 100 ps (fa, tt)
-T_STEP = float(os.environ.get("ITSY_REFERENCE_TSTEP", "50e-12"))
+T_STEP = 50e-12
 RANDOM_SEED = 20261216
 # random vectors per sim run; CI keeps the default, a deeper run sets
 # ITSY_REFERENCE_RANDOM (or --random)
@@ -272,7 +273,7 @@ def build(variants=VARIANTS, cores: int | None = None) -> dict:
                 del procs[v]
             else:
                 logs = sorted((orfs_dirs(v)[0] / "logs").rglob("*.log"), key=os.path.getmtime)
-                log(f"build {v}: running {logs[-1].stem if logs else 'synthesis'}")
+                log(f"build {v}: running {logs[-1].name.split('.')[0] if logs else 'synthesis'}")
     pool.shutdown()
     bad = [v for v, r in out.items() if not r["ok"]]
     if bad:
@@ -547,7 +548,6 @@ def read_wrdata(path: Path) -> tuple[list[float], dict[str, list[float]]]:
 
 
 def value_at(t: list[float], y: list[float], when: float) -> float:
-    import bisect
     k = min(max(bisect.bisect_left(t, when), 1), len(t) - 1)
     t0, t1 = t[k - 1], t[k]
     return y[k - 1] + (y[k] - y[k - 1]) * ((when - t0) / (t1 - t0) if t1 > t0 else 0.0)
@@ -555,7 +555,6 @@ def value_at(t: list[float], y: list[float], when: float) -> float:
 
 def crossing(t, y, level, start, stop) -> float | None:
     """First time in [start, stop] where y crosses level."""
-    import bisect
     k = max(bisect.bisect_left(t, start), 1)
     while k < len(t) and t[k] <= stop:
         if (y[k - 1] - level) * (y[k] - level) <= 0 and y[k] != y[k - 1]:
@@ -576,23 +575,25 @@ def bus_bits(vec: dict) -> dict:
 DELAY_ARCS = {"ci->co": ("n_ci", "n_co"), f"a0->s{WIDTH - 1}": ("n_a_0", f"n_s_{WIDTH - 1}")}
 
 
-def sim(variant: str, corner: str, n_random: int | None = None) -> dict:
-    """Extracted R+C netlist in ngspice vs iverilog on rtl/rca.v."""
+def sim(variant: str, corner: str, n_random: int | None = None,
+        netlist: Path | None = None, tag: str = "sim") -> dict:
+    """Extracted R+C netlist in ngspice vs iverilog on rtl/rca.v.
+    `netlist`/`tag` let a test simulate a damaged copy under another name."""
     if corner not in CORNERS:
         raise FlowError(f"unknown corner {corner!r}; expected one of {list(CORNERS)}")
     require_tools("ngspice")
     n_random = default_random() if n_random is None else n_random
-    netlist = BUILD / variant / "pex" / f"{TOP}.pex.spice"
+    netlist = netlist or BUILD / variant / "pex" / f"{TOP}.pex.spice"
     if not netlist.exists():
         raise FlowError(f"{netlist} missing: run `python -m itsy_slice.reference pex --variant {variant}`")
     vectors = sim_vectors(n_random)
     expected = evaluate_verilog([RTL], TOP, vectors, params={"N": WIDTH})
-    work = BUILD / variant / f"sim_{corner}"
+    work = BUILD / variant / f"{tag}_{corner}"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     deck, data = write_bench(netlist, corner, vectors, work)
     _, vdd, _, period = CORNERS[corner]
-    log(f"sim {variant} {corner}: {len(vectors)} vectors ({len(vectors) - n_random} carry-chain, "
+    log(f"{tag} {variant} {corner}: {len(vectors)} vectors ({len(vectors) - n_random} carry-chain, "
         f"{n_random} random) x {period * 1e9:g} ns")
     r = run(["ngspice", "-b", deck.name], work, work / f"ngspice_{corner}.log")
     if r["rc"] or not data.exists():
@@ -628,11 +629,12 @@ def sim(variant: str, corner: str, n_random: int | None = None) -> dict:
            "period_ns": period * 1e9, "vectors": len(vectors), "random_vectors": n_random,
            "random_seed": RANDOM_SEED, "load": "one sky130_fd_sc_hd__inv_1 input per output",
            "driver": "sky130_fd_sc_hd__inv_1 per input, PWL 50 ps edges",
-           "sample": f"{T_SAMPLE * 1e9:g} ns before the next vector",
+           "sample": f"{T_SAMPLE * 1e9:g} ns before the next vector; each bit within 10 % of its rail",
+           "tstep_ps": T_STEP * 1e12,
            "pass": not fails, "failures": fails, "worst_delay_ns": worst, "delays": delays,
            "wall_s": r["wall_s"], "cpu_s": r["cpu_s"], "rows": rows}
-    write_json(result_path("sim", variant, corner), out)
-    log(f"sim {variant} {corner}: {len(vectors) - len(fails)}/{len(vectors)} vectors match, "
+    write_json(result_path(tag, variant, corner), out)
+    log(f"{tag} {variant} {corner}: {len(vectors) - len(fails)}/{len(vectors)} vectors match, "
         f"worst {worst} ns, ngspice {r['wall_s']} s")
     return out
 

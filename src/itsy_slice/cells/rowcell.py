@@ -129,6 +129,7 @@ class RowLayout:
     width: int
     height: int
     net_shapes: dict[str, list[Rect]]      # li1/met1 shapes of every net (pins: LEF ports)
+    routes: dict[str, list[Rect]] = field(default_factory=dict)   # what the router drew
 
 
 def draw_row_cell(desc: CellDesc, tech: Tech | None = None, max_spread: int = 4) -> RowLayout:
@@ -353,7 +354,7 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
             raise LayoutError(f"{desc.name}: pin {p.name} has no shape (no transistor uses it)")
     label_pins(c, desc, by_net, width)
     c.rect("prboundary", 0, 0, width, H)
-    return RowLayout(c, width, H, by_net)
+    return RowLayout(c, width, H, by_net, {n: list(v) for n, v in routes.items()})
 
 
 def fill_notches(by_net: dict[str, list[Rect]], tech: Tech) -> list[Rect]:

@@ -34,7 +34,7 @@ import json
 import os
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -52,7 +52,8 @@ def _sig(x: float, digits: int = 6) -> float:
     return float(f"{x:.{digits}g}")
 
 
-# 7 geometric points each; the end points cover a 1x cell driving fast and slow nets.
+# 7 geometric points each; the end points cover a 1x cell driving fast and slow nets. They fall on
+# the same index points as the kit's own tables, so the two can be compared without interpolation.
 DEFAULT_SLEWS_NS = [_sig(x) for x in np.geomspace(0.01, 1.5, 7)]
 DEFAULT_LOADS_PF = [_sig(x) for x in np.geomspace(0.0005, 0.166636, 7)]
 
@@ -63,7 +64,12 @@ class NldmSetup:
     loads_pf: tuple = tuple(DEFAULT_LOADS_PF)
     hold_ns: float = 10.0       # length of one input step; doubled (once) if an output has not settled
     first_ns: float = 1.0       # settling of the start vector
-    tmax_ps: float = 10.0       # largest transient time step (with cubic crossings: ~1 ps crossing error)
+    # Time steps. Checked on nand2_1 against 2 ps steps: delays within 1 % (4 % where |delay| < 15 ps),
+    # transitions within 5 %, in 11 s; a plain 10 ps limit gave 7 % in 15 s.
+    tmax_ps: float = 25.0       # largest transient time step
+    # Finer steps where the fast edges are: ((until this time after a step starts, ns), step ps), ...
+    # Forced with the breakpoints of a dummy PWL source; after the last window tmax_ps applies.
+    grid: tuple = ((0.3, 10.0),)
     leakage: bool = True
     options: str = "trtol=1"    # tighter truncation-error control: fine steps on fast edges only
 
@@ -205,6 +211,17 @@ def deck_text(spec: CellSpec, corner: bench.Corner, setup: NldmSetup, walk, incl
                 ctrl.append(f"alter vin_0_{p.lower()} dc={bit * vdd:g}")
             ctrl += ["op", f"write op_{k}.raw"]
     t_stop = t_first + (len(walk) - 1) * hold
+    if setup.grid:
+        pts, start = [], 0.0
+        for k in range(len(walk) - 1):
+            t0 = t_first + k * hold
+            tau = 0.0
+            for until_ns, step_ps in setup.grid:
+                while tau < until_ns * 1e-9 - 1e-15:
+                    pts.append(t0 + tau)
+                    tau += step_ps * 1e-12
+        pwl = " ".join(f"{t:.6e} {1e-3 * (n % 2):g}" for n, t in enumerate(pts))
+        lines += [f"Vgrid grid 0 pwl(0 0 {pwl})", "Rgrid grid 0 1e6"]
     ctrl += [f"tran 1p {t_stop:.6e} 0 {setup.tmax_ps * 1e-12:.3e}", "write tran.raw", "quit", ".endc", ".end"]
     return "\n".join(lines + ctrl) + "\n"
 

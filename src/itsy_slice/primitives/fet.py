@@ -88,6 +88,7 @@ def fet_row(device: str, w: int, l: int, gates: list[Gate], nets: list[str],
     end_len = max(r("licon.5c") + lc + r("licon.11"), r("poly.7"))
     mid_len = max(2 * r("licon.11") + lc, r("poly.7"))
     pad_w = lc + 2 * r("licon.8a")                     # poly pad across x
+    overhang = t.snap_up((pad_w - l) // 2 + 2 * t.grid)  # pad past a gate edge, with grid snapping
     # region lengths, widened where two neighbouring gate pads share a side
     lengths = []
     for i in range(ng + 1):
@@ -98,6 +99,11 @@ def fet_row(device: str, w: int, l: int, gates: list[Gate], nets: list[str],
             a, b = gates[i - 1], gates[i]
             if a.contact and a.contact == b.contact and a.net != b.net:
                 length = max(length, pad_w + r("poly.2") - l)
+            elif a.contact != b.contact:
+                # one pad reaches sideways past its gate towards the other
+                # gate's endcap, which ends only poly.8 beyond the strip
+                # (just below the pad): keep poly.2 between them
+                length = max(length, overhang + r("poly.2"))
         lengths.append(t.snap_up(length))
     if gate_x is None:
         xs_gate = []
@@ -175,6 +181,15 @@ def fet_row(device: str, w: int, l: int, gates: list[Gate], nets: list[str],
                                        lx0 + lc + r("licon.8a"), ly0 + lc + r("licon.8")))
         c.add_port(f"g{i}", c.rect("li1", lx0 - r("li.5"), ly0, lx0 + lc + r("li.5"), ly0 + lc))
         (npc_top if g.contact == "top" else npc_bot).append((lx0, ly0))
+    # neighbouring pads of one net on one side may sit closer than poly.2 / li.3
+    # (their regions are not widened): bridge them in poly and li1
+    for i in range(ng - 1):
+        a, b = gates[i], gates[i + 1]
+        if a.contact and a.contact == b.contact and a.net == b.net:
+            for port in ("gpoly", "g"):
+                pa, pb = c.port(f"{port}{i}"), c.port(f"{port}{i + 1}")
+                if pb.x0 > pa.x1:
+                    c.rect(pa.layer, pa.x1, pa.y0, pb.x0, pa.y1)
     for pads in (npc_top, npc_bot):
         if pads:   # one npc strip per side: separate npc shapes closer than npc.2 would fail
             e = r("licon.15")

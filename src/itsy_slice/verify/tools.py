@@ -163,3 +163,25 @@ class DrcReport:
         if len(groups) > max_rules:
             lines.append(f"  ... {len(groups) - max_rules} more rules")
         return "\n".join(lines)
+
+
+TOOLS = ("magic", "netgen", "klayout", "ngspice", "yosys", "openroad", "sta", "iverilog", "vvp")
+
+
+def check_tools() -> int:
+    """Print each tool the sign-off needs and where it is; exit code = missing count."""
+    missing = 0
+    for t in TOOLS:
+        path = shutil.which(t)
+        print(f"  {t:10s} {path or 'MISSING'}")
+        missing += path is None
+    try:
+        print(f"  PDK_ROOT   {pdk_root()}")
+    except Exception as ex:   # noqa: BLE001 - report, then count
+        print(f"  PDK_ROOT   MISSING: {ex}")
+        missing += 1
+    return missing
+
+
+if __name__ == "__main__":
+    raise SystemExit(check_tools())

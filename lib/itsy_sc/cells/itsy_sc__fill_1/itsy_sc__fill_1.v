@@ -1,0 +1,22 @@
+// itsy_sc__fill_1: functional model written by itsy-slice from the cell description
+`ifndef ITSY_ITSY_SC__FILL_1_V
+`define ITSY_ITSY_SC__FILL_1_V
+
+`timescale 1ns / 1ps
+
+`celldefine
+`ifdef USE_POWER_PINS
+module itsy_sc__fill_1 (VGND, VNB, VPB, VPWR);
+`else
+module itsy_sc__fill_1 ();
+`endif
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`endif
+endmodule
+`endcelldefine
+
+`endif // ITSY_ITSY_SC__FILL_1_V

@@ -1,0 +1,34 @@
+// itsy_sc__inv_2: functional model written by itsy-slice from the cell description
+`ifndef ITSY_ITSY_SC__INV_2_V
+`define ITSY_ITSY_SC__INV_2_V
+
+`timescale 1ns / 1ps
+
+`celldefine
+`ifdef USE_POWER_PINS
+module itsy_sc__inv_2 (A, VGND, VNB, VPB, VPWR, Y);
+`else
+module itsy_sc__inv_2 (A, Y);
+`endif
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`endif
+
+`ifdef USE_POWER_PINS
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? (!A) : 1'bx;
+`else
+    assign Y = !A;
+`endif
+
+    specify
+        (A => Y) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+`endif // ITSY_ITSY_SC__INV_2_V

@@ -1,0 +1,295 @@
+"""Sign-off of the row cells: each check is a function returning a report.
+
+DRC (Magic full + both kit KLayout decks) of each cell between tap cells and
+of an abutment array where every cell has every cell as left and right
+neighbour in both row orientations; LVS of the extracted cell against the
+CDL written from its description; ngspice on the extraction with parasitics
+against the Verilog model (iverilog), at tt and ss; KLayout XOR against
+every kit cell; LEF against GDS; DC tests for the cells with no logic.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from .library import BUILD, LIB, VIEWS, write_gds
+from .verify import (magic_drc, klayout_drc, magic_extract, netgen_lvs, xor_against_kit)
+
+SIGNOFF = BUILD / "signoff"
+TAP = f"{LIB}__tap_1"
+
+
+def cell_gds(name: str) -> Path:
+    p = BUILD / "cells" / name / f"{name}.gds"
+    if not p.exists():
+        raise FileNotFoundError(f"{p} is missing: build the library first (make lib)")
+    return p
+
+
+def _load(name: str) -> tuple[gdstk.Cell, float]:
+    lib = gdstk.read_gds(str(cell_gds(name)))
+    cell = [c for c in lib.cells if c.name == name][0]
+    (x0, y0), (x1, y1) = _boundary(cell)
+    return cell, x1 - x0
+
+
+def _boundary(cell: gdstk.Cell):
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == (235, 4):
+            return p.bounding_box()
+    raise ValueError(f"{cell.name} has no prBoundary (235/4)")
+
+
+def row_between_taps(name: str, out: Path) -> Path:
+    """GDS with top cell `<name>_row`: tap | cell | tap."""
+    tap, wt = _load(TAP)
+    cell, wc = _load(name)
+    top = gdstk.Cell(f"{name}_row")
+    x = 0.0
+    for c, w in ((tap, wt), (cell, wc), (tap, wt)):
+        top.add(gdstk.Reference(c, (round(x, 3), 0)))
+        x += w
+    cells = [tap, top] if name == TAP else [tap, cell, top]
+    write_gds(out, cells, top.name)
+    return out
+
+
+def neighbour_sequence(names: list[str], tap: str = TAP) -> list[list[str]]:
+    """Row segments, each between tap cells, in which every ordered pair
+    (a, b) of cells, a == b included, stands side by side at least once.
+    Segments are short so every diffusion stays within the latch-up distance
+    of a tap: [tap, a, b1, a, b2, a, tap] covers (a,b1) (b1,a) (a,b2) (b2,a)."""
+    segs = []
+    for a in names:
+        partners = list(names)
+        for k in range(0, len(partners), 2):
+            seg = [tap, a]
+            for b in partners[k:k + 2]:
+                seg += [b, a]
+            seg.append(tap)
+            segs.append(seg)
+    # check the claim instead of trusting it
+    pairs = {(s[i], s[i + 1]) for s in segs for i in range(len(s) - 1)}
+    missing = [(a, b) for a in names for b in names if (a, b) not in pairs]
+    assert not missing, f"neighbour sequence misses {missing}"
+    return segs
+
+
+def abutment_array(names: list[str], out: Path) -> Path:
+    """Two rows, N and flipped (FS) sharing the VPWR rail, each holding all
+    segments of `neighbour_sequence` end to end."""
+    cells = {n: _load(n) for n in set(names) | {TAP}}
+    segs = neighbour_sequence(names)
+    top = gdstk.Cell("abutment_array")
+    H = 2.72
+    for row, flip in ((0, False), (1, True)):
+        x = 0.0
+        for seg in segs:
+            for n in seg:
+                c, w = cells[n]
+                if flip:
+                    top.add(gdstk.Reference(c, (round(x, 3), 2 * H), x_reflection=True))
+                else:
+                    top.add(gdstk.Reference(c, (round(x, 3), 0)))
+                x += w
+    write_gds(out, [c for c, _ in cells.values()] + [top], top.name)
+    return out
+
+
+@dataclass
+class Check:
+    cell: str
+    check: str
+    ok: bool
+    detail: str
+
+
+def drc_between_taps(name: str) -> list[Check]:
+    wd = SIGNOFF / name / "drc_row"
+    gds = row_between_taps(name, wd / f"{name}_row.gds")
+    m = magic_drc(gds, f"{name}_row", wd / "magic")
+    k = klayout_drc(gds, f"{name}_row", wd / "klayout")
+    return [Check(name, "drc magic (between taps)", m.ok, m.summary()),
+            Check(name, "drc klayout (between taps)", k.ok, k.summary())]
+
+
+def lvs(name: str, cdl: Path | None = None) -> Check:
+    wd = SIGNOFF / name / "lvs"
+    lay = magic_extract(cell_gds(name), name, wd, "lvs")
+    sch = cdl or (VIEWS / "cells" / name / f"{name}.cdl")
+    r = netgen_lvs(lay, sch, name, wd)
+    return Check(name, "lvs", r.ok, r.summary())
+
+
+def xor_kit(name: str) -> Check:
+    r = xor_against_kit(cell_gds(name), name)
+    ok = not r.equal and r.compared > 0
+    return Check(name, "xor vs kit", ok, f"compared {r.compared} kit cells, equal: {r.equal}")
+
+
+def simulate(desc, corner: str, gds: Path | None = None, workdir: Path | None = None):
+    """Extract with parasitics and check every vector and every transition
+    against the Verilog model; returns the CellMeasures."""
+    from .characterize import CellSpec, measure_cell
+    from .views.verilog import evaluate_model
+    name = desc.name
+    wd = workdir or (SIGNOFF / name / f"sim_{corner}")
+    rc = magic_extract(gds or cell_gds(name), name, wd / "extract", "rc")
+    vectors = [dict(zip(desc.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(desc.inputs))]
+    outs = evaluate_model(desc, vectors)
+    table = {}
+    for v, o in zip(vectors, outs):
+        if any(o[k] not in (0, 1) for k in desc.outputs):
+            raise ValueError(f"{name}: the Verilog model gives {o} for {v}")
+        table[tuple(v[i] for i in desc.inputs)] = {k: int(o[k]) for k in desc.outputs}
+    spec = CellSpec(subckt=name, netlists=[str(rc)], inputs=list(desc.inputs),
+                    outputs=list(desc.outputs), function=table, name=name)
+    return measure_cell(spec, corner=corner, load="inv", workdir=str(wd / "bench"))
+
+
+def abutment_drc(names: list[str]) -> list[Check]:
+    wd = SIGNOFF / "array"
+    gds = abutment_array(names, wd / "abutment_array.gds")
+    m = magic_drc(gds, "abutment_array", wd / "magic")
+    k = klayout_drc(gds, "abutment_array", wd / "klayout")
+    return [Check("array", "drc magic (abutment array N+FS)", m.ok, m.summary()),
+            Check("array", "drc klayout (abutment array N+FS)", k.ok, k.summary())]
+
+
+# -- cells with no logic: a stated DC test ------------------------------------
+def tap_fill_row(out: Path, with_taps: bool = True) -> Path:
+    """tap | fill_1 | inv_1 | fill_2 | tap, flattened (top cell `tapfill_row`).
+    With with_taps=False the taps are replaced by fill: the planted fault."""
+    edge = TAP if with_taps else f"{LIB}__fill_1"
+    seq = [edge, f"{LIB}__fill_1", f"{LIB}__inv_1", f"{LIB}__fill_2", edge]
+    top = gdstk.Cell("tapfill_row")
+    x = 0.0
+    for n in seq:
+        c, w = _load(n)
+        top.add(gdstk.Reference(c, (round(x, 3), 0)))
+        x += w
+    top.flatten()
+    write_gds(out, [top], top.name)
+    return out
+
+
+def parse_subckt(spice: Path) -> tuple[list[str], list[list[str]]]:
+    """Ports and device lines (X... d g s b model ...) of the first subckt."""
+    text = spice.read_text().replace("\n+", " ")
+    ports, devs = [], []
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            ports = [t for t in tok[2:] if "=" not in t]
+        elif tok[0][0] in "Xx" and len(tok) > 5 and "fet" in tok[5]:
+            devs.append(tok[:6])
+    return ports, devs
+
+
+def dc_tap_fill(with_taps: bool = True) -> list[Check]:
+    """Stated DC test of the tap and fill cells.
+
+    1. Connectivity: in the flat extraction of tap|fill|inv|fill|tap, every
+       pfet body is on the VPWR net and every nfet body on the VGND net (the
+       tap ties the wells to the rails), and VPWR, VGND, A, Y are four distinct
+       nets (fill shorts nothing).
+    2. ngspice DC at tt: with only VPWR/VGND supplied, the inverter gives
+       Y > 0.9 VDD for A = 0 and Y < 0.1 VDD for A = 1, and the supply draws
+       less than 1 nA in both states (a fill short would draw milliamps)."""
+    tag = "row" if with_taps else "row_no_taps"
+    wd = SIGNOFF / "tap_fill" / tag
+    gds = tap_fill_row(wd / "tapfill_row.gds", with_taps)
+    lay = magic_extract(gds, "tapfill_row", wd / "extract", "lvs")
+    ports, devs = parse_subckt(lay)
+    checks = []
+    # Magic names a net after one of its labels: when the tap joins the nwell
+    # (label VPB) to the VPWR rail, only one of the two names is left.
+    pw = [p for p in ports if p in ("VPWR", "VPB")]
+    gn = [p for p in ports if p in ("VGND", "VNB")]
+    bodies_p = {d[4] for d in devs if "pfet" in d[5]}
+    bodies_n = {d[4] for d in devs if "nfet" in d[5]}
+    ok1 = (len(pw) == 1 and len(gn) == 1 and bodies_p == set(pw) and bodies_n == set(gn)
+           and {"A", "Y"} <= set(ports) and len(ports) == 4)
+    checks.append(Check("tap/fill", "dc connectivity (bodies on rails)", bool(ok1),
+                        f"ports {ports}; pfet bodies {sorted(bodies_p)}; nfet bodies {sorted(bodies_n)} "
+                        f"(need one supply net holding VPWR+VPB, one holding VGND+VNB)"))
+    if ok1:
+        checks.append(_dc_sim(lay, ports, wd))
+    return checks
+
+
+def _dc_sim(netlist: Path, ports: list[str], wd: Path) -> Check:
+    import subprocess
+    from .verify.tools import pdk_root, require_tool
+    require_tool("ngspice")
+    lib = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    node = {p: p for p in ports}
+    node.update({"VPB": "VPWR", "VNB": "VGND"})
+    lines = ["* DC test of tap and fill cells", f'.lib "{lib}" tt', f'.include "{netlist}"',
+             ".options gmin=1e-15", "VDD VPWR 0 1.8", "VSS VGND 0 0", "VA A 0 0",
+             f"X1 {' '.join(node[p] for p in ports)} tapfill_row", ".control", "op", "print v(y) i(vdd)",
+             "alter VA dc=1.8", "op", "print v(y) i(vdd)", ".endc", ".end"]
+    deck = wd / "dc.spice"
+    deck.write_text("\n".join(lines) + "\n")
+    p = subprocess.run(["ngspice", "-b", str(deck)], cwd=wd, capture_output=True, text=True,
+                       timeout=300)
+    vals = []
+    for line in p.stdout.splitlines():
+        s = line.replace(" ", "")
+        for key in ("v(y)=", "i(vdd)="):
+            if s.startswith(key):
+                vals.append(float(s.split("=")[1]))
+    if len(vals) != 4:
+        return Check("tap/fill", "dc ngspice", False, f"could not read ngspice output:\n{p.stdout[-800:]}")
+    y0, i0, y1, i1 = vals
+    ok = y0 > 0.9 * 1.8 and y1 < 0.1 * 1.8 and abs(i0) < 1e-9 and abs(i1) < 1e-9
+    return Check("tap/fill", "dc ngspice (tt, 1.8 V)", ok,
+                 f"A=0: Y={y0:.4f} V, I(VDD)={i0:.3e} A; A=1: Y={y1:.4f} V, I(VDD)={i1:.3e} A "
+                 f"(need Y within 10% of the rails and |I| < 1 nA)")
+
+
+# -- damaged copies (planted faults) ------------------------------------------
+def nets_of(name: str) -> dict:
+    import json
+    return json.loads((BUILD / "cells" / name / f"{name}.nets.json").read_text())
+
+
+def damaged_copy(name: str, out: Path, remove: list[tuple] = (), add: list[tuple] = (),
+                 remove_layer_in: list[tuple] = ()) -> Path:
+    """Write a copy of cell `name` to `out` with rectangles removed/added.
+    remove: (layer_name, x0, y0, x1, y1) nm exact rectangles to delete;
+    add: (layer_name, x0, y0, x1, y1) nm rectangles to draw;
+    remove_layer_in: (layer_name, x0, y0, x1, y1): delete every shape of that
+    layer lying inside the box."""
+    from .tech import default_tech
+    t = default_tech()
+    lib = gdstk.read_gds(str(cell_gds(name)))
+    cell = [c for c in lib.cells if c.name == name][0]
+    gone = 0
+    for (layer, x0, y0, x1, y1) in remove:
+        L, D = t.layer(layer)
+        for p in list(cell.polygons):
+            (a, b), (c, d) = p.bounding_box()
+            if (p.layer, p.datatype) == (L, D) and [round(v * 1000) for v in (a, b, c, d)] == [x0, y0, x1, y1]:
+                cell.remove(p)
+                gone += 1
+    for (layer, x0, y0, x1, y1) in remove_layer_in:
+        L, D = t.layer(layer)
+        for p in list(cell.polygons):
+            (a, b), (c, d) = p.bounding_box()
+            if (p.layer, p.datatype) == (L, D) and a * 1000 >= x0 - 1 and b * 1000 >= y0 - 1 \
+                    and c * 1000 <= x1 + 1 and d * 1000 <= y1 + 1:
+                cell.remove(p)
+                gone += 1
+    if (remove or remove_layer_in) and not gone:
+        raise ValueError(f"damaged_copy({name}): nothing matched the shapes to remove")
+    for (layer, x0, y0, x1, y1) in add:
+        L, D = t.layer(layer)
+        cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=L, datatype=D))
+    write_gds(out, [cell], name)
+    return out

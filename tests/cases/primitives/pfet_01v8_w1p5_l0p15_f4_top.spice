@@ -1,0 +1,7 @@
+* pfet_01v8, W 1.5 um, L 0.15 um, 4 fingers, contacts above
+.subckt pfet_01v8_w1p5_l0p15_f4_top D G S B
+X0 D G S B sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+X1 S G D B sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+X2 D G S B sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+X3 S G D B sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+.ends
