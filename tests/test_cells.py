@@ -48,6 +48,11 @@ def test_lvs(name):
     _ok([so.lvs(name)])
 
 
+@pytest.mark.parametrize("name", LOGIC)
+def test_device_rules_on_extraction(name):
+    _ok([so.device_rules(DESCS[name])])
+
+
 @pytest.mark.parametrize("name", ALL)
 def test_not_a_kit_cell(name):
     _ok([so.xor_kit(name)])

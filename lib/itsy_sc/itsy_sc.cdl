@@ -37,6 +37,94 @@ XMP5_0 Y nr x3 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP3_0 x3 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP4_0 x3 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends
+* itsy_sc__sdpl_inhibit_tg_1: written by itsy-slice from the cell description
+.subckt itsy_sc__sdpl_inhibit_tg_1 A B VGND VNB VPB VPWR Y
+XMPL_0 Y A B VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMNL_0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMNR_0 Y Ab B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNI_0 Ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPI_0 Ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+* itsy_sc__sdpl_inhibit_pull_1: written by itsy-slice from the cell description
+.subckt itsy_sc__sdpl_inhibit_pull_1 A B VGND VNB VPB VPWR Y
+XMPL_0 Y A B VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMNL_0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMNR_0 Y Bb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNI_0 Bb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPI_0 Bb B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+* itsy_sc__sdpl_dual_tg_1: written by itsy-slice from the cell description
+.subckt itsy_sc__sdpl_dual_tg_1 A B VGND VNB VPB VPWR Y
+XMNL_0 Y A B VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMPL_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPR_0 Y Ab B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMNI_0 Ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPI_0 Ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+* itsy_sc__sdpl_dual_pull_1: written by itsy-slice from the cell description
+.subckt itsy_sc__sdpl_dual_pull_1 A B VGND VNB VPB VPWR Y
+XMNL_0 Y A B VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMPL_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPR_0 Y Bb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMNI_0 Bb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPI_0 Bb B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+* itsy_sc__sdpl_and2_1: written by itsy-slice from the cell description
+.subckt itsy_sc__sdpl_and2_1 A B VGND VNB VPB VPWR Y
+XMNI_0 Ab A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMPI_0 Ab A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPL_0 Y Ab B VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMNL_0 Y Ab VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMNR_0 Y A B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+* itsy_sc__sdpl_or2_1: written by itsy-slice from the cell description
+.subckt itsy_sc__sdpl_or2_1 A B VGND VNB VPB VPWR Y
+XMNI_0 Ab A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMPI_0 Ab A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMNL_0 Y Ab B VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMPL_0 Y Ab VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPR_0 Y A B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+* itsy_sc__sdpl_andn3_1: written by itsy-slice from the cell description
+.subckt itsy_sc__sdpl_andn3_1 A B C VGND VNB VPB VPWR Y
+XMPA_0 x A C VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPB_0 Y B x VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMNA_0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMNB_0 Y B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMNR_0 Y Cb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNI_0 Cb C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPI_0 Cb C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+* itsy_sc__sdpl_orn3_1: written by itsy-slice from the cell description
+.subckt itsy_sc__sdpl_orn3_1 A B C VGND VNB VPB VPWR Y
+XMNA_0 x A C VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMNB_0 Y B x VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMPA_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPB_0 Y B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPR_0 Y Cb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMNI_0 Cb C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPI_0 Cb C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+* itsy_sc__sdpl_andp3_1: written by itsy-slice from the cell description
+.subckt itsy_sc__sdpl_andp3_1 A B C VGND VNB VPB VPWR Y
+XMPA_0 Y A C VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPB_0 Y B C VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMNA_0 Y A x VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMNB_0 x B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMNR_0 Y Cb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNI_0 Cb C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPI_0 Cb C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+* itsy_sc__sdpl_orp3_1: written by itsy-slice from the cell description
+.subckt itsy_sc__sdpl_orp3_1 A B C VGND VNB VPB VPWR Y
+XMNA_0 Y A C VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMNB_0 Y B C VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XMPA_0 x A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPB_0 Y B x VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPR_0 Y Cb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMNI_0 Cb C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPI_0 Cb C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
 * itsy_sc__tap_1: written by itsy-slice from the cell description (no devices)
 .subckt itsy_sc__tap_1 VGND VPWR
 .ends

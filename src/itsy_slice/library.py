@@ -16,7 +16,7 @@ from pathlib import Path
 
 import gdstk
 
-from .cells import cmos
+from .cells import cmos, sdpl
 from .cells.description import CellDesc
 from .cells.rowcell import RowLayout, draw_row_cell
 from .cells.special import draw_fill, draw_tap, fill_desc, tap_desc
@@ -33,7 +33,7 @@ COMMITTED = REPO / "lib" / LIB
 
 def descriptions() -> list[CellDesc]:
     """Every row cell of the library, logic cells first."""
-    return cmos.cells() + [tap_desc(), fill_desc(1), fill_desc(2)]
+    return cmos.cells() + sdpl.cells() + [tap_desc(), fill_desc(1), fill_desc(2)]
 
 
 def draw(desc: CellDesc) -> RowLayout:
@@ -78,8 +78,10 @@ def nets_json(lay: RowLayout) -> str:
     import json
     def rl(rs):
         return sorted([r.layer, r.x0, r.y0, r.x1, r.y1] for r in rs)
-    return json.dumps({n: {"shapes": rl(v), "routes": rl(lay.routes.get(n, []))}
-                       for n, v in sorted(lay.net_shapes.items())}, indent=1) + "\n"
+    nets = {n: {"shapes": rl(v), "routes": rl(lay.routes.get(n, []))}
+            for n, v in sorted(lay.net_shapes.items())}
+    gates = [[name, *rect] for name, rect in lay.gates]
+    return json.dumps({"nets": nets, "gates": gates}, indent=1) + "\n"
 
 
 @dataclass

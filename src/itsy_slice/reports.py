@@ -43,6 +43,8 @@ def cell_area_report() -> str:
              "| cell | transistors | size (um) | area (um^2) | kit cell | kit size (um) | kit area (um^2) | ratio |",
              "|---|---|---|---|---|---|---|---|"]
     for d in descriptions():
+        if d.name not in KIT_PEER:
+            continue            # SDPL gates: reports/sdpl_gates.md
         w, h = ours[d.name]
         k = KIT_PEER[d.name]
         kw, kh = kit[k]
@@ -52,9 +54,73 @@ def cell_area_report() -> str:
     return "\n".join(lines) + "\n"
 
 
-def main() -> int:
+SDPL_PEER = {"itsy_sc__sdpl_inhibit_tg_1": "sky130_fd_sc_hd__and2b_1",
+             "itsy_sc__sdpl_inhibit_pull_1": "sky130_fd_sc_hd__and2b_1",
+             "itsy_sc__sdpl_dual_tg_1": "sky130_fd_sc_hd__or2b_1",
+             "itsy_sc__sdpl_dual_pull_1": "sky130_fd_sc_hd__or2b_1",
+             "itsy_sc__sdpl_and2_1": "sky130_fd_sc_hd__and2_1", "itsy_sc__sdpl_or2_1": "sky130_fd_sc_hd__or2_1",
+             "itsy_sc__sdpl_andn3_1": "sky130_fd_sc_hd__nor3b_1",
+             "itsy_sc__sdpl_orn3_1": "sky130_fd_sc_hd__nand3b_1",
+             "itsy_sc__sdpl_andp3_1": "sky130_fd_sc_hd__a21boi_1",
+             "itsy_sc__sdpl_orp3_1": "sky130_fd_sc_hd__o21bai_1"}
+VDD = {"tt": 1.80, "ss": 1.60}
+
+
+def _sim_job(args):
+    from .signoff import simulate
+    desc, corner = args
+    m = simulate(desc, corner)
+    vdd = VDD[corner]
+    worst = max(min(v, vdd - v) for o in m.output_levels.values() for v in o.values())
+    return desc.name, corner, worst, m.delay, m.leakage_avg
+
+
+def sdpl_report(jobs: int | None = None) -> str:
+    from concurrent.futures import ProcessPoolExecutor
+    from .cells import sdpl
+    kit_lef = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+    descs = sdpl.cells()
+    ours = lef_sizes(BUILD / "views" / "itsy_sc" / "itsy_sc.lef", [d.name for d in descs])
+    kit = lef_sizes(kit_lef, sorted(set(SDPL_PEER.values())))
+    res = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for name, corner, worst, delay, leak in pool.map(_sim_job, [(d, c) for d in descs for c in VDD]):
+            res[(name, corner)] = (worst, delay, leak)
+    lines = ["# SDPL gates: transistors, area and output swing", "",
+             "Area from the LEF views; the kit cell of the same function from its LEF. Swing: the "
+             "worst distance of a settled output from its rail over all input vectors, from ngspice "
+             "on the Magic extraction with parasitics (bench: kit inv_1 drivers and load). "
+             "tt = 1.80 V, 25 C; ss = 1.60 V, 100 C. Delay here is the largest single-input "
+             "50-50 delay of that bench (the characterisation report has the full measures).", "",
+             "| gate | function | transistors (logic lvt / restore) | area um^2 | kit cell | kit area um^2 "
+             "| ratio | worst level tt / ss (mV from rail) | delay tt / ss (ps) | leakage tt (pW) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for d in descs:
+        w, h = ours[d.name]
+        k = SDPL_PEER[d.name]
+        kw, kh = kit[k]
+        nl = sum(f.fingers for f in d.fets if f.role == "logic")
+        nr = sum(f.fingers for f in d.fets if f.role != "logic")
+        tt, ss = res[(d.name, "tt")], res[(d.name, "ss")]
+        lines.append(f"| {d.name} | Y = {d.function['Y'].replace('|', chr(92) + '|')} | {nl + nr} ({nl} / {nr}) | {w * h:.2f} | {k} "
+                     f"| {kw * kh:.2f} | {w * h / (kw * kh):.2f} | {tt[0] * 1000:.2f} / {ss[0] * 1000:.2f} "
+                     f"| {tt[1] * 1e12:.0f} / {ss[1] * 1e12:.0f} | {tt[2] * 1e12:.0f} |")
+    lines += ["", "Why the SDPL gates are larger here than in the paper: SKY130 does not let an lvt "
+              "device sit beside an hvt or standard-Vt device on one diffusion (Magic: lvtn.9 0.74 um "
+              "between lvt and hvt devices, lvtn.3a/3b 0.36/0.415 um to standard-Vt ones), and lvt "
+              "gates need L >= 0.35 um. Why they leak more: pfet_01v8_lvt at L = 0.35 um leaks about "
+              "3 nA/um at tt (pfet_01v8_hvt: 1.5 pA/um), so the logic pfet dominates; the sizing "
+              "sweep (characterisation) trades L against speed.",
+              "", "Departure from the paper: restoration pull-downs are nfet_01v8 (standard Vt): "
+              "SKY130 has no high-threshold nfet."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
     write_atomic(REPO / "reports" / "cells.md", cell_area_report())
     print("wrote reports/cells.md")
+    write_atomic(REPO / "reports" / "sdpl_gates.md", sdpl_report())
+    print("wrote reports/sdpl_gates.md")
     return 0
 
 

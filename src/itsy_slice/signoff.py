@@ -256,16 +256,22 @@ def _dc_sim(netlist: Path, ports: list[str], wd: Path) -> Check:
 # -- damaged copies (planted faults) ------------------------------------------
 def nets_of(name: str) -> dict:
     import json
-    return json.loads((BUILD / "cells" / name / f"{name}.nets.json").read_text())
+    return json.loads((BUILD / "cells" / name / f"{name}.nets.json").read_text())["nets"]
+
+
+def gates_of(name: str) -> list:
+    import json
+    return json.loads((BUILD / "cells" / name / f"{name}.nets.json").read_text())["gates"]
 
 
 def damaged_copy(name: str, out: Path, remove: list[tuple] = (), add: list[tuple] = (),
-                 remove_layer_in: list[tuple] = ()) -> Path:
+                 remove_layer_in: list[tuple] = (), cut: list[tuple] = ()) -> Path:
     """Write a copy of cell `name` to `out` with rectangles removed/added.
     remove: (layer_name, x0, y0, x1, y1) nm exact rectangles to delete;
     add: (layer_name, x0, y0, x1, y1) nm rectangles to draw;
     remove_layer_in: (layer_name, x0, y0, x1, y1): delete every shape of that
-    layer lying inside the box."""
+    layer lying inside the box;
+    cut: (layer_name, x0, y0, x1, y1): cut that box out of the layer."""
     from .tech import default_tech
     t = default_tech()
     lib = gdstk.read_gds(str(cell_gds(name)))
@@ -286,10 +292,31 @@ def damaged_copy(name: str, out: Path, remove: list[tuple] = (), add: list[tuple
                     and c * 1000 <= x1 + 1 and d * 1000 <= y1 + 1:
                 cell.remove(p)
                 gone += 1
-    if (remove or remove_layer_in) and not gone:
+    for (layer, x0, y0, x1, y1) in cut:        # a hole in a layer
+        L, D = t.layer(layer)
+        box = gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000))
+        for p in list(cell.polygons):
+            if (p.layer, p.datatype) == (L, D):
+                rest = gdstk.boolean(p, box, "not", layer=L, datatype=D)
+                if len(rest) != 1 or rest[0].area() != p.area():
+                    cell.remove(p)
+                    cell.add(*rest)
+                    gone += 1
+    if (remove or remove_layer_in or cut) and not gone:
         raise ValueError(f"damaged_copy({name}): nothing matched the shapes to remove")
     for (layer, x0, y0, x1, y1) in add:
         L, D = t.layer(layer)
         cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=L, datatype=D))
     write_gds(out, [cell], name)
     return out
+
+
+def device_rules(desc, gds: Path | None = None, workdir: Path | None = None) -> Check:
+    """The device rules on the Magic extraction of the cell (see devicerules)."""
+    from .devicerules import check_devices, read_ext
+    name = desc.name
+    wd = workdir or (SIGNOFF / name / "devices")
+    magic_extract(gds or cell_gds(name), name, wd, "lvs")
+    ext = wd / f"{name}.ext"
+    errs = check_devices(desc, read_ext(ext), gates_of(name))
+    return Check(name, "device rules (extracted)", not errs, "\n".join(errs) or "all devices obey their role")

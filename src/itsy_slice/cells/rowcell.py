@@ -123,6 +123,35 @@ def _net_uses(desc: CellDesc) -> dict[str, int]:
     return uses
 
 
+VT_CLASS = {"lvtn": "lvt", "hvtp": "hvt", "": "svt"}
+
+
+def _vt(f: Fet, tech: Tech) -> str:
+    return VT_CLASS[tech.device(f.device).vt_layer]
+
+
+def _diff_gap(c1: str, c2: str, same_strip: bool, tech: Tech) -> int | None:
+    """Least gap between the diffusions of two runs of threshold classes c1, c2
+    (None: no constraint).  Same strip: difftap.3; an lvt and an hvt device
+    keep lvtn.9 (Magic: 0.74 um between the devices); a Vt layer (drawn 0.18
+    around its diffusion, lvtn.4b / hvtp.3) stays off the other diffusion.
+    Across the channel (the strips are 0.60 um apart) only lvt/hvt is close."""
+    r = tech.rule
+    row = tech.row
+    if same_strip:
+        if c1 == c2:
+            return r("difftap.3")
+        if {c1, c2} == {"lvt", "hvt"}:
+            return r("lvtn.9.magic")
+        return max(r("difftap.3"), 2 * r("lvtn.4b"))
+    if {c1, c2} == {"lvt", "hvt"}:
+        dy = row["pdiff_bottom"] - row["ndiff_top"]
+        need = r("lvtn.9.magic") ** 2 - dy ** 2
+        if need > 0:
+            return tech.snap_up(int(need ** 0.5) + 1)
+    return None
+
+
 @dataclass
 class RowLayout:
     canvas: Canvas
@@ -130,6 +159,7 @@ class RowLayout:
     height: int
     net_shapes: dict[str, list[Rect]]      # li1/met1 shapes of every net (pins: LEF ports)
     routes: dict[str, list[Rect]] = field(default_factory=dict)   # what the router drew
+    gates: list = field(default_factory=list)     # (transistor name, gate rect nm), one per finger
 
 
 def draw_row_cell(desc: CellDesc, tech: Tech | None = None, max_spread: int = 4) -> RowLayout:
@@ -206,6 +236,9 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
             run_of[(run.strip, ci)] = (run, k)
     diff_right = {"n": None, "p": None}     # right diffusion edge of the last run per strip
     edge = row["diff_edge"]
+    vt_edge = row["vt_edge"] + r("lvtn.4b")  # lvt diffusion to the cell edge
+    done: list[tuple[Run, int, int]] = []     # placed runs with their diffusion extents
+    left_of: dict[int, int] = {}
     for ci in range(ncols):
         lo = 0
         if ci > 0:
@@ -216,8 +249,15 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
             run, k = run_of[(strip, ci)]
             f = run.fets[k]
             half = f.l_nm // 2
+            cls = _vt(f, t)
             if k == 0:      # a run starts: its diffusion begins end_len before the gate
                 left = edge if diff_right[strip] is None else diff_right[strip] + r("difftap.3")
+                if cls == "lvt":
+                    left = max(left, vt_edge)
+                for other, _, x1 in done:
+                    gap = _diff_gap(_vt(other.fets[0], t), cls, other.strip == strip, t)
+                    if gap is not None:
+                        left = max(left, x1 + gap)
                 lo = max(lo, left + end_len + half)
             else:
                 prev = run.fets[k - 1]
@@ -229,10 +269,23 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
         for strip in "np":
             if (strip, ci) in run_of:
                 run, k = run_of[(strip, ci)]
+                f = run.fets[k]
+                if k == 0:
+                    left_of[id(run)] = centre[ci] - f.l_nm // 2 - end_len
                 if k == len(run.fets) - 1:
-                    f = run.fets[k]
                     diff_right[strip] = centre[ci] + f.l_nm - f.l_nm // 2 + end_len
-    used = max(v for v in diff_right.values() if v is not None) + edge
+                    done.append((run, left_of[id(run)], diff_right[strip]))
+    # every pair of runs must keep its gap (a plan can interleave runs so that
+    # no left-to-right packing satisfies it: then it is the plan that is wrong)
+    for i, (ra, a0, a1) in enumerate(done):
+        for rb, b0, b1 in done[i + 1:]:
+            gap = _diff_gap(_vt(ra.fets[0], t), _vt(rb.fets[0], t), ra.strip == rb.strip, t)
+            have = max(b0 - a1, a0 - b1)
+            if gap is not None and have < gap:
+                raise RuleError(f"{desc.name}: runs [{' '.join(f.name for f in ra.fets)}] and "
+                                f"[{' '.join(f.name for f in rb.fets)}] are {have} nm apart, need "
+                                f"{gap} nm (difftap.3 / lvtn.9 / lvtn.4b); change the column plan")
+    used = max(x1 + (vt_edge if _vt(rr.fets[0], t) == "lvt" else edge) for rr, _, x1 in done)
     width = -(-used // t.site_width) * t.site_width
     shift = ((width - used) // 2) // (2 * t.grid) * (2 * t.grid)
     centre = [c + shift for c in centre]
@@ -261,6 +314,7 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
             shapes.append(NetShape(net, m))
 
     # strips
+    gates: list[tuple[str, tuple[int, int, int, int]]] = []   # (transistor, gate rect)
     for run in runs:
         f0 = run.fets[0]
         w, l = f0.w_nm, f0.l_nm
@@ -270,6 +324,8 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
         y0 = n_top - w if run.strip == "n" else p_bot
         win = (n_win_lo - y0, n_win_hi - y0) if run.strip == "n" else (p_win_lo - y0, p_win_hi - y0)
         body = "VNB" if run.strip == "n" else "VPB"
+        for ci, gx, f in zip(run.cols, gate_x, run.fets):
+            gates.append((f.name, (x0 + gx, y0, x0 + gx + l, y0 + w)))
         strip = fet_row(f0.device, w, l, [Gate(f.g, None) for f in run.fets], run.nets,
                         run.contacted, body=body, tech=t, who=f"{desc.name}/{f0.name}",
                         gate_x=gate_x, licon_window=win)
@@ -287,6 +343,7 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
         for i, net in enumerate(run.nets):
             if run.contacted[i]:
                 shapes.append(NetShape(net, c.port(f"{run.strip}{run.cols[0]}.sd{i}")))
+    _merge_vt_layers(c, width, desc.name)
     # lvt layers must keep off the cell edge (a neighbour's hvtp may reach it)
     for rr in c.rects:
         if rr.layer == "lvtn" and (rr.x0 < row["vt_edge"] or width - rr.x1 < row["vt_edge"]):
@@ -354,7 +411,48 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
             raise LayoutError(f"{desc.name}: pin {p.name} has no shape (no transistor uses it)")
     label_pins(c, desc, by_net, width)
     c.rect("prboundary", 0, 0, width, H)
-    return RowLayout(c, width, H, by_net, {n: list(v) for n, v in routes.items()})
+    return RowLayout(c, width, H, by_net, {n: list(v) for n, v in routes.items()}, gates)
+
+
+def _merge_vt_layers(c: Canvas, width: int, cell: str) -> None:
+    """Join threshold-layer shapes closer than their spacing rule (lvtn.2,
+    hvtp.2) into one shape, draw hvtp out to a cell edge it comes within
+    vt_edge of (a neighbour's hvtp band may end there), and check that lvtn
+    and hvtp keep lvtn.9 (0.38 um as layers) from each other."""
+    import klayout.db as kdb
+    from ..views.lef import _rects_of
+    t = c.tech
+    r = t.rule
+    regions = {}
+    for layer, space in (("lvtn", r("lvtn.2")), ("hvtp", r("hvtp.2"))):
+        rs = [x for x in c.rects if x.layer == layer]
+        if not rs:
+            continue
+        reg = kdb.Region()
+        for x in rs:
+            reg.insert(kdb.Box(x.x0, x.y0, x.x1, x.y1))
+        reg.merge()
+        h = space // 2
+        closed = reg.sized(h).sized(-h) | reg          # gaps below `space` are filled
+        if layer == "hvtp":
+            edge = t.row["vt_edge"]
+            grown = kdb.Region()
+            for p in closed.each():
+                b = p.bbox()
+                x0 = 0 if b.left < edge else b.left
+                x1 = width if width - b.right < edge else b.right
+                grown.insert(kdb.Box(x0, b.bottom, x1, b.top))
+            closed = (closed | grown).merged()
+        regions[layer] = closed
+        c.rects = [x for x in c.rects if x.layer != layer]
+        for x0, y0, x1, y1 in _rects_of(closed):
+            c.rect(layer, x0, y0, x1, y1)
+    if "lvtn" in regions and "hvtp" in regions:
+        bad = regions["lvtn"].separation_check(regions["hvtp"], r("lvtn.9"))
+        touch = regions["lvtn"] & regions["hvtp"]
+        if bad.count() or not touch.is_empty():
+            raise RuleError(f"{cell}: lvtn and hvtp come closer than {r('lvtn.9')} nm "
+                            f"(lvtn.9); change the column plan")
 
 
 def fill_notches(by_net: dict[str, list[Rect]], tech: Tech) -> list[Rect]:

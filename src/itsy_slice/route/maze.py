@@ -245,6 +245,9 @@ class MazeRouter:
             masks.append(m)
         self._pen = np.zeros((self.nx, self.ny), bool)
         self._clear_cost = 0
+        # the net's own mcons: a new via may sit on one, never beside one (ct.2)
+        own = [s.rect for s in self.shapes if s.net == net and s.rect.layer == "mcon"]
+        self._own_vias = own
         tree = masks[0].copy()
         left = list(range(1, len(terminals)))
         out: list[Rect] = []
@@ -260,7 +263,9 @@ class MazeRouter:
             for p in path:
                 tree[p] = True
             left = [k for k in left if not any(masks[k][p] for p in path)]
-            out += self._rects(path)
+            new_rects = self._rects(path)
+            self._own_vias = self._own_vias + [x for x in new_rects if x.layer == "mcon"]
+            out += new_rects
         return out
 
     def _astar(self, net, tree, goal, blk, via_cost, bend_cost, met1_cost, targets):
@@ -284,6 +289,14 @@ class MazeRouter:
             via_arr += (30 * (hist["via"] + pres * soft["via"])).astype(np.int64)
         via_ok = (~blk["via"]) | (tree[0] & tree[1])
         via_ok &= free[0] & free[1]
+        near_own = np.zeros((nx, ny), bool)
+        for m in getattr(self, "_own_vias", []):
+            self._paint(near_own, m, self.mcon_space + self.mcon // 2)
+        for m in getattr(self, "_own_vias", []):      # exactly on an own via is fine
+            i, j = (m.cx - x0) // g, (m.cy - y0) // g
+            if 0 <= i < nx and 0 <= j < ny and (m.cx - x0) % g == 0 and (m.cy - y0) % g == 0:
+                near_own[i, j] = False
+        via_ok &= ~near_own
         FREE = free.ravel().tolist()
         COST = cost_arr.ravel().tolist()
         VIA = np.where(via_ok, via_arr, -1).ravel().tolist()
@@ -300,6 +313,26 @@ class MazeRouter:
                 if dx + dy < best:
                     best = dx + dy
             return W * best
+
+        mc, msp = self.mcon, self.mcon_space
+
+        def too_close_to_own_via(st, i, j, limit=80):
+            """A via of this same path within ct.2 of (i, j)? Walk back the
+            path (prev pointers) a bounded number of steps."""
+            k = 0
+            cur = st
+            while cur in prev and k < limit:
+                p = prev[cur]
+                if (p // 5) // plane != (cur // 5) // plane:      # a layer change: a via
+                    _, rem2 = divmod(p // 5, plane)
+                    a, b = divmod(rem2, ny)
+                    ex = max(abs(a - i) * g - mc, 0)
+                    ey = max(abs(b - j) * g - mc, 0)
+                    if (a, b) != (i, j) and ex * ex + ey * ey < msp * msp:
+                        return True
+                cur = p
+                k += 1
+            return False
 
         heappush, heappop = heapq.heappush, heapq.heappop
         openq = []
@@ -342,6 +375,8 @@ class MazeRouter:
                         prev[ns] = st
                         heappush(openq, (nc + h(a, b), nc, ns))
             v = VIA[rem]
+            if v >= 0 and too_close_to_own_via(st, i, j):
+                v = -1
             if v >= 0:
                 nidx = idx + plane if L == 0 else idx - plane
                 nc = c + v
