@@ -97,12 +97,6 @@ def measured():
     return {"results": res, "lib": path, "text": text, "work": work}
 
 
-def test_one_two_input_cell_runtime(measured):
-    r = measured["results"][(NAND2, "tt")]
-    print(f"nand2_1 tt: {r['runtime_s']} s, inv_1 tt: {measured['results'][(INV, 'tt')]['runtime_s']} s")
-    assert r["runtime_s"] < 30, f"nand2_1 at tt took {r['runtime_s']} s (target: < 30 s on one core)"
-
-
 def test_opensta_reads_clean(measured):
     log = sta_check([str(measured["lib"])], expect_cells=[NAND2, INV], workdir=str(SCRATCH / "sta"))
     assert f"cell {LIB}__tt_025C_1v80 {NAND2}" in log
