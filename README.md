@@ -16,7 +16,7 @@ N-bit ripple-carry macro joined by its own channel router. The specification is
 | `lib` | every row cell from its description: GDS, PNG, `.nets.json` | `build/cells/<cell>/` |
 | | LEF, Verilog model with specify, CDL, `roles.json` (committed) | `lib/itsy_sc/` |
 | `primitives` | the primitive sweep (all device types, W 0.42..5 um, 1/2/4 fingers, via stacks, taps) and a PNG of each | `build/primitives/` |
-| `reports` | cell area beside the kit | `reports/cells.md` |
+| `reports` | cell area beside the kit; SDPL gates' transistors, area, swing | `reports/cells.md`, `reports/sdpl_gates.md` |
 
 Nothing generated is committed except the small views in `lib/` and the short reports in
 `reports/`; GDS, pictures, extractions and simulation files stay in `build/` (git-ignored).
@@ -39,6 +39,10 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
   committed views equal the regenerated ones; tap and fill cells pass a stated DC test. Planted faults:
   a li1 spacing cut (both DRC decks), the only contact of the output node removed (LVS), the XOR2's inner
   node cut (LVS and simulation), and a row without taps (DC test).
+- **SDPL gates** (the row-cell checks above cover them too; `tests/test_sdpl.py`): Verilog models equal the
+  paper's truth tables; the device rules hold on the extraction (`devicerules.py`); roles exported.
+  Planted faults: the inhibit gate's A and B swapped (LVS and simulation), a logic nfet at standard Vt
+  (device-rule checker), an SDPL output on another SDPL gate's source input (invariant checker).
 - **SDPL invariant checker** (`tests/test_invariant.py`), **paper measures** (`tests/test_measures.py`),
   **Liberty writer and re-simulated arc** (`tests/test_liberty.py`), **views** (`tests/test_views.py`).
 
@@ -68,6 +72,8 @@ Verilog as JSON), iverilog (evaluating Verilog models), OpenSTA, OpenROAD/ORFS (
 
 ## Status
 
-Done: the foundation (tech table, primitives, sign-off chain) and the static CMOS row cells with tap and
-fill. In progress: SDPL gates, characterisation sweeps and Liberty for our cells, the full-adder slice and
-sleep cells, the channel router and macro, the reference comparison. See the open issues.
+Done: the foundation (tech table, primitives, sign-off chain), the static CMOS row cells with tap and
+fill, and the ten SDPL gates (`docs/sdpl.md`). Built but not yet compared: the reference adder on
+sky130_fd_sc_hd (`python -m itsy_slice.reference all`, ORFS; checked in CI against the RTL at tt and ss).
+In progress: characterisation sweeps and Liberty for our cells, the full-adder slice and sleep cells, the
+channel router and macro, the comparison. See the open issues.
