@@ -1,0 +1,54 @@
+"""A one-screen sign-off summary at the end of the run: cells x checks, and
+the planted faults (damaged copies) with whether each was caught."""
+from __future__ import annotations
+
+import re
+
+_results: dict[str, str] = {}
+
+SHORT = {
+    "test_drc_between_taps": "DRC row", "test_lvs": "LVS", "test_device_rules_on_extraction": "dev",
+    "test_not_a_kit_cell": "XOR", "test_lef_matches_gds": "LEF", "test_extracted_matches_verilog": "sim",
+}
+
+
+def pytest_runtest_logreport(report):
+    if report.when == "call" or (report.when == "setup" and report.outcome != "passed"):
+        prev = _results.get(report.nodeid)
+        if prev != "failed":
+            _results[report.nodeid] = report.outcome
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _results:
+        return
+    tr = terminalreporter
+    matrix: dict[str, dict[str, list[str]]] = {}
+    faults = []
+    for nodeid, outcome in sorted(_results.items()):
+        m = re.match(r".*::(test_\w+)(?:\[(.*)\])?$", nodeid)
+        if not m:
+            continue
+        func, param = m.group(1), m.group(2) or ""
+        if "fault" in func:
+            faults.append((nodeid.split("::")[0].split("/")[-1], func, outcome))
+        cell = next((p for p in param.split("-") if p.startswith("itsy_sc__")), None)
+        if func in SHORT and cell:
+            corner = next((p for p in param.split("-") if p in ("tt", "ss", "ff")), "")
+            col = SHORT[func] + (" " + corner if corner else "")
+            matrix.setdefault(cell, {}).setdefault(col, []).append(outcome)
+    if matrix:
+        cols = sorted({c for row in matrix.values() for c in row})
+        tr.write_sep("=", "itsy-slice sign-off: cells x checks (ok / FAIL)")
+        tr.write_line(f"{'cell':34s}" + "".join(f"{c:>9s}" for c in cols))
+        for cell in sorted(matrix):
+            row = matrix[cell]
+            cells = []
+            for c in cols:
+                v = row.get(c)
+                cells.append("-" if v is None else ("ok" if all(x == "passed" for x in v) else "FAIL"))
+            tr.write_line(f"{cell.removeprefix('itsy_sc__'):34s}" + "".join(f"{x:>9s}" for x in cells))
+    if faults:
+        tr.write_sep("=", "planted faults (damaged copies): caught?")
+        for f, func, outcome in faults:
+            tr.write_line(f"  {'caught' if outcome == 'passed' else 'NOT CAUGHT':10s} {f}::{func}")
