@@ -6,6 +6,19 @@ import re
 
 _results: dict[str, str] = {}
 
+
+def pytest_configure(config):
+    """A run id shared by the xdist workers (they inherit the environment):
+    checks that run once for many tests keep their result per run only."""
+    import os
+    import shutil
+    import uuid
+    if "ITSY_RUN_ID" not in os.environ:
+        os.environ["ITSY_RUN_ID"] = uuid.uuid4().hex[:12]
+        from pathlib import Path
+        shutil.rmtree(Path(__file__).resolve().parents[1] / "build" / "signoff" / "rows",
+                      ignore_errors=True)
+
 SHORT = {
     "test_drc_between_taps": "DRC row", "test_lvs": "LVS", "test_device_rules_on_extraction": "dev",
     "test_not_a_kit_cell": "XOR", "test_lef_matches_gds": "LEF", "test_extracted_matches_verilog": "sim",

@@ -36,7 +36,9 @@ def _ok(checks):
 
 @pytest.mark.parametrize("name", ALL)
 def test_drc_between_taps(name):
-    _ok(so.drc_between_taps(name))
+    """Magic full + both KLayout decks on tap | cell | tap (one shared layout,
+    one run per deck, violations given to their row)."""
+    _ok(so.drc_rows(ALL)[name])
 
 
 def test_drc_abutment_array():

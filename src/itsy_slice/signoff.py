@@ -116,6 +116,72 @@ def drc_between_taps(name: str) -> list[Check]:
             Check(name, "drc klayout (between taps)", k.ok, k.summary())]
 
 
+ROW_PITCH = 10.0       # um between the tap|cell|tap rows of the shared DRC layout
+
+
+def rows_between_taps(names: list[str], out: Path) -> Path:
+    """One GDS (top `rows_between_taps`) holding tap | cell | tap for every
+    cell, each row ROW_PITCH um above the last (far beyond any rule's reach),
+    so each DRC deck runs once for the whole library."""
+    tap, wt = _load(TAP)
+    loaded = {n: ((tap, wt) if n == TAP else _load(n)) for n in names}
+    top = gdstk.Cell("rows_between_taps")
+    for k, n in enumerate(names):
+        cell, wc = loaded[n]
+        x = 0.0
+        for c, w in ((tap, wt), (cell, wc), (tap, wt)):
+            top.add(gdstk.Reference(c, (round(x, 3), k * ROW_PITCH)))
+            x += w
+    cells = {id(c): c for c, _ in loaded.values()}
+    cells[id(tap)] = tap
+    write_gds(out, list(cells.values()) + [top], top.name)
+    return out
+
+
+def drc_rows(names: list[str]) -> dict[str, list[Check]]:
+    """Magic full and both KLayout decks on every cell between tap cells,
+    one run each; violations are given to the row they lie in."""
+    import json
+    import fcntl
+    import os
+    # one result per test run (the run id is set by tests/conftest.py and
+    # inherited by the xdist workers): nothing is carried over between runs
+    run = os.environ.get("ITSY_RUN_ID") or f"pid{os.getpid()}"
+    wd = SIGNOFF / "rows" / run
+    wd.mkdir(parents=True, exist_ok=True)
+    result = wd / "result.json"
+    with open(wd / ".lock", "w") as lock:      # xdist workers: the first computes, the rest read
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not result.exists():
+            gds = rows_between_taps(names, wd / "rows_between_taps.gds")
+            m = magic_drc(gds, "rows_between_taps", wd / "magic")
+            k = klayout_drc(gds, "rows_between_taps", wd / "klayout")
+            out = {n: {"magic": [], "klayout": []} for n in names}
+            for tool, rep in (("magic", m), ("klayout", k)):
+                for rule, (x0, y0, x1, y1) in rep.violations:
+                    row = int(((y0 + y1) / 2 + ROW_PITCH / 2) // ROW_PITCH)
+                    n = names[min(max(row, 0), len(names) - 1)]
+                    out[n][tool].append(f"{rule} at ({x0:.3f}, {y0 - row * ROW_PITCH:.3f})")
+            text = json.dumps({"names": names, "rows": out, "magic_ok": m.ok, "klayout_ok": k.ok,
+                               "magic": m.summary(), "klayout": k.summary()})
+            tmp = result.with_suffix(".tmp")
+            tmp.write_text(text)
+            tmp.replace(result)
+        data = json.loads(result.read_text())
+    if data["names"] != names:
+        raise RuntimeError(f"{result} was made for other cells in this run")
+    checks = {}
+    for n in names:
+        v = data["rows"][n]
+        checks[n] = [Check(n, "drc magic (between taps)", not v["magic"], "\n".join(v["magic"]) or "clean"),
+                     Check(n, "drc klayout (between taps)", not v["klayout"], "\n".join(v["klayout"]) or "clean")]
+    # a violation the rows did not claim would be lost: the totals must agree
+    total = sum(len(data["rows"][n][t]) for n in names for t in ("magic", "klayout"))
+    if (total == 0) != (data["magic_ok"] and data["klayout_ok"]):
+        raise RuntimeError(f"row attribution disagrees with the DRC totals:\n{data['magic']}\n{data['klayout']}")
+    return checks
+
+
 def lvs(name: str, cdl: Path | None = None) -> Check:
     wd = SIGNOFF / name / "lvs"
     lay = magic_extract(cell_gds(name), name, wd, "lvs")
