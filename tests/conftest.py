@@ -21,7 +21,7 @@ def pytest_configure(config):
 
 SHORT = {
     "test_drc_between_taps": "DRC row", "test_lvs": "LVS", "test_device_rules_on_extraction": "dev",
-    "test_not_a_kit_cell": "XOR", "test_lef_matches_gds": "LEF", "test_extracted_matches_verilog": "sim",
+    "test_not_a_kit_cell": "XOR", "test_pin_access": "access", "test_lef_matches_gds": "LEF", "test_extracted_matches_verilog": "sim",
 }
 
 

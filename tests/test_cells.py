@@ -45,9 +45,21 @@ def test_drc_abutment_array():
     _ok(so.abutment_drc(ALL))
 
 
+def test_drc_stacked_rows():
+    """Cells above and below other cells across both rails (N/FS/N)."""
+    _ok(so.stacked_drc(ALL))
+
+
 @pytest.mark.parametrize("name", LOGIC)
 def test_lvs(name):
     _ok([so.lvs(name)])
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_pin_access(name):
+    """A block router can land a via on every signal pin (found missing by
+    the first OpenROAD block: DRT-0073)."""
+    _ok([so.pin_access(name)])
 
 
 @pytest.mark.parametrize("name", LOGIC)

@@ -72,7 +72,7 @@ def cdl_of(desc: CellDesc) -> str:
             f".subckt {desc.name} {pins}\n.ends\n")
 
 
-def nets_json(lay: RowLayout) -> str:
+def nets_json(lay: RowLayout, signal_pins=()) -> str:
     """The li1/met1 shapes of each net, and which of them the router drew
     (used by the sign-off tests to damage copies precisely)."""
     import json
@@ -81,7 +81,9 @@ def nets_json(lay: RowLayout) -> str:
     nets = {n: {"shapes": rl(v), "routes": rl(lay.routes.get(n, []))}
             for n, v in sorted(lay.net_shapes.items())}
     gates = [[name, *rect] for name, rect in lay.gates]
-    return json.dumps({"nets": nets, "gates": gates}, indent=1) + "\n"
+    pins = {n: [r.layer, r.x0, r.y0, r.x1, r.y1] for n, rs in sorted(lay.canvas.ports.items())
+            for r in rs[:1] if n in signal_pins}
+    return json.dumps({"nets": nets, "gates": gates, "pins": pins}, indent=1) + "\n"
 
 
 @dataclass
@@ -120,7 +122,7 @@ def build_cells(descs: list[CellDesc] | None = None, jobs: int | None = None,
         gcells[name] = cell
         cdir = out / name
         write_gds(cdir / f"{name}.gds", [cell], name)
-        write_atomic(cdir / f"{name}.nets.json", nets_json(lay))
+        write_atomic(cdir / f"{name}.nets.json", nets_json(lay, d.inputs + d.outputs))
         write_atomic(views / "cells" / name / f"{name}.cdl", cdl_of(d))
         write_atomic(views / "cells" / name / f"{name}.lef",
                      lef_library([cell_lef(d, lay.canvas, lay.width, lay.height)]))

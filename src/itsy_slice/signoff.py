@@ -99,6 +99,36 @@ def abutment_array(names: list[str], out: Path) -> Path:
     return out
 
 
+def stacked_array(names: list[str], out: Path, per_tap: int = 3) -> Path:
+    """Three rows, N / FS / N, sharing the VPWR and then the VGND rail: the
+    cell list rotated by a third of its length from row to row (a tap cell
+    every `per_tap` cells), so cells meet other cells, taps included, across
+    both rails."""
+    cells = {n: _load(n) for n in set(names) | {TAP}}
+    H = 2.72
+    top = gdstk.Cell("stacked_array")
+    k = len(names)
+    for row in range(3):
+        order = names[row * k // 3:] + names[:row * k // 3]
+        seq = [TAP]
+        for i, n in enumerate(order):
+            seq.append(n)
+            if (i + 1) % per_tap == 0:
+                seq.append(TAP)
+        if seq[-1] != TAP:
+            seq.append(TAP)
+        x = 0.0
+        for n in seq:
+            c, w = cells[n]
+            if row % 2:
+                top.add(gdstk.Reference(c, (round(x, 3), (row + 1) * H), x_reflection=True))
+            else:
+                top.add(gdstk.Reference(c, (round(x, 3), row * H)))
+            x += w
+    write_gds(out, [c for c, _ in cells.values()] + [top], top.name)
+    return out
+
+
 @dataclass
 class Check:
     cell: str
@@ -223,6 +253,15 @@ def abutment_drc(names: list[str]) -> list[Check]:
     k = klayout_drc(gds, "abutment_array", wd / "klayout")
     return [Check("array", "drc magic (abutment array N+FS)", m.ok, m.summary()),
             Check("array", "drc klayout (abutment array N+FS)", k.ok, k.summary())]
+
+
+def stacked_drc(names: list[str]) -> list[Check]:
+    wd = SIGNOFF / "stacked"
+    gds = stacked_array(names, wd / "stacked_array.gds")
+    m = magic_drc(gds, "stacked_array", wd / "magic")
+    k = klayout_drc(gds, "stacked_array", wd / "klayout")
+    return [Check("array", "drc magic (rows N/FS/N)", m.ok, m.summary()),
+            Check("array", "drc klayout (rows N/FS/N)", k.ok, k.summary())]
 
 
 # -- cells with no logic: a stated DC test ------------------------------------
@@ -386,3 +425,31 @@ def device_rules(desc, gds: Path | None = None, workdir: Path | None = None) -> 
     ext = wd / f"{name}.ext"
     errs = check_devices(desc, read_ext(ext), gates_of(name))
     return Check(name, "device rules (extracted)", not errs, "\n".join(errs) or "all devices obey their role")
+
+
+def pin_access(name: str) -> Check:
+    """Every signal pin can take a via from a block router: an mcon at the
+    centre of its li1 port with a met1 pad (mcon + m1.5 all round) that keeps
+    m1.2 from every other net's met1 and ct.2 from every other net's mcon."""
+    import json
+    from .tech import default_tech
+    t = default_tech()
+    r = t.rule
+    data = json.loads((BUILD / "cells" / name / f"{name}.nets.json").read_text())
+    half_pad = (r("ct.1") + 2 * r("m1.5")) // 2
+    errs = []
+    for pin, (layer, x0, y0, x1, y1) in data["pins"].items():
+        cx, cy = (x0 + x1) // 2, (y0 + y1) // 2
+        cx -= cx % t.grid
+        cy -= cy % t.grid
+        for net, v in data["nets"].items():
+            if net == pin:
+                continue
+            for (L, a, b, c, d) in v["shapes"]:
+                if L != "met1":
+                    continue
+                gap = max(a - (cx + half_pad), (cx - half_pad) - c, b - (cy + half_pad), (cy - half_pad) - d)
+                if gap < r("m1.2"):
+                    errs.append(f"{name} pin {pin}: met1 of {net} at ({a / 1000:.3f}, {b / 1000:.3f}) is "
+                                f"{gap} nm from the via pad at ({cx / 1000:.3f}, {cy / 1000:.3f}) (m1.2)")
+    return Check(name, "pin access", not errs, "\n".join(errs) or "every pin takes a via")

@@ -60,4 +60,6 @@ def xor2(wn: float = 0.65, wp: float = 1.0, l: float = 0.15) -> CellDesc:
 
 
 def cells() -> list[CellDesc]:
-    return [inv(1), inv(2, wn=0.65, wp=1.0), nand2(), nor2(), xor2()]
+    # sizes: the minimum power-delay-product points of the sizing sweep (reports/sweeps/)
+    return [inv(1, wn=0.42, wp=1.0), inv(2, wn=0.42, wp=0.84), nand2(wn=0.42, wp=0.84),
+            nor2(wn=0.42, wp=1.0), xor2(wn=0.42, wp=0.84)]

@@ -344,11 +344,23 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
             if run.contacted[i]:
                 shapes.append(NetShape(net, c.port(f"{run.strip}{run.cols[0]}.sd{i}")))
     _merge_vt_layers(c, width, desc.name)
-    # lvt layers must keep off the cell edge (a neighbour's hvtp may reach it)
+    # lvt layers must keep off the cell edges: a neighbour's hvtp may reach its
+    # left/right edge and, in the flipped row above, the top edge (lvtn.9); in
+    # the flipped row below only lvtn can come near, so half of lvtn.2 will do
     for rr in c.rects:
-        if rr.layer == "lvtn" and (rr.x0 < row["vt_edge"] or width - rr.x1 < row["vt_edge"]):
+        if rr.layer != "lvtn":
+            continue
+        if rr.x0 < row["vt_edge"] or width - rr.x1 < row["vt_edge"]:
             raise RuleError(f"{desc.name}: lvtn comes {min(rr.x0, width - rr.x1)} nm from the "
                             f"cell edge, needs {row['vt_edge']} (lvtn.9 against a neighbour's hvtp)")
+        if H - rr.y1 < row["vt_edge"]:
+            raise RuleError(f"{desc.name}: lvtn comes {H - rr.y1} nm from the top edge, needs "
+                            f"{row['vt_edge']} (lvtn.9 against the hvtp of a flipped row above): "
+                            f"narrow the lvt pfet or split it into fingers")
+        if rr.y0 < r("lvtn.2") // 2:
+            raise RuleError(f"{desc.name}: lvtn comes {rr.y0} nm from the bottom edge, needs "
+                            f"{r('lvtn.2') // 2} (lvtn.2 against the lvtn of a flipped row below): "
+                            f"narrow the lvt nfet or split it into fingers")
 
     # gate columns: poly through the channel and one contact each
     endcap = r("poly.8")
@@ -387,6 +399,22 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
     gy0 = pad_cy - -(-(pad_cy + li_rail // 2) // (2 * t.grid)) * (2 * t.grid)
     router = MazeRouter(t, (0, gy0, width, H + li_rail // 2), list(shapes),
                         edge_margin={"li1": r("li.3") // 2, "met1": r("m1.2") // 2})
+    # each signal pin gets one li1 shape as its port (inputs: a channel
+    # contact; outputs: a source/drain column), with met1 kept clear around
+    # its centre for the block router's via (mcon + m1.5 pad + m1.2)
+    pin_shape = {}
+    for p in desc.pins:
+        if p.direction not in ("input", "output"):
+            continue
+        cands = [x for x in base.get(p.name, []) if x.layer == "li1"]
+        if not cands:
+            continue
+        pads = [x for x in cands if x.y0 == pad_licon_y0]
+        pick = max(pads or cands, key=lambda x: (x.w * x.h, -x.x0, -x.y0))
+        pin_shape[p.name] = pick
+        half = (r("ct.1") + 2 * r("m1.5")) // 2 + r("m1.2")
+        cx, cy = pick.cx - pick.cx % t.grid, pick.cy - pick.cy % t.grid
+        router.reserved.append((p.name, Rect("met1", cx - half, cy - half, cx + half, cy + half)))
     order = sorted(base, key=lambda n: (n not in ("VGND", "VPWR"), -len(base[n]), n))
     try:
         routes = router.route_all(base, order)
@@ -409,7 +437,7 @@ def _draw_row_cell(desc: CellDesc, tech: Tech | None, spread: int) -> RowLayout:
     for p in desc.pins:
         if p.direction in ("input", "output") and p.name not in by_net:
             raise LayoutError(f"{desc.name}: pin {p.name} has no shape (no transistor uses it)")
-    label_pins(c, desc, by_net, width)
+    label_pins(c, desc, by_net, width, pin_shape)
     c.rect("prboundary", 0, 0, width, H)
     return RowLayout(c, width, H, by_net, {n: list(v) for n, v in routes.items()}, gates)
 
@@ -487,7 +515,8 @@ def fill_notches(by_net: dict[str, list[Rect]], tech: Tech) -> list[Rect]:
     return added
 
 
-def label_pins(c: Canvas, desc: CellDesc, by_net: dict[str, list[Rect]], width: int) -> None:
+def label_pins(c: Canvas, desc: CellDesc, by_net: dict[str, list[Rect]], width: int,
+               pin_shape: dict[str, Rect] | None = None) -> None:
     """Pin shapes and labels in the kit's manner: signals on li1, rails on
     met1, VPB on the nwell, VNB on the pwell (pin shapes, so a tap-less cell
     extracts with its six ports)."""
@@ -497,7 +526,7 @@ def label_pins(c: Canvas, desc: CellDesc, by_net: dict[str, list[Rect]], width: 
     for p in desc.pins:
         if p.direction in ("input", "output"):
             li = [x for x in by_net[p.name] if x.layer == "li1"] or by_net[p.name]
-            best = max(li, key=lambda x: (x.w * x.h, -x.x0, -x.y0))
+            best = (pin_shape or {}).get(p.name) or max(li, key=lambda x: (x.w * x.h, -x.x0, -x.y0))
             lay = best.layer
             c.rect(f"{lay}_pin", best.x0, best.y0, best.x1, best.y1)
             c.label(f"{lay}_label", p.name, best.cx - best.cx % t.grid, best.cy - best.cy % t.grid)

@@ -20,9 +20,14 @@ RAILS = (Pin("VGND", "ground"), Pin("VNB", "pwell"), Pin("VPB", "nwell"), Pin("V
 NOTE_NFET = ("restoration pull-down is sky130_fd_pr__nfet_01v8 (standard Vt): SKY130 has no "
              "high-threshold nfet, so this departs from the paper's Vt,H restoration nmos")
 
-# first sizes (um): the sweep refines them
+# sizes (um): the minimum power-delay-product points of the sizing sweep (reports/sweeps/)
 WNL, WPL, LL = 0.42, 0.55, 0.35
 WNR, WPR, LR = 0.42, 0.42, 0.15
+# logic widths (WNL, WPL) of the gates whose minimum-PDP point differs from the shared ones
+# (inhibit_pull's minimum-PDP point, 0.65 / 0.84, does not fit the row: an lvt nfet wider
+# than 0.515 um or an lvt pfet wider than 0.675 um brings lvtn within reach of the flipped
+# rows above/below; it keeps the shared sizes until it is re-swept with fingers)
+LOGIC_W = {"and2": (0.42, 0.42), "or2": (0.42, 0.42), "orn3": (0.42, 0.42)}
 
 
 def _pins(inputs, sc):
@@ -38,8 +43,9 @@ def _inv(tag, a, out):
 
 def inhibit(form: str) -> CellDesc:
     """Y = !A & B: high only for A=0, B=1 (Fig. 1a TG, 1b Pull)."""
-    logic = (Fet("MPL", PL, WPL, LL, d="Y", g="A", s="B", role="logic"),
-             Fet("MNL", NL, WNL, LL, d="Y", g="A", s="VGND", role="logic"))
+    wn, wp = LOGIC_W.get(f"inhibit_{form}", (WNL, WPL))
+    logic = (Fet("MPL", PL, wp, LL, d="Y", g="A", s="B", role="logic"),
+             Fet("MNL", NL, wn, LL, d="Y", g="A", s="VGND", role="logic"))
     if form == "tg":      # nmos completes a transmission gate with the logic pmos
         rest = (Fet("MNR", NR, WNR, LR, d="Y", g="Ab", s="B", role="restore"),) + _inv("I", "A", "Ab")
         cols = (("MNI", "MPI"), ("MNR", None), ("MNL", "MPL"))
@@ -52,8 +58,9 @@ def inhibit(form: str) -> CellDesc:
 
 def dual(form: str) -> CellDesc:
     """Y = !A | B: low only for A=1, B=0 (Fig. 1d TG, 1e Pull)."""
-    logic = (Fet("MNL", NL, WNL, LL, d="Y", g="A", s="B", role="logic"),
-             Fet("MPL", PL, WPL, LL, d="Y", g="A", s="VPWR", role="logic"))
+    wn, wp = LOGIC_W.get(f"dual_{form}", (WNL, WPL))
+    logic = (Fet("MNL", NL, wn, LL, d="Y", g="A", s="B", role="logic"),
+             Fet("MPL", PL, wp, LL, d="Y", g="A", s="VPWR", role="logic"))
     if form == "tg":      # pmos completes a transmission gate with the logic nmos
         rest = (Fet("MPR", PR, WPR, LR, d="Y", g="Ab", s="B", role="restore"),) + _inv("I", "A", "Ab")
         cols = (("MNL", "MPL"), ("MNI", "MPI"), (None, "MPR"))
@@ -66,10 +73,11 @@ def dual(form: str) -> CellDesc:
 
 def and2() -> CellDesc:
     """Y = A & B, five transistors (Fig. 1g): the inverter drives the logic."""
-    fets = (Fet("MNI", NL, WNL, LL, d="Ab", g="A", s="VGND", role="logic"),
-            Fet("MPI", PL, WPL, LL, d="Ab", g="A", s="VPWR", role="logic"),
-            Fet("MPL", PL, WPL, LL, d="Y", g="Ab", s="B", role="logic"),
-            Fet("MNL", NL, WNL, LL, d="Y", g="Ab", s="VGND", role="logic"),
+    wn, wp = LOGIC_W.get("and2", (WNL, WPL))
+    fets = (Fet("MNI", NL, wn, LL, d="Ab", g="A", s="VGND", role="logic"),
+            Fet("MPI", PL, wp, LL, d="Ab", g="A", s="VPWR", role="logic"),
+            Fet("MPL", PL, wp, LL, d="Y", g="Ab", s="B", role="logic"),
+            Fet("MNL", NL, wn, LL, d="Y", g="Ab", s="VGND", role="logic"),
             Fet("MNR", NR, WNR, LR, d="Y", g="A", s="B", role="restore"))
     cols = (("MNI", "MPI"), ("MNL", "MPL"), ("MNR", None))
     return CellDesc(f"{LIB}__sdpl_and2_1", "sdpl", _pins(("A", "B"), "B"), fets, {"Y": "A & B"},
@@ -78,10 +86,11 @@ def and2() -> CellDesc:
 
 def or2() -> CellDesc:
     """Y = A | B, five transistors (Fig. 1i)."""
-    fets = (Fet("MNI", NL, WNL, LL, d="Ab", g="A", s="VGND", role="logic"),
-            Fet("MPI", PL, WPL, LL, d="Ab", g="A", s="VPWR", role="logic"),
-            Fet("MNL", NL, WNL, LL, d="Y", g="Ab", s="B", role="logic"),
-            Fet("MPL", PL, WPL, LL, d="Y", g="Ab", s="VPWR", role="logic"),
+    wn, wp = LOGIC_W.get("or2", (WNL, WPL))
+    fets = (Fet("MNI", NL, wn, LL, d="Ab", g="A", s="VGND", role="logic"),
+            Fet("MPI", PL, wp, LL, d="Ab", g="A", s="VPWR", role="logic"),
+            Fet("MNL", NL, wn, LL, d="Y", g="Ab", s="B", role="logic"),
+            Fet("MPL", PL, wp, LL, d="Y", g="Ab", s="VPWR", role="logic"),
             Fet("MPR", PR, WPR, LR, d="Y", g="A", s="B", role="restore"))
     cols = (("MNI", "MPI"), ("MNL", "MPL"), (None, "MPR"))
     return CellDesc(f"{LIB}__sdpl_or2_1", "sdpl", _pins(("A", "B"), "B"), fets, {"Y": "A | B"},
@@ -91,10 +100,11 @@ def or2() -> CellDesc:
 def nor_stack3() -> CellDesc:
     """Y = !A & !B & C (Fig. 2a): pmos stack passes C, parallel nmos to ground;
     the weak 000 state is restored by a pull-down gated by !C."""
-    fets = (Fet("MPA", PL, WPL, LL, d="x", g="A", s="C", role="logic"),
-            Fet("MPB", PL, WPL, LL, d="Y", g="B", s="x", role="logic"),
-            Fet("MNA", NL, WNL, LL, d="Y", g="A", s="VGND", role="logic"),
-            Fet("MNB", NL, WNL, LL, d="Y", g="B", s="VGND", role="logic"),
+    wn, wp = LOGIC_W.get("andn3", (WNL, WPL))
+    fets = (Fet("MPA", PL, wp, LL, d="x", g="A", s="C", role="logic"),
+            Fet("MPB", PL, wp, LL, d="Y", g="B", s="x", role="logic"),
+            Fet("MNA", NL, wn, LL, d="Y", g="A", s="VGND", role="logic"),
+            Fet("MNB", NL, wn, LL, d="Y", g="B", s="VGND", role="logic"),
             Fet("MNR", NR, WNR, LR, d="Y", g="Cb", s="VGND", role="restore")) + _inv("I", "C", "Cb")
     cols = (("MNA", "MPA"), ("MNB", "MPB"), ("MNR", None), ("MNI", "MPI"))
     return CellDesc(f"{LIB}__sdpl_andn3_1", "sdpl", _pins(("A", "B", "C"), "C"), fets,
@@ -104,10 +114,11 @@ def nor_stack3() -> CellDesc:
 def or_stack3() -> CellDesc:
     """Y = !A | !B | C (Fig. 2c): nmos stack passes C, parallel pmos to VPWR;
     the weak 111 state is restored by a pull-up gated by !C."""
-    fets = (Fet("MNA", NL, WNL, LL, d="x", g="A", s="C", role="logic"),
-            Fet("MNB", NL, WNL, LL, d="Y", g="B", s="x", role="logic"),
-            Fet("MPA", PL, WPL, LL, d="Y", g="A", s="VPWR", role="logic"),
-            Fet("MPB", PL, WPL, LL, d="Y", g="B", s="VPWR", role="logic"),
+    wn, wp = LOGIC_W.get("orn3", (WNL, WPL))
+    fets = (Fet("MNA", NL, wn, LL, d="x", g="A", s="C", role="logic"),
+            Fet("MNB", NL, wn, LL, d="Y", g="B", s="x", role="logic"),
+            Fet("MPA", PL, wp, LL, d="Y", g="A", s="VPWR", role="logic"),
+            Fet("MPB", PL, wp, LL, d="Y", g="B", s="VPWR", role="logic"),
             Fet("MPR", PR, WPR, LR, d="Y", g="Cb", s="VPWR", role="restore")) + _inv("I", "C", "Cb")
     cols = (("MNA", "MPA"), ("MNB", "MPB"), ("MNI", "MPI"), (None, "MPR"))
     return CellDesc(f"{LIB}__sdpl_orn3_1", "sdpl", _pins(("A", "B", "C"), "C"), fets,
@@ -116,10 +127,11 @@ def or_stack3() -> CellDesc:
 
 def and_par3() -> CellDesc:
     """Y = C & !(A & B) (Fig. 2e): parallel pmos pass C, nmos stack to ground."""
-    fets = (Fet("MPA", PL, WPL, LL, d="Y", g="A", s="C", role="logic"),
-            Fet("MPB", PL, WPL, LL, d="Y", g="B", s="C", role="logic"),
-            Fet("MNA", NL, WNL, LL, d="Y", g="A", s="x", role="logic"),
-            Fet("MNB", NL, WNL, LL, d="x", g="B", s="VGND", role="logic"),
+    wn, wp = LOGIC_W.get("andp3", (WNL, WPL))
+    fets = (Fet("MPA", PL, wp, LL, d="Y", g="A", s="C", role="logic"),
+            Fet("MPB", PL, wp, LL, d="Y", g="B", s="C", role="logic"),
+            Fet("MNA", NL, wn, LL, d="Y", g="A", s="x", role="logic"),
+            Fet("MNB", NL, wn, LL, d="x", g="B", s="VGND", role="logic"),
             Fet("MNR", NR, WNR, LR, d="Y", g="Cb", s="VGND", role="restore")) + _inv("I", "C", "Cb")
     cols = (("MNA", "MPA"), ("MNB", "MPB"), ("MNR", None), ("MNI", "MPI"))
     return CellDesc(f"{LIB}__sdpl_andp3_1", "sdpl", _pins(("A", "B", "C"), "C"), fets,
@@ -128,10 +140,11 @@ def and_par3() -> CellDesc:
 
 def or_par3() -> CellDesc:
     """Y = C | (!A & !B) (Fig. 2g): parallel nmos pass C, pmos stack to VPWR."""
-    fets = (Fet("MNA", NL, WNL, LL, d="Y", g="A", s="C", role="logic"),
-            Fet("MNB", NL, WNL, LL, d="Y", g="B", s="C", role="logic"),
-            Fet("MPA", PL, WPL, LL, d="x", g="A", s="VPWR", role="logic"),
-            Fet("MPB", PL, WPL, LL, d="Y", g="B", s="x", role="logic"),
+    wn, wp = LOGIC_W.get("orp3", (WNL, WPL))
+    fets = (Fet("MNA", NL, wn, LL, d="Y", g="A", s="C", role="logic"),
+            Fet("MNB", NL, wn, LL, d="Y", g="B", s="C", role="logic"),
+            Fet("MPA", PL, wp, LL, d="x", g="A", s="VPWR", role="logic"),
+            Fet("MPB", PL, wp, LL, d="Y", g="B", s="x", role="logic"),
             Fet("MPR", PR, WPR, LR, d="Y", g="Cb", s="VPWR", role="restore")) + _inv("I", "C", "Cb")
     cols = (("MNA", "MPA"), ("MNB", "MPB"), ("MNI", "MPI"), (None, "MPR"))
     return CellDesc(f"{LIB}__sdpl_orp3_1", "sdpl", _pins(("A", "B", "C"), "C"), fets,

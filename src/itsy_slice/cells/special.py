@@ -63,6 +63,8 @@ def draw_tap(tech: Tech | None = None) -> RowLayout:
     c.rect("nwell", -nx, row["nwell_y"][0], W + nx, row["nwell_y"][1])
     c.rect("psdm", 0, row["tap_psdm_y"][0], W, row["tap_psdm_y"][1])   # p+ where the row has n+
     c.rect("nsdm", 0, row["tap_nsdm_y"][0], W, row["tap_nsdm_y"][1])   # n+ where the row has p+
+    c.rect("nsdm", 0, row["tap_nsdm_edge_y"][0], W, row["tap_nsdm_edge_y"][1])
+    c.rect("psdm", 0, row["tap_psdm_edge_y"][0], W, row["tap_psdm_edge_y"][1])
     lc = r("licon.1")
     x0 = row["tap_edge"]
     x1 = W - row["tap_edge"]

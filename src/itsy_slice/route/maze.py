@@ -49,6 +49,7 @@ class MazeRouter:
         self.mcon_space = r("ct.2")
         self.m1_pad = r("ct.1") + 2 * r("m1.5")
         self.edge_margin = edge_margin or {}
+        self.reserved: list[tuple[str, Rect]] = []   # (net, met1 keep-out for the others)
         x0, y0, x1, y1 = area
         self.nx = (x1 - x0) // self.g + 1
         self.ny = (y1 - y0) // self.g + 1
@@ -90,6 +91,12 @@ class MazeRouter:
         k = -(-m // self.g)
         via[:k, :] = True
         via[self.nx - k:, :] = True
+        # pin access: met1 around another net's pin access point stays free,
+        # so a block router can land a via on that pin
+        for owner, rect in self.reserved:
+            if owner != net:
+                self._paint(wire["met1"], rect, self.width["met1"] // 2)
+                self._paint(via, rect, self.m1_pad // 2)
         via |= wire["li1"] | wire["met1"]
         return {"li1": wire["li1"], "met1": wire["met1"], "via": via}
 
