@@ -30,8 +30,10 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
   hand-written schematic (`tests/cases/primitives/`); bad W/L/device/fingers raise a ValueError naming
   device, parameter, value and rule, and nothing is written; a rule changed in a copy of the table moves
   the geometry by exactly that much; a spacing cut fails both DRC decks, a removed source contact fails LVS.
-- **Row cells** (`tests/test_cells.py`): each cell between tap cells and an abutment array (every cell
-  beside every cell, N and FS rows) is clean in Magic full DRC and both KLayout decks; LVS against the CDL
+- **Row cells** (`tests/test_cells.py`): each cell between tap cells, an abutment array (every cell
+  beside every cell, N and FS rows) and three stacked rows N/FS/N (cells above and below other cells
+  across both rails) are clean in Magic full DRC and both KLayout decks; every signal pin can take a
+  via from a block router (met1 kept clear around it); LVS against the CDL
   written from the description (match uniquely, no property errors); ngspice on the Magic extraction with
   parasitics, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), gives the Verilog model's output (evaluated by
   iverilog) for every input vector and every ordered transition, within 10% of the rails; KLayout XOR of
@@ -45,6 +47,10 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
   (device-rule checker), an SDPL output on another SDPL gate's source input (invariant checker).
 - **SDPL invariant checker** (`tests/test_invariant.py`), **paper measures** (`tests/test_measures.py`),
   **Liberty writer and re-simulated arc** (`tests/test_liberty.py`), **views** (`tests/test_views.py`).
+
+At the end of the run pytest prints a one-screen summary: cells x checks, and every planted fault with
+whether it was caught. Measured: `make test` on a clean clone, pinned to 2 cores (`taskset -c 0,1`)
+on a machine busy with other jobs, took 33 min wall (311 tests at that commit); on 8 cores about 5 min.
 
 ## Row architecture
 
