@@ -1,0 +1,305 @@
+"""reports/gates.md: every gate of ours beside the kit cells, on one bench, from our own runs.
+
+    python -m itsy_slice.characterize.compare [--jobs N]
+
+Our cells: the bench measures of their Magic rc extraction, written by
+`python -m itsy_slice.characterize.ourlib` (lib/itsy_sc/liberty/bench/). The kit
+cells (and2_1, or2_1, nand2_1, fa_1, and2b_1, or2b_1 and the kit cell of the same
+function as each of our gates) are measured here on the same bench, corner and
+load, from the kit's own SPICE netlists. The paper's 65 nm Table 1 is quoted only
+to set its savings beside ours.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import bench
+from .kit import KIT_CELLS
+from .measures import measure_many
+from .ourlib import REPO, load_bench, logic_cells
+from .spec import CellSpec, kit_spice_path
+from .sweep import ALPHA, F_CLK, holds_default
+
+OUT = REPO / "reports"
+WORK = REPO / "build" / "compare"
+RUNS = (("tt", "inv"), ("ss", "inv"), ("ff", "inv"), ("tt", "fo4"))
+
+# kit cells measured beside ours (beyond kit.KIT_CELLS): inputs, outputs, function
+KIT_MORE = {
+    "sky130_fd_sc_hd__inv_1": (["A"], ["Y"], lambda v: {"Y": 1 - v["A"]}),
+    "sky130_fd_sc_hd__inv_2": (["A"], ["Y"], lambda v: {"Y": 1 - v["A"]}),
+    "sky130_fd_sc_hd__nor2_1": (["A", "B"], ["Y"], lambda v: {"Y": 1 - (v["A"] | v["B"])}),
+    "sky130_fd_sc_hd__xor2_1": (["A", "B"], ["X"], lambda v: {"X": v["A"] ^ v["B"]}),
+    "sky130_fd_sc_hd__nor3b_1": (["A", "B", "C_N"], ["Y"], lambda v: {"Y": (1 - v["A"]) & (1 - v["B"]) & v["C_N"]}),
+    "sky130_fd_sc_hd__nand3b_1": (["A_N", "B", "C"], ["Y"], lambda v: {"Y": v["A_N"] | (1 - v["B"]) | (1 - v["C"])}),
+    "sky130_fd_sc_hd__a21boi_1": (["A1", "A2", "B1_N"], ["Y"], lambda v: {"Y": (1 - (v["A1"] & v["A2"])) & v["B1_N"]}),
+    "sky130_fd_sc_hd__o21bai_1": (["A1", "A2", "B1_N"], ["Y"], lambda v: {"Y": (1 - (v["A1"] | v["A2"])) | v["B1_N"]}),
+}
+REQUIRED = ["sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__or2_1", "sky130_fd_sc_hd__nand2_1",
+            "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__and2b_1", "sky130_fd_sc_hd__or2b_1"]
+
+
+def peers() -> dict[str, str]:
+    """our cell -> kit cell of the same function (pins renamed)."""
+    from ..reports import KIT_PEER, SDPL_PEER
+    return {**{k: v for k, v in KIT_PEER.items() if "tap" not in k and "fill" not in k}, **SDPL_PEER}
+
+
+# The paper's Table 1 (65 nm, minimum-PDP sizes): delay ps, Pleak nW, Esw fJ, Ptot nW; (CMOS, SDPL).
+# Rows for the TG and Pull forms where the paper gives both.
+PAPER = {
+    "itsy_sc__sdpl_inhibit_tg_1": ("!A&B", (34.6, 9.56, 1.60, 648.1), (34.2, 5.99, 0.75, 305.2)),
+    "itsy_sc__sdpl_inhibit_pull_1": ("!A&B", (34.6, 9.56, 1.60, 648.1), (37.0, 7.01, 0.81, 332.1)),
+    "itsy_sc__sdpl_dual_tg_1": ("!A|B", (30.0, 11.33, 1.38, 561.6), (28.7, 6.19, 0.74, 302.8)),
+    "itsy_sc__sdpl_dual_pull_1": ("!A|B", (30.0, 11.33, 1.38, 561.6), (28.4, 6.55, 0.80, 324.6)),
+    "itsy_sc__sdpl_and2_1": ("A&B", (34.7, 6.63, 1.20, 486.6), (34.1, 5.97, 0.85, 345.8)),
+    "itsy_sc__sdpl_or2_1": ("A|B", (33.3, 9.14, 1.38, 562.6), (34.6, 4.47, 0.83, 336.6)),
+    "itsy_sc__sdpl_andn3_1": ("!A&!B&C", (46.4, 15.30, 1.70, 694.3), (59.5, 8.16, 0.69, 285.8)),
+    "itsy_sc__sdpl_orn3_1": ("!A|!B|C", (40.5, 9.17, 1.00, 409.4), (40.4, 7.36, 0.64, 264.2)),
+    "itsy_sc__sdpl_andp3_1": ("!(A&B)&C", (50.4, 14.33, 2.06, 839.8), (44.4, 9.34, 0.81, 331.6)),
+    "itsy_sc__sdpl_orp3_1": ("!(A|B)|C", (46.2, 14.29, 2.10, 853.0), (36.9, 12.01, 0.72, 299.8)),
+}
+METRICS = ("delay", "leakage", "Esw", "Ptot")
+
+
+def kit_spec(name: str) -> CellSpec:
+    inputs, outputs, fn = KIT_MORE.get(name) or KIT_CELLS[name]
+    return CellSpec(subckt=name, netlists=[kit_spice_path()], inputs=list(inputs), outputs=list(outputs), function=fn)
+
+
+def kit_areas(names) -> dict[str, float]:
+    from ..reports import lef_sizes
+    lef = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+    return {n: round(w * h, 4) for n, (w, h) in lef_sizes(lef, names).items()}
+
+
+def measure_kit(jobs: int, progress=print) -> dict:
+    """Bench measures of the kit cells, {(corner, load): {cell: dict}}; JSON cache in build/compare."""
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    names = sorted(set(REQUIRED) | set(peers().values()))
+    areas = kit_areas(names)
+    out = {}
+    for corner, load in RUNS:
+        m = measure_many([kit_spec(n) for n in names], [corner], jobs, load, str(WORK / "kit"), progress=progress)
+        out[(corner, load)] = {n: dict(m[(n, corner)].to_dict(), area_um2=areas[n]) for n in names}
+    bench.write_atomic(str(WORK / "kit_measures.json"),
+                       json.dumps({f"{c}_{l}": v for (c, l), v in out.items()}, indent=1, sort_keys=True) + "\n")
+    return out
+
+
+def figures(m: dict) -> dict:
+    """The report's numbers of one bench record (units ps, nW, fJ, nW, aJ)."""
+    leak = m["leakage_avg"] * 1e9
+    esw = m["energy_avg"] * 1e15
+    ptot = leak + ALPHA * F_CLK * esw * 1e-15 * 1e9
+    d = m["delay"] * 1e12
+    return {"area": m["area_um2"], "delay": d, "leakage": leak, "Esw": esw, "Esw_all": m["energy_all_avg"] * 1e15,
+            "Ptot": ptot, "PDP": ptot * d * 1e-3}
+
+
+def saving(kit: float, ours: float) -> float:
+    return 100.0 * (kit - ours) / kit
+
+
+def _row(name, f, peer="", extra=""):
+    return (f"| {name} | {f['area']:.2f} | {f['delay']:.1f} | {f['leakage']:.3f} | {f['Esw']:.2f} | "
+            f"{f['Esw_all']:.2f} | {f['Ptot']:.1f} | {f['PDP']:.2f} | {peer} |{extra}")
+
+
+def table(ours: dict, kit: dict, corner: str, load: str) -> list[str]:
+    pr = peers()
+    head = ["| cell | area um^2 | delay ps | leakage nW | Esw fJ (cell) | E fJ (all bench supplies) | "
+            f"Ptot nW | PDP aJ | same function in the kit |", "|---|---|---|---|---|---|---|---|---|"]
+    rows = []
+    for d in logic_cells():
+        rows.append(_row(f"**{d.name}**", figures(ours[d.name]), pr.get(d.name, "")))
+    for k in sorted(kit):
+        rows.append(_row(k, figures(kit[k]), "(kit)"))
+    return [f"### {corner} ({_corner_text(corner)}), load {_load_text(load)}", ""] + head + rows + [""]
+
+
+def _corner_text(c):
+    cc = bench.CORNERS[c]
+    return f"{cc.vdd:.2f} V, {cc.temp:g} C"
+
+
+def _load_text(load):
+    return "one sky130_fd_sc_hd__inv_1" if load == "inv" else "four sky130_fd_sc_hd__inv_1 (FO4)"
+
+
+def savings_rows(ours: dict, kit: dict) -> list[dict]:
+    pr = peers()
+    rows = []
+    for cell, (fn, p_cmos, p_sdpl) in PAPER.items():
+        fo, fk = figures(ours[cell]), figures(kit[pr[cell]])
+        rows.append({"cell": cell, "function": fn, "peer": pr[cell],
+                     "ours": {m: saving(fk[m], fo[m]) for m in METRICS},
+                     "paper": {m: saving(a, b) for m, a, b in zip(METRICS, p_cmos, p_sdpl)},
+                     "area": saving(fk["area"], fo["area"])})
+    return rows
+
+
+WHY = {
+    "leakage": ("SKY130's lvt devices leak far more than its hd cells' devices: the logic pfet_01v8_lvt "
+                "leaks about 3 nA/um at L 0.35 um, 0.31 nA/um at 0.5 um and 22 pA/um at 1.0 um at tt, "
+                "while the kit's hd cells use pfet_01v8_hvt pull-ups (about 1.5 pA/um) and standard-Vt "
+                "nfets. In the paper's 65 nm process the dual-Vt gap was small, so fewer transistors won; "
+                "here the Vt of the logic devices decides, and the SDPL gate is built from the leaky flavour."),
+    "delay": ("The lvt logic devices must be at least 0.35 um long (poly.1b; the kit's cells use 0.15 um), "
+              "the pass devices carry the source-connected input through a series resistance, and the "
+              "restoration devices are minimum size, so a SKY130 SDPL gate is slower than the kit's "
+              "two-stage CMOS cell whose output stage drives the load directly."),
+    "Esw": ("The SDPL gate charges the output through the pass transistor from the input driver, and its "
+            "long-L (0.35 um and longer) lvt gates add gate capacitance the kit's 0.15 um devices do not have; "
+            "the kit's 2-input cells are small two-stage gates with little internal capacitance."),
+    "Ptot": ("Ptot follows Esw (at alpha*f = 20 MHz the dynamic part dominates over leakage in both)."),
+}
+
+
+def reversals(rows) -> list[str]:
+    out = []
+    for m in METRICS:
+        rev = [r for r in rows if (r["paper"][m] > 0) != (r["ours"][m] > 0)]
+        if not rev:
+            out.append(f"- **{m}**: no reversal: every gate keeps the sign of the paper's saving.")
+            continue
+        names = ", ".join(f"{r['cell'].replace('itsy_sc__', '')} (paper {r['paper'][m]:+.0f} %, "
+                          f"ours {r['ours'][m]:+.0f} %)" for r in rev)
+        out.append(f"- **{m}** reverses for {len(rev)} of {len(rows)} gates: {names}. Why: {WHY[m]}")
+    return out
+
+
+def plots(ours: dict, kit: dict, rows, corner="tt") -> list[str]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    pr = peers()
+    written = []
+    # 1. ours beside the kit cell of the same function, four measures
+    cells = [d.name for d in logic_cells()]
+    fig, axes = plt.subplots(2, 2, figsize=(11, 7.5))
+    for ax, (key, unit) in zip(axes.flat, (("delay", "ps"), ("leakage", "nW"), ("Esw", "fJ"), ("PDP", "aJ"))):
+        x = np.arange(len(cells))
+        a = [figures(ours[c])[key] for c in cells]
+        b = [figures(kit[pr[c]])[key] for c in cells]
+        ax.bar(x - 0.2, a, 0.4, label="ours (extracted)", color="tab:blue")
+        ax.bar(x + 0.2, b, 0.4, label="kit cell, same function", color="tab:gray")
+        ax.set_xticks(x, [c.replace("itsy_sc__", "") for c in cells], rotation=70, fontsize=7)
+        ax.set_ylabel(f"{key} ({unit})")
+        if key == "leakage":
+            ax.set_yscale("log")
+        ax.grid(axis="y", alpha=0.3)
+    axes[0, 0].legend(fontsize=8)
+    fig.suptitle(f"Our gates beside the kit, {corner} {_corner_text(corner)}, inv_1 driven, inv_1 load", fontsize=10)
+    fig.tight_layout()
+    written.append(_save(fig, OUT / "gates_measures.png"))
+    # 2. power-delay plane, every cell
+    fig, ax = plt.subplots(figsize=(7.5, 5.5))
+    for name, f, col in ([(c, figures(ours[c]), "tab:blue") for c in cells]
+                         + [(k, figures(kit[k]), "tab:gray") for k in sorted(kit)]):
+        ax.scatter(f["delay"], f["Ptot"], c=col, s=20)
+        ax.annotate(name.replace("itsy_sc__", "").replace("sky130_fd_sc_hd__", "hd:"), (f["delay"], f["Ptot"]),
+                    fontsize=6, xytext=(3, 2), textcoords="offset points")
+    ax.set_xlabel("delay (ps)")
+    ax.set_ylabel(f"Ptot = Pleak + {ALPHA:g} x {F_CLK / 1e6:g} MHz x Esw (nW)")
+    ax.set_title(f"Power and delay, {corner}, inv_1 load (blue: ours, grey: kit)", fontsize=9)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    written.append(_save(fig, OUT / "gates_power_delay.png"))
+    # 3. savings: ours against the paper
+    fig, axes = plt.subplots(1, 4, figsize=(13, 4.2), sharey=True)
+    y = np.arange(len(rows))
+    for ax, m in zip(axes, METRICS):
+        ax.barh(y - 0.2, [r["paper"][m] for r in rows], 0.4, color="tab:orange", label="paper, 65 nm")
+        ax.barh(y + 0.2, [r["ours"][m] for r in rows], 0.4, color="tab:blue", label="ours, SKY130")
+        ax.axvline(0, c="k", lw=0.8)
+        ax.set_title(f"{m} saving vs CMOS (%)", fontsize=9)
+        ax.grid(axis="x", alpha=0.3)
+    axes[0].set_yticks(y, [r["cell"].replace("itsy_sc__sdpl_", "") for r in rows], fontsize=8)
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    written.append(_save(fig, OUT / "gates_savings.png"))
+    return written
+
+
+def _save(fig, path: Path) -> Path:
+    import matplotlib.pyplot as plt
+    tmp = path.with_suffix(".tmp.png")
+    fig.savefig(tmp, dpi=80, metadata={"Software": None})
+    plt.close(fig)
+    tmp.replace(path)
+    return path
+
+
+def report(kit: dict) -> str:
+    ours = {run: load_bench(*run) for run in RUNS}
+    sweep = json.loads((REPO / "reports" / "sweeps" / "summary.json").read_text())
+    rows = savings_rows(ours[("tt", "inv")], kit[("tt", "inv")])
+    pngs = plots(ours[("tt", "inv")], kit[("tt", "inv")], rows)
+    L = ["# Our gates beside sky130_fd_sc_hd", "",
+         "Generated by `python -m itsy_slice.characterize.compare` (run by `make`) from our own ngspice runs; "
+         "do not edit.", "",
+         "**Bench (the paper's, section 3):** every input driven by a `sky130_fd_sc_hd__inv_1` (fed by an ideal "
+         "20 ps edge), every output loaded by one `inv_1` (FO4: four). Drivers and loads sit on their own supply. "
+         "P = Vdd*Idd + sum Vin*Iin - Vout*Iout at the cell's pins. **Leakage**: mean static P over all 2^n input "
+         "vectors (each vector in the datasheets). **Esw**: mean of the cell's energy over all 2^n(2^n-1) ordered "
+         "transitions (12 for 2 inputs, 56 for 3, 2 for the inverters); beside it the same transitions' energy "
+         "delivered by every supply of the bench (drivers, loads, sources). **Delay**: per input the largest 50-50 "
+         "delay over the single-input transitions that switch an output; the cell's delay is the largest. "
+         f"**Ptot** = leakage + alpha*f*Esw with alpha = {ALPHA:g}, f = {F_CLK / 1e6:g} MHz (the paper's Table 1 "
+         "implies alpha*f = 400 MHz; at 65 nm its delays are 3-5x shorter). **PDP** = Ptot * delay.", "",
+         "**Netlists:** ours are the Magic extractions with parasitics (rc: device, coupling and wire "
+         "capacitance, wire resistance) of the drawn cells at the sizes the sweep chose "
+         "([sweeps](sweeps/README.md)); the kit's are its published SPICE netlists (no wiring parasitics). "
+         "Areas from the LEF views.", "",
+         "## Every gate beside the kit", ""]
+    for run in RUNS:
+        L += table(ours[run], kit[run], *run)
+    L += ["![measures](gates_measures.png)", "", "![power-delay](gates_power_delay.png)", "",
+          "## Savings against the kit cell of the same function, beside the paper's Table 1", "",
+          "Saving = (CMOS - SDPL) / CMOS: positive means the SDPL gate is better. The paper's numbers "
+          "(65 nm dual-Vt, its own minimum-PDP CMOS gate) are quoted for comparison only; they are not pass "
+          "marks. Ours: tt, inv_1 load, against the kit's hd cell of the same function (the kit cell "
+          "inverts an input internally where the function needs it, as the paper's CMOS gates do).", "",
+          "| SDPL gate | function | kit cell | area ours | delay ours / paper | leakage ours / paper "
+          "| Esw ours / paper | Ptot ours / paper |", "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        L.append(f"| {r['cell']} | {r['function']} | {r['peer']} | {r['area']:+.0f} % | "
+                 + " | ".join(f"{r['ours'][m]:+.0f} % / {r['paper'][m]:+.0f} %" for m in METRICS) + " |")
+    L += ["", "![savings](gates_savings.png)", "", "## Where SKY130 reverses the paper, and why", ""]
+    L += reversals(rows)
+    L += ["- **area**: the paper finds SDPL no larger than CMOS; here every SDPL gate is larger than its kit "
+          "peer: an lvt device may not share a diffusion with an hvt or standard-Vt one (lvtn.9: 0.74 um to "
+          "hvtp; lvtn.3a/3b), the lvt gates are 0.35 um or longer, and no standard-cell marker is drawn, so "
+          "every nfet is at least 0.42 um wide.", "",
+          "## Sizes", "",
+          f"Chosen by the sizing sweep (pre-layout CDL, tt, inv_1 load; {sweep['points']} points): "
+          "the minimum-PDP point of each gate's power-delay Pareto front. Per-gate fronts, CSV and plots: "
+          "[reports/sweeps/](sweeps/README.md).", ""]
+    L += ["| gate | default sizes (um) | description holds it | a faster drive on the front |", "|---|---|---|---|"]
+    for g, s in sweep["gates"].items():
+        fast = ", ".join(f"{k}={v:g}" for k, v in s["fast"].items()) if s["fast"] else "none (< 15 % faster)"
+        L.append(f"| {g} | {', '.join(f'{k}={v:g}' for k, v in s['default'].items())} | "
+                 f"{'yes' if holds_default(g, s) else 'NO'} | {fast} |")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m itsy_slice.characterize.compare", description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    kit = measure_kit(a.jobs)
+    bench.write_atomic(str(OUT / "gates.md"), report(kit))
+    print(f"wrote reports/gates.md and its plots in {time.time() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,204 @@
+"""Liberty and bench measures of our own row cells, from their Magic extraction with parasitics.
+
+    python -m itsy_slice.characterize.ourlib [--corners tt ss ff] [--jobs N]
+
+1. Every logic cell of the library (build/cells/<cell>/<cell>.gds, `make lib`) is
+   extracted with Magic (rc: devices, capacitances, resistor network).
+2. NLDM tables (nldm.py: ideal ramps, capacitor loads, 7x7 slew x load) at tt, ss, ff;
+   one JSON record per cell and corner goes to lib/itsy_sc/liberty/json/, and the
+   Liberty files lib/itsy_sc/liberty/itsy_sc__<corner>.lib are written from those
+   records only, so regenerating them from the committed JSON is cheap and exact.
+3. The paper's bench (measures.py: inv_1 drivers, inv_1 / FO4 load) on the same
+   extraction at tt, ss, ff (load inv) and tt (load fo4): every per-vector and
+   per-transition number to lib/itsy_sc/liberty/bench/itsy_sc__<corner>_<load>.json,
+   read by the datasheets and the comparison report.
+4. OpenSTA reads every Liberty file (any warning is an error).
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import bench
+from .liberty import library_full_name, regenerate, sta_check, write_liberty_file
+from .measures import measure_many
+from .nldm import characterize_many, load_result, result_path, save_result
+from .spec import CellSpec, CharacterizationError
+
+LIB = "itsy_sc"
+REPO = Path(__file__).resolve().parents[3]
+LIBERTY_DIR = REPO / "lib" / LIB / "liberty"
+JSON_DIR = LIBERTY_DIR / "json"
+BENCH_DIR = LIBERTY_DIR / "bench"
+WORK = REPO / "build" / "ourlib"
+CORNERS = ("tt", "ss", "ff")
+# bench runs: (corner, load); the Liberty corners with one inv_1 load, and FO4 at tt
+BENCH_RUNS = (("tt", "inv"), ("ss", "inv"), ("ff", "inv"), ("tt", "fo4"))
+
+
+def logic_cells():
+    """The descriptions of every cell with an output (CMOS and SDPL), library order."""
+    from ..library import descriptions
+    return [d for d in descriptions() if d.outputs]
+
+
+def logic_cell(name: str):
+    for d in logic_cells():
+        if d.name == name:
+            return d
+    raise CharacterizationError(f"no logic cell {name!r} in {LIB}; known: {[d.name for d in logic_cells()]}")
+
+
+def truth_table(desc) -> dict:
+    """{input vector: {output: bit}} from the cell's Verilog model, evaluated by iverilog."""
+    from ..views.verilog import evaluate_model
+    vectors = [dict(zip(desc.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(desc.inputs))]
+    table = {}
+    for v, o in zip(vectors, evaluate_model(desc, vectors)):
+        if any(o[k] not in (0, 1) for k in desc.outputs):
+            raise CharacterizationError(f"{desc.name}: the Verilog model gives {o} for {v}")
+        table[tuple(v[i] for i in desc.inputs)] = {k: int(o[k]) for k in desc.outputs}
+    return table
+
+
+def spec_for(desc, netlist: str | Path, table: dict | None = None, name: str | None = None) -> CellSpec:
+    return CellSpec(subckt=desc.name, netlists=[str(netlist)], inputs=list(desc.inputs),
+                    outputs=list(desc.outputs), function=table or truth_table(desc), name=name or desc.name)
+
+
+def extract(desc, workdir: Path = WORK / "extract") -> Path:
+    """Magic rc extraction (devices + parasitic C and R) of the built cell."""
+    from ..signoff import cell_gds
+    from ..verify import magic_extract
+    return magic_extract(cell_gds(desc.name), desc.name, workdir / desc.name, "rc")
+
+
+def _extract_job(name: str) -> tuple[str, str]:
+    return name, str(extract(logic_cell(name)))
+
+
+def extracted_specs(names: list[str], jobs: int, progress=print) -> dict[str, CellSpec]:
+    """Extract the cells in parallel; {cell: CellSpec on its rc netlist}."""
+    out, t0 = {}, time.time()
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(names)))) as pool:
+        futs = [pool.submit(_extract_job, n) for n in names]
+        for k, f in enumerate(as_completed(futs), 1):
+            name, path = f.result()
+            out[name] = spec_for(logic_cell(name), path)
+            progress(f"[{k}/{len(names)}] extracted {name} ({time.time() - t0:.1f} s elapsed)")
+    return out
+
+
+def cell_area(name: str) -> float:
+    """Area (um^2) from the SIZE line of the cell's regenerated LEF (falls back to the committed one)."""
+    from ..library import COMMITTED, VIEWS
+    for base in (VIEWS, COMMITTED):
+        lef = base / "cells" / name / f"{name}.lef"
+        if lef.exists():
+            for line in lef.read_text().splitlines():
+                tok = line.split()
+                if tok[:1] == ["SIZE"]:
+                    return round(float(tok[1]) * float(tok[3]), 4)
+    raise CharacterizationError(f"no LEF with a SIZE for {name}: build the library (make lib)")
+
+
+def lib_path(corner: str) -> Path:
+    return LIBERTY_DIR / f"{library_full_name(LIB, corner)}.lib"
+
+
+def json_paths(corner: str, names: list[str] | None = None) -> list[str]:
+    names = names or [d.name for d in logic_cells()]
+    return [result_path(str(JSON_DIR), n, corner) for n in names]
+
+
+def regenerate_liberty(corner: str) -> str:
+    """The Liberty text of `corner` from the committed JSON records (cheap, deterministic)."""
+    paths = json_paths(corner)
+    missing = [p for p in paths if not os.path.isfile(p)]
+    if missing:
+        raise CharacterizationError(f"measurement JSON missing for corner {corner}: {missing}")
+    return regenerate(paths, LIB, corner)
+
+
+def bench_path(corner: str, load: str) -> Path:
+    return BENCH_DIR / f"{LIB}__{corner}_{load}.json"
+
+
+def load_bench(corner: str, load: str = "inv") -> dict:
+    p = bench_path(corner, load)
+    if not p.exists():
+        raise CharacterizationError(f"{p} is missing: run python -m itsy_slice.characterize.ourlib")
+    return json.loads(p.read_text())
+
+
+def _stable(record: dict) -> dict:
+    """A JSON record without run-time facts (run time), so a re-run changes only what it measured."""
+    return {k: v for k, v in record.items() if k not in ("runtime_s",)}
+
+
+def characterize(corners=CORNERS, jobs: int = os.cpu_count() or 2, names: list[str] | None = None,
+                 bench_runs=BENCH_RUNS, progress=print) -> dict:
+    """Steps 1-4 of the module doc; returns timings (s)."""
+    t0 = time.time()
+    names = names or [d.name for d in logic_cells()]
+    specs = extracted_specs(names, jobs, progress)
+    t_ext = time.time() - t0
+    areas = {n: cell_area(n) for n in names}
+    nldm_work = WORK / "nldm"
+    res = characterize_many([specs[n] for n in names], list(corners), jobs, str(nldm_work), areas=areas,
+                            progress=progress)
+    t_nldm = time.time() - t0 - t_ext
+    for (name, corner), r in res.items():
+        save_result(_stable(r), result_path(str(JSON_DIR), name, corner))
+    for c in corners:
+        path = lib_path(c)
+        write_liberty_file(str(path), regenerate_liberty(c))
+        sta_check([str(path)], expect_cells=names, workdir=str(WORK / "sta"))
+        progress(f"wrote {path.relative_to(REPO)}; OpenSTA reads it without warnings")
+    t1 = time.time()
+    for corner, load in bench_runs:
+        if corner not in corners and corner != "tt":
+            continue
+        m = measure_many([specs[n] for n in names], [corner], jobs, load, str(WORK / "bench"), progress=progress)
+        out = bench_path(corner, load)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        data = {n: _stable(m[(n, corner)].to_dict()) for n in sorted(names)}
+        for n in data:
+            data[n]["area_um2"] = areas[n]
+        bench.write_atomic(str(out), json.dumps(data, indent=1, sort_keys=True) + "\n")
+        progress(f"wrote {out.relative_to(REPO)}")
+    times = {"extract_s": round(t_ext, 1), "nldm_s": round(t_nldm, 1), "bench_s": round(time.time() - t1, 1),
+             "total_s": round(time.time() - t0, 1), "cells": len(names), "corners": list(corners), "jobs": jobs}
+    bench.write_atomic(str(WORK / "timings.json"), json.dumps(times, indent=1) + "\n")
+    return times
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m itsy_slice.characterize.ourlib", description=__doc__.splitlines()[0])
+    ap.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--cells", nargs="+", default=None, help="only these cells (default: every logic cell)")
+    ap.add_argument("--check", action="store_true",
+                    help="do not measure: regenerate every Liberty file from the committed JSON, "
+                         "compare it with the committed file and run OpenSTA")
+    a = ap.parse_args(argv)
+    if a.check:
+        bad = 0
+        for c in a.corners:
+            same = regenerate_liberty(c) == lib_path(c).read_text()
+            sta_check([str(lib_path(c))], workdir=str(WORK / "sta"))
+            print(f"{lib_path(c).relative_to(REPO)}: regenerated {'equal' if same else 'DIFFERS'}; OpenSTA clean")
+            bad += not same
+        return bad
+    times = characterize(a.corners, a.jobs, a.cells)
+    print(f"timings: {times}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

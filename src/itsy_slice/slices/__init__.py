@@ -1,0 +1,1 @@
+"""Bit slices: description, sleep cells, drawing, sign-off and views."""

@@ -1,0 +1,92 @@
+"""The full-adder bit slice, as the user writes it.
+
+Logic (a, b, ci -> s, co):
+
+    p  = a ^ b                 xor2, static CMOS
+    s  = p ^ ci                xor2, static CMOS
+    u  = p & ci                SDPL AND (Fig. 1g): B = ci is source-connected
+    v  = !p & a                SDPL inhibit, Pull form (Fig. 1b): B = a is source-connected
+    n  = !(u | v)              nor2, static CMOS
+    co = !n                    inv, static CMOS   (co = p ? ci : a)
+
+SDPL wherever the source-input invariant allows it: the carry mux is the
+only part the SDPL family can build (the family has no XOR).  Its two
+source-connected inputs are ci, driven by the previous slice's CMOS co
+inverter (or, in the bottom slice, by the CMOS logic outside the macro),
+and a, a primary input declared CMOS-driven outside the macro.  The OR of
+the two SDPL outputs cannot itself be SDPL: each of u, v would then reach a
+source input; and co must be static CMOS because the next slice's SDPL AND
+takes it on its source.  So the OR is nor2 + inv.
+
+Sleep: one pfet_01v8_hvt header per slice (SLEEP = 1 cuts the virtual supply
+VVPWR from VPWR) and an nfet clamp on each output, which holds s and co at
+0 V while SLEEP = 1.  Taps and the met3 straps sit in the middle cell, so
+every diffusion is within the 15 um latch-up distance of a tap.
+
+Port positions (um, in the even slice; the odd slice is the same
+description with the carry ends exchanged, then placed mirrored (FS)):
+a, b enter on the left edge and s leaves on the right edge on met2;
+ci enters on the bottom edge at X_CI, co leaves on the top edge at X_CO, on
+met2; the odd slice takes ci on its (pre-mirror) top edge at X_CO and gives
+co on its (pre-mirror) bottom edge at X_CI, so co(i) meets ci(i+1) by
+abutment.  SLEEP, VPWR and VGND run the full pitch on met3 straps.
+"""
+from __future__ import annotations
+
+from ..cells import cmos, sdpl
+from . import sleep
+from .model import Gate, Port, SliceDesc
+
+NAME = "itsy_fa_slice"
+
+# sleep-cell sizes, chosen by the sweep (slices/sweep.py, reports/slice.md)
+HEADER_W, HEADER_FINGERS = 1.0, 2
+CLAMP_W = 0.42
+
+# positions (um)
+TAP_X = 11.96                        # left edge of the tap/strap cell
+X_CI, X_CO = 15.87, 16.79            # carry crossing points (bottom / top edge, even slice)
+Y_A, Y_B, Y_S = 1.02, 1.70, 1.36     # side pins (met2)
+
+
+def library_cell(name: str):
+    """A row cell of the library, at the size the library's sweep chose."""
+    cells = {d.name: d for d in cmos.cells() + sdpl.cells()}
+    if name not in cells:
+        raise KeyError(f"no row cell {name!r} in the library; cells: {sorted(cells)}")
+    return cells[name]
+
+
+def description() -> SliceDesc:
+    xor2, inv = library_cell("itsy_sc__xor2_1"), library_cell("itsy_sc__inv_1")
+    gates = (
+        Gate("xp", xor2, {"A": "a", "B": "b", "Y": "p"}),
+        Gate("vi", library_cell("itsy_sc__sdpl_inhibit_pull_1"), {"A": "p", "B": "a", "Y": "v"}),
+        Gate("ua", library_cell("itsy_sc__sdpl_and2_1"), {"A": "p", "B": "ci", "Y": "u"}),
+        Gate("tap", sleep.tapsleep_desc(), {"SLEEP": "SLEEP"}),
+        Gate("hdr", sleep.header(HEADER_W, HEADER_FINGERS), {"SLEEP": "SLEEP"}),
+        Gate("cco", sleep.clamp(CLAMP_W), {"SLEEP": "SLEEP", "Y": "co"}),
+        Gate("nr", library_cell("itsy_sc__nor2_1"), {"A": "u", "B": "v", "Y": "n"}),
+        Gate("ic", inv, {"A": "n", "Y": "co"}),
+        Gate("xs", xor2, {"A": "p", "B": "ci", "Y": "s"}),
+        Gate("cs", sleep.clamp(CLAMP_W), {"SLEEP": "SLEEP", "Y": "s"}),
+    )
+    straps = {n: round(TAP_X + x / 1000, 3) for n, x in sleep.STRAPS.items()}
+    ports = (
+        Port("a", "input", "met2", "left", Y_A),
+        Port("b", "input", "met2", "left", Y_B),
+        Port("ci", "input", "met2", "bottom", X_CI),
+        Port("SLEEP", "input", "met3", "strap", straps["SLEEP"]),
+        Port("VGND", "ground", "met3", "strap", straps["VGND"]),
+        Port("VPWR", "power", "met3", "strap", straps["KAPWR"]),
+        Port("VVPWR", "power", "met1", "rail", 2.72),
+        Port("s", "output", "met2", "right", Y_S),
+        Port("co", "output", "met2", "top", X_CO),
+    )
+    return SliceDesc(
+        NAME, gates, ports,
+        function={"s": "a ^ b ^ ci", "co": "(a & b) | (ci & (a ^ b))"},
+        odd_carry={"ci": ("top", X_CO), "co": ("bottom", X_CI)},
+        cmos_driven_inputs=("a", "b"),
+        notes=("SLEEP = 1: s = co = 0 V (nfet clamps); the header cuts VVPWR from VPWR",
+               "bit pitch 2.72 um = 8 x 0.34 um (one unithd row)"))
