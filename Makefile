@@ -3,9 +3,9 @@ PY     ?= python3
 JOBS   ?= $(shell nproc)
 PYTEST ?= $(PY) -m pytest
 
-.PHONY: all setup lib primitives reports test clean
+.PHONY: all setup lib slice primitives reports test clean
 
-all: setup lib primitives reports
+all: setup lib slice primitives reports
 
 # Python packages the project imports (gdstk, numpy, klayout, matplotlib,
 # liberty-parser, pytest).  The EDA tools (magic, netgen, klayout, ngspice,
@@ -20,6 +20,10 @@ setup:
 lib:
 	$(PY) -m itsy_slice.library --jobs $(JOBS) --update-committed
 
+# the full-adder bit slice and its sleep cells: GDS in build/slice, views to lib/itsy_slice
+slice: lib
+	$(PY) -m itsy_slice.slices --jobs $(JOBS) --update-committed
+
 primitives:
 	$(PY) -m itsy_slice.primitives.sweep build/primitives
 
@@ -30,6 +34,7 @@ reports: lib
 # are compared with it, not overwritten), then run every check in parallel
 test: setup
 	$(PY) -m itsy_slice.library --jobs $(JOBS) --no-pictures
+	$(PY) -m itsy_slice.slices --jobs $(JOBS)
 	$(PYTEST) -n $(JOBS) --dist loadgroup -q -p no:cacheprovider tests
 
 clean:

@@ -102,7 +102,9 @@ def test_row_without_taps_fails_dc():
 
 def test_committed_views_equal_regenerated():
     gen = sorted(p.relative_to(VIEWS) for p in VIEWS.rglob("*") if p.is_file())
-    com = sorted(p.relative_to(COMMITTED) for p in COMMITTED.rglob("*") if p.is_file())
+    # liberty/ holds the characterisation results (tests/test_ourlib.py checks those)
+    com = sorted(p.relative_to(COMMITTED) for p in COMMITTED.rglob("*")
+                 if p.is_file() and "liberty" not in p.relative_to(COMMITTED).parts)
     assert gen == com, f"file sets differ: only regenerated {set(gen) - set(com)}, only committed {set(com) - set(gen)}"
     differ = [str(p) for p in gen if not filecmp.cmp(VIEWS / p, COMMITTED / p, shallow=False)]
     assert not differ, f"committed views differ from the regenerated ones: {differ} (run make)"

@@ -24,10 +24,10 @@ NOTE_NFET = ("restoration pull-down is sky130_fd_pr__nfet_01v8 (standard Vt): SK
 WNL, WPL, LL = 0.42, 0.55, 0.35
 WNR, WPR, LR = 0.42, 0.42, 0.15
 # logic widths (WNL, WPL) of the gates whose minimum-PDP point differs from the shared ones
-# (inhibit_pull's minimum-PDP point, 0.65 / 0.84, does not fit the row: an lvt nfet wider
-# than 0.515 um or an lvt pfet wider than 0.675 um brings lvtn within reach of the flipped
-# rows above/below; it keeps the shared sizes until it is re-swept with fingers)
-LOGIC_W = {"and2": (0.42, 0.42), "or2": (0.42, 0.42), "orn3": (0.42, 0.42)}
+# (an lvt nfet wider than 0.515 um or an lvt pfet wider than 0.675 um brings lvtn within reach
+# of the flipped rows above/below, so the sweep stays within those: sweep.ROW_FIT)
+LOGIC_W = {"inhibit_pull": (0.5, 0.67), "and2": (0.42, 0.42), "or2": (0.42, 0.42),
+           "orn3": (0.42, 0.42), "orp3": (0.5, 0.67)}
 
 
 def _pins(inputs, sc):

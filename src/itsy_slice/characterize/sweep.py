@@ -50,23 +50,33 @@ SLOW_HOLD = 3
 
 # SDPL: one size per (role, polarity), the L of the lvt logic devices swept with the widths.
 SDPL_L = (0.35, 0.5, 0.75, 1.0)
-SDPL_LOGIC_W = ((0.42, 0.42), (0.42, 0.55), (0.65, 0.84))   # (WNL, WPL) um
+SDPL_LOGIC_W = ((0.42, 0.42), (0.42, 0.55), (0.5, 0.67))    # (WNL, WPL) um, all within ROW_FIT
 SDPL_RESTORE_W = ((0.42, 0.42), (0.65, 0.65))        # (WNR, WPR) um, L 0.15
 # CMOS: nfet_01v8 and pfet_01v8_hvt at L 0.15, W per finger (inv_2 keeps its 2 fingers).
 CMOS_WN = (0.42, 0.65, 0.8)
 # WP 1.12 um drew, but failed the kit's hvtp.3 and Magic's difftap.3 beside the tap cell: 1.0 is the
 # widest single-finger pfet the row takes (more fingers would change the cell's column plan)
 CMOS_WP = (0.42, 0.65, 0.84, 1.0)
+# Widest single-finger device of each size parameter that the 2.72 um row takes (um). lvt: a wider
+# nfet/pfet brings lvtn within reach of the flipped rows above and below (stacked-row DRC);
+# 0.65 / 0.84 um lvt logic devices drew but failed it. More fingers would change the column plan.
+ROW_FIT = {"WNL": 0.515, "WPL": 0.675, "WNR": 0.8, "WPR": 1.0, "WN": 0.8, "WP": 1.0}
 
 
 def grid(desc) -> list[dict]:
-    """The sweep points of a gate: dicts of size parameters (um)."""
+    """The sweep points of a gate: dicts of size parameters (um), each within ROW_FIT."""
     if desc.family == "sdpl":
-        return [{"LL": ll, "WNL": wn, "WPL": wp, "WNR": rn, "WPR": rp, "LR": 0.15}
-                for (wn, wp), (rn, rp), ll in itertools.product(SDPL_LOGIC_W, SDPL_RESTORE_W, SDPL_L)]
-    if desc.family == "cmos":
-        return [{"WN": wn, "WP": wp, "L": 0.15} for wn, wp in itertools.product(CMOS_WN, CMOS_WP)]
-    raise ValueError(f"{desc.name}: no sweep grid for family {desc.family!r}")
+        pts = [{"LL": ll, "WNL": wn, "WPL": wp, "WNR": rn, "WPR": rp, "LR": 0.15}
+               for (wn, wp), (rn, rp), ll in itertools.product(SDPL_LOGIC_W, SDPL_RESTORE_W, SDPL_L)]
+    elif desc.family == "cmos":
+        pts = [{"WN": wn, "WP": wp, "L": 0.15} for wn, wp in itertools.product(CMOS_WN, CMOS_WP)]
+    else:
+        raise ValueError(f"{desc.name}: no sweep grid for family {desc.family!r}")
+    for pt in pts:
+        bad = {k: v for k, v in pt.items() if k in ROW_FIT and v > ROW_FIT[k] + 1e-9}
+        if bad:
+            raise ValueError(f"{desc.name}: sweep point {pt} has {bad}, wider than the row takes {ROW_FIT}")
+    return pts
 
 
 def sizes_of(desc) -> dict:
@@ -121,6 +131,46 @@ def pareto(rows: list[dict]) -> list[dict]:
         (o["ptot_nw"] < r["ptot_nw"] or o["delay_ps"] < r["delay_ps"]) for o in rows)]
 
 
+CACHE = WORK / "cache"
+
+
+def _cache_key(spec) -> str:
+    """Same netlist text, pins, function, corner, load and bench timing: same measurement."""
+    import hashlib
+    h = hashlib.sha1()
+    for path in spec.netlists:
+        h.update(Path(path).read_bytes())
+    h.update(repr((spec.subckt, spec.inputs, spec.outputs, sorted(spec.table.items()), CORNER, LOAD,
+                   bench.Timing(), SLOW_HOLD, bench.CORNERS[CORNER])).encode())
+    return h.hexdigest()
+
+
+def measure_cached(specs, jobs: int, workdir: str, progress=print) -> dict:
+    """measure_slow_aware for the points not in build/sweep/cache; {(name, corner): CellMeasures}.
+
+    A re-run of the sweep with unchanged netlists (e.g. `make` again) measures nothing."""
+    from .measures import CellMeasures
+    CACHE.mkdir(parents=True, exist_ok=True)
+    res, todo = {}, []
+    for s in specs:
+        f = CACHE / f"{_cache_key(s)}.json"
+        if f.exists():
+            d = json.loads(f.read_text())
+            d["cell"] = s.name
+            res[(s.name, CORNER)] = CellMeasures(**d)
+        else:
+            todo.append(s)
+    if len(res):
+        progress(f"{len(res)} of {len(specs)} points from the cache (build/sweep/cache)")
+    if todo:
+        new = measure_slow_aware(todo, jobs, workdir, progress)
+        for s in todo:
+            m = new[(s.name, CORNER)]
+            bench.write_atomic(str(CACHE / f"{_cache_key(s)}.json"), json.dumps(m.to_dict()))
+        res.update(new)
+    return res
+
+
 def measure_slow_aware(specs, jobs: int, workdir: str, progress=print) -> dict:
     """measure_many on the bench; points too slow to settle within the hold are re-run with
     a hold SLOW_HOLD times longer (long-L stacks), so every grid point gets measured."""
@@ -156,7 +206,7 @@ def sweep(descs=None, jobs: int = os.cpu_count() or 2, progress=print) -> dict:
             points[name] = (d, k, pt)
     progress(f"sweep: {len(specs)} points of {len(descs)} gates at {CORNER}, load {LOAD}, {jobs} jobs")
     t0 = time.time()
-    res = measure_slow_aware(specs, jobs, str(WORK / "runs"), progress)
+    res = measure_cached(specs, jobs, str(WORK / "runs"), progress)
     summary = {"alpha": ALPHA, "f_clk_hz": F_CLK, "corner": CORNER, "load": LOAD, "diff_ext_um": DIFF_EXT,
                "points": len(specs), "seconds": round(time.time() - t0, 1), "gates": {}}
     OUT.mkdir(parents=True, exist_ok=True)
@@ -308,8 +358,9 @@ def write_readme() -> Path:
          + " at L 0.15: 24 points. CMOS gates (nfet_01v8, pfet_01v8_hvt, L 0.15, W per finger; inv_2 keeps "
          "its two fingers): WN in " + ", ".join(f"{x:g}" for x in CMOS_WN) + ", WP in "
          + ", ".join(f"{x:g}" for x in CMOS_WP) + ": 12 points. Widths stay within one finger of the "
-         "2.72 um row: n strip <= 0.8 um; p strip <= 1.0 um (1.12 um drew but failed hvtp.3 / difftap.3 "
-         "beside the tap cell).", "",
+         "2.72 um row (ROW_FIT): standard-Vt nfet <= 0.8 um, hvt pfet <= 1.0 um (1.12 um drew but failed "
+         "hvtp.3 / difftap.3 beside the tap cell), lvt nfet <= 0.515 um and lvt pfet <= 0.675 um (wider "
+         "ones bring lvtn within reach of the flipped rows above and below).", "",
          f"{summary['points']} points in {summary['seconds']:.0f} s.", "",
          "| gate | default (min PDP) | delay ps | Pleak nW | Esw fJ | Ptot nW | PDP aJ | front points "
          "| faster drive | description holds the default |", "|---|---|---|---|---|---|---|---|---|---|"]

@@ -246,6 +246,7 @@ class Maze3:
             extra = hist[L][sl] + (pres * soft[L][sl] if soft is not None else 0)
             cost[k] += (3 * extra).astype(np.int64)
         vias = []
+        via_ok = []
         for v in range(len(self.vias)):
             ok = (~via[v][sl] | (tr[v] & tr[v + 1])) & free[v] & free[v + 1]
             ok &= ~cut[v][sl] | (tr[v] & tr[v + 1])
@@ -254,26 +255,31 @@ class Maze3:
             extra = hist[CUTS[v]][sl] + (pres * soft[CUTS[v]][sl] if soft is not None else 0)
             vc += (10 * extra).astype(np.int64)
             vias.append(np.where(ok, vc, -1).ravel().tolist())
+            via_ok.append(ok)
+        # heuristic: distance to the goal on a coarse grid that sees the hard
+        # obstacles (a block is open if any of its points is); where the coarse
+        # grid cannot reach the goal, no fine path can either, so those states
+        # are never expanded, and a net with no path fails at once
+        hc = coarse_distance(free, via_ok, go, COARSE, costs["via"] // COARSE)
+        if not np.isfinite(hc[tr]).any():
+            return None
+        HL = np.where(np.isfinite(hc), 2.0 * hc, -1.0).ravel().tolist()
         FREE = free.ravel().tolist()
         COST = cost.ravel().tolist()
         GOAL = (go & ~tr).ravel().tolist()
         plane = w * h
-        # heuristic: exact L1 distance to the nearest goal point, obstacles ignored
-        # (a box heuristic is flat between far-apart goals and floods the search)
-        HL = (2.0 * l1_distance(go.any(axis=0))).ravel().tolist()
         bend = costs["bend"]
-
-        def hfun(i, j):
-            return HL[i * h + j]
 
         openq = []
         best = {}
         prev = {}
         for L, i, j in np.argwhere(tr):
             idx = (int(L) * w + int(i)) * h + int(j)
+            if HL[idx] < 0:
+                continue
             st = idx * 3 + 2
             best[st] = 0
-            heapq.heappush(openq, (hfun(int(i), int(j)), 0, st))
+            heapq.heappush(openq, (HL[idx], 0, st))
         push, pop = heapq.heappush, heapq.heappop
         while openq:
             f, c, st = pop(openq)
@@ -298,13 +304,13 @@ class Maze3:
             i, j = divmod(rem, h)
             for k, a, b, nidx in ((0, i + 1, j, idx + h), (0, i - 1, j, idx - h),
                                   (1, i, j + 1, idx + 1), (1, i, j - 1, idx - 1)):
-                if 0 <= a < w and 0 <= b < h and FREE[nidx]:
+                if 0 <= a < w and 0 <= b < h and FREE[nidx] and HL[nidx] >= 0:
                     nc = c + COST[nidx] + (bend if d != 2 and d != k else 0)
                     ns = nidx * 3 + k
                     if nc < best.get(ns, 1 << 60):
                         best[ns] = nc
                         prev[ns] = st
-                        push(openq, (nc + hfun(a, b), nc, ns))
+                        push(openq, (nc + HL[nidx], nc, ns))
             for v, up in ((L, True), (L - 1, False)):
                 if v < 0 or v >= len(self.vias):
                     continue
@@ -312,12 +318,14 @@ class Maze3:
                 if vc < 0:
                     continue
                 nidx = idx + plane if up else idx - plane
+                if HL[nidx] < 0:
+                    continue
                 nc = c + vc
                 ns = nidx * 3 + 2
                 if nc < best.get(ns, 1 << 60):
                     best[ns] = nc
                     prev[ns] = st
-                    push(openq, (nc + hfun(i, j), nc, ns))
+                    push(openq, (nc + HL[nidx], nc, ns))
         return None
 
     def _rects(self, path) -> list[Rect]:
@@ -468,6 +476,54 @@ class Maze3:
                          f" still unrouted after {max_iter} passes")
         err.routes = routes
         raise err
+
+
+COARSE = 8          # grid points per coarse block of the heuristic (80 nm)
+
+
+def coarse_distance(free: np.ndarray, via_ok: list[np.ndarray], goal: np.ndarray, k: int,
+                    via_steps: int) -> np.ndarray:
+    """Fine-grid lower bound (in steps) of the distance to `goal`, from a
+    Dijkstra on blocks of k x k points: a block is open on a layer if any of
+    its points is, a via may change layer in a block if it may at any of its
+    points.  inf where the goal cannot be reached.  Shapes (layers, w, h)."""
+    nl, w, h = free.shape
+    W2, H2 = -(-w // k), -(-h // k)
+
+    def blocks(a):
+        p = np.zeros(a.shape[:-2] + (W2 * k, H2 * k), bool)
+        p[..., :w, :h] = a
+        return p.reshape(a.shape[:-2] + (W2, k, H2, k)).any(axis=(-3, -1))
+
+    cf = blocks(free)
+    cv = [blocks(v) for v in via_ok]
+    cg = blocks(goal)
+    dist = np.full((nl, W2, H2), np.inf)
+    heap = []
+    for L, I, J in np.argwhere(cg & cf):
+        dist[L, I, J] = 0
+        heap.append((0, int(L), int(I), int(J)))
+    heapq.heapify(heap)
+    CF = cf.tolist()
+    CV = [v.tolist() for v in cv]
+    D = dist.tolist()
+    while heap:
+        d, L, I, J = heapq.heappop(heap)
+        if d > D[L][I][J]:
+            continue
+        nb = [(L, I + 1, J, 1), (L, I - 1, J, 1), (L, I, J + 1, 1), (L, I, J - 1, 1)]
+        if L > 0 and CV[L - 1][I][J]:
+            nb.append((L - 1, I, J, via_steps))
+        if L < nl - 1 and CV[L][I][J]:
+            nb.append((L + 1, I, J, via_steps))
+        for L2, I2, J2, c in nb:
+            if 0 <= I2 < W2 and 0 <= J2 < H2 and CF[L2][I2][J2] and d + c < D[L2][I2][J2]:
+                D[L2][I2][J2] = d + c
+                heapq.heappush(heap, (d + c, L2, I2, J2))
+    dist = np.array(D)
+    # one block less than the block distance, in fine steps: a lower bound
+    fine = np.maximum(dist - 1, 0) * k
+    return np.repeat(np.repeat(fine, k, axis=1), k, axis=2)[:, :w, :h]
 
 
 def l1_distance(goal: np.ndarray) -> np.ndarray:

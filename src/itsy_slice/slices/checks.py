@@ -221,11 +221,12 @@ def check_stack(gds: Path, top: str, desc: SliceDesc, n: int) -> list[str]:
     return errs
 
 
-def check_taps(gds: Path, cell: str) -> list[str]:
-    """Own taps: n-taps on VPWR (not VVPWR), p-taps on VGND."""
+def check_taps(gds: Path, cell: str, supply: str = "VPWR", switched: str = "VVPWR") -> list[str]:
+    """Own taps: n-taps on the true supply (not the switched one), p-taps on VGND.
+    (The standalone tap/strap cell names them KAPWR and VPWR, kit lpflow style.)"""
     conn = Conn(gds, cell)
     errs = []
-    for kind, region, want in (("n-tap", conn.ntap, "VPWR"), ("p-tap", conn.ptap, "VGND")):
+    for kind, region, want in (("n-tap", conn.ntap, supply), ("p-tap", conn.ptap, "VGND")):
         polys = list(region.dup().merged().each())
         if not polys:
             errs.append(f"{cell}: no {kind} of its own (every slice carries its own well taps)")
@@ -238,7 +239,7 @@ def check_taps(gds: Path, cell: str) -> list[str]:
             if want not in names:
                 errs.append(f"{cell}: {kind} at {where} is not on {want} (its net: "
                             f"{sorted(names) or 'unlabelled'})")
-            if kind == "n-tap" and "VVPWR" in names:
-                errs.append(f"{cell}: n-tap at {where} is on the switched supply VVPWR: the nwell "
-                            f"must stay on the true VPWR")
+            if kind == "n-tap" and switched in names:
+                errs.append(f"{cell}: n-tap at {where} is on the switched supply {switched}: the "
+                            f"nwell must stay on the true supply {supply}")
     return errs

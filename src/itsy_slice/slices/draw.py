@@ -203,11 +203,11 @@ def draw_slice(desc: SliceDesc, variant: str = "even", tech: Tech | None = None,
     for p in desc.ports:
         if p.name in groups and len(groups[p.name]) < 2 and p.edge not in ("strap", "rail"):
             raise SliceError(f"{desc.name}: port {p.name} reaches no gate pin")
-    # short nets first: they have the fewest ways round an obstacle
+    # long nets first: they cross the most cells, short ones find a way round them
     def span(n):
         rs = [rc for g in nets[n] for rc in g]
         return max(r.x1 for r in rs) - min(r.x0 for r in rs)
-    order = sorted(nets, key=lambda n: (span(n), n))
+    order = sorted(nets, key=lambda n: (-span(n), n))
     log(f"{cell_name(desc, variant)}: {len(desc.gates)} gates placed, {W / 1000:.2f} x "
         f"{H / 1000:.2f} um; routing {len(nets)} nets")
     try:

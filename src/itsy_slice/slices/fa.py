@@ -19,8 +19,13 @@ source input; and co must be static CMOS because the next slice's SDPL AND
 takes it on its source.  So the OR is nor2 + inv.
 
 Sleep: one pfet_01v8_hvt header per slice (SLEEP = 1 cuts the virtual supply
-VVPWR from VPWR) and an nfet clamp on each output, which holds s and co at
-0 V while SLEEP = 1.  Taps and the met3 straps sit in the middle cell, so
+VVPWR from VPWR, and the header cell's discharge nfet takes VVPWR to 0 V) and
+an nfet clamp on each output, which holds s and co at 0 V while SLEEP = 1.
+A third clamp holds p at 0 V: a stays driven from the always-on side during
+sleep and reaches the inhibit gate's source, whose lvt pull-down has p on its
+gate; with p left floating (the powered-down xor2 pulls it nowhere when
+a = 1, b = 0) that lvt nfet conducted about 20 nW from a to VGND in the
+extraction at tt, more than the slice leaks awake in that vector.  Taps and the met3 straps sit in the middle cell, so
 every diffusion is within the 15 um latch-up distance of a tap.
 
 Port positions (um, in the even slice; the odd slice is the same
@@ -70,6 +75,7 @@ def description() -> SliceDesc:
         Gate("ic", inv, {"A": "n", "Y": "co"}),
         Gate("xs", xor2, {"A": "p", "B": "ci", "Y": "s"}),
         Gate("cs", sleep.clamp(CLAMP_W), {"SLEEP": "SLEEP", "Y": "s"}),
+        Gate("cp", sleep.clamp(CLAMP_W), {"SLEEP": "SLEEP", "Y": "p"}),
     )
     straps = {n: round(TAP_X + x / 1000, 3) for n, x in sleep.STRAPS.items()}
     ports = (

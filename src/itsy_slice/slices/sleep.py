@@ -5,7 +5,13 @@ transistor at the output), adapted to a single pfet header:
 
 - ``header``: pfet_01v8_hvt between the always-on supply and the row's
   met1 VPWR rail, gate SLEEP.  In the slice that rail is the virtual supply
-  VVPWR of all the slice's logic.  Pin names follow the kit's lpflow cells:
+  VVPWR of all the slice's logic.  The same cell holds an nfet_01v8 that
+  discharges the switched rail while SLEEP = 1 (it stands on the n strip the
+  header leaves empty, so it costs no area).  Without it the rail floats at
+  about 0.4 V in sleep, and the SDPL gates' source-connected inputs, driven
+  from the always-on side, leak through lvt nfets whose gates sit at that
+  level: 36 nA from ci alone in one vector at tt (schematic), more than the
+  slice leaks awake.  With the rail at 0 V every lvt gate is fully off.  Pin names follow the kit's lpflow cells:
   KAPWR is the always-on (keep-alive) supply, VPWR the rail the cell drives.
   Its body is the nwell, which stays on the always-on supply: a header whose
   body followed the switched rail would forward-bias its own source junction
@@ -58,14 +64,17 @@ class SleepDesc(CellDesc):
         return list(self.order) if self.order else super().port_order()
 
 
-def header(w: float = 1.0, fingers: int = 2, l: float = 0.15) -> SleepDesc:
-    """pfet_01v8_hvt header, `fingers` x `w` um; drain = the row's VPWR rail."""
+def header(w: float = 1.0, fingers: int = 2, l: float = 0.15, wd: float = 0.42) -> SleepDesc:
+    """pfet_01v8_hvt header, `fingers` x `w` um, drain = the row's VPWR rail;
+    and, in the same first column on the empty n strip, an nfet_01v8 (`wd`)
+    that discharges that rail while SLEEP = 1 (see the module text)."""
     fets = (Fet("MH", HEADER_DEVICE, w, l, d="VPWR", g="SLEEP", s="KAPWR", fingers=fingers,
-                role="header"),)
+                role="header"),
+            Fet("MD", CLAMP_DEVICE, wd, 0.15, d="VPWR", g="SLEEP", s="VGND", role="clamp"))
     pins = (Pin("SLEEP", "input"), Pin("KAPWR", "power")) + ROW_RAILS
     wt = f"{w * fingers:.2f}".rstrip("0").rstrip(".").replace(".", "p")
     return SleepDesc(f"{LIB}__sleephdr_{wt}", "sleep", pins, fets, {},
-                     columns=((None, "MH"),) * fingers,
+                     columns=(("MD", "MH"),) + ((None, "MH"),) * (fingers - 1),
                      notes=("KAPWR: always-on supply (kit lpflow naming); VPWR: the switched rail "
                             "this header drives; VPB must sit on KAPWR",),
                      order=("SLEEP", "KAPWR", "VGND", "VNB", "VPB", "VPWR"))

@@ -6,24 +6,46 @@ Bench: the paper's (kit inv_1 drivers, one inv_1 load), tt (1.80 V, 25 C), every
 
 Power: Ptot = Pleak + alpha*f*Esw, alpha = 0.1, f = 200 MHz. Delay: the largest single-input 50-50 delay. PDP = Ptot * delay (aJ). Front: points no other point beats in both Ptot and delay. Default size: the front's minimum PDP; a faster drive is offered when the front's fastest point is at least 15% faster.
 
-Grid (um): SDPL gates: L of the lvt logic devices in 0.35, 0.5, 0.75, 1; logic (WNL, WPL) in (0.42, 0.42), (0.42, 0.55), (0.65, 0.84); restoration (WNR, WPR) in (0.42, 0.42), (0.65, 0.65) at L 0.15: 24 points. CMOS gates (nfet_01v8, pfet_01v8_hvt, L 0.15, W per finger; inv_2 keeps its two fingers): WN in 0.42, 0.65, 0.8, WP in 0.42, 0.65, 0.84, 1: 12 points. Widths stay within one finger of the 2.72 um row: n strip <= 0.8 um; p strip <= 1.0 um (1.12 um drew but failed hvtp.3 / difftap.3 beside the tap cell).
+Grid (um): SDPL gates: L of the lvt logic devices in 0.35, 0.5, 0.75, 1; logic (WNL, WPL) in (0.42, 0.42), (0.42, 0.55), (0.5, 0.67); restoration (WNR, WPR) in (0.42, 0.42), (0.65, 0.65) at L 0.15: 24 points. CMOS gates (nfet_01v8, pfet_01v8_hvt, L 0.15, W per finger; inv_2 keeps its two fingers): WN in 0.42, 0.65, 0.8, WP in 0.42, 0.65, 0.84, 1: 12 points. Widths stay within one finger of the 2.72 um row (ROW_FIT): standard-Vt nfet <= 0.8 um, hvt pfet <= 1.0 um (1.12 um drew but failed hvtp.3 / difftap.3 beside the tap cell), lvt nfet <= 0.515 um and lvt pfet <= 0.675 um (wider ones bring lvtn within reach of the flipped rows above and below).
 
-300 points in 589 s.
+300 points in 625 s.
 
 | gate | default (min PDP) | delay ps | Pleak nW | Esw fJ | Ptot nW | PDP aJ | front points | faster drive | description holds the default |
 |---|---|---|---|---|---|---|---|---|---|
-| [itsy_sc__inv_1](itsy_sc__inv_1.csv) ([plot](itsy_sc__inv_1.png)) | WN=0.42, L=0.15, WP=1 | 31.2 | 0.001 | 5.54 | 110.9 | 3.45 | 4 | none | NO |
+| [itsy_sc__inv_1](itsy_sc__inv_1.csv) ([plot](itsy_sc__inv_1.png)) | WN=0.42, L=0.15, WP=1 | 31.2 | 0.001 | 5.54 | 110.9 | 3.45 | 4 | none | yes |
 | [itsy_sc__inv_2](itsy_sc__inv_2.csv) ([plot](itsy_sc__inv_2.png)) | WN=0.42, L=0.15, WP=0.84 | 28.7 | 0.003 | 7.14 | 142.8 | 4.10 | 4 | none | yes |
 | [itsy_sc__nand2_1](itsy_sc__nand2_1.csv) ([plot](itsy_sc__nand2_1.png)) | WN=0.42, L=0.15, WP=0.84 | 47.8 | 0.001 | 3.68 | 73.5 | 3.52 | 3 | none | yes |
-| [itsy_sc__nor2_1](itsy_sc__nor2_1.csv) ([plot](itsy_sc__nor2_1.png)) | WN=0.42, L=0.15, WP=1 | 79.0 | 0.001 | 4.03 | 80.6 | 6.36 | 4 | none | NO |
+| [itsy_sc__nor2_1](itsy_sc__nor2_1.csv) ([plot](itsy_sc__nor2_1.png)) | WN=0.42, L=0.15, WP=1 | 79.0 | 0.001 | 4.03 | 80.6 | 6.36 | 4 | none | yes |
 | [itsy_sc__xor2_1](itsy_sc__xor2_1.csv) ([plot](itsy_sc__xor2_1.png)) | WN=0.42, L=0.15, WP=0.84 | 129.5 | 0.002 | 8.70 | 174.0 | 22.52 | 4 | none | yes |
 | [itsy_sc__sdpl_inhibit_tg_1](itsy_sc__sdpl_inhibit_tg_1.csv) ([plot](itsy_sc__sdpl_inhibit_tg_1.png)) | WPL=0.55, LL=0.35, WNL=0.42, WNR=0.42, LR=0.15, WPR=0.42 | 65.0 | 1.035 | 3.78 | 76.6 | 4.98 | 3 | none | yes |
-| [itsy_sc__sdpl_inhibit_pull_1](itsy_sc__sdpl_inhibit_pull_1.csv) ([plot](itsy_sc__sdpl_inhibit_pull_1.png)) | WPL=0.84, LL=0.35, WNL=0.65, WNR=0.42, LR=0.15, WPR=0.42 | 72.0 | 1.256 | 4.49 | 91.1 | 6.56 | 3 | none | yes |
+| [itsy_sc__sdpl_inhibit_pull_1](itsy_sc__sdpl_inhibit_pull_1.csv) ([plot](itsy_sc__sdpl_inhibit_pull_1.png)) | WPL=0.67, LL=0.35, WNL=0.5, WNR=0.42, LR=0.15, WPR=0.42 | 73.7 | 1.138 | 4.34 | 88.0 | 6.48 | 3 | none | NO |
 | [itsy_sc__sdpl_dual_tg_1](itsy_sc__sdpl_dual_tg_1.csv) ([plot](itsy_sc__sdpl_dual_tg_1.png)) | WNL=0.42, LL=0.35, WPL=0.55, WPR=0.42, LR=0.15, WNR=0.42 | 51.6 | 1.036 | 4.05 | 82.0 | 4.23 | 3 | none | yes |
 | [itsy_sc__sdpl_dual_pull_1](itsy_sc__sdpl_dual_pull_1.csv) ([plot](itsy_sc__sdpl_dual_pull_1.png)) | WNL=0.42, LL=0.35, WPL=0.55, WPR=0.42, LR=0.15, WNR=0.42 | 50.6 | 1.036 | 4.25 | 85.9 | 4.35 | 3 | none | yes |
-| [itsy_sc__sdpl_and2_1](itsy_sc__sdpl_and2_1.csv) ([plot](itsy_sc__sdpl_and2_1.png)) | WNL=0.42, LL=0.35, WPL=0.42, WNR=0.42, LR=0.15 | 104.8 | 4.197 | 5.82 | 120.6 | 12.64 | 5 | none | NO |
-| [itsy_sc__sdpl_or2_1](itsy_sc__sdpl_or2_1.csv) ([plot](itsy_sc__sdpl_or2_1.png)) | WNL=0.42, LL=0.35, WPL=0.42, WPR=0.42, LR=0.15 | 104.9 | 4.198 | 6.40 | 132.1 | 13.86 | 3 | none | NO |
+| [itsy_sc__sdpl_and2_1](itsy_sc__sdpl_and2_1.csv) ([plot](itsy_sc__sdpl_and2_1.png)) | WNL=0.42, LL=0.35, WPL=0.42, WNR=0.42, LR=0.15 | 104.8 | 4.197 | 5.82 | 120.6 | 12.64 | 6 | none | yes |
+| [itsy_sc__sdpl_or2_1](itsy_sc__sdpl_or2_1.csv) ([plot](itsy_sc__sdpl_or2_1.png)) | WNL=0.42, LL=0.35, WPL=0.42, WPR=0.42, LR=0.15 | 104.9 | 4.198 | 6.40 | 132.1 | 13.86 | 3 | none | yes |
 | [itsy_sc__sdpl_andn3_1](itsy_sc__sdpl_andn3_1.csv) ([plot](itsy_sc__sdpl_andn3_1.png)) | WPL=0.55, LL=0.35, WNL=0.42, WNR=0.42, LR=0.15, WPR=0.42 | 157.3 | 0.997 | 3.63 | 73.7 | 11.59 | 3 | none | yes |
-| [itsy_sc__sdpl_orn3_1](itsy_sc__sdpl_orn3_1.csv) ([plot](itsy_sc__sdpl_orn3_1.png)) | WNL=0.42, LL=0.35, WPL=0.42, WPR=0.42, LR=0.15, WNR=0.42 | 82.7 | 1.402 | 3.37 | 68.8 | 5.69 | 2 | none | NO |
-| [itsy_sc__sdpl_andp3_1](itsy_sc__sdpl_andp3_1.csv) ([plot](itsy_sc__sdpl_andp3_1.png)) | WPL=0.55, LL=0.35, WNL=0.42, WNR=0.42, LR=0.15, WPR=0.42 | 108.3 | 1.034 | 4.82 | 97.4 | 10.56 | 2 | none | yes |
-| [itsy_sc__sdpl_orp3_1](itsy_sc__sdpl_orp3_1.csv) ([plot](itsy_sc__sdpl_orp3_1.png)) | WNL=0.42, LL=0.35, WPL=0.55, WPR=0.42, LR=0.15, WNR=0.42 | 118.0 | 0.999 | 4.97 | 100.5 | 11.85 | 3 | none | yes |
+| [itsy_sc__sdpl_orn3_1](itsy_sc__sdpl_orn3_1.csv) ([plot](itsy_sc__sdpl_orn3_1.png)) | WNL=0.42, LL=0.35, WPL=0.42, WPR=0.42, LR=0.15, WNR=0.42 | 82.7 | 1.402 | 3.37 | 68.8 | 5.69 | 2 | none | yes |
+| [itsy_sc__sdpl_andp3_1](itsy_sc__sdpl_andp3_1.csv) ([plot](itsy_sc__sdpl_andp3_1.png)) | WPL=0.55, LL=0.35, WNL=0.42, WNR=0.42, LR=0.15, WPR=0.42 | 108.3 | 1.034 | 4.82 | 97.4 | 10.56 | 3 | none | yes |
+| [itsy_sc__sdpl_orp3_1](itsy_sc__sdpl_orp3_1.csv) ([plot](itsy_sc__sdpl_orp3_1.png)) | WNL=0.5, LL=0.35, WPL=0.67, WPR=0.42, LR=0.15, WNR=0.42 | 109.3 | 1.105 | 5.25 | 106.2 | 11.61 | 3 | none | NO |
+
+## The description's sizes on the extraction
+
+Same bench, tt, inv_1 load: the pre-layout CDL (as in the sweep) against the Magic rc extraction of the drawn cell.
+
+| gate | delay ps CDL / extracted | Esw fJ CDL / extracted | Pleak nW CDL / extracted |
+|---|---|---|---|
+| itsy_sc__inv_1 | 31.2 / 39.7 | 5.54 / 6.69 | 0.001 / 0.001 |
+| itsy_sc__inv_2 | 28.7 / 42.0 | 7.14 / 9.76 | 0.003 / 0.003 |
+| itsy_sc__nand2_1 | 47.8 / 62.6 | 3.68 / 4.67 | 0.001 / 0.001 |
+| itsy_sc__nor2_1 | 79.0 / 99.6 | 4.03 / 5.02 | 0.001 / 0.001 |
+| itsy_sc__xor2_1 | 129.5 / 181.4 | 8.70 / 11.39 | 0.002 / 0.002 |
+| itsy_sc__sdpl_inhibit_tg_1 | 65.0 / 97.6 | 3.78 / 5.34 | 1.035 / 1.035 |
+| itsy_sc__sdpl_inhibit_pull_1 | 77.1 / 108.8 | 4.26 / 5.52 | 1.035 / 1.035 |
+| itsy_sc__sdpl_dual_tg_1 | 51.6 / 73.1 | 4.05 / 5.75 | 1.036 / 1.036 |
+| itsy_sc__sdpl_dual_pull_1 | 50.6 / 70.4 | 4.25 / 5.90 | 1.036 / 1.036 |
+| itsy_sc__sdpl_and2_1 | 104.8 / 141.8 | 5.82 / 7.24 | 4.197 / 4.196 |
+| itsy_sc__sdpl_or2_1 | 104.9 / 148.0 | 6.39 / 8.06 | 4.198 / 4.198 |
+| itsy_sc__sdpl_andn3_1 | 157.3 / 198.9 | 3.63 / 4.39 | 0.997 / 0.997 |
+| itsy_sc__sdpl_orn3_1 | 82.7 / 113.8 | 3.37 / 4.59 | 1.402 / 1.401 |
+| itsy_sc__sdpl_andp3_1 | 108.3 / 138.6 | 4.82 / 6.28 | 1.035 / 1.034 |
+| itsy_sc__sdpl_orp3_1 | 118.0 / 170.7 | 4.97 / 6.91 | 0.999 / 0.999 |
