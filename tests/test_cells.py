@@ -57,9 +57,9 @@ def test_lvs(name):
 
 @pytest.mark.parametrize("name", LOGIC)
 def test_pin_access(name):
-    """A block router can land a via on every signal pin (found missing by
-    the first OpenROAD block: DRT-0073)."""
-    _ok([so.pin_access(name)])
+    """OpenROAD's detailed router finds an access point on every signal pin
+    (found missing by the first OpenROAD block: DRT-0073)."""
+    _ok([so.pin_access(LOGIC)[name]])
 
 
 @pytest.mark.parametrize("name", LOGIC)

@@ -8,6 +8,7 @@
 #   SDC         constraints                                 OUT      output folder
 #   THREADS     detailed-route / placement threads (default 2)
 #   UTIL        core utilisation % (default 35)
+#   HVTP_TOP_MASTERS  masters whose hvtp band reaches the top edge (vt_corners.tcl)
 #   TAP_DIST    tapcell distance um (default 14, as the kit)
 # writes OUT/TOP.{def,odb,v (no taps/fillers),pwr.v (all cells, supplies),spef}; prints PNR_DRT_VIOLATIONS n, PNR_AREA ...
 # exit code = number of errors (0 on success)
@@ -43,7 +44,7 @@ read_sdc $::env(SDC)
 
 # --- floorplan: unithd rows; core margin leaves room for the IO pins and the ring-free PDN
 initialize_floorplan -site unithd -utilization $util -aspect_ratio 1 -core_space 5.44
-source [file join [file dirname [info script]] tracks.tcl]
+source $platform/make_tracks.tcl
 
 # --- our tap cell as the well tap (no endcaps: the tap cell carries both wells' ties)
 tapcell -distance $tapdist -tapcell_master itsy_sc__tap_1
@@ -68,6 +69,16 @@ global_placement -density 0.6
 detailed_placement
 if {[catch {check_placement -verbose} msg]} {
     puts "PNR_ERROR: check_placement: $msg"
+    incr errors
+}
+# hvtp corners across the shared VPWR edges (see vt_corners.tcl)
+source [file join [file dirname [info script]] vt_corners.tcl]
+if {[vt_corners_fix [env_or HVTP_TOP_MASTERS ""]] != 0} {
+    puts "PNR_ERROR: hvtp corners left across VPWR row edges (PNR_VT_CORNERS)"
+    incr errors
+}
+if {[catch {check_placement -verbose} msg]} {
+    puts "PNR_ERROR: check_placement after the hvtp-corner moves: $msg"
     incr errors
 }
 # our fill cells fill every gap (1 and 2 sites)

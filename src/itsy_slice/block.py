@@ -19,7 +19,8 @@ Block (flows/block/itsy_block.v): the repaired rca beside flows/block/sampler.v,
 which uses every other row cell; flattened by Yosys, checked by the invariant
 checker with the primary inputs declared CMOS-driven, placed and routed by
 flows/block/pnr.tcl on unithd with the kit tech LEF (our tap cell as well tap,
-our fill cells as fillers), merged with KLayout def2stream as ORFS does, then
+our fill cells as fillers; hvtp corners across flipped rows kept out by
+flows/block/vt_corners.tcl), merged with KLayout def2stream as ORFS does, then
 Magic DRC (full) and both kit KLayout decks, flat Magic extraction + netgen LVS
 against OpenROAD's powered netlist (our CDL + kit spice), a planted LVS fault,
 and OpenSTA at tt and ss on the routed netlist with OpenRCX parasitics.
@@ -394,14 +395,76 @@ def pnr_dir() -> Path:
     return BUILD / "pnr"
 
 
+HVTP = (78, 44)
+ROW_HEIGHT_NM = 2720
+VT_REACH_NM = 380      # hvtp.2: hvtp this close to the top edge meets the row above
+
+
+def _lef_widths(lefs) -> dict:
+    """{macro: width nm} from the LEF SIZE outlines (klayout.db LEF reader)."""
+    import klayout.db as kdb
+    out = {}
+    for lef in lefs:
+        ly = kdb.Layout()
+        ly.read(str(lef), kdb.LoadLayoutOptions())
+        outl = [li for li in ly.layer_indexes() if ly.get_info(li).name == "OUTLINE"]
+        for c in ly.each_cell():
+            box = kdb.Box()
+            for li in outl:
+                box += c.bbox(li)
+            if not box.empty():
+                out[c.name] = round(box.width() * ly.dbu * 1000)
+    return out
+
+
+def hvtp_top_masters(masters) -> list[str]:
+    """The masters whose hvtp reaches the top (VPWR) edge over their full width.
+
+    Read from the GDS (ours, the kit's). A master with hvtp within hvtp.2 of its
+    top edge but not as a full-width band there is an error: the Vt-corner pass
+    of pnr.tcl knows only the two profiles (full band, none)."""
+    import klayout.db as kdb
+    widths = _lef_widths([OUR_LEF, kit_lef()])
+    full, bad = [], []
+    for gds, names in ((OUR_GDS, [m for m in masters if not m.startswith(KIT)]),
+                       (kit_gds(), [m for m in masters if m.startswith(KIT)])):
+        if not names:
+            continue
+        ly = kdb.Layout()
+        ly.read(str(gds))
+        li = ly.find_layer(*HVTP)
+        for m in names:
+            cell = ly.cell(m)
+            if cell is None or m not in widths:
+                raise BlockError(f"{m}: not in {gds} or its LEF")
+            w = widths[m]
+            hv = kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li)).merged()
+            scale = round(1e-3 / ly.dbu)           # database units per nm
+            near = hv & kdb.Region(kdb.Box(0, (ROW_HEIGHT_NM - VT_REACH_NM) * scale, w * scale,
+                                           ROW_HEIGHT_NM * scale))
+            band = kdb.Region(kdb.Box(0, (ROW_HEIGHT_NM - 1) * scale, w * scale, ROW_HEIGHT_NM * scale))
+            if near.is_empty():
+                continue
+            if (band - hv).is_empty():
+                full.append(m)
+            else:
+                bad.append(f"{m} (hvtp near its top edge: {[str(p) for p in near.merged().each()][:3]})")
+    if bad:
+        raise BlockError("hvtp at the top edge that is neither a full-width band nor absent: " + "; ".join(bad))
+    return sorted(full)
+
+
 def pnr(threads: int = 2, util: int = 35) -> dict:
     require_tools("openroad")
     netlist = BUILD / "netlist" / f"{TOP}.v"
     if not netlist.is_file():
         raise BlockError(f"{netlist} missing: run the netlist step first")
     lib, source = our_lib("tt")
+    used = set(cell_usage_verilog(netlist)) | {f"itsy_sc__{c}" for c in ("tap_1", "fill_1", "fill_2")}
+    banded = hvtp_top_masters(sorted(used))
     work = fresh(pnr_dir())
     env = {"NETLIST": str(netlist), "TOP": TOP, "OUR_LEF": str(OUR_LEF), "KIT_LEF": str(kit_lef()),
+           "HVTP_TOP_MASTERS": " ".join(banded),
            "OUR_LIB": str(lib), "KIT_LIB": str(kit_lib("tt")), "SDC": str(FLOW / "constraint.sdc"),
            "OUT": str(work), "THREADS": str(threads), "UTIL": str(util)}
     platform()
@@ -422,6 +485,9 @@ def pnr(threads: int = 2, util: int = 35) -> dict:
         res[f"{key.lower()}_um"] = [float(m.group(1)), float(m.group(2))] if m else None
     m = re.search(r"Design area (\S+) um\^2 (\S+)% utilization", txt)
     res["design_area_um2"], res["design_util_pct"] = (float(m.group(1)), float(m.group(2))) if m else (None, None)
+    m = re.search(r"^PNR_VT_CORNERS found (\d+) padded (\d+) left (\d+)", txt, re.M)
+    res["vt_corners"] = dict(zip(("found", "padded", "left"), map(int, m.groups()))) if m else None
+    res["hvtp_top_masters"] = banded
     # "a block that uses every row cell": taps and fillers included
     res["library_cells_missing"] = sorted(set(lef_macros()) - set(cells))
     ok = r["rc"] == 0 and res["drt_violations"] == 0 and (work / f"{TOP}.def").is_file()

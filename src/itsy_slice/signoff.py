@@ -168,38 +168,47 @@ def rows_between_taps(names: list[str], out: Path) -> Path:
     return out
 
 
-def drc_rows(names: list[str]) -> dict[str, list[Check]]:
-    """Magic full and both KLayout decks on every cell between tap cells,
-    one run each; violations are given to the row they lie in."""
+def once_per_run(area: str, compute) -> dict:
+    """compute(workdir) -> JSON-able dict, run once per test run in
+    SIGNOFF/<area>/<run id>: the run id is set by tests/conftest.py and
+    inherited by the xdist workers (the first computes, the rest read);
+    nothing is carried over between runs."""
     import json
     import fcntl
     import os
-    # one result per test run (the run id is set by tests/conftest.py and
-    # inherited by the xdist workers): nothing is carried over between runs
     run = os.environ.get("ITSY_RUN_ID") or f"pid{os.getpid()}"
-    wd = SIGNOFF / "rows" / run
+    wd = SIGNOFF / area / run
     wd.mkdir(parents=True, exist_ok=True)
     result = wd / "result.json"
-    with open(wd / ".lock", "w") as lock:      # xdist workers: the first computes, the rest read
+    with open(wd / ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not result.exists():
-            gds = rows_between_taps(names, wd / "rows_between_taps.gds")
-            m = magic_drc(gds, "rows_between_taps", wd / "magic")
-            k = klayout_drc(gds, "rows_between_taps", wd / "klayout")
-            out = {n: {"magic": [], "klayout": []} for n in names}
-            for tool, rep in (("magic", m), ("klayout", k)):
-                for rule, (x0, y0, x1, y1) in rep.violations:
-                    row = int(((y0 + y1) / 2 + ROW_PITCH / 2) // ROW_PITCH)
-                    n = names[min(max(row, 0), len(names) - 1)]
-                    out[n][tool].append(f"{rule} at ({x0:.3f}, {y0 - row * ROW_PITCH:.3f})")
-            text = json.dumps({"names": names, "rows": out, "magic_ok": m.ok, "klayout_ok": k.ok,
-                               "magic": m.summary(), "klayout": k.summary()})
+            text = json.dumps(compute(wd))
             tmp = result.with_suffix(".tmp")
             tmp.write_text(text)
             tmp.replace(result)
         data = json.loads(result.read_text())
+    return data
+
+
+def drc_rows(names: list[str]) -> dict[str, list[Check]]:
+    """Magic full and both KLayout decks on every cell between tap cells,
+    one run each; violations are given to the row they lie in."""
+    def compute(wd: Path) -> dict:
+        gds = rows_between_taps(names, wd / "rows_between_taps.gds")
+        m = magic_drc(gds, "rows_between_taps", wd / "magic")
+        k = klayout_drc(gds, "rows_between_taps", wd / "klayout")
+        out = {n: {"magic": [], "klayout": []} for n in names}
+        for tool, rep in (("magic", m), ("klayout", k)):
+            for rule, (x0, y0, x1, y1) in rep.violations:
+                row = int(((y0 + y1) / 2 + ROW_PITCH / 2) // ROW_PITCH)
+                n = names[min(max(row, 0), len(names) - 1)]
+                out[n][tool].append(f"{rule} at ({x0:.3f}, {y0 - row * ROW_PITCH:.3f})")
+        return {"names": names, "rows": out, "magic_ok": m.ok, "klayout_ok": k.ok,
+                "magic": m.summary(), "klayout": k.summary()}
+    data = once_per_run("rows", compute)
     if data["names"] != names:
-        raise RuntimeError(f"{result} was made for other cells in this run")
+        raise RuntimeError("the row DRC of this run was made for other cells")
     checks = {}
     for n in names:
         v = data["rows"][n]
@@ -427,29 +436,46 @@ def device_rules(desc, gds: Path | None = None, workdir: Path | None = None) -> 
     return Check(name, "device rules (extracted)", not errs, "\n".join(errs) or "all devices obey their role")
 
 
-def pin_access(name: str) -> Check:
-    """Every signal pin can take a via from a block router: an mcon at the
-    centre of its li1 port with a met1 pad (mcon + m1.5 all round) that keeps
-    m1.2 from every other net's met1 and ct.2 from every other net's mcon."""
-    import json
-    from .tech import default_tech
-    t = default_tech()
-    r = t.rule
-    data = json.loads((BUILD / "cells" / name / f"{name}.nets.json").read_text())
-    half_pad = (r("ct.1") + 2 * r("m1.5")) // 2
-    errs = []
-    for pin, (layer, x0, y0, x1, y1) in data["pins"].items():
-        cx, cy = (x0 + x1) // 2, (y0 + y1) // 2
-        cx -= cx % t.grid
-        cy -= cy % t.grid
-        for net, v in data["nets"].items():
-            if net == pin:
-                continue
-            for (L, a, b, c, d) in v["shapes"]:
-                if L != "met1":
-                    continue
-                gap = max(a - (cx + half_pad), (cx - half_pad) - c, b - (cy + half_pad), (cy - half_pad) - d)
-                if gap < r("m1.2"):
-                    errs.append(f"{name} pin {pin}: met1 of {net} at ({a / 1000:.3f}, {b / 1000:.3f}) is "
-                                f"{gap} nm from the via pad at ({cx / 1000:.3f}, {cy / 1000:.3f}) (m1.2)")
-    return Check(name, "pin access", not errs, "\n".join(errs) or "every pin takes a via")
+def router_pin_access(lef: Path, names: list[str], workdir: Path) -> dict[str, list[str]]:
+    """{cell: pins without an access point} as OpenROAD's detailed router finds
+    them (flows/block/pin_access.tcl: every cell at every site phase against the
+    kit's met1 tracks, rows N and FS, kit tech LEF, `pin_access`)."""
+    import os
+    import re
+    import subprocess
+    from .library import REPO
+    from .verify import ToolFailed, ToolMissing, require_tool
+    flow = os.environ.get("FLOW_HOME")
+    if not flow or not Path(flow, "platforms/sky130hd/make_tracks.tcl").is_file():
+        raise ToolMissing(f"$FLOW_HOME={flow!r} has no platforms/sky130hd (ORFS): the pin-access check "
+                          "needs the kit's tech LEF and routing tracks from it")
+    workdir.mkdir(parents=True, exist_ok=True)
+    env = {**os.environ, "CELL_LEF": str(Path(lef).resolve()), "CELLS": " ".join(names), "THREADS": "2"}
+    r = subprocess.run([require_tool("openroad"), "-exit", "-no_init", str(REPO / "flows" / "block" / "pin_access.tcl")],
+                       cwd=workdir, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    log = r.stdout + r.stderr
+    (workdir / "pin_access.log").write_text(log)
+    done = re.search(r"^PIN_ACCESS_DONE rc=(\d+)", log, re.M)
+    if done is None:
+        raise ToolFailed(f"pin_access.tcl gave no result (rc {r.returncode}), see {workdir / 'pin_access.log'}")
+    failed: dict[str, set] = {n: set() for n in names}
+    for pin, master in re.findall(r"\[ERROR DRT-0073\] No access point for \S+?/(\S+) \((\S+)\)", log):
+        failed.setdefault(master, set()).add(pin)
+    other = [ln for ln in log.splitlines() if "[ERROR" in ln and "DRT-0073" not in ln]
+    if other or (done.group(1) != "0" and not any(failed.values())):
+        raise ToolFailed(f"pin_access failed otherwise: {other[:3]}, see {workdir / 'pin_access.log'}")
+    return {n: sorted(v) for n, v in failed.items()}
+
+
+def pin_access(names: list[str]) -> dict[str, Check]:
+    """Every signal pin of every cell has an access point for OpenROAD's
+    detailed router (found missing by the first block: DRT-0073). One run per
+    test run for all cells, on the regenerated LEF."""
+    data = once_per_run("pin_access", lambda wd: {
+        "names": names, "failed": router_pin_access(VIEWS / f"{LIB}.lef", names, wd)})
+    if data["names"] != names:
+        raise RuntimeError("the pin-access run of this run was made for other cells")
+    return {n: Check(n, "pin access (OpenROAD)", not data["failed"][n],
+                     f"no access point for pin(s) {', '.join(data['failed'][n])} (DRT-0073)"
+                     if data["failed"][n] else "every signal pin has an access point")
+            for n in names}

@@ -531,6 +531,13 @@ def label_pins(c: Canvas, desc: CellDesc, by_net: dict[str, list[Rect]], width: 
             c.rect(f"{lay}_pin", best.x0, best.y0, best.x1, best.y1)
             c.label(f"{lay}_label", p.name, best.cx - best.cx % t.grid, best.cy - best.cy % t.grid)
             c.add_port(p.name, best)
+            # the rest of the pin's own li1/met1 is part of the port too (the
+            # kit's abstracts do the same): as OBS it would block the block
+            # router's via onto its own pin (DRT-0073); the first port stays
+            # the labelled pin shape
+            for x in by_net[p.name]:
+                if x.layer in ("li1", "met1") and x != best:
+                    c.add_port(p.name, x)
     s = t.rule("ct.1")
     x = (t.site_width - s) // 2
     x -= x % t.grid

@@ -9,7 +9,7 @@ rails; VPB/VNB INOUT POWER/GROUND on nwell/pwell.
 Pin shapes are the drawing's ports (``canvas.ports[pin]``).  A body pin
 without a port gets the drawn nwell (VPB) or the cell area outside the nwell
 (VNB: SKY130 draws no pwell), as the kit's abstracts carry one.  OBS is every
-li1/met1/met2/met3 shape of the drawing minus the pin shapes on the same
+li1/met1/met2/met3 shape of the drawing (a row cell's mcon/via/via2 too) minus the pin shapes on the same
 layer, merged with klayout.db and cut into rectangles, so a router neither
 shorts to an internal net nor to the unexported part of a pin's net.
 
@@ -24,8 +24,11 @@ from ..cells.description import CellDesc
 from ..primitives.canvas import Canvas, Rect
 from ..tech import default_tech
 
-LEF_LAYERS = ("nwell", "pwell", "li1", "met1", "met2", "met3")   # print order
+LEF_LAYERS = ("nwell", "pwell", "li1", "mcon", "met1", "via", "met2", "via2", "met3")   # print order
 OBS_LAYERS = ("li1", "met1", "met2", "met3")
+# a row cell's contacts too (as the kit's abstracts): a block router that does
+# not see them drops its own mcon partly over one (Magic: "can't partially overlap")
+CELL_OBS_LAYERS = ("li1", "mcon", "met1", "via", "met2", "via2", "met3")
 CLASS_BY_FAMILY = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "power": "INOUT", "ground": "INOUT",
              "nwell": "INOUT", "pwell": "INOUT"}
@@ -99,9 +102,9 @@ def _pin_shapes(desc: CellDesc, canvas: Canvas, width: int, height: int) -> dict
     return shapes
 
 
-def _obs(canvas: Canvas, pins: dict) -> dict:
+def _obs(canvas: Canvas, pins: dict, layers=OBS_LAYERS) -> dict:
     obs = {}
-    for lay in OBS_LAYERS:
+    for lay in layers:
         drawn = _region((r.x0, r.y0, r.x1, r.y1) for r in canvas.rects if r.layer == lay)
         if drawn.is_empty():
             continue
@@ -123,7 +126,7 @@ def _rect_lines(layers: dict, indent: str) -> list[str]:
 
 
 def _macro(desc: CellDesc, canvas: Canvas, width_nm: int, height_nm: int, cls: str,
-           site: str | None) -> str:
+           site: str | None, obs_layers=OBS_LAYERS) -> str:
     if width_nm <= 0 or height_nm <= 0:
         raise ValueError(f"{desc.name}: size {width_nm} x {height_nm} nm must be positive")
     pins = _pin_shapes(desc, canvas, width_nm, height_nm)
@@ -141,7 +144,7 @@ def _macro(desc: CellDesc, canvas: Canvas, width_nm: int, height_nm: int, cls: s
         lines.append("    PORT")
         lines += _rect_lines(pins[name], "      ")
         lines += ["    END", f"  END {name}"]
-    obs = _obs(canvas, pins)
+    obs = _obs(canvas, pins, obs_layers)
     if obs:
         lines.append("  OBS")
         lines += _rect_lines(obs, "      ")
@@ -158,7 +161,8 @@ def cell_lef(desc: CellDesc, canvas: Canvas, width_nm: int, height_nm: int,
         if width_nm % t.site_width or height_nm % t.row_height:
             raise ValueError(f"{desc.name}: size {width_nm} x {height_nm} nm is not a whole number "
                              f"of unithd sites ({t.site_width} x {t.row_height} nm)")
-    return _macro(desc, canvas, width_nm, height_nm, CLASS_BY_FAMILY.get(desc.family, "CORE"), site)
+    return _macro(desc, canvas, width_nm, height_nm, CLASS_BY_FAMILY.get(desc.family, "CORE"), site,
+                  CELL_OBS_LAYERS)
 
 
 def macro_lef(desc: CellDesc, canvas: Canvas, width_nm: int, height_nm: int) -> str:
