@@ -158,3 +158,94 @@ def test_fault_xor_inner_node_cut_fails_lvs_and_simulation():
     assert not r.ok, r.summary()
     with pytest.raises((FunctionMismatch, CharacterizationError)):
         so.simulate(DESCS[name], "tt", gds=gds, workdir=wd / "sim")
+
+
+# -- abutment rule: no diagonal hvtp corner across a shared VPWR edge ----------
+# Library rule (docs/row_cells.md): where a row meets the flipped row above it,
+# a cell boundary with a hvtp-banded cell below-left and above-right and
+# unbanded cells (SDPL, tap, fill) in the other two places is forbidden: the two
+# bands touch at one point (hvtp.1/hvtp.2 in the kit's KLayout decks; Magic's
+# deck does not see it). The placer keeps one site between them
+# (flows/block/vt_corners.tcl); this checks both sides of the rule.
+_T, _F1, _F2 = so.TAP, "itsy_sc__fill_1", "itsy_sc__fill_2"
+_INV, _AND, _OR = "itsy_sc__inv_1", "itsy_sc__sdpl_and2_1", "itsy_sc__sdpl_or2_1"
+# (lower N row, upper FS row); the banded inv_1 below ends where the banded inv_1 above starts
+VT_ARRANGEMENTS = {
+    "corner": ([_T, _F2, _F2, _F2, _INV, _OR, _T], [_T, _AND, _INV, _F2, _F2, _F2, _F1, _T]),
+    # the placer's fix: the lower inv_1 one site further left, a fill_1 in the gap
+    "gap": ([_T, _F2, _F2, _F1, _INV, _F1, _OR, _T], [_T, _AND, _INV, _F2, _F2, _F2, _F1, _T]),
+}
+VT_PITCH = 20.0     # um between the two arrangements, far beyond any rule's reach
+
+
+def _vt_corner_layout(out: Path) -> dict[str, tuple[float, float]]:
+    """Both arrangements in one GDS (top `vt_corner`); returns each one's
+    point where the banded inv_1 of the upper row starts (x, shared edge y)."""
+    import gdstk
+    from itsy_slice.library import write_gds
+    cells = {n: so._load(n) for lo, up in VT_ARRANGEMENTS.values() for n in lo + up}
+    h = 2.72
+    top = gdstk.Cell("vt_corner")
+    points = {}
+    for k, (case, (lo, up)) in enumerate(VT_ARRANGEMENTS.items()):
+        y0 = k * VT_PITCH
+        ends, starts = [], {}
+        for flip, seq in ((False, lo), (True, up)):
+            x = 0.0
+            for n in seq:
+                c, w = cells[n]
+                if flip:
+                    top.add(gdstk.Reference(c, (round(x, 3), y0 + 2 * h), x_reflection=True))
+                    starts.setdefault(n, round(x, 3))
+                else:
+                    top.add(gdstk.Reference(c, (round(x, 3), y0)))
+                x += w
+            ends.append(round(x, 3))
+        assert ends[0] == ends[1], f"{case}: rows of unequal width {ends}"
+        points[case] = (starts[_INV], y0 + h)
+    write_gds(out, [c for c, _ in cells.values()] + [top], top.name)
+    return points
+
+
+def _vt_corner_drc() -> dict:
+    def compute(wd: Path) -> dict:
+        gds = wd / "vt_corner.gds"
+        points = _vt_corner_layout(gds)
+        m = magic_drc(gds, "vt_corner", wd / "magic")
+        k = klayout_drc(gds, "vt_corner", wd / "klayout")
+        out = {"points": points, "summary": {"magic": m.summary(), "klayout": k.summary()}}
+        for tool, rep in (("magic", m), ("klayout", k)):
+            for case in VT_ARRANGEMENTS:
+                y = points[case][1]
+                out[f"{case} {tool}"] = [(r, b) for r, b in rep.violations if abs((b[1] + b[3]) / 2 - y) < VT_PITCH / 2]
+            if sum(len(out[f"{c} {tool}"]) for c in VT_ARRANGEMENTS) != rep.count:
+                raise RuntimeError(f"{tool}: violations outside both arrangements:\n{rep.summary()}")
+        return out
+    return so.once_per_run("vt_corner", compute)
+
+
+def _at(point, box, tol=1e-3) -> bool:
+    x, y = point
+    return box[0] - tol <= x <= box[2] + tol and box[1] - tol <= y <= box[3] + tol
+
+
+def test_drc_diagonal_hvtp_corner_is_flagged():
+    """inv_1 below-left, sdpl_or2 below-right, sdpl_and2 above-left, inv_1
+    above-right across the shared N/FS edge: the kit KLayout decks report
+    hvtp.1 and hvtp.2 at the corner, nothing else anywhere."""
+    d = _vt_corner_drc()
+    point = tuple(d["points"]["corner"])
+    kl = d["corner klayout"]
+    rules = {r for r, _ in kl}
+    assert {"mr:hvtp.1", "mr:hvtp.2", "lydrc:hvtp.1"} <= rules, d["summary"]["klayout"]
+    assert all(r.endswith(("hvtp.1", "hvtp.2")) and _at(point, b) for r, b in kl), kl
+    # Magic's deck misses the corner (why KLayout signs off the block); it may report it, nothing else
+    assert all("hvtp" in r and _at(point, b) for r, b in d["corner magic"]), d["corner magic"]
+
+
+def test_drc_diagonal_hvtp_corner_one_site_gap_is_clean():
+    """The same cells with the lower inv_1 one site away (a fill_1 between):
+    Magic full and both KLayout decks clean."""
+    d = _vt_corner_drc()
+    assert d["gap magic"] == [], d["summary"]["magic"]
+    assert d["gap klayout"] == [], d["summary"]["klayout"]

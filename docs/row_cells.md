@@ -29,3 +29,12 @@ is spread by one step per column gap and drawn again (xor2_1 needs one step).
 VGND and an n+ well tap under VPWR; its implant patches keep psdm.2/nsdm.2 from the neighbours' bands
 and its n-tap stays 0.135 um inside the cell edge so flipped rows keep difftap.3. Fill cells carry the
 met1 rails, wells and implant bands (no li1: each logic cell ties its own li1 strip to met1).
+
+**Abutment rule across flipped rows (hvtp corners)**: the static CMOS cells, like the kit's, draw hvtp as a
+full-width band to the VPWR edge; SDPL cells (lvt pfets), tap and fill draw none there. Where a row meets the
+flipped row above it, a cell boundary with a banded cell below-left and above-right and unbanded cells in
+the other two places is forbidden: the bands touch at one point (kit KLayout hvtp.1/hvtp.2; Magic does not
+flag it). No cell can avoid it alone, so the placer must: `flows/block/vt_corners.tcl` pads the banded cell one
+site away and places again, and P&R fails if a corner is left. Tests: `tests/test_cells.py`
+(`test_drc_diagonal_hvtp_corner_*`: the corner is flagged, the same cells one site apart are clean) and
+`tests/test_block.py` (`test_vt_corner_*`: a planted corner in `tests/cases/block/vt_corner.def`).
