@@ -3,9 +3,9 @@ PY     ?= python3
 JOBS   ?= $(shell nproc)
 PYTEST ?= $(PY) -m pytest
 
-.PHONY: all setup lib slice primitives reports test clean
+.PHONY: all setup lib slice macro primitives reports test clean
 
-all: setup lib slice primitives reports
+all: setup lib slice macro primitives reports
 
 # Python packages the project imports (gdstk, numpy, klayout, matplotlib,
 # liberty-parser, pytest).  The EDA tools (magic, netgen, klayout, ngspice,
@@ -24,6 +24,10 @@ lib:
 slice: lib
 	$(PY) -m itsy_slice.slices --jobs $(JOBS) --update-committed
 
+# the N-bit ripple-carry macro from the slice: GDS in build/macro, 8-bit views to lib/itsy_macro
+macro: slice
+	$(PY) -m itsy_slice.macro --widths 4 8 16 --update-committed --png
+
 primitives:
 	$(PY) -m itsy_slice.primitives.sweep build/primitives
 
@@ -35,6 +39,7 @@ reports: lib
 test: setup
 	$(PY) -m itsy_slice.library --jobs $(JOBS) --no-pictures
 	$(PY) -m itsy_slice.slices --jobs $(JOBS)
+	$(PY) -m itsy_slice.macro --widths 4 8 16
 	$(PYTEST) -n $(JOBS) --dist loadgroup -q -p no:cacheprovider tests
 
 clean:
