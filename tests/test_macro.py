@@ -11,17 +11,20 @@ for reports/macro.md (python -m itsy_slice.macro.signoff --report-only).
 """
 from __future__ import annotations
 
+import copy
 import filecmp
+import json
 import random
 
 import pytest
 
-from itsy_slice.macro import bench, checks, signoff as so
+from itsy_slice.macro import bench, checks, signoff as so, views
 from itsy_slice.macro.build import COMMITTED, MACRO_BUILD, build, gds_path, make_plan, view_path
 from itsy_slice.macro.netlist import macro_cdl, macro_ports
 from itsy_slice.macro.plan import MAX_WIDTH, MacroError
 from itsy_slice.macro.views import evaluate, macro_arcs
 from itsy_slice.slices import fa
+from itsy_slice.slices.views import probe_timed, read_specify
 from itsy_slice.views.lefcheck import check_lef_against_gds
 
 DESC = fa.description()
@@ -196,6 +199,82 @@ def test_verilog_model_is_the_adder():
     assert (COMMITTED / f"{NAME}.v").read_text().count("*>") == len(arcs)
 
 
+# -- delays in the model -------------------------------------------------------------------------
+def _record() -> dict:
+    return json.loads(views.record_path(NAME).read_text())
+
+
+def _record_mismatches(spec: dict, rec: dict) -> list[str]:
+    """Measured paths whose specify delay is not the record's value (ps)."""
+    bad = []
+    for p, d in sorted(rec["paths_ns"].items()):
+        key, want = tuple(p.split("->")), (round(d["rise"], 3), round(d["fall"], 3))
+        if spec.get(key) != want:
+            bad.append(f"{p}: specify {spec.get(key)}, record {want}")
+    return bad
+
+
+def test_specify_delays_equal_the_record():
+    """The committed record (macro bench at tt) holds ci -> co, ci -> every s[j],
+    a[0] -> every s[j] and co; the committed model's specify block (read by
+    Yosys) holds exactly those values; every other path is marked derived (from
+    the slice record) and positive, SLEEP paths 0; the conditions are stated."""
+    rec = _record()
+    assert (rec["format"], rec["cell"], rec["n"], rec["corner"], rec["vdd"], rec["temp"]) == \
+        (views.RECORD_FORMAT, NAME, N, "tt", 1.8, 25.0)
+    need = {"ci->co", "a[0]->co"} | {f"{i}->s[{j}]" for i in ("ci", "a[0]") for j in range(N)}
+    assert need <= set(rec["paths_ns"]), need - set(rec["paths_ns"])
+    assert 0 < rec["load_pf"] < 0.01 and set(rec["slew_ns"]) == {"ci", "a[0]"}
+    text = (COMMITTED / f"{NAME}.v").read_text()
+    spec = read_specify(COMMITTED / f"{NAME}.v", NAME)
+    assert set(spec) == set(macro_arcs(DESC, N))
+    assert _record_mismatches(spec, rec) == []
+    for (i, o), (r, f) in spec.items():
+        if i == DESC.sleep_pin:
+            assert (r, f) == (0.0, 0.0)
+        elif f"{i}->{o}" not in rec["paths_ns"]:
+            assert min(r, f) > 0 and f"({i} *> {o}) = ({r:.3f}, {f:.3f});  // derived" in text, (i, o)
+    for s in ("corner tt 1.80 V 25 C", "load one sky130_fd_sc_hd__inv_1 input per output",
+              "input slew (10-90 %) at ci", "derived (marked): composed from the slice's measured tt",
+              "SLEEP -> outputs: no delay measured"):
+        assert s in text, s
+
+
+def test_fault_wrong_record_value_is_caught(tmp_path, monkeypatch):
+    """ci -> co of the record changed by 50 ps: the committed model no longer
+    matches it, and the model regenerated from it differs in that path only
+    (the derivation checks in the comment name measured values too)."""
+    rec = _record()
+    bad = copy.deepcopy(rec)
+    bad["paths_ns"]["ci->co"]["rise"] += 0.05
+    committed = read_specify(COMMITTED / f"{NAME}.v", NAME)
+    assert [m.split(":")[0] for m in _record_mismatches(committed, bad)] == ["ci->co"]
+    (tmp_path / f"{NAME}.delays.json").write_text(json.dumps(bad))
+    monkeypatch.setattr(views, "record_path", lambda name: tmp_path / f"{name}.delays.json")
+    v = tmp_path / f"{NAME}.v"
+    v.write_text(views.macro_verilog(DESC, N, NAME))
+    got = read_specify(v, NAME)
+    assert {k for k in got if got[k] != committed[k]} == {("ci", "co")}
+
+
+def test_specify_model_ripple_in_iverilog():
+    """iverilog -gspecify on the committed model, one full ripple (a = 0,
+    b = 1...1, ci 0 -> 1 -> 0): co keeps its old value 3 ps before the stated
+    ci -> co delay and has the new one 3 ps after it, both edges; s has the
+    right sum after the longest ci -> s path.  (iverilog applies a bit-selected
+    path to the whole bus, so s is checked once settled, not per bit.)"""
+    spec = read_specify(COMMITTED / f"{NAME}.v", NAME)
+    co_r, co_f = spec[("ci", "co")]
+    s_max = max(max(d) for (i, o), d in spec.items() if i == "ci" and o.startswith("s["))
+    ports = {"a": ("input", N), "b": ("input", N), "ci": ("input", 1), "SLEEP": ("input", 1),
+             "s": ("output", N), "co": ("output", 1)}
+    steps = [(0, {"a": 0, "b": (1 << N) - 1, "ci": 0, "SLEEP": 0}), (10, {"ci": 1}), (20, {"ci": 0})]
+    probes = [(10 + co_r - 0.003, "co"), (10 + co_r + 0.003, "co"), (10 + s_max + 0.003, "s"),
+              (20 + co_f - 0.003, "co"), (20 + co_f + 0.003, "co"), (20 + s_max + 0.003, "s")]
+    want = ["0", "1", "0" * N, "1", "0", "1" * N]
+    assert probe_timed([COMMITTED / f"{NAME}.v"], NAME, ports, steps, probes) == want
+
+
 # -- the extraction against the model ----------------------------------------------------------------
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_extracted_matches_verilog(corner):
@@ -212,4 +291,12 @@ def test_extracted_matches_verilog(corner):
     assert all(set(d) == {"rise", "fall"} for d in r.delays_ns.values()), r.delays_ns
     worst = max(x for d in r.delays_ns.values() for x in d.values())
     assert 0 < worst < r.hold_ns - 0.5, f"worst delay {worst} ns leaves no margin in {r.hold_ns} ns"
+    if corner == "tt":
+        # the committed record (the model's specify) is this layout's: every path within
+        # 1 % of this run (two runs on one machine differed by under 0.03 %)
+        rec = _record()["paths_ns"]
+        assert set(rec) == set(r.paths_ns)
+        off = {p: (d, r.paths_ns[p]) for p, d in rec.items()
+               if any(abs(d[e] - r.paths_ns[p][e]) > 0.01 * r.paths_ns[p][e] for e in ("rise", "fall"))}
+        assert not off, f"lib/itsy_macro/{NAME}.delays.json is stale (record, this run): {off}"
     assert mp.n == N

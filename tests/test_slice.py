@@ -7,6 +7,7 @@ violation that the check must catch.
 """
 from __future__ import annotations
 
+import copy
 import filecmp
 import json
 import re
@@ -16,7 +17,8 @@ import pytest
 from itsy_slice.slices import bench, build, checks, fa, netlist, sleep
 from itsy_slice.slices import signoff as so
 from itsy_slice.slices.liberty import JSON_DIR, lib_path, liberty_text
-from itsy_slice.slices.views import evaluate_model, model_value
+from itsy_slice.slices.views import (SPECIFY_POINT, evaluate_model, model_value, probe_timed, read_specify,
+                                     record_delays, record_note, slice_record, slice_verilog)
 from itsy_slice.characterize import CharacterizationError, FunctionMismatch
 from itsy_slice.characterize.liberty import read_library, sta_check
 from itsy_slice.invariant import check
@@ -323,6 +325,70 @@ def test_committed_views_equal_regenerated():
     assert gen == com, f"only regenerated {set(gen) - set(com)}, only committed {set(com) - set(gen)}"
     differ = [str(p) for p in gen if not filecmp.cmp(build.VIEWS / p, build.COMMITTED / p, shallow=False)]
     assert not differ, f"committed views differ from the regenerated ones: {differ}"
+
+
+def _record_mismatches(spec: dict, rec: dict) -> list[str]:
+    """Paths whose specify delay is not the record's value at SPECIFY_POINT (ps)."""
+    s, l = SPECIFY_POINT
+    bad = []
+    for a in rec["arcs"]:
+        key = (a["input"], a["output"])
+        want = (round(a["cell_rise"][s][l], 3), round(a["cell_fall"][s][l], 3))
+        if spec.get(key) != want:
+            bad.append(f"{key[0]}->{key[1]}: specify {spec.get(key)}, record {want}")
+    return bad
+
+
+@pytest.mark.parametrize("variant", ["even", "odd"])
+def test_specify_delays_equal_the_record(variant):
+    """The committed model's specify block holds the tt record's delays at the
+    stated table point (both slices are the same circuit), SLEEP paths 0 and
+    the conditions stated in a comment."""
+    n = NAMES[variant]
+    rec = slice_record("tt")
+    text = (build.COMMITTED / f"{n}.v").read_text()
+    spec = read_specify(build.COMMITTED / f"{n}.v", n)
+    assert (rec["corner"], rec["vdd"], rec["temp"]) == ("tt", 1.8, 25.0)
+    assert len(rec["arcs"]) == 6 and _record_mismatches(spec, rec) == []
+    assert set(spec) == {(a["input"], a["output"]) for a in rec["arcs"]} | {("SLEEP", "s"), ("SLEEP", "co")}
+    assert spec[("SLEEP", "s")] == spec[("SLEEP", "co")] == (0.0, 0.0)
+    assert all(min(d) > 0 for k, d in spec.items() if k[0] != "SLEEP")
+    s, l = SPECIFY_POINT
+    assert (f"tt 1.80 V 25 C" in text and f"input slew {rec['slews_ns'][s]:g} ns" in text
+            and f"load {rec['loads_pf'][l]:g} pF" in text and "SLEEP -> outputs: no delay measured" in text)
+
+
+def test_fault_wrong_record_value_is_caught(tmp_path):
+    """One record value changed by 50 ps: the committed model no longer matches
+    it, and the model written from it differs from the committed one in that path."""
+    rec = slice_record("tt")
+    bad = copy.deepcopy(rec)
+    arc = next(a for a in bad["arcs"] if (a["input"], a["output"]) == ("ci", "co"))
+    s, l = SPECIFY_POINT
+    arc["cell_rise"][s][l] += 0.05
+    committed = read_specify(build.COMMITTED / f"{fa.NAME}.v", fa.NAME)
+    assert [m.split(":")[0] for m in _record_mismatches(committed, bad)] == ["ci->co"]
+    v = tmp_path / "bad.v"
+    v.write_text(slice_verilog(DESC, delays=record_delays(bad), note=record_note(bad)))
+    got = read_specify(v, fa.NAME)
+    assert {k for k in got if got[k] != committed[k]} == {("ci", "co")}
+
+
+def test_specify_model_in_iverilog():
+    """iverilog -gspecify on the committed model: with a = 1, b = 0, ci 0 -> 1 -> 0,
+    co and s hold their old value until 3 ps before the stated delay and have
+    the new one 3 ps after it, both edges."""
+    spec = read_specify(build.COMMITTED / f"{fa.NAME}.v", fa.NAME)
+    (co_r, co_f), (s_r, s_f) = spec[("ci", "co")], spec[("ci", "s")]
+    ports = {p: ("input", 1) for p in DESC.inputs}
+    ports.update({p: ("output", 1) for p in DESC.outputs})
+    steps = [(0, {"a": 1, "b": 0, "ci": 0, "SLEEP": 0}), (10, {"ci": 1}), (20, {"ci": 0})]
+    probes, want = [], []
+    for t0, (co_d, co_new), (s_d, s_new) in ((10, (co_r, "1"), (s_f, "0")), (20, (co_f, "0"), (s_r, "1"))):
+        for d, new, out in ((co_d, co_new, "co"), (s_d, s_new, "s")):
+            probes += [(t0 + d - 0.003, out), (t0 + d + 0.003, out)]
+            want += ["1" if new == "0" else "0", new]
+    assert probe_timed([build.COMMITTED / f"{fa.NAME}.v"], fa.NAME, ports, steps, probes) == want
 
 
 @pytest.mark.parametrize("variant", ["even", "odd"])

@@ -35,13 +35,19 @@ module itsy_fa_slice_odd (a, b, ci, SLEEP, s, co);
 `endif
 
     specify
-        (a => s) = (0:0:0, 0:0:0);
-        (b => s) = (0:0:0, 0:0:0);
-        (ci => s) = (0:0:0, 0:0:0);
+        // specify: measured delays, corner tt 1.80 V 25 C, from lib/itsy_slice/liberty/json/itsy_fa_slice__tt.json
+        //   (ngspice on the Magic rc extraction of the slice, SLEEP low) at its table point
+        //   input slew 0.15 ns (20%-80% of an ideal ramp), load 0.008 pF (a capacitor);
+        //   delay 50 % in to 50 % out, worst over the sensitising vectors; (rise, fall) = edge of the output.
+        //   SLEEP -> outputs: no delay measured in the record (the sign-off bounds the clamp and
+        //   wake settle times instead): 0 here, not a delay.
+        (a => s) = (1.024, 0.809);
+        (b => s) = (1.011, 0.801);
+        (ci => s) = (0.468, 0.266);
         (SLEEP => s) = (0:0:0, 0:0:0);
-        (a => co) = (0:0:0, 0:0:0);
-        (b => co) = (0:0:0, 0:0:0);
-        (ci => co) = (0:0:0, 0:0:0);
+        (a => co) = (0.600, 0.809);
+        (b => co) = (0.832, 0.941);
+        (ci => co) = (0.315, 0.340);
         (SLEEP => co) = (0:0:0, 0:0:0);
     endspecify
 endmodule

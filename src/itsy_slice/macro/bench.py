@@ -21,12 +21,21 @@ next one and must lie within 10 % of Vdd of the Verilog model's value
 (evaluated by iverilog).  Delays are 50 % to 50 % between the macro's pins
 (after the driver inverters), measured in the segments of 1 and 2; the
 input slew (10-90 %) at the pins is reported beside them.
+
+The same segments give the per-path delays of the Verilog model's specify
+block (`measure_paths`: ci -> co and every s[j] from the ripple, a[0] -> co and
+every s[j] from the a0 segments); `python -m itsy_slice.macro.bench --record`
+runs the bench once at tt and writes them, with the load, driver and slews,
+to lib/itsy_macro/<name>.delays.json (views.macro_verilog reads that record).
 """
 from __future__ import annotations
 
+import argparse
+import json
 import os
 import re
 import random
+import sys
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -36,7 +45,7 @@ import numpy as np
 from ..characterize import bench as cb
 from ..characterize.spec import read_subckt_ports
 from ..slices.model import SliceDesc
-from .views import evaluate
+from .views import RECORD_FORMAT, evaluate, record_path
 
 SEED = 20261216
 RANDOM_COUNT = 200
@@ -106,6 +115,7 @@ class MacroSim:
     hold_ns: float
     mismatches: list[str] = field(default_factory=list)
     delays_ns: dict = field(default_factory=dict)        # path -> {rise, fall}
+    paths_ns: dict = field(default_factory=dict)         # every measured path -> {rise, fall}
     slew_ns: dict = field(default_factory=dict)          # input pin -> {rise, fall} 10-90 %
     load: str = "one sky130_fd_sc_hd__inv_1 input per output"
     driver: str = "one sky130_fd_sc_hd__inv_1 per input, from 20 ps ideal edges"
@@ -206,7 +216,7 @@ def run(desc: SliceDesc, netlist: Path, cell: str, n: int, corner: str, vecs: li
     w = cb.read_raw(str(workdir / "tran.raw"))
     t = w["time"]
     model = evaluate(desc, n, model_name, [
-        {"a": v.a, "b": v.b, desc.carry_in: v.ci, desc.sleep_pin: v.sleep} for v in vecs])
+        {"a": v.a, "b": v.b, desc.carry_in: v.ci, desc.sleep_pin: v.sleep} for v in vecs], timed=False)
     bad = []
     for k, (v, m) in enumerate(zip(vecs, model)):
         ts = (k + 1) * hold - 0.05e-9
@@ -218,34 +228,59 @@ def run(desc: SliceDesc, netlist: Path, cell: str, n: int, corner: str, vecs: li
     return w, model, bad, cpu
 
 
+def _segment_delays(desc: SliceDesc, n: int, vecs: list[Vec], w: dict, model: list[dict], vdd: float,
+                    res: "MacroSim", src: str, dst: str, tags: tuple, out: dict) -> None:
+    """Worst 50 %-50 % src -> dst delay per output edge over the segments tagged
+    `tags` into out[edge]; the 10-90 % slew at src into res.slew_ns."""
+    t, hold, half = w["time"], hold_time(n), vdd / 2
+    vs, vd = w[f"v({_node(src)})"], w[f"v({_node(dst)})"]
+    for k, v in enumerate(vecs):
+        if not v.tag.startswith(tags):
+            continue
+        t_a, t_b = k * hold, (k + 1) * hold
+        rin = bit_values(desc, v, n)[src] == 1
+        rout = _expected(desc, n, model[k])[dst] == 1
+        if k and _expected(desc, n, model[k - 1])[dst] == int(rout):
+            continue                                 # dst does not move in this segment
+        ti, to = _cross(t, vs, half, t_a, t_b, rin), _cross(t, vd, half, t_a, t_b, rout)
+        if ti is None or to is None:
+            res.mismatches.append(f"{res.corner} vector {k} ({v.tag}): no 50 % crossing of "
+                                  f"{src} or {dst}")
+            continue
+        key = "rise" if rout else "fall"
+        out[key] = round(max(out.get(key, 0.0), (to - ti) * 1e9), 4)
+        lo, hi = (0.1 * vdd, 0.9 * vdd) if rin else (0.9 * vdd, 0.1 * vdd)
+        a_, b_ = _cross(t, vs, lo, t_a, t_b, rin), _cross(t, vs, hi, t_a, t_b, rin)
+        if a_ is not None and b_ is not None:
+            res.slew_ns.setdefault(src, {})["rise" if rin else "fall"] = round((b_ - a_) * 1e9, 4)
+
+
 def measure_delays(desc: SliceDesc, n: int, vecs: list[Vec], w: dict, model: list[dict], vdd: float,
                    res: "MacroSim") -> None:
     """Worst 50 %-50 % ci->co and a[0]->s[N-1] (rise and fall of the output) and
     the 10-90 % slew at the input pin."""
-    t, hold, half = w["time"], hold_time(n), vdd / 2
     co = desc.carry_out
     s_top = f"{[o for o in desc.outputs if o != co][0]}[{n - 1}]"
-    for path, src, dst, *tags in (("ci->co", desc.carry_in, co, "ripple ci"),
-                                (f"a[0]->{s_top}", "a[0]", s_top, "a0 r", "a0 f")):
-        vs, vd = w[f"v({_node(src)})"], w[f"v({_node(dst)})"]
-        for k, v in enumerate(vecs):
-            if not v.tag.startswith(tuple(tags)):
-                continue
-            t_a, t_b = k * hold, (k + 1) * hold
-            rin = bit_values(desc, v, n)[src] == 1
-            rout = _expected(desc, n, model[k])[dst] == 1
-            ti, to = _cross(t, vs, half, t_a, t_b, rin), _cross(t, vd, half, t_a, t_b, rout)
-            if ti is None or to is None:
-                res.mismatches.append(f"{res.corner} vector {k} ({v.tag}): no 50 % crossing of "
-                                      f"{src} or {dst}")
-                continue
-            key = "rise" if rout else "fall"
-            dl = res.delays_ns.setdefault(path, {})
-            dl[key] = round(max(dl.get(key, 0.0), (to - ti) * 1e9), 4)
-            lo, hi = (0.1 * vdd, 0.9 * vdd) if rin else (0.9 * vdd, 0.1 * vdd)
-            a_, b_ = _cross(t, vs, lo, t_a, t_b, rin), _cross(t, vs, hi, t_a, t_b, rin)
-            if a_ is not None and b_ is not None:
-                res.slew_ns.setdefault(src, {})["rise" if rin else "fall"] = round((b_ - a_) * 1e9, 4)
+    for path, src, dst, tags in (("ci->co", desc.carry_in, co, ("ripple ci",)),
+                                 (f"a[0]->{s_top}", "a[0]", s_top, ("a0 r", "a0 f"))):
+        _segment_delays(desc, n, vecs, w, model, vdd, res, src, dst, tags,
+                        res.delays_ns.setdefault(path, {}))
+
+
+def measured_outputs(desc: SliceDesc, n: int) -> list[str]:
+    co = desc.carry_out
+    return [f"{o}[{j}]" for o in desc.outputs if o != co for j in range(n)] + [co]
+
+
+def measure_paths(desc: SliceDesc, n: int, vecs: list[Vec], w: dict, model: list[dict], vdd: float,
+                  res: "MacroSim") -> None:
+    """Every path the delay run exercises, rise and fall of the output: ci to
+    every output (ripple segments: every bit propagates, so each s[j] and co
+    move) and a[0] to every output (a0 segments)."""
+    for src, tags in ((desc.carry_in, ("ripple ci",)), ("a[0]", ("a0 r", "a0 f"))):
+        for dst in measured_outputs(desc, n):
+            _segment_delays(desc, n, vecs, w, model, vdd, res, src, dst, tags,
+                            res.paths_ns.setdefault(f"{src}->{dst}", {}))
 
 
 def simulate(desc: SliceDesc, netlist: Path, cell: str, n: int, corner: str, workdir: Path,
@@ -265,6 +300,94 @@ def simulate(desc: SliceDesc, netlist: Path, cell: str, n: int, corner: str, wor
         res.cpu_seconds[kind] = round(cpu, 1)
         if kind == "delay":
             measure_delays(desc, n, vecs, w, model, c.vdd, res)
+            measure_paths(desc, n, vecs, w, model, c.vdd, res)
         log(f"{cell} {c.name}: {kind} run done in {time.time() - t0:.0f} s, {len(bad)} mismatches")
     log(f"{cell} {c.name}: delays {res.delays_ns}, input slew {res.slew_ns}")
     return res
+
+
+# -- the committed record of measured delays (read by views.macro_verilog) ---------------------------
+def kit_input_cap_pf(corner: str = "tt", cell: str = cb.BENCH_INV, pin: str = "A") -> float:
+    """The bench load's input capacitance (pF, the larger of rise and fall) from the
+    kit's own Liberty, read with liberty-parser on that cell's group only."""
+    from liberty.parser import parse_liberty
+    from liberty.types import select_cell, select_pin
+    from ..block import kit_lib
+    text = kit_lib(corner).read_text()
+    if not re.search(r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"pf"\s*\)', text):
+        raise ValueError(f"{kit_lib(corner)}: capacitive_load_unit is not 1 pf")
+    start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise ValueError(f"{kit_lib(corner)}: no cell {cell}")
+    depth, j = 0, text.index("{", start)
+    for j in range(j, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            break
+    lib = parse_liberty("library (kit) {\n" + text[start:j + 1] + "\n}")
+    p = select_pin(select_cell(lib, cell), pin)
+    return max(float(p["rise_capacitance"]), float(p["fall_capacitance"]))
+
+
+def delay_record(res: MacroSim, load_pf: float) -> dict:
+    """What the specify block needs: every measured path (both output edges),
+    the conditions of the run (corner, supply, temperature, load, driver, input
+    slews) and how it was measured.  Raises if a path lacks an edge or the run
+    had mismatches (a record is only written from a clean run)."""
+    if res.mismatches:
+        raise ValueError(f"{res.cell} {res.corner}: {len(res.mismatches)} mismatches, no record written: "
+                         + "; ".join(res.mismatches[:3]))
+    bad = {p: d for p, d in res.paths_ns.items() if set(d) != {"rise", "fall"}}
+    if not res.paths_ns or bad:
+        raise ValueError(f"{res.cell} {res.corner}: paths without both output edges: {bad or 'none measured'}")
+    return {"format": RECORD_FORMAT, "cell": res.cell, "n": res.n, "corner": res.corner,
+            "vdd": res.vdd, "temp": res.temp,
+            "netlist": "Magic extract all + extresist (scripts/magic/extract.tcl, mode rc), flat copy",
+            "driver": res.driver, "load": res.load, "load_pf": load_pf,
+            "load_pf_from": f"kit Liberty {res.corner}, {cb.BENCH_INV} pin A, larger of rise / fall capacitance",
+            "delay": "50 % of the input pin to 50 % of the output pin, worst over the segments; "
+                     "rise / fall = edge of the output",
+            "slew_ns": res.slew_ns, "slew": "10-90 % at the macro's input pin (after the driver)",
+            "options": res.options["delay"], "tmax_ns": res.tmax_ns,
+            "paths_ns": dict(sorted(res.paths_ns.items()))}
+
+
+def write_record(res: MacroSim, path: Path | None = None) -> Path:
+    from ..library import write_atomic
+    path = Path(path or record_path(res.cell))
+    rec = delay_record(res, kit_input_cap_pf(res.corner))
+    write_atomic(path, json.dumps(rec, indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def main(argv=None) -> int:
+    """python -m itsy_slice.macro.bench [--width 8] [--corner tt] [--record]: the
+    bench on the built macro's R+C extraction (both runs), the result to
+    build/macro/<name>/signoff/sim_<corner>.json, and with --record the measured
+    delays to lib/itsy_macro/<name>.delays.json."""
+    from ..slices import fa
+    from . import signoff as so
+    from .build import MACRO_BUILD, make_plan
+    ap = argparse.ArgumentParser(prog="python -m itsy_slice.macro.bench", description=main.__doc__)
+    ap.add_argument("--width", type=int, default=8)
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--record", action="store_true", help="write lib/itsy_macro/<name>.delays.json")
+    a = ap.parse_args(argv)
+    name = make_plan(a.width).name
+    flat = MACRO_BUILD / name / "flat" / f"{name}.gds"
+    if not flat.is_file():
+        print(f"error: {flat} missing: run python -m itsy_slice.macro --widths {a.width}", file=sys.stderr)
+        return 1
+    net = so.extract_rc(flat, name, so.workdir(name, f"rc_{a.corner}"))
+    res = simulate(fa.description(), net, name, a.width, a.corner, so.workdir(name, f"sim_{a.corner}"))
+    so.save(name, f"sim_{a.corner}", res.to_dict())
+    if res.mismatches:
+        print("\n".join(res.mismatches), file=sys.stderr)
+        return 1
+    if a.record:
+        print(f"record written: {write_record(res)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -67,9 +67,15 @@ nwell spacing is the integrator's halo.
   `SliceDesc.cdl()` writes them, then the macro over them (carry chained, VVPWR per pair).
   netgen compares it cell by cell with Magic's hierarchical extraction.
 - Verilog (`views.py`): the slice's functions chained N times, SLEEP = 1 puts every output at 0
-  (the clamp level); a specify block with one zero-delay path per input bit -> output bit that
-  exists (the slice's arcs chained through the carry). The measured delays are in the report, not
-  (yet) in the specify block.
+  (the clamp level); a specify block with one path per input bit -> output bit that exists (the
+  slice's arcs chained through the carry), (rise, fall) of the output at tt 1.80 V 25 C, the
+  bench's load and input slews stated in its comment. Measured paths (ci -> co, ci -> s[j],
+  a[0] -> s[j], a[0] -> co) come from the committed record `lib/itsy_macro/itsy_rca8.delays.json`,
+  written by the macro bench (`python -m itsy_slice.macro.bench --width 8 --record`, tt, once;
+  CI's tt run fails if the record is more than 1 % off); every other path is derived from the
+  slice's tt NLDM record along the carry chain and marked `// derived`; SLEEP paths are 0 (no delay
+  measured). iverilog -gspecify applies a bit-selected path to the whole bus (it warns), so there
+  only the scalar ci -> co is exact per path.
 - LEF: CLASS BLOCK, pins as above, OBS li1 and met1 over the whole macro, met2 and met3 as drawn
   minus the pin shapes; a header comment states pitch, straps and positions.
 - PNG: `python -m itsy_slice.macro --png` (build/macro/<name>/<name>.png; a copy of the 8-bit one
