@@ -3,9 +3,9 @@ PY     ?= python3
 JOBS   ?= $(shell nproc)
 PYTEST ?= $(PY) -m pytest
 
-.PHONY: all setup lib slice macro primitives reports test clean
+.PHONY: all setup lib slice macro primitives reports datasheets sweep characterize test clean
 
-all: setup lib slice macro primitives reports
+all: setup lib slice macro primitives reports datasheets
 
 # Python packages the project imports (gdstk, numpy, klayout, matplotlib,
 # liberty-parser, pytest).  The EDA tools (magic, netgen, klayout, ngspice,
@@ -31,8 +31,25 @@ macro: slice
 primitives:
 	$(PY) -m itsy_slice.primitives.sweep build/primitives
 
-reports: lib
+# the sizing sweep of every gate (pre-layout, then the chosen sizes on the extraction): reports/sweeps
+sweep: lib
+	$(PY) -m itsy_slice.characterize.sweep --jobs $(JOBS)
+	$(PY) -m itsy_slice.characterize.sweep --confirm --jobs $(JOBS)
+
+# Liberty at tt/ss/ff and the bench records of our cells (lib/itsy_sc/liberty; slow: about 4 CPU-hours,
+# 72 min with --jobs 4 on a busy 8-core machine)
+characterize: lib
+	$(PY) -m itsy_slice.characterize.ourlib --jobs $(JOBS)
+
+# reports/*.md: areas, SDPL swing, our gates beside the kit (gates.md), the slice beside fa_1 (slice.md)
+reports: lib slice
 	$(PY) -m itsy_slice.reports
+	$(PY) -m itsy_slice.characterize.compare --jobs $(JOBS)
+	$(PY) -m itsy_slice.characterize.slicereport --jobs $(JOBS)
+
+# one page per cell, the slice and its sleep cells: reports/datasheets
+datasheets: reports
+	$(PY) -m itsy_slice.characterize.datasheet
 
 # sign-off: rebuild every cell from source into build/ (the committed views
 # are compared with it, not overwritten), then run every check in parallel

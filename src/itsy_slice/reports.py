@@ -105,12 +105,16 @@ def sdpl_report(jobs: int | None = None) -> str:
         lines.append(f"| {d.name} | Y = {d.function['Y'].replace('|', chr(92) + '|')} | {nl + nr} ({nl} / {nr}) | {w * h:.2f} | {k} "
                      f"| {kw * kh:.2f} | {w * h / (kw * kh):.2f} | {tt[0] * 1000:.2f} / {ss[0] * 1000:.2f} "
                      f"| {tt[1] * 1e12:.0f} / {ss[1] * 1e12:.0f} | {tt[2] * 1e12:.0f} |")
+    from .characterize.compare import device_leakage
+    leak = device_leakage("tt")
     lines += ["", "Why the SDPL gates are larger here than in the paper: SKY130 does not let an lvt "
               "device sit beside an hvt or standard-Vt device on one diffusion (Magic: lvtn.9 0.74 um "
               "between lvt and hvt devices, lvtn.3a/3b 0.36/0.415 um to standard-Vt ones), and lvt "
-              "gates need L >= 0.35 um. Why they leak more: pfet_01v8_lvt at L = 0.35 um leaks about "
-              "3 nA/um at tt (pfet_01v8_hvt: 1.5 pA/um), so the logic pfet dominates; the sizing "
-              "sweep (characterisation) trades L against speed.",
+              "gates need L >= 0.35 um. Why they leak more: off current per um at tt (1.80 V, 25 C, "
+              f"|Vds| = Vdd, Vgs = 0, measured by ngspice here): pfet_01v8_lvt at L = 0.35 um "
+              f"{leak['pfet_01v8_lvt L=0.35'] * 1e9:.2f} nA/um, pfet_01v8_hvt at 0.15 um "
+              f"{leak['pfet_01v8_hvt L=0.15'] * 1e12:.1f} pA/um, so the logic pfet dominates; the sizing "
+              "sweep (reports/sweeps) trades L against speed.",
               "", "Departure from the paper: restoration pull-downs are nfet_01v8 (standard Vt): "
               "SKY130 has no high-threshold nfet."]
     return "\n".join(lines) + "\n"

@@ -108,7 +108,7 @@ def saving(kit: float, ours: float) -> float:
 
 
 def _row(name, f, peer="", extra=""):
-    return (f"| {name} | {f['area']:.2f} | {f['delay']:.1f} | {f['leakage']:.3f} | {f['Esw']:.2f} | "
+    return (f"| {name} | {f['area']:.2f} | {f['delay']:.1f} | {f['leakage']:.4g} | {f['Esw']:.2f} | "
             f"{f['Esw_all']:.2f} | {f['Ptot']:.1f} | {f['PDP']:.2f} | {peer} |{extra}")
 
 
@@ -145,33 +145,91 @@ def savings_rows(ours: dict, kit: dict) -> list[dict]:
     return rows
 
 
-WHY = {
-    "leakage": ("SKY130's lvt devices leak far more than its hd cells' devices: the logic pfet_01v8_lvt "
-                "leaks about 3 nA/um at L 0.35 um, 0.31 nA/um at 0.5 um and 22 pA/um at 1.0 um at tt, "
-                "while the kit's hd cells use pfet_01v8_hvt pull-ups (about 1.5 pA/um) and standard-Vt "
-                "nfets. In the paper's 65 nm process the dual-Vt gap was small, so fewer transistors won; "
-                "here the Vt of the logic devices decides, and the SDPL gate is built from the leaky flavour."),
-    "delay": ("The lvt logic devices must be at least 0.35 um long (poly.1b; the kit's cells use 0.15 um), "
-              "the pass devices carry the source-connected input through a series resistance, and the "
-              "restoration devices are minimum size, so a SKY130 SDPL gate is slower than the kit's "
-              "two-stage CMOS cell whose output stage drives the load directly."),
-    "Esw": ("The SDPL gate charges the output through the pass transistor from the input driver, and its "
-            "long-L (0.35 um and longer) lvt gates add gate capacitance the kit's 0.15 um devices do not have; "
-            "the kit's 2-input cells are small two-stage gates with little internal capacitance."),
-    "Ptot": ("Ptot follows Esw (at alpha*f = 20 MHz the dynamic part dominates over leakage in both)."),
+# off-state devices whose leakage explains the reversals: (device, L um); W = 1 um, |Vds| = Vdd, Vgs = 0
+LEAK_DEVICES = (("pfet_01v8_lvt", 0.35), ("pfet_01v8_lvt", 0.5), ("pfet_01v8_lvt", 1.0),
+                ("nfet_01v8_lvt", 0.35), ("nfet_01v8_lvt", 0.5), ("pfet_01v8_hvt", 0.15), ("pfet_01v8", 0.15),
+                ("nfet_01v8", 0.15))
+
+
+def device_leakage(corner: str = "tt") -> dict[str, float]:
+    """Off current per um of width (A/um) of LEAK_DEVICES at `corner`, one ngspice DC run."""
+    import re
+    import subprocess
+    c = bench.CORNERS[corner]
+    wd = WORK / "devleak"
+    wd.mkdir(parents=True, exist_ok=True)
+    lines = [f"* off current per um, {corner}", f'.lib "{bench.model_lib()}" {c.model}', f".temp {c.temp:g}",
+             f"Vdd vdd 0 {c.vdd:g}"]
+    for k, (dev, l) in enumerate(LEAK_DEVICES):
+        if dev.startswith("nfet"):   # drain at Vdd, gate = source = body = 0
+            lines += [f"Vm{k} vdd d{k} 0", f"X{k} d{k} 0 0 0 sky130_fd_pr__{dev} w=1 l={l:g}"]
+        else:                        # drain at 0, gate = source = body = Vdd
+            lines += [f"Vm{k} d{k} 0 0", f"X{k} d{k} vdd vdd vdd sky130_fd_pr__{dev} w=1 l={l:g}"]
+    lines += [".control", "op", "print " + " ".join(f"i(vm{k})" for k in range(len(LEAK_DEVICES))), ".endc", ".end"]
+    deck = wd / "devleak.spice"
+    bench.write_atomic(str(deck), "\n".join(lines) + "\n")
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True, text=True, timeout=300)
+    vals = dict(re.findall(r"i\(vm(\d+)\)\s*=\s*(\S+)", p.stdout))
+    if len(vals) != len(LEAK_DEVICES):
+        raise RuntimeError(f"device leakage run failed:\n{(p.stdout + p.stderr)[-1500:]}")
+    return {f"{dev} L={l:g}": abs(float(vals[str(k)])) for k, (dev, l) in enumerate(LEAK_DEVICES)}
+
+
+def _a(x: float) -> str:
+    return f"{x * 1e9:.2f} nA/um" if x >= 1e-9 else f"{x * 1e12:.1f} pA/um"
+
+
+def why(m: str, leak: dict[str, float]) -> str:
+    g = lambda k: _a(leak[k])
+    return {
+        "leakage": ("SKY130's low-Vt pfet leaks far more than the devices of the kit's hd cells. Off current per "
+                    f"um at tt (1.80 V, 25 C, |Vds| = 1.80 V, Vgs = 0, measured here): pfet_01v8_lvt "
+                    f"{g('pfet_01v8_lvt L=0.35')} at L 0.35 um, {g('pfet_01v8_lvt L=0.5')} at 0.5 um, "
+                    f"{g('pfet_01v8_lvt L=1')} at 1.0 um; against pfet_01v8_hvt {g('pfet_01v8_hvt L=0.15')} and "
+                    f"nfet_01v8 {g('nfet_01v8 L=0.15')} at 0.15 um, what the kit's cells use (nfet_01v8_lvt: "
+                    f"{g('nfet_01v8_lvt L=0.35')} at 0.35 um, no worse). Every SDPL gate has an lvt pfet in its "
+                    "logic, and the sweep picked L = 0.35 um for speed, so its off current sets the gate's "
+                    "leakage. In the paper's 65 nm process the low- and high-Vt devices were close enough that "
+                    "fewer transistors won; here the logic pfet's Vt decides."),
+        "delay": ("the lvt logic devices must be at least 0.35 um long (the kit's cells use 0.15 um), the pass "
+                  "devices carry the source-connected input through a series resistance, and the restoration "
+                  "devices are minimum size, so a SKY130 SDPL gate is slower than the kit's cell, whose output "
+                  "stage drives the load directly."),
+        "Esw": ("the SDPL gate charges its output through the pass transistor from the input driver, and its "
+                "long-L (>= 0.35 um) lvt gates add gate capacitance the kit's 0.15 um devices do not have."),
+        "Ptot": (f"Ptot follows Esw where alpha*f*Esw dominates (alpha*f = {ALPHA * F_CLK / 1e6:g} MHz) and "
+                 "leakage where it does not."),
+    }[m]
+
+
+def pct(saving_pct: float) -> str:
+    """A saving in %, or the cost ratio when ours is more than twice the kit's (-100 % and below)."""
+    return f"{saving_pct:+.0f} %" if saving_pct > -100 else f"{1 - saving_pct / 100:.0f}x the kit's"
+
+
+BETTER_HERE = {
+    "delay": ("the kit peers here are multi-stage cells (their SPICE netlists: and2b_1 runs A_N through an "
+              "inverter, a NAND2 and an output inverter; or2_1 is a NOR2 with two series 0.42 um hvt pfets, "
+              "then an output inverter), while the SDPL gate is a single stage."),
 }
 
 
-def reversals(rows) -> list[str]:
+def reversals(rows, leak: dict[str, float]) -> list[str]:
     out = []
     for m in METRICS:
-        rev = [r for r in rows if (r["paper"][m] > 0) != (r["ours"][m] > 0)]
-        if not rev:
+        worse = [r for r in rows if r["paper"][m] > 0 >= r["ours"][m]]
+        better = [r for r in rows if r["paper"][m] <= 0 < r["ours"][m]]
+        if not worse and not better:
             out.append(f"- **{m}**: no reversal: every gate keeps the sign of the paper's saving.")
             continue
-        names = ", ".join(f"{r['cell'].replace('itsy_sc__', '')} (paper {r['paper'][m]:+.0f} %, "
-                          f"ours {r['ours'][m]:+.0f} %)" for r in rev)
-        out.append(f"- **{m}** reverses for {len(rev)} of {len(rows)} gates: {names}. Why: {WHY[m]}")
+        fmt = lambda rs: ", ".join(f"{r['cell'].replace('itsy_sc__', '')} (paper {pct(r['paper'][m])}, "
+                                   f"ours {pct(r['ours'][m])})" for r in rs)
+        if worse:
+            out.append(f"- **{m}**: SDPL saves in the paper but costs here for {len(worse)} of {len(rows)} gates: "
+                       f"{fmt(worse)}. Why: {why(m, leak)}")
+        if better:
+            out.append(f"- **{m}**: SDPL costs in the paper but saves here for {len(better)} of {len(rows)} gates: "
+                       f"{fmt(better)}." + (f" Why: {BETTER_HERE[m]}" if m in BETTER_HERE else ""))
     return out
 
 
@@ -216,10 +274,17 @@ def plots(ours: dict, kit: dict, rows, corner="tt") -> list[str]:
     fig, axes = plt.subplots(1, 4, figsize=(13, 4.2), sharey=True)
     y = np.arange(len(rows))
     for ax, m in zip(axes, METRICS):
-        ax.barh(y - 0.2, [r["paper"][m] for r in rows], 0.4, color="tab:orange", label="paper, 65 nm")
-        ax.barh(y + 0.2, [r["ours"][m] for r in rows], 0.4, color="tab:blue", label="ours, SKY130")
-        ax.axvline(0, c="k", lw=0.8)
-        ax.set_title(f"{m} saving vs CMOS (%)", fontsize=9)
+        if m == "leakage":   # ours is 100-1000x the kit's: a ratio on a log axis, 1 = equal
+            val = lambda r, who: 1 - r[who][m] / 100
+            ax.set_xscale("log")
+            ax.axvline(1, c="k", lw=0.8)
+            ax.set_title("leakage SDPL / CMOS (log; < 1 saves)", fontsize=9)
+        else:
+            val = lambda r, who: r[who][m]
+            ax.axvline(0, c="k", lw=0.8)
+            ax.set_title(f"{m} saving vs CMOS (%)", fontsize=9)
+        ax.barh(y - 0.2, [val(r, "paper") for r in rows], 0.4, color="tab:orange", label="paper, 65 nm")
+        ax.barh(y + 0.2, [val(r, "ours") for r in rows], 0.4, color="tab:blue", label="ours, SKY130")
         ax.grid(axis="x", alpha=0.3)
     axes[0].set_yticks(y, [r["cell"].replace("itsy_sc__sdpl_", "") for r in rows], fontsize=8)
     axes[0].legend(fontsize=7)
@@ -243,7 +308,7 @@ def report(kit: dict) -> str:
     rows = savings_rows(ours[("tt", "inv")], kit[("tt", "inv")])
     pngs = plots(ours[("tt", "inv")], kit[("tt", "inv")], rows)
     L = ["# Our gates beside sky130_fd_sc_hd", "",
-         "Generated by `python -m itsy_slice.characterize.compare` (run by `make`) from our own ngspice runs; "
+         "Generated by `python -m itsy_slice.characterize.compare` (`make reports`) from our own ngspice runs; "
          "do not edit.", "",
          "**Bench (the paper's, section 3):** every input driven by a `sky130_fd_sc_hd__inv_1` (fed by an ideal "
          "20 ps edge), every output loaded by one `inv_1` (FO4: four). Drivers and loads sit on their own supply. "
@@ -270,14 +335,17 @@ def report(kit: dict) -> str:
           "| SDPL gate | function | kit cell | area ours | delay ours / paper | leakage ours / paper "
           "| Esw ours / paper | Ptot ours / paper |", "|---|---|---|---|---|---|---|---|"]
     for r in rows:
-        L.append(f"| {r['cell']} | {r['function']} | {r['peer']} | {r['area']:+.0f} % | "
-                 + " | ".join(f"{r['ours'][m]:+.0f} % / {r['paper'][m]:+.0f} %" for m in METRICS) + " |")
+        L.append(f"| {r['cell']} | {r['function'].replace('|', chr(92) + '|')} | {r['peer']} | {r['area']:+.0f} % | "
+                 + " | ".join(f"{pct(r['ours'][m])} / {pct(r['paper'][m])}" for m in METRICS) + " |")
     L += ["", "![savings](gates_savings.png)", "", "## Where SKY130 reverses the paper, and why", ""]
-    L += reversals(rows)
-    L += ["- **area**: the paper finds SDPL no larger than CMOS; here every SDPL gate is larger than its kit "
-          "peer: an lvt device may not share a diffusion with an hvt or standard-Vt one (lvtn.9: 0.74 um to "
-          "hvtp; lvtn.3a/3b), the lvt gates are 0.35 um or longer, and no standard-cell marker is drawn, so "
-          "every nfet is at least 0.42 um wide.", "",
+    leak = device_leakage("tt")
+    L += reversals(rows, leak)
+    L += ["- **area**: the paper (section 2) finds each SDPL gate's layout the same area as the CMOS gate of the "
+          "same function, because its 65 nm process permits adjacent low- and high-Vt transistors on one "
+          "diffusion strip. SKY130 does not: an lvt device keeps 0.74 um from hvt implant (lvtn.9) and "
+          "0.36 / 0.415 um from standard-Vt devices (lvtn.3a/3b), the lvt gates are 0.35 um or longer, and no "
+          "standard-cell marker is drawn, so every nfet is at least 0.42 um wide. Every SDPL gate here is larger "
+          "than its kit peer (column 'area ours').", "",
           "## Sizes", "",
           f"Chosen by the sizing sweep (pre-layout CDL, tt, inv_1 load; {sweep['points']} points): "
           "the minimum-PDP point of each gate's power-delay Pareto front. Per-gate fronts, CSV and plots: "
@@ -293,9 +361,15 @@ def report(kit: dict) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m itsy_slice.characterize.compare", description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--reuse-kit", action="store_true",
+                    help="take the kit's measures from the last run (build/compare/kit_measures.json)")
     a = ap.parse_args(argv)
     t0 = time.time()
-    kit = measure_kit(a.jobs)
+    cached = WORK / "kit_measures.json"
+    if a.reuse_kit and cached.exists():
+        kit = {tuple(k.split("_")): v for k, v in json.loads(cached.read_text()).items()}
+    else:
+        kit = measure_kit(a.jobs)
     bench.write_atomic(str(OUT / "gates.md"), report(kit))
     print(f"wrote reports/gates.md and its plots in {time.time() - t0:.1f} s")
     return 0

@@ -46,6 +46,9 @@ FORMAT = "itsy_slice.nldm/1"
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8          # slew thresholds (fraction of Vdd)
 RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)  # 0-100 % ramp time per 20-80 % slew
 SETTLE = 0.01                           # outputs must be within 1 % of the rail at the end of a step
+# A hang guard, not a measure: a 3-input cell's 49-copy deck (24 steps of 20 ns) runs 8-10 min on a busy
+# 8-core machine, so ngspice's default 600 s stopped sound runs.
+NGSPICE_TIMEOUT_S = 3600
 
 
 def _sig(x: float, digits: int = 6) -> float:
@@ -243,7 +246,7 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
     includes = bench.write_netlists(spec, workdir)
     deck = os.path.join(workdir, "nldm.spice")
     bench.write_atomic(deck, deck_text(spec, corner, setup, walk, includes, hold_ns))
-    bench.run_ngspice(deck, workdir)
+    bench.run_ngspice(deck, workdir, timeout=NGSPICE_TIMEOUT_S)
     vdd = corner.vdd
     t_first, hold = setup.first_ns * 1e-9, hold_ns * 1e-9
 

@@ -27,7 +27,7 @@ from pathlib import Path
 from . import bench
 from .liberty import library_full_name, regenerate, sta_check, write_liberty_file
 from .measures import measure_many
-from .nldm import characterize_many, load_result, result_path, save_result
+from .nldm import NldmSetup, characterize_many, load_result, result_path
 from .spec import CellSpec, CharacterizationError
 
 LIB = "itsy_sc"
@@ -39,6 +39,9 @@ WORK = REPO / "build" / "ourlib"
 CORNERS = ("tt", "ss", "ff")
 # bench runs: (corner, load); the Liberty corners with one inv_1 load, and FO4 at tt
 BENCH_RUNS = (("tt", "inv"), ("ss", "inv"), ("ff", "inv"), ("tt", "fo4"))
+# Our x1 cells driving the largest load (0.167 pF) at ss need more than the default 10 ns step to
+# settle within 1 % of the rail; starting at 20 ns saves the failed first run (nldm retries at 40 ns).
+NLDM_SETUP = NldmSetup(hold_ns=20.0)
 
 
 def logic_cells():
@@ -141,20 +144,48 @@ def _stable(record: dict) -> dict:
     return {k: v for k, v in record.items() if k not in ("runtime_s",)}
 
 
+def _netlist_key(path: str) -> str:
+    """sha1 of an extracted netlist with element names dropped and lines sorted: Magic numbers the
+    parasitic capacitors in a different order from run to run, the circuit is the same."""
+    import hashlib
+    lines = sorted(" ".join(line.split()[1:]) for line in Path(path).read_text().splitlines()
+                   if line.strip() and not line.startswith("*"))
+    return hashlib.sha1("\n".join(lines).encode()).hexdigest()
+
+
 def characterize(corners=CORNERS, jobs: int = os.cpu_count() or 2, names: list[str] | None = None,
-                 bench_runs=BENCH_RUNS, progress=print) -> dict:
+                 bench_runs=BENCH_RUNS, reuse: bool = False, progress=print) -> dict:
     """Steps 1-4 of the module doc; returns timings (s)."""
+    os.environ.setdefault("OMP_NUM_THREADS", "1")   # one ngspice per core
     t0 = time.time()
     names = names or [d.name for d in logic_cells()]
     specs = extracted_specs(names, jobs, progress)
     t_ext = time.time() - t0
     areas = {n: cell_area(n) for n in names}
     nldm_work = WORK / "nldm"
-    res = characterize_many([specs[n] for n in names], list(corners), jobs, str(nldm_work), areas=areas,
-                            progress=progress)
+    res, todo = {}, {c: [] for c in corners}
+    for n in names:
+        key = _netlist_key(specs[n].netlists[0])
+        for c in corners:
+            old = Path(result_path(str(nldm_work), n, c))
+            stamp = old.with_suffix(".sha1")   # the netlist the record in `old` was measured on
+            if reuse and old.exists() and stamp.exists() and stamp.read_text() == key:
+                res[(n, c)] = load_result(str(old))
+                progress(f"reusing {old.relative_to(REPO)}")
+            else:   # a record appears here only once a job on this netlist has succeeded
+                old.unlink(missing_ok=True)
+                nldm_work.mkdir(parents=True, exist_ok=True)
+                stamp.write_text(key)
+                todo[c].append(n)
+    for c in corners:   # one pool per corner, so a corner's records are all in place before the next
+        if todo[c]:
+            res.update(characterize_many([specs[n] for n in todo[c]], [c], jobs, str(nldm_work), NLDM_SETUP,
+                                         areas=areas, progress=progress))
     t_nldm = time.time() - t0 - t_ext
-    for (name, corner), r in res.items():
-        save_result(_stable(r), result_path(str(JSON_DIR), name, corner))
+    JSON_DIR.mkdir(parents=True, exist_ok=True)
+    for (name, corner), r in res.items():   # compact: the committed records stay small
+        bench.write_atomic(result_path(str(JSON_DIR), name, corner),
+                           json.dumps(_stable(r), sort_keys=True, separators=(",", ":")) + "\n")
     for c in corners:
         path = lib_path(c)
         write_liberty_file(str(path), regenerate_liberty(c))
@@ -167,9 +198,13 @@ def characterize(corners=CORNERS, jobs: int = os.cpu_count() or 2, names: list[s
         m = measure_many([specs[n] for n in names], [corner], jobs, load, str(WORK / "bench"), progress=progress)
         out = bench_path(corner, load)
         out.parent.mkdir(parents=True, exist_ok=True)
-        data = {n: _stable(m[(n, corner)].to_dict()) for n in sorted(names)}
-        for n in data:
-            data[n]["area_um2"] = areas[n]
+        # a run of some cells (--cells) replaces their records and keeps the others' records
+        data = json.loads(out.read_text()) if out.exists() else {}
+        known = {d.name for d in logic_cells()}
+        data = {n: r for n, r in data.items() if n in known}
+        for n in names:
+            data[n] = dict(_stable(m[(n, corner)].to_dict()), area_um2=areas[n])
+        data = dict(sorted(data.items()))
         bench.write_atomic(str(out), json.dumps(data, indent=1, sort_keys=True) + "\n")
         progress(f"wrote {out.relative_to(REPO)}")
     times = {"extract_s": round(t_ext, 1), "nldm_s": round(t_nldm, 1), "bench_s": round(time.time() - t1, 1),
@@ -183,6 +218,9 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--cells", nargs="+", default=None, help="only these cells (default: every logic cell)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="keep the NLDM records in build/ourlib/nldm whose extracted netlist is unchanged "
+                         "(resume an interrupted run)")
     ap.add_argument("--check", action="store_true",
                     help="do not measure: regenerate every Liberty file from the committed JSON, "
                          "compare it with the committed file and run OpenSTA")
@@ -195,7 +233,7 @@ def main(argv=None) -> int:
             print(f"{lib_path(c).relative_to(REPO)}: regenerated {'equal' if same else 'DIFFERS'}; OpenSTA clean")
             bad += not same
         return bad
-    times = characterize(a.corners, a.jobs, a.cells)
+    times = characterize(a.corners, a.jobs, a.cells, reuse=a.reuse)
     print(f"timings: {times}")
     return 0
 

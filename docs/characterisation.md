@@ -1,0 +1,65 @@
+# Characterisation: the paper's measures, the sizing sweep, Liberty, reports and datasheets
+
+Source: `src/itsy_slice/characterize/`. Every number below comes from our own ngspice runs
+(`libs.tech/combined/sky130.lib.spice`); every report states corner, supply, temperature, load and slew.
+
+| corner | model section | Vdd | temperature |
+|---|---|---|---|
+| tt | tt | 1.80 V | 25 C |
+| ss | ss | 1.60 V | 100 C |
+| ff | ff | 1.95 V | -40 C |
+
+## Two benches
+
+**The paper's bench** (`bench.py`, `measures.py`; section 3 of ../shared/references/000_*.txt). Every input of
+the cell under test is driven by a `sky130_fd_sc_hd__inv_1` (its subckt copied from $PDK_ROOT into build/ at
+run time) fed by an ideal source with a 20 ps edge; every output loads one inv_1 (`inv`) or four (`fo4`).
+Drivers and loads sit on their own supply. 0 V sources at every cell pin measure the pin currents:
+
+- P = Vdd*Idd + sum_i Vin_i*Iin_i - sum_o Vout_o*Iout_o at the cell's own pins (pass-transistor inputs
+  draw current and it is counted);
+- leakage: static P at the DC point of each of the 2^n vectors, and their mean;
+- switching energy: the integral of P over each of the 2^n(2^n-1) ordered transitions (12 for two
+  inputs, 56 for three; one transient follows an Eulerian walk that takes each ordered pair once), and
+  their mean; beside it the energy delivered by every supply of the bench over the same windows;
+- delay: per input the largest 50-50 delay over the single-input transitions that switch an output;
+  the cell's delay is the largest of those;
+- every DC point and the end of every transition are checked against the cell's logic function.
+
+**The Liberty bench** (`nldm.py`, `liberty.py`): ideal ramps (20-80 % slew) and capacitor loads, 7 slews
+(0.01-1.5 ns) x 7 loads (0.5 fF-0.167 pF), one ngspice run per cell and corner with one cell copy per
+table point; NLDM delay and transition, internal power per edge, input capacitance rise/fall, leakage
+per input state with `when` and cell_leakage_power. 50-50 delays can be negative at a slow ramp and a
+light load (the output crosses 50 % before the input does); the kit's own ff_n40C_1v95 inv_1 has
+cell_fall = -0.121 ns at 1.5 ns, 0.5 fF. The tests require a positive delay at the fastest slew and
+a delay growing with load, not a positive delay everywhere.
+
+## Commands (Makefile targets)
+
+| target | runs | writes |
+|---|---|---|
+| `make sweep` | `characterize.sweep` then `--confirm` | `reports/sweeps/` (CSV and PNG per gate, summary.json, README.md) |
+| `make characterize` | `characterize.ourlib` (extraction, NLDM at tt/ss/ff, bench at tt/ss/ff + FO4 at tt, OpenSTA) | `lib/itsy_sc/liberty/` (.lib per corner, json/ records, bench/ records) |
+| `make reports` | `reports`, `characterize.compare`, `characterize.slicereport` | `reports/gates.md`, `reports/slice.md`, their PNGs, `reports/slice.json` |
+| `make datasheets` | `characterize.datasheet` | `reports/datasheets/` (one page per cell, the slice and the sleep cells) |
+
+`python -m itsy_slice.characterize.ourlib --cells X Y` re-characterises some cells and keeps the other
+cells' records; `--reuse` resumes an interrupted run; `--check` compares the committed Liberty with the
+one regenerated from the committed JSON.
+
+## Sizing sweep
+
+`characterize/sweep.py`: per gate a grid of widths and (SDPL) the lvt logic L, every point within one
+finger of the row (`ROW_FIT`), measured on the paper's bench pre-layout; the power-delay Pareto front and
+its minimum-PDP point, which the gate's description holds (a test checks it). `--confirm` measures the
+chosen sizes on the Magic extraction. The sleep cells are swept by `slices/sweep.py` (reported in
+`reports/slice.md`).
+
+## Checked in CI (`tests/test_ourlib.py`, `tests/test_liberty.py`, `tests/test_measures.py`)
+
+- transition counts 12 / 56 in every committed bench record and in two live runs;
+- each swept gate's description holds its sweep's minimum-PDP sizes;
+- each committed Liberty file equals the one regenerated from the committed JSON; OpenSTA reads each
+  without warnings; pg_pins, capacitances, >= 5x5 tables, leakage per state;
+- one arc per cell re-simulated on its Magic rc extraction at a seeded random table point within 10 %;
+  a copy of the tt Liberty with one cell's delays halved fails that check.

@@ -1,0 +1,88 @@
+# itsy_sc__sdpl_andn3_1
+
+**Function:** Y = !A & !B & C  
+**Family:** sdpl  
+**Area:** 11.261 um^2 (LEF SIZE, unithd site rows 2.72 um)  
+**Transistors:** 7
+
+Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the drawn cell. Bench: the paper's (section 3): inputs driven by sky130_fd_sc_hd__inv_1, output loaded by one inv_1 (or four: FO4); P = Vdd*Idd + sum Vin*Iin - Vout*Iout at the cell's pins. Liberty tables: `lib/itsy_sc/liberty/` (ideal ramps and capacitor loads, 7x7).
+
+## Truth table
+
+| A | B | C | Y |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 1 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 0 |
+| 1 | 0 | 0 | 0 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 0 |
+| 1 | 1 | 1 | 0 |
+
+## Schematic (transistor netlist, from the description; LVS compares the layout with it)
+
+| device | model | W um (per finger) | L um | fingers | drain | gate | source | body | role |
+|---|---|---|---|---|---|---|---|---|---|
+| MPA | sky130_fd_pr__pfet_01v8_lvt | 0.55 | 0.35 | 1 | x | A | C | VPB | logic (lvt) |
+| MPB | sky130_fd_pr__pfet_01v8_lvt | 0.55 | 0.35 | 1 | Y | B | x | VPB | logic (lvt) |
+| MNA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.35 | 1 | Y | A | VGND | VNB | logic (lvt) |
+| MNB | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.35 | 1 | Y | B | VGND | VNB | logic (lvt) |
+| MNR | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | Y | Cb | VGND | VNB | restoration |
+| MNI | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | Cb | C | VGND | VNB | restoration |
+| MPI | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 | 1 | Cb | C | VPWR | VPB | restoration |
+
+## Layout
+
+![layout](itsy_sc__sdpl_andn3_1.png)
+
+## Pins
+
+| pin | direction | role | input capacitance tt, pF (rise / fall) |
+|---|---|---|---|
+| A | input | input (gates only) | 0.00231 / 0.00231 |
+| B | input | input (gates only) | 0.00213 / 0.00212 |
+| C | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00456 / 0.00397 |
+| VGND | ground | ground (VGND) |  |
+| VNB | pwell | pwell bias (VNB) |  |
+| VPB | nwell | nwell bias (VPB) |  |
+| VPWR | power | power (VPWR) |  |
+| Y | output | output |  |
+
+## Delay, switching energy and leakage per corner
+
+Delay: per input the largest 50-50 delay over single-input transitions that switch the output. Esw: mean over all 2^n(2^n-1) ordered input transitions of the cell's own energy; beside it the energy delivered by every supply of the bench over the same windows.
+
+| corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
+|---|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | inv_1 | A 194.7, B 156.7, C 198.9 | 198.9 | 4.39 | 15.43 | 0.9971 | 56 |
+| ss (1.60 V, 100 C) | inv_1 | A 285.8, B 230.9, C 291.5 | 291.5 | 3.46 | 12.33 | 2.353 | 56 |
+| ff (1.95 V, -40 C) | inv_1 | A 144.8, B 115.4, C 150.7 | 150.7 | 5.13 | 17.89 | 0.4054 | 56 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 410.1, B 372.5, C 412.5 | 412.5 | 6.67 | 19.26 | 0.9971 | 56 |
+
+## Leakage per input vector (static power at the cell's pins)
+
+| A B C | tt pW | ss pW | ff pW |
+|---|---|---|---|
+| 0 0 0 | 0.0718 | 2.61 | 0.0214 |
+| 0 0 1 | 5.17 | 25.3 | 9.33 |
+| 0 1 0 | 0.0718 | 2.61 | 0.0214 |
+| 0 1 1 | 4.13e+03 | 9.62e+03 | 1.68e+03 |
+| 1 0 0 | 0.0718 | 2.61 | 0.0214 |
+| 1 0 1 | 3.46e+03 | 7.95e+03 | 1.43e+03 |
+| 1 1 0 | 0.0669 | 2.6 | 0.0153 |
+| 1 1 1 | 382 | 1.22e+03 | 122 |
+
+![leakage](itsy_sc__sdpl_andn3_1_leakage.png)
+
+Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 000 0.0001, 001 0.0052, 010 0.0001, 011 4.1332, 100 0.0001, 101 3.4586, 110 0.0001, 111 0.3818
+
+## Size
+
+Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WPL = 0.55 um, LL = 0.35 um, WNL = 0.42 um, WNR = 0.42 um, LR = 0.15 um, WPR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_andn3_1.csv), [plot](../sweeps/itsy_sc__sdpl_andn3_1.png).
+
+## Departures from the paper
+
+- restoration pull-down is sky130_fd_pr__nfet_01v8 (standard Vt): SKY130 has no high-threshold nfet, so this departs from the paper's Vt,H restoration nmos
+- logic devices are nfet_01v8_lvt / pfet_01v8_lvt at L >= 0.35 um (SKY130's minimum for lvt; the paper used minimum-length 65 nm devices); restoration pull-ups are pfet_01v8_hvt
+- sized by a grid sweep (Pareto front, minimum PDP), not by SPEA2

@@ -1,0 +1,77 @@
+# itsy_sc__sdpl_dual_tg_1
+
+**Function:** Y = !A | B  
+**Family:** sdpl  
+**Area:** 11.261 um^2 (LEF SIZE, unithd site rows 2.72 um)  
+**Transistors:** 5
+
+Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the drawn cell. Bench: the paper's (section 3): inputs driven by sky130_fd_sc_hd__inv_1, output loaded by one inv_1 (or four: FO4); P = Vdd*Idd + sum Vin*Iin - Vout*Iout at the cell's pins. Liberty tables: `lib/itsy_sc/liberty/` (ideal ramps and capacitor loads, 7x7).
+
+## Truth table
+
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 0 | 1 | 1 |
+| 1 | 0 | 0 |
+| 1 | 1 | 1 |
+
+## Schematic (transistor netlist, from the description; LVS compares the layout with it)
+
+| device | model | W um (per finger) | L um | fingers | drain | gate | source | body | role |
+|---|---|---|---|---|---|---|---|---|---|
+| MNL | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.35 | 1 | Y | A | B | VNB | logic (lvt) |
+| MPL | sky130_fd_pr__pfet_01v8_lvt | 0.55 | 0.35 | 1 | Y | A | VPWR | VPB | logic (lvt) |
+| MPR | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 | 1 | Y | Ab | B | VPB | restoration |
+| MNI | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | Ab | A | VGND | VNB | restoration |
+| MPI | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 | 1 | Ab | A | VPWR | VPB | restoration |
+
+## Layout
+
+![layout](itsy_sc__sdpl_dual_tg_1.png)
+
+## Pins
+
+| pin | direction | role | input capacitance tt, pF (rise / fall) |
+|---|---|---|---|
+| A | input | input (gates only) | 0.00422 / 0.00422 |
+| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00360 / 0.00361 |
+| VGND | ground | ground (VGND) |  |
+| VNB | pwell | pwell bias (VNB) |  |
+| VPB | nwell | nwell bias (VPB) |  |
+| VPWR | power | power (VPWR) |  |
+| Y | output | output |  |
+
+## Delay, switching energy and leakage per corner
+
+Delay: per input the largest 50-50 delay over single-input transitions that switch the output. Esw: mean over all 2^n(2^n-1) ordered input transitions of the cell's own energy; beside it the energy delivered by every supply of the bench over the same windows.
+
+| corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
+|---|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | inv_1 | A 73.1, B 54.0 | 73.1 | 5.75 | 16.45 | 1.036 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 120.1, B 94.4 | 120.1 | 4.59 | 13.13 | 2.418 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 54.2, B 35.3 | 54.2 | 6.65 | 19.07 | 0.4248 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 153.4, B 154.4 | 154.4 | 10.18 | 23.64 | 1.036 | 12 |
+
+## Leakage per input vector (static power at the cell's pins)
+
+| A B | tt pW | ss pW | ff pW |
+|---|---|---|---|
+| 0 0 | 4.64 | 15 | 9.31 |
+| 0 1 | 0.0677 | 5.12 | 0.0145 |
+| 1 0 | 4.14e+03 | 9.65e+03 | 1.68e+03 |
+| 1 1 | 4.07 | 6.17 | 9.3 |
+
+![leakage](itsy_sc__sdpl_dual_tg_1_leakage.png)
+
+Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 00 0.0046, 01 0.0001, 10 4.1357, 11 0.0041
+
+## Size
+
+Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WNL = 0.42 um, LL = 0.35 um, WPL = 0.55 um, WPR = 0.42 um, LR = 0.15 um, WNR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_dual_tg_1.csv), [plot](../sweeps/itsy_sc__sdpl_dual_tg_1.png).
+
+## Departures from the paper
+
+- restoration pull-down is sky130_fd_pr__nfet_01v8 (standard Vt): SKY130 has no high-threshold nfet, so this departs from the paper's Vt,H restoration nmos
+- logic devices are nfet_01v8_lvt / pfet_01v8_lvt at L >= 0.35 um (SKY130's minimum for lvt; the paper used minimum-length 65 nm devices); restoration pull-ups are pfet_01v8_hvt
+- sized by a grid sweep (Pareto front, minimum PDP), not by SPEA2

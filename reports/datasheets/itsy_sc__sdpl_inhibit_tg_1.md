@@ -1,0 +1,77 @@
+# itsy_sc__sdpl_inhibit_tg_1
+
+**Function:** Y = !A & B  
+**Family:** sdpl  
+**Area:** 11.261 um^2 (LEF SIZE, unithd site rows 2.72 um)  
+**Transistors:** 5
+
+Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the drawn cell. Bench: the paper's (section 3): inputs driven by sky130_fd_sc_hd__inv_1, output loaded by one inv_1 (or four: FO4); P = Vdd*Idd + sum Vin*Iin - Vout*Iout at the cell's pins. Liberty tables: `lib/itsy_sc/liberty/` (ideal ramps and capacitor loads, 7x7).
+
+## Truth table
+
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 0 |
+| 0 | 1 | 1 |
+| 1 | 0 | 0 |
+| 1 | 1 | 0 |
+
+## Schematic (transistor netlist, from the description; LVS compares the layout with it)
+
+| device | model | W um (per finger) | L um | fingers | drain | gate | source | body | role |
+|---|---|---|---|---|---|---|---|---|---|
+| MPL | sky130_fd_pr__pfet_01v8_lvt | 0.55 | 0.35 | 1 | Y | A | B | VPB | logic (lvt) |
+| MNL | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.35 | 1 | Y | A | VGND | VNB | logic (lvt) |
+| MNR | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | Y | Ab | B | VNB | restoration |
+| MNI | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | Ab | A | VGND | VNB | restoration |
+| MPI | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 | 1 | Ab | A | VPWR | VPB | restoration |
+
+## Layout
+
+![layout](itsy_sc__sdpl_inhibit_tg_1.png)
+
+## Pins
+
+| pin | direction | role | input capacitance tt, pF (rise / fall) |
+|---|---|---|---|
+| A | input | input (gates only) | 0.00527 / 0.00527 |
+| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00347 / 0.00346 |
+| VGND | ground | ground (VGND) |  |
+| VNB | pwell | pwell bias (VNB) |  |
+| VPB | nwell | nwell bias (VPB) |  |
+| VPWR | power | power (VPWR) |  |
+| Y | output | output |  |
+
+## Delay, switching energy and leakage per corner
+
+Delay: per input the largest 50-50 delay over single-input transitions that switch the output. Esw: mean over all 2^n(2^n-1) ordered input transitions of the cell's own energy; beside it the energy delivered by every supply of the bench over the same windows.
+
+| corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
+|---|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | inv_1 | A 97.6, B 40.1 | 97.6 | 5.34 | 17.61 | 1.035 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 142.6, B 69.6 | 142.6 | 4.38 | 14.09 | 2.414 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 73.6, B 27.0 | 73.6 | 6.00 | 20.39 | 0.4225 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 192.4, B 108.4 | 192.4 | 9.37 | 25.07 | 1.035 | 12 |
+
+## Leakage per input vector (static power at the cell's pins)
+
+| A B | tt pW | ss pW | ff pW |
+|---|---|---|---|
+| 0 0 | 0.0653 | 2.44 | 0.014 |
+| 0 1 | 0.596 | 15.4 | 0.0311 |
+| 1 0 | 4.06 | 3.48 | 9.3 |
+| 1 1 | 4.13e+03 | 9.64e+03 | 1.68e+03 |
+
+![leakage](itsy_sc__sdpl_inhibit_tg_1_leakage.png)
+
+Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 00 0.0001, 01 0.0006, 10 0.0041, 11 4.1357
+
+## Size
+
+Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WPL = 0.55 um, LL = 0.35 um, WNL = 0.42 um, WNR = 0.42 um, LR = 0.15 um, WPR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_inhibit_tg_1.csv), [plot](../sweeps/itsy_sc__sdpl_inhibit_tg_1.png).
+
+## Departures from the paper
+
+- restoration pull-down is sky130_fd_pr__nfet_01v8 (standard Vt): SKY130 has no high-threshold nfet, so this departs from the paper's Vt,H restoration nmos
+- logic devices are nfet_01v8_lvt / pfet_01v8_lvt at L >= 0.35 um (SKY130's minimum for lvt; the paper used minimum-length 65 nm devices); restoration pull-ups are pfet_01v8_hvt
+- sized by a grid sweep (Pareto front, minimum PDP), not by SPEA2

@@ -1,0 +1,88 @@
+# itsy_sc__sdpl_orp3_1
+
+**Function:** Y = C | (!A & !B)  
+**Family:** sdpl  
+**Area:** 12.512 um^2 (LEF SIZE, unithd site rows 2.72 um)  
+**Transistors:** 7
+
+Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the drawn cell. Bench: the paper's (section 3): inputs driven by sky130_fd_sc_hd__inv_1, output loaded by one inv_1 (or four: FO4); P = Vdd*Idd + sum Vin*Iin - Vout*Iout at the cell's pins. Liberty tables: `lib/itsy_sc/liberty/` (ideal ramps and capacitor loads, 7x7).
+
+## Truth table
+
+| A | B | C | Y |
+|---|---|---|---|
+| 0 | 0 | 0 | 1 |
+| 0 | 0 | 1 | 1 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 1 |
+| 1 | 0 | 0 | 0 |
+| 1 | 0 | 1 | 1 |
+| 1 | 1 | 0 | 0 |
+| 1 | 1 | 1 | 1 |
+
+## Schematic (transistor netlist, from the description; LVS compares the layout with it)
+
+| device | model | W um (per finger) | L um | fingers | drain | gate | source | body | role |
+|---|---|---|---|---|---|---|---|---|---|
+| MNA | sky130_fd_pr__nfet_01v8_lvt | 0.5 | 0.35 | 1 | Y | A | C | VNB | logic (lvt) |
+| MNB | sky130_fd_pr__nfet_01v8_lvt | 0.5 | 0.35 | 1 | Y | B | C | VNB | logic (lvt) |
+| MPA | sky130_fd_pr__pfet_01v8_lvt | 0.67 | 0.35 | 1 | x | A | VPWR | VPB | logic (lvt) |
+| MPB | sky130_fd_pr__pfet_01v8_lvt | 0.67 | 0.35 | 1 | Y | B | x | VPB | logic (lvt) |
+| MPR | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 | 1 | Y | Cb | VPWR | VPB | restoration |
+| MNI | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | Cb | C | VGND | VNB | restoration |
+| MPI | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 | 1 | Cb | C | VPWR | VPB | restoration |
+
+## Layout
+
+![layout](itsy_sc__sdpl_orp3_1.png)
+
+## Pins
+
+| pin | direction | role | input capacitance tt, pF (rise / fall) |
+|---|---|---|---|
+| A | input | input (gates only) | 0.00301 / 0.00301 |
+| B | input | input (gates only) | 0.00275 / 0.00274 |
+| C | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00505 / 0.00754 |
+| VGND | ground | ground (VGND) |  |
+| VNB | pwell | pwell bias (VNB) |  |
+| VPB | nwell | nwell bias (VPB) |  |
+| VPWR | power | power (VPWR) |  |
+| Y | output | output |  |
+
+## Delay, switching energy and leakage per corner
+
+Delay: per input the largest 50-50 delay over single-input transitions that switch the output. Esw: mean over all 2^n(2^n-1) ordered input transitions of the cell's own energy; beside it the energy delivered by every supply of the bench over the same windows.
+
+| corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
+|---|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | inv_1 | A 152.7, B 129.5, C 79.2 | 152.7 | 7.27 | 20.89 | 1.104 | 56 |
+| ss (1.60 V, 100 C) | inv_1 | A 223.1, B 189.1, C 131.3 | 223.1 | 5.79 | 16.65 | 2.757 | 56 |
+| ff (1.95 V, -40 C) | inv_1 | A 110.5, B 93.6, C 53.6 | 110.5 | 8.49 | 24.32 | 0.4623 | 56 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 284.9, B 261.9, C 123.7 | 284.9 | 11.44 | 28.34 | 1.104 | 56 |
+
+## Leakage per input vector (static power at the cell's pins)
+
+| A B C | tt pW | ss pW | ff pW |
+|---|---|---|---|
+| 0 0 0 | 1.21 | 23.4 | 0.0393 |
+| 0 0 1 | 4.07 | 7.93 | 9.3 |
+| 0 1 0 | 4.55e+03 | 1.12e+04 | 1.89e+03 |
+| 0 1 1 | 4.07 | 7.93 | 9.3 |
+| 1 0 0 | 3.82e+03 | 9.3e+03 | 1.62e+03 |
+| 1 0 1 | 4.07 | 7.93 | 9.3 |
+| 1 1 0 | 448 | 1.47e+03 | 148 |
+| 1 1 1 | 4.07 | 7.93 | 9.3 |
+
+![leakage](itsy_sc__sdpl_orp3_1_leakage.png)
+
+Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 000 0.0012, 001 0.0041, 010 4.5479, 011 0.0041, 100 3.8219, 101 0.0041, 110 0.4482, 111 0.0041
+
+## Size
+
+Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WNL = 0.5 um, LL = 0.35 um, WPL = 0.67 um, WPR = 0.42 um, LR = 0.15 um, WNR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_orp3_1.csv), [plot](../sweeps/itsy_sc__sdpl_orp3_1.png).
+
+## Departures from the paper
+
+- restoration pull-down is sky130_fd_pr__nfet_01v8 (standard Vt): SKY130 has no high-threshold nfet, so this departs from the paper's Vt,H restoration nmos
+- logic devices are nfet_01v8_lvt / pfet_01v8_lvt at L >= 0.35 um (SKY130's minimum for lvt; the paper used minimum-length 65 nm devices); restoration pull-ups are pfet_01v8_hvt
+- sized by a grid sweep (Pareto front, minimum PDP), not by SPEA2
