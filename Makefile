@@ -3,7 +3,7 @@ PY     ?= python3
 JOBS   ?= $(shell nproc)
 PYTEST ?= $(PY) -m pytest
 
-.PHONY: all setup lib slice macro primitives reports datasheets sweep characterize test clean
+.PHONY: all setup lib slice macro primitives reports datasheets sweep characterize compare test clean
 
 all: setup lib slice macro primitives reports datasheets
 
@@ -50,6 +50,12 @@ reports: lib slice
 # one page per cell, the slice and its sleep cells: reports/datasheets
 datasheets: reports
 	$(PY) -m itsy_slice.characterize.datasheet
+
+# the itsy-slice macro against the same RTL on sky130_fd_sc_hd (issue 8): both
+# reference blocks rebuilt by ORFS, same bench at tt/ss/ff -> reports/comparison.md
+# (exit 3, report marked INCOMPLETE, if the macro build left no GDS/model/LEF)
+compare: setup macro
+	ITSY_JOBS=$(JOBS) $(PY) -m itsy_slice.compare
 
 # sign-off: rebuild every cell from source into build/ (the committed views
 # are compared with it, not overwritten), then run every check in parallel

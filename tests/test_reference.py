@@ -13,6 +13,8 @@ from pathlib import Path
 import pytest
 
 from itsy_slice import reference as ref
+from itsy_slice.compare import equiv
+from itsy_slice.compare.vectors import carry_chain_vectors
 
 # module-scoped fixtures share one workdir: keep this file on one xdist worker
 pytestmark = pytest.mark.xdist_group("reference")
@@ -41,13 +43,13 @@ def test_rtl_exhaustive_n4():
 def test_rtl_random_and_carry_chain_n8():
     need("iverilog", "vvp", "yosys")
     rng = random.Random(8)
-    vecs = ref.carry_chain_vectors(8) + [
+    vecs = carry_chain_vectors(8) + [
         {"a": rng.getrandbits(8), "b": rng.getrandbits(8), "ci": rng.getrandbits(1)} for _ in range(300)]
     got = ref.evaluate_verilog([ref.RTL], "rca", vecs)        # default N = 8
     bad = [(v, g) for v, g in zip(vecs, got) if g["s"] + (g["co"] << 8) != v["a"] + v["b"] + v["ci"]]
     assert not bad, f"rca N=8 differs from a+b+ci: {bad[:5]}"
     # the carry-chain set really ripples through all 8 bits, both ways
-    sums = [v["a"] + v["b"] + v["ci"] for v in ref.carry_chain_vectors(8)]
+    sums = [v["a"] + v["b"] + v["ci"] for v in carry_chain_vectors(8)]
     assert sums[:3] == [255, 256, 255] and sums[3:6] == [255, 256, 255] and sums[6:] == [127, 128, 127]
 
 
@@ -82,6 +84,28 @@ def test_build_variants(flow):
     for v, r in flow["area"].items():
         assert r["die_um"] == [80.0, 80.0], (v, r["die_um"])
         assert r["logic_cell_area_um2"] > 0 and r["design_area_um2"] >= r["logic_cell_area_um2"], r
+
+
+@pytest.mark.parametrize("variant", ref.VARIANTS)
+def test_netlist_proved_equal_to_rtl(flow, variant):
+    """Yosys SAT on a miter of rtl/rca.v and the routed netlist (kit cells
+    from their Liberty functions): equal for every input."""
+    r = equiv.prove_equivalent([ref.orfs_dirs(variant)[1] / "6_final.v"], ref.TOP, liberty=True)
+    assert r["proved"]
+
+
+@pytest.mark.parametrize("spec", json.loads((CASES / "lvs_faults.json").read_text()),
+                         ids=lambda s: s["variant"])
+def test_equivalence_planted_fault_caught(flow, spec):
+    """The same rewired input as the LVS fault, in the routed netlist: the
+    proof must fail with a counterexample."""
+    good = ref.orfs_dirs(spec["variant"])[1] / "6_final.v"
+    text, what = ref.plant_lvs_fault(good.read_text(), spec["cell"], spec["pin"])
+    bad = ref.BUILD / spec["variant"] / "equiv_fault" / "6_final.fault.v"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text)
+    with pytest.raises(equiv.NotEquivalent, match="counterexample"):
+        equiv.prove_equivalent([bad], ref.TOP, liberty=True)
 
 
 @pytest.mark.parametrize("variant", ref.VARIANTS)
@@ -122,13 +146,17 @@ def test_drc_planted_fault_caught(flow):
 def test_pex_has_parasitics(flow, variant):
     r = flow["pex"][variant]
     assert r["resistors"] > 1000 and r["capacitors"] > 1000 and r["fets"] > 0, r
+    c = r["c_only"]      # the DC leakage netlist: same devices, no R network
+    assert c["resistors"] == 0 and c["fets"] == r["fets"] and c["capacitors"] > 0, c
 
 
-@pytest.mark.parametrize("key", [f"{v}_{c}" for v in ref.VARIANTS for c in ref.CORNERS])
+@pytest.mark.parametrize("key", [f"{v}_{c}" for v in ref.VARIANTS for c in ref.CI_CORNERS])
 def test_sim_matches_verilog_model(flow, key):
     r = flow["sim"][key]
-    assert r["vectors"] >= len(ref.carry_chain_vectors()) + 1
+    assert r["vectors"] >= len(carry_chain_vectors()) + 1
     assert r["pass"], f"{key}: extracted netlist differs from rtl/rca.v: {r['failures']}"
+    # the comparison bench's energy window ran too (one change per random vector)
+    assert r["energy"]["changes"] == r["random_vectors"] and r["energy"]["cell_fj"] > 0, r["energy"]
 
 
 @pytest.mark.parametrize("variant", ref.VARIANTS)

@@ -9,16 +9,19 @@ then Magic LVS/DRC/R+C extraction and ngspice against the Verilog model.
 Everything is written under build/reference/ (ORFS WORK_HOME is
 build/reference/<variant>/orfs); one JSON result per step in
 build/reference/results/.  Needs $FLOW_HOME (ORFS flow dir) and $PDK_ROOT.
+$ITSY_JOBS caps the parallel jobs (and ORFS cores) at that many CPUs.
+
+The simulation is the comparison's bench (itsy_slice.compare.bench) with
+the vectors the macro uses too (itsy_slice.compare.vectors); the table of
+the comparison itself is `python -m itsy_slice.compare` (make compare).
 
 Also home of `evaluate_verilog`, the project's generic iverilog evaluator.
 """
 from __future__ import annotations
 
 import argparse
-import bisect
 import json
 import os
-import random
 import re
 import shutil
 import subprocess
@@ -36,17 +39,14 @@ RESULTS = BUILD / "results"
 TOP = "rca"
 WIDTH = 8
 VARIANTS = ("fa", "nofa")
-# corner -> (model section, supply V, temperature C, vector period s)
-CORNERS = {"tt": ("tt", 1.80, 25.0, 5e-9), "ss": ("ss", 1.60, 100.0, 9e-9)}
-T_EDGE = 50e-12        # PWL edge at the driver inputs
-T_SAMPLE = 0.1e-9      # outputs are sampled this long before the next vector
-# ngspice TSTEP, which also caps the internal time step: delays differ by
-# 0.1 % from a 10 ps run at 20 ps, 0.5 % at 50 ps, 3 % at 100 ps (fa, tt)
-T_STEP = 50e-12
-RANDOM_SEED = 20261216
-# random vectors per sim run; CI keeps the default, a deeper run sets
-# ITSY_REFERENCE_RANDOM (or --random)
+# corners the CI checks run at (the comparison adds ff); supply, temperature
+# and vector period per corner live in itsy_slice.compare.bench
+CI_CORNERS = ("tt", "ss")
+# random vectors per sim run, after the carry-chain vectors (the fixed-seed
+# sequence of itsy_slice.compare.vectors, shared with the macro); CI keeps the
+# default, a deeper run sets ITSY_REFERENCE_RANDOM (or --random)
 DEFAULT_RANDOM = 4
+
 
 
 class ToolMissing(RuntimeError):
@@ -60,6 +60,14 @@ class FlowError(RuntimeError):
 def ncpu() -> int:
     """CPUs this process may use (nproc), not the machine's total."""
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+
+
+def jobs() -> int:
+    """Parallel jobs (and ORFS cores in all): $ITSY_JOBS when set, else nproc."""
+    val = os.environ.get("ITSY_JOBS", "")
+    if val and not (val.isdigit() and int(val) > 0):
+        raise FlowError(f"ITSY_JOBS={val!r} is not a positive job count")
+    return int(val) if val else ncpu()
 
 
 def log(msg: str) -> None:
@@ -212,27 +220,6 @@ def evaluate_verilog(files, top: str, vectors: list[dict], params: dict | None =
     return res
 
 
-# ---------------------------------------------------------------- vectors
-def carry_chain_vectors(n: int = WIDTH) -> list[dict]:
-    """Vectors where one input bit changes and the carry ripples through all
-    n bits, rising and falling, through both operands."""
-    m, half = (1 << n) - 1, (1 << (n - 1)) - 1
-    seq = [(m, 0, 0), (m, 0, 1), (m, 0, 0),          # ci -> co through a = 1..1
-           (0, m, 0), (0, m, 1), (0, m, 0),          # ci -> co through b = 1..1
-           (0, half, 0), (1, half, 0), (0, half, 0)]  # a[0] -> s[n-1], 0..01 + 01..1
-    return [{"a": a, "b": b, "ci": c} for a, b, c in seq]
-
-
-def random_vectors(count: int, n: int = WIDTH, seed: int = RANDOM_SEED) -> list[dict]:
-    rng = random.Random(seed)
-    return [{"a": rng.getrandbits(n), "b": rng.getrandbits(n), "ci": rng.getrandbits(1)}
-            for _ in range(count)]
-
-
-def sim_vectors(n_random: int) -> list[dict]:
-    return carry_chain_vectors() + random_vectors(n_random)
-
-
 # ---------------------------------------------------------------- ORFS
 def orfs_dirs(variant: str) -> tuple[Path, Path]:
     work = BUILD / variant / "orfs"
@@ -245,7 +232,7 @@ def build(variants=VARIANTS, cores: int | None = None) -> dict:
     fh = flow_home()
     # split nproc between the parallel runs: oversubscribed OpenMP threads
     # made one global placement 30x slower (125 s CPU instead of 1 s)
-    cores = cores or max(1, ncpu() // len(variants))
+    cores = cores or max(1, jobs() // len(variants))
     procs = {}
     pool = ThreadPoolExecutor(len(variants))
     for v in variants:
@@ -450,193 +437,67 @@ def drc(variant: str, gds: Path | None = None, tag: str = "drc") -> dict:
 
 
 # ---------------------------------------------------------------- PEX + ngspice
-def pex(variant: str) -> dict:
+def pex_gds(gds: Path, top: str, work: Path, parasitics: str = "rc") -> dict:
+    """Magic flat extraction of any GDS: the reference blocks and the macro go
+    through this same script.  parasitics: rc (lumped C + extresist R network,
+    for transients) or c (lumped C only, for DC leakage)."""
     require_tools("magic")
-    gds = final_gds(variant)
-    work = BUILD / variant / "pex"
+    if parasitics not in ("rc", "c"):
+        raise FlowError(f"parasitics must be rc or c, not {parasitics!r}")
     shutil.rmtree(work, ignore_errors=True)
-    out = work / f"{TOP}.pex.spice"
-    log(f"pex {variant}: Magic flat R+C extraction (extresist)")
+    out = work / f"{top}.{'pex' if parasitics == 'rc' else 'c'}.spice"
     r = run(magic_cmd("magic_pex.tcl"), work, work / "magic_pex.log",
-            env={"GDS": str(gds), "TOP": TOP, "OUT": out.name})
+            env={"GDS": str(Path(gds).resolve()), "TOP": top, "OUT": out.name, "PARASITICS": parasitics})
     if r["rc"] or not out.exists():
-        raise FlowError(f"magic R+C extraction failed, see {r['log']}")
+        raise FlowError(f"magic R+C extraction of {top} failed, see {r['log']}")
     lines = out.read_text().splitlines()
     count = {k: sum(1 for ln in lines if ln[:1].upper() == k) for k in "RCX"}
-    res = {"variant": variant, "netlist": str(out), "resistors": count["R"], "capacitors": count["C"],
-           "fets": count["X"], "wall_s": r["wall_s"]}
-    if not count["R"] or not count["X"]:
-        raise FlowError(f"{out} has {count['R']} resistors and {count['X']} devices: no R+C extraction")
+    if not count["X"] or not count["C"] or (parasitics == "rc" and not count["R"]):
+        raise FlowError(f"{out} has {count['R']} resistors, {count['C']} capacitors and {count['X']} "
+                        f"devices: no {parasitics.upper()} extraction")
+    return {"netlist": str(out), "resistors": count["R"], "capacitors": count["C"], "fets": count["X"],
+            "wall_s": r["wall_s"], "cpu_s": r["cpu_s"]}
+
+
+def pex(variant: str) -> dict:
+    """R+C extraction (transients) and the C-only one (DC leakage)."""
+    gds = final_gds(variant)
+    log(f"pex {variant}: Magic flat R+C extraction (extresist), and C only")
+    res = {"variant": variant, **pex_gds(gds, TOP, BUILD / variant / "pex")}
+    res["c_only"] = pex_gds(gds, TOP, BUILD / variant / "pex_c", "c")
     write_json(result_path("pex", variant), res)
-    log(f"pex {variant}: {count['R']} R, {count['C']} C, {count['X']} FETs")
+    log(f"pex {variant}: {res['resistors']} R, {res['capacitors']} C, {res['fets']} FETs")
     return res
 
 
-def subckt_ports(netlist: Path, name: str) -> list[str]:
-    # the port order is Magic's, not alphabetical: read it from the .subckt line
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)\n(?!\+)", netlist.read_text(), re.S | re.M | re.I)
-    if not m:
-        raise FlowError(f"no .subckt {name} in {netlist}")
-    return m.group(1).replace("\n+", " ").split()
-
-
-def port_bit(port: str) -> tuple[str, int]:
-    m = re.fullmatch(r"(\w+)\[(\d+)\]", port)
-    return (m.group(1), int(m.group(2))) if m else (port, 0)
-
-
-SUPPLY = {"VDD": "vdd", "VPWR": "vdd", "VPB": "vdd", "VSS": "0", "VGND": "0", "VNB": "0"}
-
-
-def write_bench(netlist: Path, corner: str, vectors: list[dict], work: Path) -> tuple[Path, Path]:
-    """ngspice bench: every input driven by a kit inv_1 from a PWL source,
-    every output loaded by one kit inv_1 input."""
-    section, vdd, temp, period = CORNERS[corner]
-    pdk = pdk_root() / "sky130A"
-    nodes = {}
-    for p in subckt_ports(netlist, TOP):
-        base, i = port_bit(p)
-        if p in SUPPLY:
-            nodes[p] = SUPPLY[p]
-        elif base in ("a", "b", "ci", "s", "co"):
-            nodes[p] = f"n_{base}_{i}" if "[" in p else f"n_{base}"
-        else:
-            raise FlowError(f"{netlist}: unexpected port {p}")
-    inv = "sky130_fd_sc_hd__inv_1"
-    tb = [f"* {TOP} reference bench, corner {corner} ({vdd} V, {temp} C), {len(vectors)} vectors",
-          f".lib {pdk}/libs.tech/combined/sky130.lib.spice {section}",
-          f".include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-          f".include {netlist}", f".temp {temp}", ".options gmin=1e-15 klu", f"Vvdd vdd 0 {vdd}"]
-    save = []
-    for p, node in nodes.items():
-        base, i = port_bit(p)
-        if base in ("a", "b", "ci"):
-            pts = []
-            for k, v in enumerate(vectors):
-                lvl = 0.0 if (v[base] >> i) & 1 else vdd     # inv_1 inverts
-                pts += [f"{k * period + (T_EDGE if k else 0):.6g} {lvl}", f"{(k + 1) * period:.6g} {lvl}"]
-            tb.append(f"Vin_{node} in_{node} 0 PWL({' '.join(pts)})")
-            tb.append(f"Xdrv_{node} in_{node} 0 0 vdd vdd {node} {inv}")
-            save.append(node)
-        elif base in ("s", "co"):
-            tb.append(f"Xload_{node} {node} 0 0 vdd vdd ld_{node} {inv}")
-            save.append(node)
-    tb.append(f"Xdut {' '.join(nodes.values())} {TOP}")
-    data = work / f"tb_{corner}.dat"
-    tb += [f".save {' '.join(f'v({n})' for n in save)}", f".tran {T_STEP:.6g} {len(vectors) * period:.6g}",
-           ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
-           f"wrdata {data.name} {' '.join(f'v({n})' for n in save)}", ".endc", ".end"]
-    deck = work / f"tb_{corner}.spice"
-    # ngspice otherwise runs OpenMP threads that cost CPU but save no time;
-    # the benches run as parallel processes instead
-    (work / ".spiceinit").write_text("set num_threads=1\n")
-    deck.write_text("\n".join(tb) + "\n")
-    return deck, data
-
-
-def read_wrdata(path: Path) -> tuple[list[float], dict[str, list[float]]]:
-    lines = path.read_text().split("\n")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", n) for n in lines[0].split()[1:]]
-    t, cols = [], {n: [] for n in names}
-    for ln in lines[1:]:
-        f = ln.split()
-        if len(f) == len(names) + 1:
-            t.append(float(f[0]))
-            for n, x in zip(names, f[1:]):
-                cols[n].append(float(x))
-    return t, cols
-
-
-def value_at(t: list[float], y: list[float], when: float) -> float:
-    k = min(max(bisect.bisect_left(t, when), 1), len(t) - 1)
-    t0, t1 = t[k - 1], t[k]
-    return y[k - 1] + (y[k] - y[k - 1]) * ((when - t0) / (t1 - t0) if t1 > t0 else 0.0)
-
-
-def crossing(t, y, level, start, stop) -> float | None:
-    """First time in [start, stop] where y crosses level."""
-    k = max(bisect.bisect_left(t, start), 1)
-    while k < len(t) and t[k] <= stop:
-        if (y[k - 1] - level) * (y[k] - level) <= 0 and y[k] != y[k - 1]:
-            return t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
-        k += 1
-    return None
-
-
-def bus_bits(vec: dict) -> dict:
-    """{'n_a_3': 0|1, ...} for every input and output bit of one vector."""
-    out = {}
-    for name, val in vec.items():
-        for i in range(1 if name in ("ci", "co") else WIDTH):
-            out[f"n_{name}" if name in ("ci", "co") else f"n_{name}_{i}"] = (val >> i) & 1
-    return out
-
-
-DELAY_ARCS = {"ci->co": ("n_ci", "n_co"), f"a0->s{WIDTH - 1}": ("n_a_0", f"n_s_{WIDTH - 1}")}
+def pex_netlist(variant: str, parasitics: str = "rc") -> Path:
+    return BUILD / variant / ("pex" if parasitics == "rc" else "pex_c") / \
+        f"{TOP}.{'pex' if parasitics == 'rc' else 'c'}.spice"
 
 
 def sim(variant: str, corner: str, n_random: int | None = None,
         netlist: Path | None = None, tag: str = "sim") -> dict:
-    """Extracted R+C netlist in ngspice vs iverilog on rtl/rca.v.
+    """Extracted R+C netlist in ngspice vs iverilog on rtl/rca.v, on the
+    comparison bench (itsy_slice.compare.bench) with the shared vectors.
     `netlist`/`tag` let a test simulate a damaged copy under another name."""
-    if corner not in CORNERS:
-        raise FlowError(f"unknown corner {corner!r}; expected one of {list(CORNERS)}")
-    require_tools("ngspice")
+    from .compare import bench, designs
+    from .compare.vectors import carry_chain_vectors, sim_vectors
+    if corner not in bench.PERIOD:
+        raise FlowError(f"unknown corner {corner!r}; expected one of {list(bench.PERIOD)}")
+    require_tools("ngspice", "iverilog", "vvp", "yosys")
     n_random = default_random() if n_random is None else n_random
-    netlist = netlist or BUILD / variant / "pex" / f"{TOP}.pex.spice"
-    if not netlist.exists():
-        raise FlowError(f"{netlist} missing: run `python -m itsy_slice.reference pex --variant {variant}`")
-    vectors = sim_vectors(n_random)
-    expected = evaluate_verilog([RTL], TOP, vectors, params={"N": WIDTH})
-    work = BUILD / variant / f"{tag}_{corner}"
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    deck, data = write_bench(netlist, corner, vectors, work)
-    _, vdd, _, period = CORNERS[corner]
-    log(f"{tag} {variant} {corner}: {len(vectors)} vectors ({len(vectors) - n_random} carry-chain, "
-        f"{n_random} random) x {period * 1e9:g} ns")
-    r = run(["ngspice", "-b", deck.name], work, work / f"ngspice_{corner}.log")
-    if r["rc"] or not data.exists():
-        raise FlowError(f"ngspice failed (rc {r['rc']}), see {r['log']}")
-    t, cols = read_wrdata(data)
-    rows, fails = [], []
-    for k, (v, e) in enumerate(zip(vectors, expected)):
-        when = (k + 1) * period - T_SAMPLE
-        bits = bus_bits(e)
-        got = {n: value_at(t, cols[n], when) for n in bits}
-        bad = [n for n, b in bits.items() if (got[n] > vdd / 2) != bool(b)
-               or min(abs(got[n]), abs(vdd - got[n])) > 0.1 * vdd]
-        sim_sum = sum((got[f"n_s_{i}"] > vdd / 2) << i for i in range(WIDTH)) + ((got["n_co"] > vdd / 2) << WIDTH)
-        rows.append({**v, "expected": e, "sim_s_co": sim_sum, "ok": not bad})
-        if bad:
-            fails.append({"vector": k, **v, "expected": e, "wrong": {n: round(got[n], 3) for n in bad}})
-    # delays of the single-input-change carry-chain vectors, 50 % to 50 %
-    delays = {arc: [] for arc in DELAY_ARCS}
-    for k in range(1, len(vectors)):
-        before, after = bus_bits(vectors[k - 1]), bus_bits(vectors[k])
-        changed = [n for n in before if before[n] != after[n]]
-        eb, ea = bus_bits(expected[k - 1]), bus_bits(expected[k])
-        for arc, (src, dst) in DELAY_ARCS.items():
-            if changed == [src] and eb[dst] != ea[dst]:
-                t_in = crossing(t, cols[src], vdd / 2, k * period, (k + 1) * period)
-                t_out = crossing(t, cols[dst], vdd / 2, t_in or k * period, (k + 1) * period)
-                if t_in is None or t_out is None:
-                    raise FlowError(f"{arc}: no 50% crossing in vector {k} ({variant} {corner})")
-                delays[arc].append({"vector": k, "edge": "rise" if ea[dst] else "fall",
-                                    "delay_ns": round((t_out - t_in) * 1e9, 4)})
-    worst = {arc: max(d["delay_ns"] for d in ds) for arc, ds in delays.items() if ds}
-    out = {"variant": variant, "corner": corner, "vdd": vdd, "temp_c": CORNERS[corner][2],
-           "period_ns": period * 1e9, "vectors": len(vectors), "random_vectors": n_random,
-           "random_seed": RANDOM_SEED, "load": "one sky130_fd_sc_hd__inv_1 input per output",
-           "driver": "sky130_fd_sc_hd__inv_1 per input, PWL 50 ps edges",
-           "sample": f"{T_SAMPLE * 1e9:g} ns before the next vector; each bit within 10 % of its rail",
-           "tstep_ps": T_STEP * 1e12,
-           "pass": not fails, "failures": fails, "worst_delay_ns": worst, "delays": delays,
-           "wall_s": r["wall_s"], "cpu_s": r["cpu_s"], "rows": rows}
+    d = designs.reference_design(variant, netlist=netlist)
+    vectors = sim_vectors(n_random, WIDTH)
+    n_chain = len(carry_chain_vectors(WIDTH))
+    try:
+        r = bench.transient(d, corner, vectors, BUILD / variant / f"{tag}_{corner}",
+                            energy_from=n_chain if n_random else None, log=log)
+    except bench.BenchError as e:
+        raise FlowError(str(e)) from None
+    out = {"variant": variant, "random_vectors": n_random, "carry_chain_vectors": n_chain, **r}
     write_json(result_path(tag, variant, corner), out)
-    log(f"{tag} {variant} {corner}: {len(vectors) - len(fails)}/{len(vectors)} vectors match, "
-        f"worst {worst} ns, ngspice {r['wall_s']} s")
     return out
+
 
 
 def default_random() -> int:
@@ -647,7 +508,7 @@ def default_random() -> int:
 
 
 # ---------------------------------------------------------------- all
-def run_all(variants=VARIANTS, corners=tuple(CORNERS), n_random=None) -> dict:
+def run_all(variants=VARIANTS, corners=CI_CORNERS, n_random=None) -> dict:
     """Build from scratch, then LVS/DRC/area/PEX and the ngspice runs, each
     independent job in parallel. Returns every step's result."""
     import resource
@@ -656,7 +517,7 @@ def run_all(variants=VARIANTS, corners=tuple(CORNERS), n_random=None) -> dict:
     t0, cpu0 = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     out = {"build": build(variants)}
     t_build = time.monotonic() - t0
-    with ThreadPoolExecutor(max(ncpu(), 4)) as pool:
+    with ThreadPoolExecutor(jobs()) as pool:
         futs = {(step, v): pool.submit(fn, v) for v in variants
                 for step, fn in (("lvs", lvs), ("drc", drc), ("area", area), ("pex", pex))}
         for (step, v), f in futs.items():
@@ -668,7 +529,7 @@ def run_all(variants=VARIANTS, corners=tuple(CORNERS), n_random=None) -> dict:
           and all(r["pass"] for r in out["sim"].values()))
     summary = {"pass": ok, "wall_s": round(time.monotonic() - t0, 1), "build_wall_s": round(t_build, 1),
                "cpu_s": round(cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime, 1),
-               "cpu_count": ncpu(),
+               "jobs": jobs(),
                "area": {v: {k: r[k] for k in ("core_um2", "design_area_um2", "logic_cells",
                                               "logic_cell_area_um2")} for v, r in out["area"].items()},
                "worst_delay_ns": {k: r["worst_delay_ns"] for k, r in out["sim"].items()},
@@ -684,23 +545,23 @@ def main(argv=None) -> int:
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("step", choices=["build", "lvs", "drc", "pex", "area", "sim", "all"])
     ap.add_argument("--variant", action="append", choices=VARIANTS, help="default: both")
-    ap.add_argument("--corner", action="append", choices=list(CORNERS), help="default: tt and ss")
+    ap.add_argument("--corner", action="append", choices=["tt", "ss", "ff"], help="default: tt and ss")
     ap.add_argument("--random", type=int, default=None,
                     help=f"random vectors per sim (default $ITSY_REFERENCE_RANDOM or {DEFAULT_RANDOM})")
-    ap.add_argument("--cores", type=int, default=None, help="ORFS NUM_CORES per variant (default: nproc / variants)")
+    ap.add_argument("--cores", type=int, default=None, help="ORFS NUM_CORES per variant (default: $ITSY_JOBS or nproc, / variants)")
     a = ap.parse_args(argv)
     variants = a.variant or list(VARIANTS)
-    corners = a.corner or list(CORNERS)
+    corners = a.corner or list(CI_CORNERS)
     try:
         if a.step == "build":
             build(variants, a.cores)
             return 0
         if a.step == "all":
             return 0 if run_all(variants, corners, a.random)["summary"]["pass"] else 1
-        jobs = ([(sim, (v, c, a.random)) for v in variants for c in corners] if a.step == "sim"
+        todo = ([(sim, (v, c, a.random)) for v in variants for c in corners] if a.step == "sim"
                 else [({"lvs": lvs, "drc": drc, "pex": pex, "area": area}[a.step], (v,)) for v in variants])
-        with ThreadPoolExecutor(len(jobs)) as pool:
-            res = [f.result() for f in [pool.submit(fn, *args) for fn, args in jobs]]
+        with ThreadPoolExecutor(min(len(todo), jobs())) as pool:
+            res = [f.result() for f in [pool.submit(fn, *args) for fn, args in todo]]
         good = {"lvs": lambda r: r["match"], "drc": lambda r: r["clean"],
                 "sim": lambda r: r["pass"]}.get(a.step, lambda r: True)
         return 0 if all(good(r) for r in res) else 1
