@@ -63,7 +63,7 @@ test: setup
 	$(PY) -m itsy_slice.library --jobs $(JOBS) --no-pictures
 	$(PY) -m itsy_slice.slices --jobs $(JOBS)
 	$(PY) -m itsy_slice.macro --widths 4 8 16
-	$(PYTEST) -n $(JOBS) --dist loadgroup -q -p no:cacheprovider tests
+	$(PYTEST) -n $(JOBS) --dist loadgroup -q -p no:cacheprovider --durations=15 tests
 
 clean:
 	rm -rf build

@@ -15,11 +15,21 @@ N-bit ripple-carry macro joined by its own channel router. The specification is
 |---|---|---|
 | `lib` | every row cell from its description: GDS, PNG, `.nets.json` | `build/cells/<cell>/` |
 | | LEF, Verilog model with specify, CDL, `roles.json` (committed) | `lib/itsy_sc/` |
+| `slice` | the full-adder bit slice (even and odd), its sleep cells, a stack of three | `build/slice/`; views in `lib/itsy_slice/` |
+| `macro` | the ripple-carry macro at N = 4, 8, 16 (8 is the default) with a PNG | `build/macro/`; 8-bit views in `lib/itsy_macro/` |
 | `primitives` | the primitive sweep (all device types, W 0.42..5 um, 1/2/4 fingers, via stacks, taps) and a PNG of each | `build/primitives/` |
-| `reports` | cell area beside the kit; SDPL gates' transistors, area, swing | `reports/cells.md`, `reports/sdpl_gates.md` |
+| `reports` | cell area beside the kit; SDPL gates; our gates beside the kit (`gates.md`); the slice beside fa_1 (`slice.md`) | `reports/` |
+| `datasheets` | one page per cell, the slice and its sleep cells | `reports/datasheets/` |
 
-Nothing generated is committed except the small views in `lib/` and the short reports in
-`reports/`; GDS, pictures, extractions and simulation files stay in `build/` (git-ignored).
+Longer runs, not part of `make`: `make compare` (both reference blocks rebuilt by ORFS, the macro and
+the references by the same bench at tt/ss/ff: `reports/comparison.md`; about 1 h on 2 jobs),
+`make characterize` (Liberty of every row cell at tt/ss/ff from its extraction into
+`lib/itsy_sc/liberty/`; about 4 CPU-hours), `make sweep` (the sizing sweep, `reports/sweeps/`).
+The reports read the committed measurement records; CI checks those records against fresh runs
+(a re-simulated arc per cell, the slice and macro benches).
+
+Nothing generated is committed except the small views in `lib/`, the measurement records and the short
+reports in `reports/`; GDS, extractions and simulation files stay in `build/` (git-ignored).
 
 ## What `make test` checks
 
@@ -47,6 +57,29 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
   (device-rule checker), an SDPL output on another SDPL gate's source input (invariant checker).
 - **SDPL invariant checker** (`tests/test_invariant.py`), **paper measures** (`tests/test_measures.py`),
   **Liberty writer and re-simulated arc** (`tests/test_liberty.py`), **views** (`tests/test_views.py`).
+
+- **Characterisation** (`tests/test_ourlib.py`): the 12/56 transition counts, the committed Liberty
+  equal to the one regenerated from the committed records, OpenSTA reads every file without warnings,
+  one arc per cell re-simulated at a random table point within 10 %; planted: a Liberty copy with its
+  delays halved fails.
+- **Full-adder slice and sleep cells** (`tests/test_slice.py`): the invariant checker on the slice and
+  three stacked slices; pitch, carry/SLEEP layers and positions, taps, each checked on the drawn GDS;
+  DRC (Magic full, both KLayout decks) of the slice alone and of three stacked; LVS; device rules;
+  ngspice on the rc extraction at tt and ss against the Verilog model (8 vectors, 56 transitions);
+  clamp and wake-up times and sleep leakage for every vector. Planted: header gate tied on (sleep-leakage
+  bound), pitch, carry moved, SLEEP on a supply strap, no taps, a stack without mirroring, a narrow nfet,
+  a non-lvt logic pfet, a clamp contact removed, an SDPL output used as carry.
+- **Macro** (`tests/test_macro.py`): N = 4, 8, 16 DRC and LVS; N = 8 extracted with parasitics against
+  the model at tt and ss (carry-chain cases and 200 seeded random vectors), worst delays; invariant
+  checker; layout invariants. Planted: two router tracks shorted, a via removed, an SDPL output rewired
+  onto a source input. Channel router: `tests/test_channel.py` (held-out cases in `tests/cases/channel/`).
+- **Block** (`tests/test_block.py`): SDPL-aware synthesis and repair of `rtl/rca.v` and `rtl/cmp.v`; a
+  block with every row cell placed and routed by OpenROAD; its merged GDS clean in Magic and KLayout,
+  LVS against the routed netlist; OpenSTA at tt and ss with our Liberty. Planted: an LVS rewiring, an
+  SDPL rewiring, a diagonal hvtp corner.
+- **Reference and comparison** (`tests/test_reference.py`, `tests/test_compare.py`): both ORFS blocks
+  (with and without fa_1) DRC/LVS clean, proved equal to `rtl/rca.v`, extracted and simulated at tt and
+  ss against the model; the sleep-leakage assertion of the comparison catches a header tied on.
 
 At the end of the run pytest prints a one-screen summary: cells x checks, and every planted fault with
 whether it was caught. Measured: `make test` on a clean clone, pinned to 2 cores (`taskset -c 0,1`)
@@ -78,8 +111,11 @@ Verilog as JSON), iverilog (evaluating Verilog models), OpenSTA, OpenROAD/ORFS (
 
 ## Status
 
-Done: the foundation (tech table, primitives, sign-off chain), the static CMOS row cells with tap and
-fill, and the ten SDPL gates (`docs/sdpl.md`). Built but not yet compared: the reference adder on
-sky130_fd_sc_hd (`python -m itsy_slice.reference all`, ORFS; checked in CI against the RTL at tt and ss).
-In progress: characterisation sweeps and Liberty for our cells, the full-adder slice and sleep cells, the
-channel router and macro, the comparison. See the open issues.
+Built and signed off in CI: the foundation, the static CMOS row cells, the ten SDPL gates, the
+characterisation (Liberty at tt/ss/ff, gates beside the kit, datasheets), the full-adder slice with
+its sleep cells, the channel router and the N-bit macro, the row cells in an OpenROAD block with
+SDPL-aware synthesis, and the comparison with the reference on sky130_fd_sc_hd (`reports/comparison.md`).
+Measured result, stated plainly: in SKY130 the SDPL slice loses to the kit on area, active leakage and
+energy (the lvt pfet leaks about 1000x the hvt one at L = 0.35 um; lvt and hvt devices cannot share a
+diffusion); its sleep mode brings the leakage back to about the kit's. See `reports/gates.md`,
+`reports/slice.md`, `reports/comparison.md`.
