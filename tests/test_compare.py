@@ -10,6 +10,7 @@ comparison code, not a row of the comparison.
 from __future__ import annotations
 
 import re
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -119,7 +120,11 @@ def test_model_proof_catches_a_wrong_model(standin):
 def test_standin_extracted_and_mapped(standin_design):
     d = standin_design
     assert d.has_sleep and d.ports["VVPWR"] == "float" and d.width == 1
-    assert d.area["outline_um2"] == pytest.approx(27.14 * 2.72, abs=1e-3)
+    # the stand-in is one slice: its outline is the slice's LEF SIZE (width x bit pitch)
+    lef = (Path(__file__).resolve().parents[1] / "lib/itsy_slice/itsy_fa_slice.lef").read_text()
+    w, h = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", lef).groups())
+    assert h == pytest.approx(2.72)
+    assert d.area["outline_um2"] == pytest.approx(w * h, abs=1e-3)
     text = d.netlist.read_text()
     assert sum(1 for ln in text.splitlines() if ln[:1] == "R") > 100, "no R network in the extraction"
 

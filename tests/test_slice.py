@@ -91,8 +91,8 @@ def test_invariant_slice_and_stack_clean(roles, tmp_path):
 
 
 def test_invariant_fault_sdpl_output_as_carry(roles, tmp_path):
-    """Planted: co taken straight from the SDPL AND: the next slice's AND then
-    has an SDPL output on its source input, across the slice boundary."""
+    """Planted: co taken straight from the SDPL gate ua (its output u): the next
+    slice's ua then has an SDPL output on its source input, across the slice boundary."""
     bad = netlist.stack_verilog_netlist(DESC, 3, rewire={("ua", "Y"): "co", ("ic", "Y"): "n_open"})
     v = check(netlist.write(tmp_path / "bad.v", bad), roles, STACK_TOP, cmos_driven_inputs={"a", "b", "ci"})
     hits = [x for x in v if x.kind == "sdpl-driver" and "bit1.ua.B" in str(x) and "bit0.ua.Y" in str(x)]
@@ -206,7 +206,7 @@ def test_device_rules():
 
 
 def test_fault_logic_pfet_not_lvt():
-    """Planted: lvtn cut away over the SDPL AND's pass pfet (MPL)."""
+    """Planted: lvtn cut away over the pass pfet (MPL) of the SDPL gate ua."""
     x0, y0, x1, y1 = [g[1:] for g in _gates() if g[0] == "ua_MPL"][0]
     bad = so.modify_gds(gds(), fa.NAME, FAULTS / "vt" / "s.gds",
                         cut=[("lvtn", (x0 - 600, y0 - 250, x1 + 600, y1 + 600))])

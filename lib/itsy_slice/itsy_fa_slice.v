@@ -41,13 +41,13 @@ module itsy_fa_slice (a, b, ci, SLEEP, s, co);
         //   delay 50 % in to 50 % out, worst over the sensitising vectors; (rise, fall) = edge of the output.
         //   SLEEP -> outputs: no delay measured in the record (the sign-off bounds the clamp and
         //   wake settle times instead): 0 here, not a delay.
-        (a => s) = (1.024, 0.809);
-        (b => s) = (1.011, 0.801);
-        (ci => s) = (0.468, 0.266);
+        (a => s) = (0.751, 0.710);
+        (b => s) = (0.733, 0.690);
+        (ci => s) = (0.362, 0.343);
         (SLEEP => s) = (0:0:0, 0:0:0);
-        (a => co) = (0.600, 0.809);
-        (b => co) = (0.832, 0.941);
-        (ci => co) = (0.315, 0.340);
+        (a => co) = (0.624, 0.739);
+        (b => co) = (0.623, 0.774);
+        (ci => co) = (0.290, 0.321);
         (SLEEP => co) = (0:0:0, 0:0:0);
     endspecify
 endmodule

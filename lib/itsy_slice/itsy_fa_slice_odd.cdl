@@ -10,36 +10,45 @@ Xxp_MN4_0 xp_x2 b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xxp_MP5_0 p xp_nr xp_x3 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 Xxp_MP3_0 xp_x3 a VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 Xxp_MP4_0 xp_x3 b VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-Xvi_MPL_0 v p a VPWR sky130_fd_pr__pfet_01v8_lvt w=0.67 l=0.35
-Xvi_MNL_0 v p VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-Xvi_MNR_0 v vi_Bb VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xvi_MNI_0 vi_Bb a VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xvi_MPI_0 vi_Bb a VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-Xua_MNI_0 ua_Ab p VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-Xua_MPI_0 ua_Ab p VVPWR VPWR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-Xua_MPL_0 u ua_Ab ci VPWR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-Xua_MNL_0 u ua_Ab VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-Xua_MNR_0 u p ci VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xhdr_MH_0 VVPWR SLEEP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-Xhdr_MH_1 VPWR SLEEP VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-Xhdr_MD_0 VVPWR SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xcco_MC_0 co SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xib_MN_0 pb p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xib_MN_1 VGND p pb VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xib_MP_0 pb p VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+Xib_MP_1 VVPWR p pb VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+Xcpb_MC_0 pb SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xvi_MNI_0 vi_Ab pb VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+Xvi_MPI_0 vi_Ab pb VVPWR VPWR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+Xvi_MPL_0 v vi_Ab a VPWR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+Xvi_MNL_0 v vi_Ab VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+Xvi_MNR_0 v pb a VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xnr_MNA_0 n u VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xnr_MNB_0 n v VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xnr_MPA_0 nr_x1 u VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 Xnr_MPB_0 n v nr_x1 VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 Xic_MN_0 co n VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xic_MP_0 co n VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-Xxs_MN1_0 xs_nr p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xcco_MC_0 co SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xua_MPL_0 u pb ci VPWR sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+Xua_MNL_0 u pb VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+Xua_MNR_0 u ua_Ab ci VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xua_MNI_0 ua_Ab pb VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xua_MPI_0 ua_Ab pb VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xxs_MN1_0 xs_nr pb VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xxs_MN2_0 xs_nr ci VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xxs_MP1_0 xs_x1 p VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+Xxs_MP1_0 xs_x1 pb VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 Xxs_MP2_0 xs_nr ci xs_x1 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-Xxs_MN5_0 s xs_nr VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xxs_MN3_0 s p xs_x2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xxs_MN5_0 sn xs_nr VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xxs_MN3_0 sn pb xs_x2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xxs_MN4_0 xs_x2 ci VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xxs_MP5_0 s xs_nr xs_x3 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-Xxs_MP3_0 xs_x3 p VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+Xxs_MP5_0 sn xs_nr xs_x3 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+Xxs_MP3_0 xs_x3 pb VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 Xxs_MP4_0 xs_x3 ci VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+Xis_MN_0 s sn VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xis_MP_0 s sn VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+Xhdr_MH_0 VVPWR SLEEP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+Xhdr_MH_1 VPWR SLEEP VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+Xhdr_MH_2 VVPWR SLEEP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+Xhdr_MH_3 VPWR SLEEP VVPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+Xhdr_MH_4 VVPWR SLEEP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+Xhdr_MD_0 VVPWR SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xcs_MC_0 s SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xcp_MC_0 p SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

@@ -53,71 +53,71 @@ library ("itsy_slice__ff_n40C_1v95") {
     index_2 ("0.001, 0.008, 0.05");
   }
   cell ("itsy_fa_slice") {
-    area : 73.8208;
-    cell_leakage_power : 1.68375;
+    area : 88.8352;
+    cell_leakage_power : 1.7008;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 0.027624;
+      value : 3.84864;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.0198769;
+      value : 0.0495389;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 3.83799;
+      value : 5.51926;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.0480275;
+      value : 0.0776299;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 3.82937;
+      value : 0.0451805;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.0378831;
+      value : 0.0675156;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 3.82867;
+      value : 0.0454318;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0660338;
+      value : 0.0956067;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 5.50183;
+      value : 3.84706;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0665686;
+      value : 0.0776566;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 5.50114;
+      value : 3.84731;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
-      value : 0.0942548;
+      value : 0.105283;
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 0.0373379;
+      value : 3.84908;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.0839947;
+      value : 0.0951119;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 3.8477;
+      value : 5.5197;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
-      value : 0.111681;
+      value : 0.122739;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -129,36 +129,36 @@ library ("itsy_slice__ff_n40C_1v95") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0122572;
-      rise_capacitance : 0.0148361;
-      fall_capacitance : 0.00967834;
+      capacitance : 0.0112773;
+      rise_capacitance : 0.0125584;
+      fall_capacitance : 0.00999613;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00489449;
-      rise_capacitance : 0.00491503;
-      fall_capacitance : 0.00487395;
+      capacitance : 0.00489143;
+      rise_capacitance : 0.00491191;
+      fall_capacitance : 0.00487095;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.0112977;
-      rise_capacitance : 0.01132;
-      fall_capacitance : 0.0112754;
+      capacitance : 0.00918165;
+      rise_capacitance : 0.00919982;
+      fall_capacitance : 0.00916349;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0110209;
-      rise_capacitance : 0.0110214;
-      fall_capacitance : 0.0110204;
+      capacitance : 0.0212272;
+      rise_capacitance : 0.0212272;
+      fall_capacitance : 0.0212273;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -177,30 +177,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.571275, 0.720099, 1.61148", \
-            "0.605613, 0.749752, 1.63173", \
-            "0.830947, 0.974056, 1.77808");
+          values ("0.453292, 0.528405, 0.90785", \
+            "0.481899, 0.556259, 0.935886", \
+            "0.673219, 0.734222, 1.09221");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.199797, 0.407109, 1.4881", \
-            "0.200292, 0.407672, 1.48794", \
-            "0.187767, 0.380872, 1.48477");
+          values ("0.0759444, 0.164342, 0.6714", \
+            "0.0758969, 0.16438, 0.671406", \
+            "0.0759138, 0.165071, 0.671846");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.481566, 0.550508, 0.958564", \
-            "0.515756, 0.585728, 0.980005", \
-            "0.742025, 0.811816, 1.14839");
+          values ("0.441382, 0.478861, 0.658439", \
+            "0.490007, 0.52713, 0.699127", \
+            "0.6499, 0.686758, 0.864249");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.139931, 0.215393, 0.614541", \
-            "0.139813, 0.216354, 0.615463", \
-            "0.131433, 0.198621, 0.607933");
+          values ("0.0542719, 0.0949905, 0.32914", \
+            "0.0540659, 0.0952296, 0.329127", \
+            "0.0535008, 0.0950371, 0.328393");
         }
       }
       timing () {
@@ -210,30 +210,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.551612, 0.712575, 1.52416", \
-            "0.599104, 0.760202, 1.57146", \
-            "0.822227, 0.983304, 1.79478");
+          values ("0.450264, 0.513572, 0.872688", \
+            "0.498481, 0.5618, 0.920903", \
+            "0.691413, 0.754829, 1.11373");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.198738, 0.402441, 1.48952", \
-            "0.1987, 0.402348, 1.48953", \
-            "0.198656, 0.402298, 1.48953");
+          values ("0.0759134, 0.1643, 0.671382", \
+            "0.076095, 0.164331, 0.671434", \
+            "0.0762836, 0.164858, 0.671479");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.465469, 0.542967, 0.859049", \
-            "0.512198, 0.589848, 0.905997", \
-            "0.735482, 0.813439, 1.12875");
+          values ("0.424748, 0.462097, 0.634743", \
+            "0.476257, 0.513481, 0.686388", \
+            "0.653356, 0.68994, 0.863233");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.136627, 0.2027, 0.599505", \
-            "0.136769, 0.202626, 0.599509", \
-            "0.1374, 0.20288, 0.599579");
+          values ("0.0541018, 0.0949159, 0.329184", \
+            "0.0538544, 0.0952898, 0.329172", \
+            "0.0537368, 0.0951868, 0.329135");
         }
       }
       timing () {
@@ -243,30 +243,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.17663, 0.324029, 1.12555", \
-            "0.220116, 0.368517, 1.17292", \
-            "0.415036, 0.590327, 1.39894");
+          values ("0.178314, 0.240708, 0.599894", \
+            "0.228887, 0.291049, 0.65002", \
+            "0.400874, 0.462535, 0.824148");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.18893, 0.375808, 1.48176", \
-            "0.188783, 0.375497, 1.48167", \
-            "0.265825, 0.418336, 1.48045");
+          values ("0.0675564, 0.154738, 0.668146", \
+            "0.0674935, 0.154371, 0.668015", \
+            "0.0730502, 0.155462, 0.670149");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.11862, 0.154707, 0.396678", \
-            "0.168181, 0.204778, 0.434802", \
-            "0.340173, 0.382451, 0.604541");
+          values ("0.174815, 0.213825, 0.393113", \
+            "0.221761, 0.261188, 0.440393", \
+            "0.396202, 0.440792, 0.626054");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0566064, 0.118895, 0.541562", \
-            "0.0682857, 0.124068, 0.54378", \
-            "0.15236, 0.219394, 0.588271");
+          values ("0.0480621, 0.0873428, 0.325152", \
+            "0.0504284, 0.0881762, 0.325117", \
+            "0.0604927, 0.0962072, 0.324161");
         }
       }
       internal_power () {
@@ -274,16 +274,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0855707, 0.103741, 0.190055", \
-            "0.0849854, 0.103085, 0.188193", \
-            "0.0800749, 0.0926097, 0.16988");
+          values ("0.104852, 0.123794, 0.209644", \
+            "0.104208, 0.123135, 0.209038", \
+            "0.105055, 0.123804, 0.208788");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0683556, 0.0737283, 0.0947455", \
-            "0.0677371, 0.0731909, 0.0936161", \
-            "0.0707969, 0.0766604, 0.104559");
+          values ("0.0930678, 0.0982426, 0.10264", \
+            "0.092452, 0.0975989, 0.102087", \
+            "0.0931074, 0.098303, 0.103949");
         }
       }
       internal_power () {
@@ -291,16 +291,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0738107, 0.0861316, 0.162464", \
-            "0.073572, 0.085888, 0.162236", \
-            "0.0746124, 0.0869554, 0.163394");
+          values ("0.09556, 0.108354, 0.186135", \
+            "0.0952523, 0.108029, 0.185804", \
+            "0.096087, 0.108862, 0.186703");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0570097, 0.0565954, 0.0560026", \
-            "0.0567433, 0.0563295, 0.0557439", \
-            "0.0578629, 0.0574273, 0.0567636");
+          values ("0.0841129, 0.0832046, 0.0805622", \
+            "0.0836813, 0.0827749, 0.0801485", \
+            "0.0845484, 0.0836529, 0.0810454");
         }
       }
       internal_power () {
@@ -308,16 +308,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0313238, 0.0441842, 0.123221", \
-            "0.0305985, 0.0437059, 0.123084", \
-            "0.0313261, 0.0444353, 0.123854");
+          values ("0.037733, 0.0511054, 0.130885", \
+            "0.0374198, 0.0508267, 0.13068", \
+            "0.0386305, 0.0520237, 0.131929");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0173982, 0.0173654, 0.017226", \
-            "0.0170679, 0.0171851, 0.0172042", \
-            "0.0184023, 0.0184385, 0.0185725");
+          values ("0.0274116, 0.0277228, 0.0280016", \
+            "0.0267481, 0.0270027, 0.0274171", \
+            "0.0278312, 0.0279222, 0.0281542");
         }
       }
     }
@@ -335,30 +335,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.320832, 0.39686, 0.834387", \
-            "0.362686, 0.438403, 0.87574", \
-            "0.585822, 0.658921, 1.09698");
+          values ("0.363986, 0.42648, 0.786062", \
+            "0.40438, 0.466991, 0.826678", \
+            "0.50631, 0.567417, 0.925583");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.079135, 0.195451, 0.849777", \
-            "0.0786394, 0.19799, 0.845665", \
-            "0.0735556, 0.184873, 0.805578");
+          values ("0.0677173, 0.161985, 0.698529", \
+            "0.0670999, 0.162461, 0.698206", \
+            "0.0784707, 0.16494, 0.698289");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.503508, 0.540391, 0.717527", \
-            "0.551927, 0.588113, 0.765025", \
-            "0.730049, 0.766249, 0.942592");
+          values ("0.469627, 0.506326, 0.686759", \
+            "0.518087, 0.554372, 0.734493", \
+            "0.688048, 0.72492, 0.905181");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0538761, 0.0973073, 0.344803", \
-            "0.0535916, 0.0974099, 0.344795", \
-            "0.0526529, 0.0975666, 0.345052");
+          values ("0.0515233, 0.0911099, 0.326689", \
+            "0.050897, 0.0911606, 0.32669", \
+            "0.0613245, 0.0947832, 0.328191");
         }
       }
       timing () {
@@ -368,30 +368,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.515553, 0.587456, 1.02449", \
-            "0.538536, 0.610606, 1.04773", \
-            "0.543281, 0.614531, 1.05067");
+          values ("0.369971, 0.433452, 0.793925", \
+            "0.400549, 0.462741, 0.821754", \
+            "0.463702, 0.526353, 0.885897");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0793954, 0.188433, 0.80572", \
-            "0.0787733, 0.188525, 0.805729", \
-            "0.079181, 0.189541, 0.805758");
+          values ("0.0688942, 0.157499, 0.668503", \
+            "0.0685083, 0.157487, 0.668479", \
+            "0.0684093, 0.157326, 0.668362");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.618571, 0.656927, 0.840312", \
-            "0.665769, 0.704361, 0.887938", \
-            "0.88926, 0.927625, 1.11183");
+          values ("0.481035, 0.517793, 0.700976", \
+            "0.52929, 0.566064, 0.74927", \
+            "0.721258, 0.757588, 0.940912");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0542792, 0.0983124, 0.348177", \
-            "0.0546471, 0.0982666, 0.348173", \
-            "0.0548257, 0.0982562, 0.348085");
+          values ("0.0513593, 0.0910801, 0.326639", \
+            "0.0506304, 0.091099, 0.326608", \
+            "0.0504552, 0.0912583, 0.3268");
         }
       }
       timing () {
@@ -401,30 +401,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.137847, 0.204663, 0.627414", \
-            "0.166513, 0.232979, 0.656405", \
-            "0.194579, 0.259909, 0.682178");
+          values ("0.123794, 0.185955, 0.546135", \
+            "0.158268, 0.220065, 0.580279", \
+            "0.18992, 0.251026, 0.609507");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0635082, 0.165872, 0.793224", \
-            "0.0642693, 0.166495, 0.793536", \
-            "0.0762102, 0.168728, 0.793847");
+          values ("0.064651, 0.153812, 0.668061", \
+            "0.0653462, 0.153792, 0.667853", \
+            "0.0751178, 0.154255, 0.667607");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.170667, 0.209642, 0.404325", \
-            "0.21612, 0.25561, 0.450199", \
-            "0.386087, 0.431661, 0.628213");
+          values ("0.161789, 0.199635, 0.39054", \
+            "0.204369, 0.242328, 0.43318", \
+            "0.36659, 0.410716, 0.608903");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0483749, 0.0907526, 0.337762", \
-            "0.0501115, 0.0914123, 0.33757", \
-            "0.0615405, 0.101129, 0.339748");
+          values ("0.0460635, 0.0862866, 0.325357", \
+            "0.0468085, 0.0867692, 0.325238", \
+            "0.0593271, 0.0985248, 0.331965");
         }
       }
       internal_power () {
@@ -432,16 +432,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0546332, 0.0671587, 0.14596", \
-            "0.0541549, 0.0667154, 0.145791", \
-            "0.0576623, 0.0708165, 0.150396");
+          values ("0.0844226, 0.0962232, 0.17137", \
+            "0.0833318, 0.0950934, 0.170345", \
+            "0.0838198, 0.0955266, 0.170549");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0993027, 0.110843, 0.185358", \
-            "0.0985725, 0.110177, 0.184786", \
-            "0.101149, 0.112862, 0.187585");
+          values ("0.112781, 0.12542, 0.20271", \
+            "0.11247, 0.125145, 0.202476", \
+            "0.113989, 0.126591, 0.203851");
         }
       }
       internal_power () {
@@ -449,16 +449,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0556985, 0.068942, 0.148679", \
-            "0.0553369, 0.0685608, 0.148329", \
-            "0.0565221, 0.0696439, 0.14924");
+          values ("0.0842718, 0.0968084, 0.174495", \
+            "0.0836131, 0.0961514, 0.17384", \
+            "0.0842708, 0.0968463, 0.174451");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0910145, 0.102315, 0.175329", \
-            "0.0909291, 0.102232, 0.17528", \
-            "0.0919003, 0.103284, 0.176527");
+          values ("0.112348, 0.124408, 0.199827", \
+            "0.112297, 0.124344, 0.199767", \
+            "0.113505, 0.125507, 0.201022");
         }
       }
       internal_power () {
@@ -466,86 +466,86 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0153383, 0.0289833, 0.109029", \
-            "0.0148011, 0.0285648, 0.108901", \
-            "0.0158569, 0.0293117, 0.1098");
+          values ("0.0283674, 0.0423704, 0.123", \
+            "0.0272735, 0.0411322, 0.121991", \
+            "0.0292018, 0.0427031, 0.12312");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0502524, 0.0628113, 0.141384", \
-            "0.0497314, 0.0624711, 0.141393", \
-            "0.0502853, 0.0630898, 0.141846");
+          values ("0.0589229, 0.0721275, 0.151627", \
+            "0.058701, 0.0720077, 0.151589", \
+            "0.0608134, 0.0742174, 0.153906");
         }
       }
     }
   }
   cell ("itsy_fa_slice_odd") {
-    area : 73.8208;
-    cell_leakage_power : 1.68375;
+    area : 88.8352;
+    cell_leakage_power : 1.7008;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 0.027624;
+      value : 3.84864;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.0198769;
+      value : 0.0495389;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 3.83799;
+      value : 5.51926;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.0480275;
+      value : 0.0776299;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 3.82937;
+      value : 0.0451805;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.0378831;
+      value : 0.0675156;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 3.82867;
+      value : 0.0454318;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0660338;
+      value : 0.0956067;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 5.50183;
+      value : 3.84706;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0665686;
+      value : 0.0776566;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 5.50114;
+      value : 3.84731;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
-      value : 0.0942548;
+      value : 0.105283;
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 0.0373379;
+      value : 3.84908;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.0839947;
+      value : 0.0951119;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 3.8477;
+      value : 5.5197;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
-      value : 0.111681;
+      value : 0.122739;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -557,36 +557,36 @@ library ("itsy_slice__ff_n40C_1v95") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0122572;
-      rise_capacitance : 0.0148361;
-      fall_capacitance : 0.00967834;
+      capacitance : 0.0112773;
+      rise_capacitance : 0.0125584;
+      fall_capacitance : 0.00999613;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00489449;
-      rise_capacitance : 0.00491503;
-      fall_capacitance : 0.00487395;
+      capacitance : 0.00489143;
+      rise_capacitance : 0.00491191;
+      fall_capacitance : 0.00487095;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.0112977;
-      rise_capacitance : 0.01132;
-      fall_capacitance : 0.0112754;
+      capacitance : 0.00918165;
+      rise_capacitance : 0.00919982;
+      fall_capacitance : 0.00916349;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0110209;
-      rise_capacitance : 0.0110214;
-      fall_capacitance : 0.0110204;
+      capacitance : 0.0212272;
+      rise_capacitance : 0.0212272;
+      fall_capacitance : 0.0212273;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -605,30 +605,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.571275, 0.720099, 1.61148", \
-            "0.605613, 0.749752, 1.63173", \
-            "0.830947, 0.974056, 1.77808");
+          values ("0.453292, 0.528405, 0.90785", \
+            "0.481899, 0.556259, 0.935886", \
+            "0.673219, 0.734222, 1.09221");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.199797, 0.407109, 1.4881", \
-            "0.200292, 0.407672, 1.48794", \
-            "0.187767, 0.380872, 1.48477");
+          values ("0.0759444, 0.164342, 0.6714", \
+            "0.0758969, 0.16438, 0.671406", \
+            "0.0759138, 0.165071, 0.671846");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.481566, 0.550508, 0.958564", \
-            "0.515756, 0.585728, 0.980005", \
-            "0.742025, 0.811816, 1.14839");
+          values ("0.441382, 0.478861, 0.658439", \
+            "0.490007, 0.52713, 0.699127", \
+            "0.6499, 0.686758, 0.864249");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.139931, 0.215393, 0.614541", \
-            "0.139813, 0.216354, 0.615463", \
-            "0.131433, 0.198621, 0.607933");
+          values ("0.0542719, 0.0949905, 0.32914", \
+            "0.0540659, 0.0952296, 0.329127", \
+            "0.0535008, 0.0950371, 0.328393");
         }
       }
       timing () {
@@ -638,30 +638,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.551612, 0.712575, 1.52416", \
-            "0.599104, 0.760202, 1.57146", \
-            "0.822227, 0.983304, 1.79478");
+          values ("0.450264, 0.513572, 0.872688", \
+            "0.498481, 0.5618, 0.920903", \
+            "0.691413, 0.754829, 1.11373");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.198738, 0.402441, 1.48952", \
-            "0.1987, 0.402348, 1.48953", \
-            "0.198656, 0.402298, 1.48953");
+          values ("0.0759134, 0.1643, 0.671382", \
+            "0.076095, 0.164331, 0.671434", \
+            "0.0762836, 0.164858, 0.671479");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.465469, 0.542967, 0.859049", \
-            "0.512198, 0.589848, 0.905997", \
-            "0.735482, 0.813439, 1.12875");
+          values ("0.424748, 0.462097, 0.634743", \
+            "0.476257, 0.513481, 0.686388", \
+            "0.653356, 0.68994, 0.863233");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.136627, 0.2027, 0.599505", \
-            "0.136769, 0.202626, 0.599509", \
-            "0.1374, 0.20288, 0.599579");
+          values ("0.0541018, 0.0949159, 0.329184", \
+            "0.0538544, 0.0952898, 0.329172", \
+            "0.0537368, 0.0951868, 0.329135");
         }
       }
       timing () {
@@ -671,30 +671,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.17663, 0.324029, 1.12555", \
-            "0.220116, 0.368517, 1.17292", \
-            "0.415036, 0.590327, 1.39894");
+          values ("0.178314, 0.240708, 0.599894", \
+            "0.228887, 0.291049, 0.65002", \
+            "0.400874, 0.462535, 0.824148");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.18893, 0.375808, 1.48176", \
-            "0.188783, 0.375497, 1.48167", \
-            "0.265825, 0.418336, 1.48045");
+          values ("0.0675564, 0.154738, 0.668146", \
+            "0.0674935, 0.154371, 0.668015", \
+            "0.0730502, 0.155462, 0.670149");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.11862, 0.154707, 0.396678", \
-            "0.168181, 0.204778, 0.434802", \
-            "0.340173, 0.382451, 0.604541");
+          values ("0.174815, 0.213825, 0.393113", \
+            "0.221761, 0.261188, 0.440393", \
+            "0.396202, 0.440792, 0.626054");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0566064, 0.118895, 0.541562", \
-            "0.0682857, 0.124068, 0.54378", \
-            "0.15236, 0.219394, 0.588271");
+          values ("0.0480621, 0.0873428, 0.325152", \
+            "0.0504284, 0.0881762, 0.325117", \
+            "0.0604927, 0.0962072, 0.324161");
         }
       }
       internal_power () {
@@ -702,16 +702,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0855707, 0.103741, 0.190055", \
-            "0.0849854, 0.103085, 0.188193", \
-            "0.0800749, 0.0926097, 0.16988");
+          values ("0.104852, 0.123794, 0.209644", \
+            "0.104208, 0.123135, 0.209038", \
+            "0.105055, 0.123804, 0.208788");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0683556, 0.0737283, 0.0947455", \
-            "0.0677371, 0.0731909, 0.0936161", \
-            "0.0707969, 0.0766604, 0.104559");
+          values ("0.0930678, 0.0982426, 0.10264", \
+            "0.092452, 0.0975989, 0.102087", \
+            "0.0931074, 0.098303, 0.103949");
         }
       }
       internal_power () {
@@ -719,16 +719,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0738107, 0.0861316, 0.162464", \
-            "0.073572, 0.085888, 0.162236", \
-            "0.0746124, 0.0869554, 0.163394");
+          values ("0.09556, 0.108354, 0.186135", \
+            "0.0952523, 0.108029, 0.185804", \
+            "0.096087, 0.108862, 0.186703");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0570097, 0.0565954, 0.0560026", \
-            "0.0567433, 0.0563295, 0.0557439", \
-            "0.0578629, 0.0574273, 0.0567636");
+          values ("0.0841129, 0.0832046, 0.0805622", \
+            "0.0836813, 0.0827749, 0.0801485", \
+            "0.0845484, 0.0836529, 0.0810454");
         }
       }
       internal_power () {
@@ -736,16 +736,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0313238, 0.0441842, 0.123221", \
-            "0.0305985, 0.0437059, 0.123084", \
-            "0.0313261, 0.0444353, 0.123854");
+          values ("0.037733, 0.0511054, 0.130885", \
+            "0.0374198, 0.0508267, 0.13068", \
+            "0.0386305, 0.0520237, 0.131929");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0173982, 0.0173654, 0.017226", \
-            "0.0170679, 0.0171851, 0.0172042", \
-            "0.0184023, 0.0184385, 0.0185725");
+          values ("0.0274116, 0.0277228, 0.0280016", \
+            "0.0267481, 0.0270027, 0.0274171", \
+            "0.0278312, 0.0279222, 0.0281542");
         }
       }
     }
@@ -763,30 +763,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.320832, 0.39686, 0.834387", \
-            "0.362686, 0.438403, 0.87574", \
-            "0.585822, 0.658921, 1.09698");
+          values ("0.363986, 0.42648, 0.786062", \
+            "0.40438, 0.466991, 0.826678", \
+            "0.50631, 0.567417, 0.925583");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.079135, 0.195451, 0.849777", \
-            "0.0786394, 0.19799, 0.845665", \
-            "0.0735556, 0.184873, 0.805578");
+          values ("0.0677173, 0.161985, 0.698529", \
+            "0.0670999, 0.162461, 0.698206", \
+            "0.0784707, 0.16494, 0.698289");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.503508, 0.540391, 0.717527", \
-            "0.551927, 0.588113, 0.765025", \
-            "0.730049, 0.766249, 0.942592");
+          values ("0.469627, 0.506326, 0.686759", \
+            "0.518087, 0.554372, 0.734493", \
+            "0.688048, 0.72492, 0.905181");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0538761, 0.0973073, 0.344803", \
-            "0.0535916, 0.0974099, 0.344795", \
-            "0.0526529, 0.0975666, 0.345052");
+          values ("0.0515233, 0.0911099, 0.326689", \
+            "0.050897, 0.0911606, 0.32669", \
+            "0.0613245, 0.0947832, 0.328191");
         }
       }
       timing () {
@@ -796,30 +796,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.515553, 0.587456, 1.02449", \
-            "0.538536, 0.610606, 1.04773", \
-            "0.543281, 0.614531, 1.05067");
+          values ("0.369971, 0.433452, 0.793925", \
+            "0.400549, 0.462741, 0.821754", \
+            "0.463702, 0.526353, 0.885897");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0793954, 0.188433, 0.80572", \
-            "0.0787733, 0.188525, 0.805729", \
-            "0.079181, 0.189541, 0.805758");
+          values ("0.0688942, 0.157499, 0.668503", \
+            "0.0685083, 0.157487, 0.668479", \
+            "0.0684093, 0.157326, 0.668362");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.618571, 0.656927, 0.840312", \
-            "0.665769, 0.704361, 0.887938", \
-            "0.88926, 0.927625, 1.11183");
+          values ("0.481035, 0.517793, 0.700976", \
+            "0.52929, 0.566064, 0.74927", \
+            "0.721258, 0.757588, 0.940912");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0542792, 0.0983124, 0.348177", \
-            "0.0546471, 0.0982666, 0.348173", \
-            "0.0548257, 0.0982562, 0.348085");
+          values ("0.0513593, 0.0910801, 0.326639", \
+            "0.0506304, 0.091099, 0.326608", \
+            "0.0504552, 0.0912583, 0.3268");
         }
       }
       timing () {
@@ -829,30 +829,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.137847, 0.204663, 0.627414", \
-            "0.166513, 0.232979, 0.656405", \
-            "0.194579, 0.259909, 0.682178");
+          values ("0.123794, 0.185955, 0.546135", \
+            "0.158268, 0.220065, 0.580279", \
+            "0.18992, 0.251026, 0.609507");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0635082, 0.165872, 0.793224", \
-            "0.0642693, 0.166495, 0.793536", \
-            "0.0762102, 0.168728, 0.793847");
+          values ("0.064651, 0.153812, 0.668061", \
+            "0.0653462, 0.153792, 0.667853", \
+            "0.0751178, 0.154255, 0.667607");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.170667, 0.209642, 0.404325", \
-            "0.21612, 0.25561, 0.450199", \
-            "0.386087, 0.431661, 0.628213");
+          values ("0.161789, 0.199635, 0.39054", \
+            "0.204369, 0.242328, 0.43318", \
+            "0.36659, 0.410716, 0.608903");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0483749, 0.0907526, 0.337762", \
-            "0.0501115, 0.0914123, 0.33757", \
-            "0.0615405, 0.101129, 0.339748");
+          values ("0.0460635, 0.0862866, 0.325357", \
+            "0.0468085, 0.0867692, 0.325238", \
+            "0.0593271, 0.0985248, 0.331965");
         }
       }
       internal_power () {
@@ -860,16 +860,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0546332, 0.0671587, 0.14596", \
-            "0.0541549, 0.0667154, 0.145791", \
-            "0.0576623, 0.0708165, 0.150396");
+          values ("0.0844226, 0.0962232, 0.17137", \
+            "0.0833318, 0.0950934, 0.170345", \
+            "0.0838198, 0.0955266, 0.170549");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0993027, 0.110843, 0.185358", \
-            "0.0985725, 0.110177, 0.184786", \
-            "0.101149, 0.112862, 0.187585");
+          values ("0.112781, 0.12542, 0.20271", \
+            "0.11247, 0.125145, 0.202476", \
+            "0.113989, 0.126591, 0.203851");
         }
       }
       internal_power () {
@@ -877,16 +877,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0556985, 0.068942, 0.148679", \
-            "0.0553369, 0.0685608, 0.148329", \
-            "0.0565221, 0.0696439, 0.14924");
+          values ("0.0842718, 0.0968084, 0.174495", \
+            "0.0836131, 0.0961514, 0.17384", \
+            "0.0842708, 0.0968463, 0.174451");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0910145, 0.102315, 0.175329", \
-            "0.0909291, 0.102232, 0.17528", \
-            "0.0919003, 0.103284, 0.176527");
+          values ("0.112348, 0.124408, 0.199827", \
+            "0.112297, 0.124344, 0.199767", \
+            "0.113505, 0.125507, 0.201022");
         }
       }
       internal_power () {
@@ -894,16 +894,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0153383, 0.0289833, 0.109029", \
-            "0.0148011, 0.0285648, 0.108901", \
-            "0.0158569, 0.0293117, 0.1098");
+          values ("0.0283674, 0.0423704, 0.123", \
+            "0.0272735, 0.0411322, 0.121991", \
+            "0.0292018, 0.0427031, 0.12312");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0502524, 0.0628113, 0.141384", \
-            "0.0497314, 0.0624711, 0.141393", \
-            "0.0502853, 0.0630898, 0.141846");
+          values ("0.0589229, 0.0721275, 0.151627", \
+            "0.058701, 0.0720077, 0.151589", \
+            "0.0608134, 0.0742174, 0.153906");
         }
       }
     }

@@ -53,71 +53,71 @@ library ("itsy_slice__ss_100C_1v60") {
     index_2 ("0.001, 0.008, 0.05");
   }
   cell ("itsy_fa_slice") {
-    area : 73.8208;
-    cell_leakage_power : 4.25416;
+    area : 88.8352;
+    cell_leakage_power : 4.26617;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 0.0347132;
+      value : 8.01622;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.056326;
+      value : 0.0716847;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 8.01632;
+      value : 17.6611;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.071149;
+      value : 0.0860282;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 8.00905;
+      value : 0.0456114;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.0572953;
+      value : 0.0726487;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 8.02343;
+      value : 0.0598126;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0721184;
+      value : 0.0869921;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 17.6564;
+      value : 8.0287;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0711071;
+      value : 0.0865011;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 17.6707;
+      value : 8.0429;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
-      value : 0.0851383;
+      value : 0.100053;
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 0.0526285;
+      value : 8.03465;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.0709892;
+      value : 0.0863854;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 8.03423;
+      value : 17.6795;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
-      value : 0.0850206;
+      value : 0.0999371;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -129,36 +129,36 @@ library ("itsy_slice__ss_100C_1v60") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0118743;
-      rise_capacitance : 0.0143147;
-      fall_capacitance : 0.00943395;
+      capacitance : 0.0112032;
+      rise_capacitance : 0.0124168;
+      fall_capacitance : 0.00998969;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00477169;
-      rise_capacitance : 0.0047912;
-      fall_capacitance : 0.00475218;
+      capacitance : 0.00476867;
+      rise_capacitance : 0.00478812;
+      fall_capacitance : 0.00474922;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.011315;
-      rise_capacitance : 0.0113417;
-      fall_capacitance : 0.0112882;
+      capacitance : 0.00921143;
+      rise_capacitance : 0.00923765;
+      fall_capacitance : 0.00918522;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0107992;
-      rise_capacitance : 0.0108005;
-      fall_capacitance : 0.0107979;
+      capacitance : 0.0209324;
+      rise_capacitance : 0.0209314;
+      fall_capacitance : 0.0209333;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -177,30 +177,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.20472, 1.51533, 3.15052", \
-            "1.25338, 1.57874, 3.21752", \
-            "1.48502, 1.76175, 3.34906");
+          values ("0.96899, 1.09418, 1.71667", \
+            "1.02558, 1.15076, 1.77581", \
+            "1.21919, 1.33005, 1.94764");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.349922, 0.697813, 2.59176", \
-            "0.349885, 0.697848, 2.59182", \
-            "0.350756, 0.696845, 2.59097");
+          values ("0.124493, 0.257437, 1.03648", \
+            "0.124447, 0.257447, 1.03648", \
+            "0.124501, 0.257445, 1.03648");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.05378, 1.23349, 2.25841", \
-            "1.1014, 1.29279, 2.31898", \
-            "1.33299, 1.48971, 2.47137");
+          values ("0.951093, 1.03039, 1.46672", \
+            "1.00617, 1.08549, 1.52163", \
+            "1.24328, 1.32255, 1.70264");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.283811, 0.448441, 1.46661", \
-            "0.284134, 0.448638, 1.46663", \
-            "0.283161, 0.454016, 1.48411");
+          values ("0.111937, 0.205084, 0.764187", \
+            "0.111862, 0.20509, 0.764187", \
+            "0.111977, 0.205137, 0.764201");
         }
       }
       timing () {
@@ -210,30 +210,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.17464, 1.4658, 2.93321", \
-            "1.23425, 1.5254, 2.99198", \
-            "1.49056, 1.78171, 3.2484");
+          values ("0.938073, 1.03836, 1.60635", \
+            "0.996732, 1.09708, 1.66513", \
+            "1.25183, 1.35217, 1.92019");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.349352, 0.695152, 2.5946", \
-            "0.349295, 0.695077, 2.59462", \
-            "0.349232, 0.694963, 2.59462");
+          values ("0.124455, 0.257435, 1.03647", \
+            "0.124486, 0.257419, 1.03647", \
+            "0.124472, 0.257419, 1.03647");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.01627, 1.18319, 1.94361", \
-            "1.07452, 1.24167, 1.99988", \
-            "1.32964, 1.49739, 2.25022");
+          values ("0.920699, 1.00008, 1.38419", \
+            "0.973708, 1.0531, 1.43384", \
+            "1.22564, 1.30499, 1.68602");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.278955, 0.434923, 1.52782", \
-            "0.278816, 0.434826, 1.52779", \
-            "0.27809, 0.434052, 1.52787");
+          values ("0.111301, 0.204347, 0.764211", \
+            "0.111244, 0.204332, 0.76421", \
+            "0.1113, 0.204311, 0.764212");
         }
       }
       timing () {
@@ -243,30 +243,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.335192, 0.607139, 2.06782", \
-            "0.389013, 0.663481, 2.12688", \
-            "0.633873, 0.912531, 2.37995");
+          values ("0.369488, 0.466755, 1.03215", \
+            "0.422838, 0.519953, 1.08522", \
+            "0.678324, 0.776282, 1.34221");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.342731, 0.668548, 2.58893", \
-            "0.342106, 0.667394, 2.58875", \
-            "0.373511, 0.67619, 2.58893");
+          values ("0.110969, 0.241067, 1.02943", \
+            "0.111233, 0.240691, 1.02934", \
+            "0.115697, 0.241767, 1.02949");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.261324, 0.338647, 1.08949", \
-            "0.312825, 0.390982, 1.14634", \
-            "0.566686, 0.649573, 1.38749");
+          values ("0.36668, 0.449274, 0.882265", \
+            "0.424189, 0.507019, 0.937876", \
+            "0.672356, 0.757052, 1.1583");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.150584, 0.316204, 1.4707", \
-            "0.151624, 0.319486, 1.47361", \
-            "0.219118, 0.362065, 1.47474");
+          values ("0.104407, 0.19649, 0.759107", \
+            "0.104967, 0.196982, 0.75903", \
+            "0.106249, 0.192978, 0.759558");
         }
       }
       internal_power () {
@@ -274,16 +274,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0588713, 0.0714703, 0.129946", \
-            "0.05853, 0.0711332, 0.129535", \
-            "0.058173, 0.0707229, 0.12434");
+          values ("0.072508, 0.0856261, 0.146311", \
+            "0.0721514, 0.0852841, 0.146388", \
+            "0.0718487, 0.0849549, 0.144905");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0471529, 0.0509066, 0.0627983", \
-            "0.0467624, 0.0505287, 0.0625287", \
-            "0.0464267, 0.0502835, 0.0621443");
+          values ("0.0648862, 0.068609, 0.0706448", \
+            "0.0645099, 0.068252, 0.0704309", \
+            "0.0640964, 0.0678228, 0.0693867");
         }
       }
       internal_power () {
@@ -291,16 +291,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0503163, 0.0587914, 0.108717", \
-            "0.0501354, 0.0586083, 0.108275", \
-            "0.0500139, 0.0584809, 0.106241");
+          values ("0.0657917, 0.0745627, 0.126946", \
+            "0.0655422, 0.0743129, 0.126701", \
+            "0.0653174, 0.0740828, 0.126489");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0388437, 0.0386165, 0.0382042", \
-            "0.0386229, 0.0383976, 0.038021", \
-            "0.038472, 0.0382503, 0.0380258");
+          values ("0.0583942, 0.0579664, 0.056052", \
+            "0.0581045, 0.0576783, 0.0557701", \
+            "0.0578628, 0.0574278, 0.0555291");
         }
       }
       internal_power () {
@@ -308,16 +308,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0220471, 0.0306286, 0.0828261", \
-            "0.0216947, 0.030434, 0.0826137", \
-            "0.0213909, 0.0302273, 0.0816226");
+          values ("0.0264088, 0.0353837, 0.0889924", \
+            "0.0261891, 0.035174, 0.0888081", \
+            "0.0260171, 0.0350525, 0.0887812");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0125694, 0.0125173, 0.0124085", \
-            "0.0122993, 0.0123239, 0.0122703", \
-            "0.0120071, 0.0121541, 0.0124307");
+          values ("0.0195637, 0.0197616, 0.0199412", \
+            "0.019147, 0.0193303, 0.0195643", \
+            "0.0187855, 0.0189391, 0.0191523");
         }
       }
     }
@@ -335,30 +335,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.771396, 0.895605, 1.62154", \
-            "0.824564, 0.948807, 1.67476", \
-            "1.09591, 1.21968, 1.94496");
+          values ("0.821626, 0.917998, 1.48322", \
+            "0.873015, 0.969359, 1.53451", \
+            "1.11076, 1.20723, 1.77238");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.129042, 0.315639, 1.376", \
-            "0.129051, 0.31549, 1.37649", \
-            "0.128564, 0.323209, 1.35875");
+          values ("0.107234, 0.247546, 1.09487", \
+            "0.107268, 0.246937, 1.09564", \
+            "0.112538, 0.251455, 1.09275");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.12655, 1.21157, 1.61331", \
-            "1.18005, 1.26532, 1.66763", \
-            "1.42369, 1.50879, 1.91144");
+          values ("0.985815, 1.06807, 1.48552", \
+            "1.04089, 1.12325, 1.54088", \
+            "1.27807, 1.36027, 1.778");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.107485, 0.207664, 0.780782", \
-            "0.10714, 0.207653, 0.780599", \
-            "0.10751, 0.207712, 0.781423");
+          values ("0.103599, 0.196842, 0.760389", \
+            "0.103625, 0.196778, 0.760378", \
+            "0.103583, 0.196855, 0.760365");
         }
       }
       timing () {
@@ -368,30 +368,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.11675, 1.23196, 1.95013", \
-            "1.17258, 1.28768, 2.00587", \
-            "1.33398, 1.44884, 2.16639");
+          values ("0.832853, 0.92932, 1.49464", \
+            "0.880743, 0.977203, 1.54245", \
+            "1.09247, 1.18899, 1.75425");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.129177, 0.303376, 1.29439", \
-            "0.129226, 0.303397, 1.2944", \
-            "0.129291, 0.303572, 1.29443");
+          values ("0.110495, 0.245062, 1.03044", \
+            "0.110565, 0.245072, 1.03044", \
+            "0.110459, 0.245073, 1.03044");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.27759, 1.36294, 1.77934", \
-            "1.3369, 1.42235, 1.83887", \
-            "1.59263, 1.67826, 2.09603");
+          values ("1.05474, 1.13817, 1.56245", \
+            "1.11336, 1.19682, 1.62123", \
+            "1.36838, 1.45183, 1.87652");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.111595, 0.209437, 0.779544", \
-            "0.111955, 0.209416, 0.779523", \
-            "0.112013, 0.209452, 0.77946");
+          values ("0.103643, 0.196906, 0.76055", \
+            "0.103615, 0.19689, 0.760553", \
+            "0.103649, 0.196913, 0.76053");
         }
       }
       timing () {
@@ -401,30 +401,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.341087, 0.450593, 1.15424", \
-            "0.375756, 0.485252, 1.18935", \
-            "0.619325, 0.728044, 1.43256");
+          values ("0.28677, 0.38495, 0.9532", \
+            "0.333994, 0.432084, 1.00088", \
+            "0.56934, 0.665677, 1.2321");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.108467, 0.272254, 1.27806", \
-            "0.108384, 0.27242, 1.27822", \
-            "0.112007, 0.273757, 1.27869");
+          values ("0.106945, 0.241499, 1.02989", \
+            "0.106969, 0.241814, 1.03004", \
+            "0.109089, 0.239313, 1.02892");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.383205, 0.468216, 0.906925", \
-            "0.433866, 0.519023, 0.958412", \
-            "0.697529, 0.786237, 1.22657");
+          values ("0.35851, 0.44165, 0.882947", \
+            "0.405028, 0.488091, 0.929602", \
+            "0.656865, 0.743572, 1.18744");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.107129, 0.201281, 0.767767", \
-            "0.10719, 0.201151, 0.767638", \
-            "0.110138, 0.202462, 0.767565");
+          values ("0.102279, 0.194363, 0.761367", \
+            "0.102038, 0.194071, 0.761394", \
+            "0.10688, 0.197821, 0.761838");
         }
       }
       internal_power () {
@@ -432,16 +432,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0378196, 0.0463978, 0.0996268", \
-            "0.0374684, 0.0460371, 0.0993095", \
-            "0.0370944, 0.0457057, 0.0993357");
+          values ("0.0591414, 0.067402, 0.117507", \
+            "0.0585604, 0.066835, 0.116893", \
+            "0.0579196, 0.0661788, 0.116472");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0680898, 0.0760578, 0.124558", \
-            "0.0676711, 0.0756548, 0.123974", \
-            "0.0673634, 0.0754418, 0.121965");
+          values ("0.0777661, 0.0864498, 0.13849", \
+            "0.0775911, 0.0862832, 0.138338", \
+            "0.0774905, 0.0862258, 0.138312");
         }
       }
       internal_power () {
@@ -449,16 +449,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0383519, 0.0472915, 0.100956", \
-            "0.0380957, 0.0470316, 0.100735", \
-            "0.0378509, 0.046768, 0.100569");
+          values ("0.058875, 0.0674763, 0.119554", \
+            "0.0585169, 0.0671225, 0.119203", \
+            "0.0581656, 0.0667529, 0.11885");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.062212, 0.0702054, 0.11811", \
-            "0.0620989, 0.0700898, 0.117741", \
-            "0.0620902, 0.0700805, 0.115784");
+          values ("0.077446, 0.0859046, 0.136766", \
+            "0.0773003, 0.0857591, 0.136631", \
+            "0.0772332, 0.0856934, 0.13657");
         }
       }
       internal_power () {
@@ -466,86 +466,86 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0114597, 0.020595, 0.0744601", \
-            "0.0111126, 0.0203262, 0.0742839", \
-            "0.0105977, 0.0198679, 0.0742154");
+          values ("0.02047, 0.0298581, 0.0841536", \
+            "0.0197476, 0.0290909, 0.0834815", \
+            "0.0191604, 0.0283719, 0.0826374");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0351241, 0.0434789, 0.0950872", \
-            "0.0348751, 0.0433542, 0.0949766", \
-            "0.0346984, 0.0433233, 0.0939453");
+          values ("0.0410573, 0.0499255, 0.103282", \
+            "0.0408116, 0.049701, 0.103096", \
+            "0.0407527, 0.0497653, 0.103307");
         }
       }
     }
   }
   cell ("itsy_fa_slice_odd") {
-    area : 73.8208;
-    cell_leakage_power : 4.25416;
+    area : 88.8352;
+    cell_leakage_power : 4.26617;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 0.0347132;
+      value : 8.01622;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.056326;
+      value : 0.0716847;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 8.01632;
+      value : 17.6611;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.071149;
+      value : 0.0860282;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 8.00905;
+      value : 0.0456114;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.0572953;
+      value : 0.0726487;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 8.02343;
+      value : 0.0598126;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0721184;
+      value : 0.0869921;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 17.6564;
+      value : 8.0287;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0711071;
+      value : 0.0865011;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 17.6707;
+      value : 8.0429;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
-      value : 0.0851383;
+      value : 0.100053;
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 0.0526285;
+      value : 8.03465;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.0709892;
+      value : 0.0863854;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 8.03423;
+      value : 17.6795;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
-      value : 0.0850206;
+      value : 0.0999371;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -557,36 +557,36 @@ library ("itsy_slice__ss_100C_1v60") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0118743;
-      rise_capacitance : 0.0143147;
-      fall_capacitance : 0.00943395;
+      capacitance : 0.0112032;
+      rise_capacitance : 0.0124168;
+      fall_capacitance : 0.00998969;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00477169;
-      rise_capacitance : 0.0047912;
-      fall_capacitance : 0.00475218;
+      capacitance : 0.00476867;
+      rise_capacitance : 0.00478812;
+      fall_capacitance : 0.00474922;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.011315;
-      rise_capacitance : 0.0113417;
-      fall_capacitance : 0.0112882;
+      capacitance : 0.00921143;
+      rise_capacitance : 0.00923765;
+      fall_capacitance : 0.00918522;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0107992;
-      rise_capacitance : 0.0108005;
-      fall_capacitance : 0.0107979;
+      capacitance : 0.0209324;
+      rise_capacitance : 0.0209314;
+      fall_capacitance : 0.0209333;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -605,30 +605,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.20472, 1.51533, 3.15052", \
-            "1.25338, 1.57874, 3.21752", \
-            "1.48502, 1.76175, 3.34906");
+          values ("0.96899, 1.09418, 1.71667", \
+            "1.02558, 1.15076, 1.77581", \
+            "1.21919, 1.33005, 1.94764");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.349922, 0.697813, 2.59176", \
-            "0.349885, 0.697848, 2.59182", \
-            "0.350756, 0.696845, 2.59097");
+          values ("0.124493, 0.257437, 1.03648", \
+            "0.124447, 0.257447, 1.03648", \
+            "0.124501, 0.257445, 1.03648");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.05378, 1.23349, 2.25841", \
-            "1.1014, 1.29279, 2.31898", \
-            "1.33299, 1.48971, 2.47137");
+          values ("0.951093, 1.03039, 1.46672", \
+            "1.00617, 1.08549, 1.52163", \
+            "1.24328, 1.32255, 1.70264");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.283811, 0.448441, 1.46661", \
-            "0.284134, 0.448638, 1.46663", \
-            "0.283161, 0.454016, 1.48411");
+          values ("0.111937, 0.205084, 0.764187", \
+            "0.111862, 0.20509, 0.764187", \
+            "0.111977, 0.205137, 0.764201");
         }
       }
       timing () {
@@ -638,30 +638,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.17464, 1.4658, 2.93321", \
-            "1.23425, 1.5254, 2.99198", \
-            "1.49056, 1.78171, 3.2484");
+          values ("0.938073, 1.03836, 1.60635", \
+            "0.996732, 1.09708, 1.66513", \
+            "1.25183, 1.35217, 1.92019");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.349352, 0.695152, 2.5946", \
-            "0.349295, 0.695077, 2.59462", \
-            "0.349232, 0.694963, 2.59462");
+          values ("0.124455, 0.257435, 1.03647", \
+            "0.124486, 0.257419, 1.03647", \
+            "0.124472, 0.257419, 1.03647");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.01627, 1.18319, 1.94361", \
-            "1.07452, 1.24167, 1.99988", \
-            "1.32964, 1.49739, 2.25022");
+          values ("0.920699, 1.00008, 1.38419", \
+            "0.973708, 1.0531, 1.43384", \
+            "1.22564, 1.30499, 1.68602");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.278955, 0.434923, 1.52782", \
-            "0.278816, 0.434826, 1.52779", \
-            "0.27809, 0.434052, 1.52787");
+          values ("0.111301, 0.204347, 0.764211", \
+            "0.111244, 0.204332, 0.76421", \
+            "0.1113, 0.204311, 0.764212");
         }
       }
       timing () {
@@ -671,30 +671,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.335192, 0.607139, 2.06782", \
-            "0.389013, 0.663481, 2.12688", \
-            "0.633873, 0.912531, 2.37995");
+          values ("0.369488, 0.466755, 1.03215", \
+            "0.422838, 0.519953, 1.08522", \
+            "0.678324, 0.776282, 1.34221");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.342731, 0.668548, 2.58893", \
-            "0.342106, 0.667394, 2.58875", \
-            "0.373511, 0.67619, 2.58893");
+          values ("0.110969, 0.241067, 1.02943", \
+            "0.111233, 0.240691, 1.02934", \
+            "0.115697, 0.241767, 1.02949");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.261324, 0.338647, 1.08949", \
-            "0.312825, 0.390982, 1.14634", \
-            "0.566686, 0.649573, 1.38749");
+          values ("0.36668, 0.449274, 0.882265", \
+            "0.424189, 0.507019, 0.937876", \
+            "0.672356, 0.757052, 1.1583");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.150584, 0.316204, 1.4707", \
-            "0.151624, 0.319486, 1.47361", \
-            "0.219118, 0.362065, 1.47474");
+          values ("0.104407, 0.19649, 0.759107", \
+            "0.104967, 0.196982, 0.75903", \
+            "0.106249, 0.192978, 0.759558");
         }
       }
       internal_power () {
@@ -702,16 +702,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0588713, 0.0714703, 0.129946", \
-            "0.05853, 0.0711332, 0.129535", \
-            "0.058173, 0.0707229, 0.12434");
+          values ("0.072508, 0.0856261, 0.146311", \
+            "0.0721514, 0.0852841, 0.146388", \
+            "0.0718487, 0.0849549, 0.144905");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0471529, 0.0509066, 0.0627983", \
-            "0.0467624, 0.0505287, 0.0625287", \
-            "0.0464267, 0.0502835, 0.0621443");
+          values ("0.0648862, 0.068609, 0.0706448", \
+            "0.0645099, 0.068252, 0.0704309", \
+            "0.0640964, 0.0678228, 0.0693867");
         }
       }
       internal_power () {
@@ -719,16 +719,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0503163, 0.0587914, 0.108717", \
-            "0.0501354, 0.0586083, 0.108275", \
-            "0.0500139, 0.0584809, 0.106241");
+          values ("0.0657917, 0.0745627, 0.126946", \
+            "0.0655422, 0.0743129, 0.126701", \
+            "0.0653174, 0.0740828, 0.126489");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0388437, 0.0386165, 0.0382042", \
-            "0.0386229, 0.0383976, 0.038021", \
-            "0.038472, 0.0382503, 0.0380258");
+          values ("0.0583942, 0.0579664, 0.056052", \
+            "0.0581045, 0.0576783, 0.0557701", \
+            "0.0578628, 0.0574278, 0.0555291");
         }
       }
       internal_power () {
@@ -736,16 +736,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0220471, 0.0306286, 0.0828261", \
-            "0.0216947, 0.030434, 0.0826137", \
-            "0.0213909, 0.0302273, 0.0816226");
+          values ("0.0264088, 0.0353837, 0.0889924", \
+            "0.0261891, 0.035174, 0.0888081", \
+            "0.0260171, 0.0350525, 0.0887812");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0125694, 0.0125173, 0.0124085", \
-            "0.0122993, 0.0123239, 0.0122703", \
-            "0.0120071, 0.0121541, 0.0124307");
+          values ("0.0195637, 0.0197616, 0.0199412", \
+            "0.019147, 0.0193303, 0.0195643", \
+            "0.0187855, 0.0189391, 0.0191523");
         }
       }
     }
@@ -763,30 +763,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.771396, 0.895605, 1.62154", \
-            "0.824564, 0.948807, 1.67476", \
-            "1.09591, 1.21968, 1.94496");
+          values ("0.821626, 0.917998, 1.48322", \
+            "0.873015, 0.969359, 1.53451", \
+            "1.11076, 1.20723, 1.77238");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.129042, 0.315639, 1.376", \
-            "0.129051, 0.31549, 1.37649", \
-            "0.128564, 0.323209, 1.35875");
+          values ("0.107234, 0.247546, 1.09487", \
+            "0.107268, 0.246937, 1.09564", \
+            "0.112538, 0.251455, 1.09275");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.12655, 1.21157, 1.61331", \
-            "1.18005, 1.26532, 1.66763", \
-            "1.42369, 1.50879, 1.91144");
+          values ("0.985815, 1.06807, 1.48552", \
+            "1.04089, 1.12325, 1.54088", \
+            "1.27807, 1.36027, 1.778");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.107485, 0.207664, 0.780782", \
-            "0.10714, 0.207653, 0.780599", \
-            "0.10751, 0.207712, 0.781423");
+          values ("0.103599, 0.196842, 0.760389", \
+            "0.103625, 0.196778, 0.760378", \
+            "0.103583, 0.196855, 0.760365");
         }
       }
       timing () {
@@ -796,30 +796,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.11675, 1.23196, 1.95013", \
-            "1.17258, 1.28768, 2.00587", \
-            "1.33398, 1.44884, 2.16639");
+          values ("0.832853, 0.92932, 1.49464", \
+            "0.880743, 0.977203, 1.54245", \
+            "1.09247, 1.18899, 1.75425");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.129177, 0.303376, 1.29439", \
-            "0.129226, 0.303397, 1.2944", \
-            "0.129291, 0.303572, 1.29443");
+          values ("0.110495, 0.245062, 1.03044", \
+            "0.110565, 0.245072, 1.03044", \
+            "0.110459, 0.245073, 1.03044");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.27759, 1.36294, 1.77934", \
-            "1.3369, 1.42235, 1.83887", \
-            "1.59263, 1.67826, 2.09603");
+          values ("1.05474, 1.13817, 1.56245", \
+            "1.11336, 1.19682, 1.62123", \
+            "1.36838, 1.45183, 1.87652");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.111595, 0.209437, 0.779544", \
-            "0.111955, 0.209416, 0.779523", \
-            "0.112013, 0.209452, 0.77946");
+          values ("0.103643, 0.196906, 0.76055", \
+            "0.103615, 0.19689, 0.760553", \
+            "0.103649, 0.196913, 0.76053");
         }
       }
       timing () {
@@ -829,30 +829,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.341087, 0.450593, 1.15424", \
-            "0.375756, 0.485252, 1.18935", \
-            "0.619325, 0.728044, 1.43256");
+          values ("0.28677, 0.38495, 0.9532", \
+            "0.333994, 0.432084, 1.00088", \
+            "0.56934, 0.665677, 1.2321");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.108467, 0.272254, 1.27806", \
-            "0.108384, 0.27242, 1.27822", \
-            "0.112007, 0.273757, 1.27869");
+          values ("0.106945, 0.241499, 1.02989", \
+            "0.106969, 0.241814, 1.03004", \
+            "0.109089, 0.239313, 1.02892");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.383205, 0.468216, 0.906925", \
-            "0.433866, 0.519023, 0.958412", \
-            "0.697529, 0.786237, 1.22657");
+          values ("0.35851, 0.44165, 0.882947", \
+            "0.405028, 0.488091, 0.929602", \
+            "0.656865, 0.743572, 1.18744");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.107129, 0.201281, 0.767767", \
-            "0.10719, 0.201151, 0.767638", \
-            "0.110138, 0.202462, 0.767565");
+          values ("0.102279, 0.194363, 0.761367", \
+            "0.102038, 0.194071, 0.761394", \
+            "0.10688, 0.197821, 0.761838");
         }
       }
       internal_power () {
@@ -860,16 +860,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0378196, 0.0463978, 0.0996268", \
-            "0.0374684, 0.0460371, 0.0993095", \
-            "0.0370944, 0.0457057, 0.0993357");
+          values ("0.0591414, 0.067402, 0.117507", \
+            "0.0585604, 0.066835, 0.116893", \
+            "0.0579196, 0.0661788, 0.116472");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0680898, 0.0760578, 0.124558", \
-            "0.0676711, 0.0756548, 0.123974", \
-            "0.0673634, 0.0754418, 0.121965");
+          values ("0.0777661, 0.0864498, 0.13849", \
+            "0.0775911, 0.0862832, 0.138338", \
+            "0.0774905, 0.0862258, 0.138312");
         }
       }
       internal_power () {
@@ -877,16 +877,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0383519, 0.0472915, 0.100956", \
-            "0.0380957, 0.0470316, 0.100735", \
-            "0.0378509, 0.046768, 0.100569");
+          values ("0.058875, 0.0674763, 0.119554", \
+            "0.0585169, 0.0671225, 0.119203", \
+            "0.0581656, 0.0667529, 0.11885");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.062212, 0.0702054, 0.11811", \
-            "0.0620989, 0.0700898, 0.117741", \
-            "0.0620902, 0.0700805, 0.115784");
+          values ("0.077446, 0.0859046, 0.136766", \
+            "0.0773003, 0.0857591, 0.136631", \
+            "0.0772332, 0.0856934, 0.13657");
         }
       }
       internal_power () {
@@ -894,16 +894,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0114597, 0.020595, 0.0744601", \
-            "0.0111126, 0.0203262, 0.0742839", \
-            "0.0105977, 0.0198679, 0.0742154");
+          values ("0.02047, 0.0298581, 0.0841536", \
+            "0.0197476, 0.0290909, 0.0834815", \
+            "0.0191604, 0.0283719, 0.0826374");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0351241, 0.0434789, 0.0950872", \
-            "0.0348751, 0.0433542, 0.0949766", \
-            "0.0346984, 0.0433233, 0.0939453");
+          values ("0.0410573, 0.0499255, 0.103282", \
+            "0.0408116, 0.049701, 0.103096", \
+            "0.0407527, 0.0497653, 0.103307");
         }
       }
     }

@@ -53,71 +53,71 @@ library ("itsy_slice__tt_025C_1v80") {
     index_2 ("0.001, 0.008, 0.05");
   }
   cell ("itsy_fa_slice") {
-    area : 73.8208;
-    cell_leakage_power : 2.62992;
+    area : 88.8352;
+    cell_leakage_power : 2.634;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 0.00914648;
+      value : 5.60804;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.00554731;
+      value : 0.0137004;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 5.60435;
+      value : 9.7401;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.0144428;
+      value : 0.0225731;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 5.60107;
+      value : 0.0145924;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.01109;
+      value : 0.0192266;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 5.6016;
+      value : 0.0151379;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0199855;
+      value : 0.0280992;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 9.73499;
+      value : 5.60727;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0225825;
+      value : 0.0225799;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 9.73552;
+      value : 5.60781;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
-      value : 0.0312377;
+      value : 0.0312121;
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 0.0138385;
+      value : 5.60868;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.0278037;
+      value : 0.027817;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 5.60904;
+      value : 9.74075;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
-      value : 0.0364586;
+      value : 0.0364493;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -129,36 +129,36 @@ library ("itsy_slice__tt_025C_1v80") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0120355;
-      rise_capacitance : 0.0145062;
-      fall_capacitance : 0.00956485;
+      capacitance : 0.0112527;
+      rise_capacitance : 0.0125007;
+      fall_capacitance : 0.0100046;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00484389;
-      rise_capacitance : 0.00486394;
-      fall_capacitance : 0.00482384;
+      capacitance : 0.00484084;
+      rise_capacitance : 0.00486085;
+      fall_capacitance : 0.00482082;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.0113193;
-      rise_capacitance : 0.011343;
-      fall_capacitance : 0.0112956;
+      capacitance : 0.00920813;
+      rise_capacitance : 0.00922815;
+      fall_capacitance : 0.00918812;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0109304;
-      rise_capacitance : 0.0109309;
-      fall_capacitance : 0.01093;
+      capacitance : 0.0211133;
+      rise_capacitance : 0.021113;
+      fall_capacitance : 0.0211137;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -177,30 +177,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.77629, 0.977951, 2.11486", \
-            "0.816965, 1.0243, 2.15778", \
-            "1.04628, 1.22574, 2.24031");
+          values ("0.619233, 0.707857, 1.14946", \
+            "0.66196, 0.750622, 1.1928", \
+            "0.86205, 0.930768, 1.33702");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.247403, 0.500223, 1.84046", \
-            "0.247584, 0.500343, 1.84041", \
-            "0.228644, 0.474844, 1.83694");
+          values ("0.08889, 0.188338, 0.761066", \
+            "0.0887601, 0.188313, 0.761073", \
+            "0.0888859, 0.188409, 0.761087");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.665889, 0.765292, 1.37019", \
-            "0.705862, 0.808921, 1.41176", \
-            "0.935535, 1.03248, 1.52238");
+          values ("0.606449, 0.657186, 0.920503", \
+            "0.659302, 0.710081, 0.961829", \
+            "0.853265, 0.903934, 1.14282");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.183739, 0.285446, 0.873045", \
-            "0.183785, 0.285787, 0.873936", \
-            "0.17548, 0.277333, 0.890124");
+          values ("0.0715243, 0.129009, 0.464907", \
+            "0.0718217, 0.128992, 0.464909", \
+            "0.07176, 0.129151, 0.464805");
         }
       }
       timing () {
@@ -210,30 +210,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.753143, 0.957487, 1.98129", \
-            "0.806603, 1.0109, 2.03457", \
-            "1.0473, 1.25146, 2.27495");
+          values ("0.607049, 0.679397, 1.08868", \
+            "0.660649, 0.732838, 1.14177", \
+            "0.886327, 0.958598, 1.3675");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.246602, 0.4966, 1.84226", \
-            "0.246574, 0.496561, 1.84227", \
-            "0.246409, 0.496369, 1.84225");
+          values ("0.0888813, 0.188301, 0.761049", \
+            "0.0887169, 0.188293, 0.761063", \
+            "0.0888136, 0.188344, 0.761046");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.642975, 0.748427, 1.19681", \
-            "0.695603, 0.801254, 1.24974", \
-            "0.93595, 1.04186, 1.48981");
+          values ("0.585539, 0.636232, 0.875081", \
+            "0.638603, 0.689562, 0.928671", \
+            "0.845953, 0.896742, 1.13604");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.179856, 0.272868, 0.876641", \
-            "0.179788, 0.272748, 0.876628", \
-            "0.178805, 0.271792, 0.876733");
+          values ("0.0714932, 0.128975, 0.464945", \
+            "0.0715075, 0.129002, 0.464948", \
+            "0.0711993, 0.129078, 0.464965");
         }
       }
       timing () {
@@ -243,30 +243,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.229809, 0.417684, 1.43233", \
-            "0.278025, 0.467765, 1.48549", \
-            "0.499043, 0.705917, 1.72501");
+          values ("0.237988, 0.308612, 0.716467", \
+            "0.291403, 0.361634, 0.769249", \
+            "0.501968, 0.572435, 0.982307");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.238954, 0.470026, 1.83549", \
-            "0.238627, 0.469476, 1.83537", \
-            "0.298248, 0.494222, 1.83482");
+          values ("0.0784738, 0.176682, 0.756421", \
+            "0.0781814, 0.176094, 0.756293", \
+            "0.0837427, 0.17792, 0.757576");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.164549, 0.213844, 0.60502", \
-            "0.21616, 0.266233, 0.648973", \
-            "0.42647, 0.48112, 0.85251");
+          values ("0.237665, 0.290766, 0.547065", \
+            "0.290011, 0.343425, 0.593491", \
+            "0.501577, 0.559049, 0.813375");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0848101, 0.178058, 0.820335", \
-            "0.0897641, 0.180022, 0.82231", \
-            "0.174056, 0.260955, 0.842678");
+          values ("0.0644923, 0.121704, 0.460886", \
+            "0.0663227, 0.121987, 0.460889", \
+            "0.0734141, 0.123829, 0.459653");
         }
       }
       internal_power () {
@@ -274,16 +274,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0737069, 0.0894686, 0.16466", \
-            "0.0731399, 0.0889099, 0.163794", \
-            "0.0688931, 0.0796868, 0.145304");
+          values ("0.0906037, 0.10703, 0.182453", \
+            "0.0900838, 0.106528, 0.182121", \
+            "0.0899025, 0.106172, 0.179943");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0589064, 0.0635731, 0.0805912", \
-            "0.058302, 0.0630198, 0.0797771", \
-            "0.0598919, 0.0648543, 0.0847738");
+          values ("0.0807593, 0.0853488, 0.0886571", \
+            "0.0802458, 0.0848408, 0.0883187", \
+            "0.079821, 0.084468, 0.0880017");
         }
       }
       internal_power () {
@@ -291,16 +291,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0632603, 0.0738859, 0.138891", \
-            "0.0630073, 0.0736326, 0.138624", \
-            "0.0631986, 0.0737913, 0.138661");
+          values ("0.0823893, 0.0934044, 0.159664", \
+            "0.0820476, 0.0930538, 0.159315", \
+            "0.0820822, 0.0930803, 0.15936");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0488101, 0.0484924, 0.0479526", \
-            "0.0485039, 0.0481878, 0.0476674", \
-            "0.0486567, 0.0483766, 0.0478371");
+          values ("0.0728286, 0.0721612, 0.0697841", \
+            "0.0724237, 0.0717623, 0.0693939", \
+            "0.0723034, 0.0717281, 0.0693744");
         }
       }
       internal_power () {
@@ -308,16 +308,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0273414, 0.0382527, 0.10543", \
-            "0.026743, 0.0378735, 0.105281", \
-            "0.0266671, 0.0378947, 0.105433");
+          values ("0.0328367, 0.0442185, 0.112138", \
+            "0.0325211, 0.0439288, 0.111896", \
+            "0.0326108, 0.044071, 0.11216");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.015367, 0.0153256, 0.0151937", \
-            "0.0150189, 0.0150969, 0.0150541", \
-            "0.0151327, 0.0152839, 0.0154855");
+          values ("0.0240687, 0.0243367, 0.0245809", \
+            "0.0234741, 0.0237074, 0.0240428", \
+            "0.0234714, 0.0236244, 0.0238902");
         }
       }
     }
@@ -335,30 +335,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.463888, 0.552187, 1.0671", \
-            "0.511359, 0.599612, 1.11434", \
-            "0.84403, 0.927335, 1.43921");
+          values ("0.508593, 0.578575, 0.986604", \
+            "0.553693, 0.623956, 1.03214", \
+            "0.713506, 0.78346, 1.19114");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0920374, 0.226793, 0.994099", \
-            "0.0921972, 0.227942, 0.992343", \
-            "0.0882735, 0.216234, 0.9377");
+          values ("0.0773543, 0.180981, 0.799574", \
+            "0.0772301, 0.180977, 0.799722", \
+            "0.0864471, 0.187363, 0.79729");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.705803, 0.757627, 1.00409", \
-            "0.756769, 0.808686, 1.05582", \
-            "0.965233, 1.01665, 1.26299");
+          values ("0.635215, 0.686403, 0.94196", \
+            "0.687628, 0.73903, 0.99469", \
+            "0.883429, 0.934558, 1.19008");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0690175, 0.130611, 0.477797", \
-            "0.0691895, 0.130547, 0.477795", \
-            "0.0693804, 0.130677, 0.477775");
+          values ("0.0664282, 0.123603, 0.462113", \
+            "0.0667138, 0.123524, 0.462095", \
+            "0.0718436, 0.12363, 0.462115");
         }
       }
       timing () {
@@ -368,30 +368,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.70995, 0.792408, 1.30382", \
-            "0.749468, 0.831821, 1.3432", \
-            "0.814466, 0.897208, 1.40835");
+          values ("0.514923, 0.584958, 0.9932", \
+            "0.55315, 0.623347, 1.03208", \
+            "0.682894, 0.753163, 1.16119");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0922982, 0.219415, 0.936346", \
-            "0.0923327, 0.219453, 0.936348", \
-            "0.0923539, 0.220331, 0.936617");
+          values ("0.0794173, 0.179478, 0.75695", \
+            "0.0793993, 0.17944, 0.756926", \
+            "0.0791506, 0.179384, 0.756937");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.833899, 0.887169, 1.1433", \
-            "0.887189, 0.940525, 1.19686", \
-            "1.12706, 1.18053, 1.43777");
+          values ("0.669787, 0.721257, 0.980691", \
+            "0.722184, 0.773791, 1.03365", \
+            "0.946971, 0.998414, 1.25835");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0712227, 0.13182, 0.480486", \
-            "0.0715513, 0.131728, 0.480488", \
-            "0.0715159, 0.13172, 0.480399");
+          values ("0.0665095, 0.12359, 0.462179", \
+            "0.0667213, 0.123516, 0.46215", \
+            "0.0668, 0.123639, 0.462181");
         }
       }
       timing () {
@@ -401,30 +401,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.200802, 0.278459, 0.775898", \
-            "0.23791, 0.315294, 0.813288", \
-            "0.367673, 0.44351, 0.94123");
+          values ("0.175183, 0.245903, 0.655504", \
+            "0.220111, 0.290463, 0.700135", \
+            "0.345853, 0.41476, 0.822338");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0755114, 0.194464, 0.923467", \
-            "0.0757602, 0.194861, 0.92375", \
-            "0.0838178, 0.19626, 0.924186");
+          values ("0.0758482, 0.176072, 0.756502", \
+            "0.0764408, 0.176023, 0.756386", \
+            "0.0814007, 0.17431, 0.755741");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.236967, 0.290531, 0.56213", \
-            "0.286064, 0.339867, 0.611605", \
-            "0.49732, 0.55636, 0.831151");
+          values ("0.223069, 0.275392, 0.546329", \
+            "0.269052, 0.321455, 0.592293", \
+            "0.470456, 0.527942, 0.805308");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.065801, 0.125118, 0.470094", \
-            "0.0675206, 0.12496, 0.469946", \
-            "0.0746223, 0.130602, 0.47196");
+          values ("0.0629012, 0.12012, 0.461659", \
+            "0.0640329, 0.119792, 0.461588", \
+            "0.0726098, 0.12794, 0.465649");
         }
       }
       internal_power () {
@@ -432,16 +432,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0470718, 0.057856, 0.125123", \
-            "0.0465445, 0.0573445, 0.124724", \
-            "0.0493374, 0.0604054, 0.128007");
+          values ("0.0734039, 0.0836752, 0.147235", \
+            "0.0725259, 0.0827997, 0.14639", \
+            "0.0720122, 0.0822238, 0.146048");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0854531, 0.0954343, 0.158726", \
-            "0.0847878, 0.0948068, 0.158178", \
-            "0.0851138, 0.0952988, 0.158749");
+          values ("0.0973466, 0.108216, 0.174044", \
+            "0.0971179, 0.108018, 0.173871", \
+            "0.0972596, 0.108148, 0.174046");
         }
       }
       internal_power () {
@@ -449,16 +449,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.047929, 0.0592288, 0.12715", \
-            "0.0475532, 0.0588497, 0.126806", \
-            "0.0476328, 0.0589377, 0.126857");
+          values ("0.0731835, 0.0839509, 0.149964", \
+            "0.0726485, 0.0834292, 0.149448", \
+            "0.0723567, 0.0832161, 0.14921");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.078153, 0.0880462, 0.150292", \
-            "0.0780196, 0.0879157, 0.150155", \
-            "0.0782869, 0.0881432, 0.150281");
+          values ("0.0969442, 0.107457, 0.171717", \
+            "0.0967866, 0.107287, 0.171554", \
+            "0.0970566, 0.107525, 0.17182");
         }
       }
       internal_power () {
@@ -466,86 +466,86 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0137647, 0.0253718, 0.0935785", \
-            "0.0132966, 0.0250134, 0.0933882", \
-            "0.0131755, 0.0248313, 0.0935387");
+          values ("0.025028, 0.0369504, 0.105682", \
+            "0.0240212, 0.0358495, 0.104738", \
+            "0.0241011, 0.035716, 0.104356");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0437203, 0.0543596, 0.121026", \
-            "0.0432969, 0.0541048, 0.121024", \
-            "0.0432457, 0.0542482, 0.121216");
+          values ("0.0511617, 0.0624056, 0.130046", \
+            "0.0508336, 0.0621424, 0.129845", \
+            "0.051245, 0.0627106, 0.130611");
         }
       }
     }
   }
   cell ("itsy_fa_slice_odd") {
-    area : 73.8208;
-    cell_leakage_power : 2.62992;
+    area : 88.8352;
+    cell_leakage_power : 2.634;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 0.00914648;
+      value : 5.60804;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.00554731;
+      value : 0.0137004;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 5.60435;
+      value : 9.7401;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.0144428;
+      value : 0.0225731;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 5.60107;
+      value : 0.0145924;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.01109;
+      value : 0.0192266;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 5.6016;
+      value : 0.0151379;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0199855;
+      value : 0.0280992;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 9.73499;
+      value : 5.60727;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0225825;
+      value : 0.0225799;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 9.73552;
+      value : 5.60781;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
-      value : 0.0312377;
+      value : 0.0312121;
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 0.0138385;
+      value : 5.60868;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.0278037;
+      value : 0.027817;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 5.60904;
+      value : 9.74075;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
-      value : 0.0364586;
+      value : 0.0364493;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -557,36 +557,36 @@ library ("itsy_slice__tt_025C_1v80") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0120355;
-      rise_capacitance : 0.0145062;
-      fall_capacitance : 0.00956485;
+      capacitance : 0.0112527;
+      rise_capacitance : 0.0125007;
+      fall_capacitance : 0.0100046;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00484389;
-      rise_capacitance : 0.00486394;
-      fall_capacitance : 0.00482384;
+      capacitance : 0.00484084;
+      rise_capacitance : 0.00486085;
+      fall_capacitance : 0.00482082;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.0113193;
-      rise_capacitance : 0.011343;
-      fall_capacitance : 0.0112956;
+      capacitance : 0.00920813;
+      rise_capacitance : 0.00922815;
+      fall_capacitance : 0.00918812;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0109304;
-      rise_capacitance : 0.0109309;
-      fall_capacitance : 0.01093;
+      capacitance : 0.0211133;
+      rise_capacitance : 0.021113;
+      fall_capacitance : 0.0211137;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -605,30 +605,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.77629, 0.977951, 2.11486", \
-            "0.816965, 1.0243, 2.15778", \
-            "1.04628, 1.22574, 2.24031");
+          values ("0.619233, 0.707857, 1.14946", \
+            "0.66196, 0.750622, 1.1928", \
+            "0.86205, 0.930768, 1.33702");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.247403, 0.500223, 1.84046", \
-            "0.247584, 0.500343, 1.84041", \
-            "0.228644, 0.474844, 1.83694");
+          values ("0.08889, 0.188338, 0.761066", \
+            "0.0887601, 0.188313, 0.761073", \
+            "0.0888859, 0.188409, 0.761087");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.665889, 0.765292, 1.37019", \
-            "0.705862, 0.808921, 1.41176", \
-            "0.935535, 1.03248, 1.52238");
+          values ("0.606449, 0.657186, 0.920503", \
+            "0.659302, 0.710081, 0.961829", \
+            "0.853265, 0.903934, 1.14282");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.183739, 0.285446, 0.873045", \
-            "0.183785, 0.285787, 0.873936", \
-            "0.17548, 0.277333, 0.890124");
+          values ("0.0715243, 0.129009, 0.464907", \
+            "0.0718217, 0.128992, 0.464909", \
+            "0.07176, 0.129151, 0.464805");
         }
       }
       timing () {
@@ -638,30 +638,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.753143, 0.957487, 1.98129", \
-            "0.806603, 1.0109, 2.03457", \
-            "1.0473, 1.25146, 2.27495");
+          values ("0.607049, 0.679397, 1.08868", \
+            "0.660649, 0.732838, 1.14177", \
+            "0.886327, 0.958598, 1.3675");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.246602, 0.4966, 1.84226", \
-            "0.246574, 0.496561, 1.84227", \
-            "0.246409, 0.496369, 1.84225");
+          values ("0.0888813, 0.188301, 0.761049", \
+            "0.0887169, 0.188293, 0.761063", \
+            "0.0888136, 0.188344, 0.761046");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.642975, 0.748427, 1.19681", \
-            "0.695603, 0.801254, 1.24974", \
-            "0.93595, 1.04186, 1.48981");
+          values ("0.585539, 0.636232, 0.875081", \
+            "0.638603, 0.689562, 0.928671", \
+            "0.845953, 0.896742, 1.13604");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.179856, 0.272868, 0.876641", \
-            "0.179788, 0.272748, 0.876628", \
-            "0.178805, 0.271792, 0.876733");
+          values ("0.0714932, 0.128975, 0.464945", \
+            "0.0715075, 0.129002, 0.464948", \
+            "0.0711993, 0.129078, 0.464965");
         }
       }
       timing () {
@@ -671,30 +671,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.229809, 0.417684, 1.43233", \
-            "0.278025, 0.467765, 1.48549", \
-            "0.499043, 0.705917, 1.72501");
+          values ("0.237988, 0.308612, 0.716467", \
+            "0.291403, 0.361634, 0.769249", \
+            "0.501968, 0.572435, 0.982307");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.238954, 0.470026, 1.83549", \
-            "0.238627, 0.469476, 1.83537", \
-            "0.298248, 0.494222, 1.83482");
+          values ("0.0784738, 0.176682, 0.756421", \
+            "0.0781814, 0.176094, 0.756293", \
+            "0.0837427, 0.17792, 0.757576");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.164549, 0.213844, 0.60502", \
-            "0.21616, 0.266233, 0.648973", \
-            "0.42647, 0.48112, 0.85251");
+          values ("0.237665, 0.290766, 0.547065", \
+            "0.290011, 0.343425, 0.593491", \
+            "0.501577, 0.559049, 0.813375");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0848101, 0.178058, 0.820335", \
-            "0.0897641, 0.180022, 0.82231", \
-            "0.174056, 0.260955, 0.842678");
+          values ("0.0644923, 0.121704, 0.460886", \
+            "0.0663227, 0.121987, 0.460889", \
+            "0.0734141, 0.123829, 0.459653");
         }
       }
       internal_power () {
@@ -702,16 +702,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0737069, 0.0894686, 0.16466", \
-            "0.0731399, 0.0889099, 0.163794", \
-            "0.0688931, 0.0796868, 0.145304");
+          values ("0.0906037, 0.10703, 0.182453", \
+            "0.0900838, 0.106528, 0.182121", \
+            "0.0899025, 0.106172, 0.179943");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0589064, 0.0635731, 0.0805912", \
-            "0.058302, 0.0630198, 0.0797771", \
-            "0.0598919, 0.0648543, 0.0847738");
+          values ("0.0807593, 0.0853488, 0.0886571", \
+            "0.0802458, 0.0848408, 0.0883187", \
+            "0.079821, 0.084468, 0.0880017");
         }
       }
       internal_power () {
@@ -719,16 +719,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0632603, 0.0738859, 0.138891", \
-            "0.0630073, 0.0736326, 0.138624", \
-            "0.0631986, 0.0737913, 0.138661");
+          values ("0.0823893, 0.0934044, 0.159664", \
+            "0.0820476, 0.0930538, 0.159315", \
+            "0.0820822, 0.0930803, 0.15936");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0488101, 0.0484924, 0.0479526", \
-            "0.0485039, 0.0481878, 0.0476674", \
-            "0.0486567, 0.0483766, 0.0478371");
+          values ("0.0728286, 0.0721612, 0.0697841", \
+            "0.0724237, 0.0717623, 0.0693939", \
+            "0.0723034, 0.0717281, 0.0693744");
         }
       }
       internal_power () {
@@ -736,16 +736,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0273414, 0.0382527, 0.10543", \
-            "0.026743, 0.0378735, 0.105281", \
-            "0.0266671, 0.0378947, 0.105433");
+          values ("0.0328367, 0.0442185, 0.112138", \
+            "0.0325211, 0.0439288, 0.111896", \
+            "0.0326108, 0.044071, 0.11216");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.015367, 0.0153256, 0.0151937", \
-            "0.0150189, 0.0150969, 0.0150541", \
-            "0.0151327, 0.0152839, 0.0154855");
+          values ("0.0240687, 0.0243367, 0.0245809", \
+            "0.0234741, 0.0237074, 0.0240428", \
+            "0.0234714, 0.0236244, 0.0238902");
         }
       }
     }
@@ -763,30 +763,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.463888, 0.552187, 1.0671", \
-            "0.511359, 0.599612, 1.11434", \
-            "0.84403, 0.927335, 1.43921");
+          values ("0.508593, 0.578575, 0.986604", \
+            "0.553693, 0.623956, 1.03214", \
+            "0.713506, 0.78346, 1.19114");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0920374, 0.226793, 0.994099", \
-            "0.0921972, 0.227942, 0.992343", \
-            "0.0882735, 0.216234, 0.9377");
+          values ("0.0773543, 0.180981, 0.799574", \
+            "0.0772301, 0.180977, 0.799722", \
+            "0.0864471, 0.187363, 0.79729");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.705803, 0.757627, 1.00409", \
-            "0.756769, 0.808686, 1.05582", \
-            "0.965233, 1.01665, 1.26299");
+          values ("0.635215, 0.686403, 0.94196", \
+            "0.687628, 0.73903, 0.99469", \
+            "0.883429, 0.934558, 1.19008");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0690175, 0.130611, 0.477797", \
-            "0.0691895, 0.130547, 0.477795", \
-            "0.0693804, 0.130677, 0.477775");
+          values ("0.0664282, 0.123603, 0.462113", \
+            "0.0667138, 0.123524, 0.462095", \
+            "0.0718436, 0.12363, 0.462115");
         }
       }
       timing () {
@@ -796,30 +796,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.70995, 0.792408, 1.30382", \
-            "0.749468, 0.831821, 1.3432", \
-            "0.814466, 0.897208, 1.40835");
+          values ("0.514923, 0.584958, 0.9932", \
+            "0.55315, 0.623347, 1.03208", \
+            "0.682894, 0.753163, 1.16119");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0922982, 0.219415, 0.936346", \
-            "0.0923327, 0.219453, 0.936348", \
-            "0.0923539, 0.220331, 0.936617");
+          values ("0.0794173, 0.179478, 0.75695", \
+            "0.0793993, 0.17944, 0.756926", \
+            "0.0791506, 0.179384, 0.756937");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.833899, 0.887169, 1.1433", \
-            "0.887189, 0.940525, 1.19686", \
-            "1.12706, 1.18053, 1.43777");
+          values ("0.669787, 0.721257, 0.980691", \
+            "0.722184, 0.773791, 1.03365", \
+            "0.946971, 0.998414, 1.25835");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0712227, 0.13182, 0.480486", \
-            "0.0715513, 0.131728, 0.480488", \
-            "0.0715159, 0.13172, 0.480399");
+          values ("0.0665095, 0.12359, 0.462179", \
+            "0.0667213, 0.123516, 0.46215", \
+            "0.0668, 0.123639, 0.462181");
         }
       }
       timing () {
@@ -829,30 +829,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.200802, 0.278459, 0.775898", \
-            "0.23791, 0.315294, 0.813288", \
-            "0.367673, 0.44351, 0.94123");
+          values ("0.175183, 0.245903, 0.655504", \
+            "0.220111, 0.290463, 0.700135", \
+            "0.345853, 0.41476, 0.822338");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0755114, 0.194464, 0.923467", \
-            "0.0757602, 0.194861, 0.92375", \
-            "0.0838178, 0.19626, 0.924186");
+          values ("0.0758482, 0.176072, 0.756502", \
+            "0.0764408, 0.176023, 0.756386", \
+            "0.0814007, 0.17431, 0.755741");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.236967, 0.290531, 0.56213", \
-            "0.286064, 0.339867, 0.611605", \
-            "0.49732, 0.55636, 0.831151");
+          values ("0.223069, 0.275392, 0.546329", \
+            "0.269052, 0.321455, 0.592293", \
+            "0.470456, 0.527942, 0.805308");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.065801, 0.125118, 0.470094", \
-            "0.0675206, 0.12496, 0.469946", \
-            "0.0746223, 0.130602, 0.47196");
+          values ("0.0629012, 0.12012, 0.461659", \
+            "0.0640329, 0.119792, 0.461588", \
+            "0.0726098, 0.12794, 0.465649");
         }
       }
       internal_power () {
@@ -860,16 +860,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0470718, 0.057856, 0.125123", \
-            "0.0465445, 0.0573445, 0.124724", \
-            "0.0493374, 0.0604054, 0.128007");
+          values ("0.0734039, 0.0836752, 0.147235", \
+            "0.0725259, 0.0827997, 0.14639", \
+            "0.0720122, 0.0822238, 0.146048");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0854531, 0.0954343, 0.158726", \
-            "0.0847878, 0.0948068, 0.158178", \
-            "0.0851138, 0.0952988, 0.158749");
+          values ("0.0973466, 0.108216, 0.174044", \
+            "0.0971179, 0.108018, 0.173871", \
+            "0.0972596, 0.108148, 0.174046");
         }
       }
       internal_power () {
@@ -877,16 +877,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.047929, 0.0592288, 0.12715", \
-            "0.0475532, 0.0588497, 0.126806", \
-            "0.0476328, 0.0589377, 0.126857");
+          values ("0.0731835, 0.0839509, 0.149964", \
+            "0.0726485, 0.0834292, 0.149448", \
+            "0.0723567, 0.0832161, 0.14921");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.078153, 0.0880462, 0.150292", \
-            "0.0780196, 0.0879157, 0.150155", \
-            "0.0782869, 0.0881432, 0.150281");
+          values ("0.0969442, 0.107457, 0.171717", \
+            "0.0967866, 0.107287, 0.171554", \
+            "0.0970566, 0.107525, 0.17182");
         }
       }
       internal_power () {
@@ -894,16 +894,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0137647, 0.0253718, 0.0935785", \
-            "0.0132966, 0.0250134, 0.0933882", \
-            "0.0131755, 0.0248313, 0.0935387");
+          values ("0.025028, 0.0369504, 0.105682", \
+            "0.0240212, 0.0358495, 0.104738", \
+            "0.0241011, 0.035716, 0.104356");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0437203, 0.0543596, 0.121026", \
-            "0.0432969, 0.0541048, 0.121024", \
-            "0.0432457, 0.0542482, 0.121216");
+          values ("0.0511617, 0.0624056, 0.130046", \
+            "0.0508336, 0.0621424, 0.129845", \
+            "0.051245, 0.0627106, 0.130611");
         }
       }
     }

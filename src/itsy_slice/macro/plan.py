@@ -44,6 +44,7 @@ from pathlib import Path
 from ..primitives.canvas import Rect
 from ..route.channel import Channel, ChannelError, ChannelRoute, Pin, route_channel
 from ..slices import sleep
+from ..slices.draw import CARRY_W
 from ..slices.model import SliceDesc, nm
 from ..tech import Tech, default_tech
 
@@ -286,8 +287,33 @@ def plan(desc: SliceDesc, n: int, slice_w: int, tech: Tech | None = None) -> Mac
     mp.right_w, right = _try(lambda w: side("right", w - adapt), wsteps, "right", n)
     mp.channels = {"left": left, "right": right, "bottom": end("bottom", mp.bottom_h),
                    "top": end("top", mp.top_h)}
+    _neck(mp.channels["bottom"], ci, mp.bottom_h, t)
+    _neck(mp.channels["top"], co, mp.slice_y(n), t)
     _finish(mp, t, straps_x)
     return mp
+
+
+def _neck(route: ChannelRoute, net: str, y_slice: int, t: Tech) -> None:
+    """Where the channel's carry branch meets the slice's carry stub, its first
+    met2 spacing (m2.2) is drawn at the stub's width (CARRY_W) on the stub's
+    centre line.  A branch of full width (it holds a via pad) ending on the
+    narrower stub leaves a notch beside the stub, and slice metal of the same
+    net running along the edge inside that notch is then closer than m2.2 to
+    the branch (found by Magic and KLayout DRC on the macro, never on the
+    slice stack, where stub meets stub)."""
+    neck = t.rule("m2.2")
+    out = []
+    for r in route.nets[net]:
+        if r.layer == "met2" and y_slice in (r.y0, r.y1) and r.x1 - r.x0 > CARRY_W:
+            cx = (r.x0 + r.x1) // 2
+            a, b = cx - CARRY_W // 2, cx + CARRY_W // 2
+            if r.y0 == y_slice:
+                out += [Rect("met2", a, r.y0, b, r.y0 + neck), Rect("met2", r.x0, r.y0 + neck, r.x1, r.y1)]
+            else:
+                out += [Rect("met2", r.x0, r.y0, r.x1, r.y1 - neck), Rect("met2", a, r.y1 - neck, b, r.y1)]
+        else:
+            out.append(r)
+    route.nets[net] = out
 
 
 def _finish(mp: MacroPlan, t: Tech, straps_x: dict[str, int]) -> None:

@@ -133,7 +133,7 @@ def draw_slice(desc: SliceDesc, variant: str = "even", tech: Tech | None = None,
     shapes: list[NetShape] = []
     groups: dict[str, list[list[Rect]]] = {}
     gates = []
-    tap_name = [g.name for g in desc.gates if getattr(g.cell, "family", "") == "tap"]
+    tap_name = [g.name for g in desc.gates if sleep.has_straps(g.cell)]
     want_tap = nm(desc.port("VPWR").at) - sleep.STRAPS["KAPWR"]
     for g in desc.gates:
         lay = cells[g.cell.name]
@@ -179,7 +179,7 @@ def draw_slice(desc: SliceDesc, variant: str = "even", tech: Tech | None = None,
         x += lay.width
     W = x
     # the stated strap positions must be where the tap cell put its straps
-    tapg = [g for g in desc.gates if isinstance(g.cell, sleep.SleepDesc) and g.cell.family == "tap"]
+    tapg = [g for g in desc.gates if sleep.has_straps(g.cell)]
     if len(tapg) != 1:
         raise SliceError(f"{desc.name}: needs exactly one tap/strap cell, has {len(tapg)}")
     for pname, sname in (("SLEEP", "SLEEP"), ("VGND", "VGND"), ("VPWR", "KAPWR")):

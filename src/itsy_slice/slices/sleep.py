@@ -47,6 +47,7 @@ ROW_RAILS = (Pin("VGND", "ground"), Pin("VNB", "pwell"), Pin("VPB", "nwell"), Pi
 # tapsleep: 4 unithd sites; met3 straps (x of their centre line, nm from the
 # cell's left edge).  met3 width: via2 + m3.4 on both sides; pitch keeps m3.2.
 TAP_SITES = 4
+WELLTAP_SITES = 1          # the second well tap of a slice too wide for one (no straps)
 STRAP_W = 330
 STRAPS = {"VGND": 290, "KAPWR": 920, "SLEEP": 1550}
 KAPWR_DROP_Y = 2000        # on the n-tap's li1 column, met1 pad 140 nm clear of the rail
@@ -101,6 +102,20 @@ def tapsleep_desc() -> SleepDesc:
                      order=("SLEEP", "KAPWR", "VGND", "VPWR"))
 
 
+def has_straps(desc) -> bool:
+    """The slice's tap/strap cell (a tap cell with the SLEEP strap), not a plain well tap."""
+    return getattr(desc, "family", "") == "tap" and any(p.name == "SLEEP" for p in desc.pins)
+
+
+def welltap_desc() -> SleepDesc:
+    pins = (Pin("KAPWR", "power"), Pin("VGND", "ground"), Pin("VPWR", "power"))
+    return SleepDesc(f"{LIB}__welltap_{WELLTAP_SITES}", "tap", pins, (), {},
+                     notes=("well taps only: nwell to KAPWR (routed to the slice's VPWR strap), "
+                            "substrate to VGND; for diffusion beyond the 15 um reach of the strap "
+                            "cell's taps (LU.2, LU.3)",),
+                     order=("KAPWR", "VGND", "VPWR"))
+
+
 # -- drawing ----------------------------------------------------------------------
 def _label_on_li1(c: Canvas, lay: RowLayout, net: str, name: str) -> None:
     t = c.tech
@@ -115,7 +130,7 @@ def draw_sleep_cell(desc: SleepDesc, tech: Tech | None = None) -> RowLayout:
     """Header and clamp: drawn by the row-cell builder; the header's KAPWR
     (a supply pin the builder does not label) gets its li1 pin here."""
     if desc.family == "tap":
-        return draw_tapsleep(tech)
+        return draw_tapsleep(tech) if desc.name == tapsleep_desc().name else draw_welltap(tech)
     lay = draw_row_cell(desc, tech)
     if "KAPWR" in desc.order:
         _label_on_li1(lay.canvas, lay, "KAPWR", "KAPWR")
@@ -137,13 +152,15 @@ def _stack(c: Canvas, bottom: str, top: str, x: int, y: int) -> dict[str, Rect]:
     return out
 
 
-def draw_tapsleep(tech: Tech | None = None) -> RowLayout:
-    """The slice's tap and strap cell (4 sites), see the module text."""
-    t = tech or default_tech()
+def _well_taps(c: Canvas, W: int, xc: int) -> dict[str, list[Rect]]:
+    """Well taps of a tap cell `W` wide: nwell, tap implants, the substrate tap
+    (li1 column down into the VGND rail) and the n-tap (li1 column, net KAPWR,
+    kept li.3 below the switched rail's li1), one licon column centred at `xc`;
+    then the rails as the row cells draw them.  Returns the shapes by net."""
+    t = c.tech
     r = t.rule
     row = t.row
-    H, W = t.row_height, TAP_SITES * t.site_width
-    c = Canvas(t)
+    H = t.row_height
     by_net: dict[str, list[Rect]] = {}
     nx = row["nwell_x_ext"]
     c.rect("nwell", -nx, row["nwell_y"][0], W + nx, row["nwell_y"][1])
@@ -151,7 +168,6 @@ def draw_tapsleep(tech: Tech | None = None) -> RowLayout:
     c.rect("nsdm", 0, row["tap_nsdm_y"][0], W, row["tap_nsdm_y"][1])
     lc = r("licon.1")
     x0, x1 = row["tap_edge"], W - row["tap_edge"]
-    xc = STRAPS["KAPWR"]
     lx = xc - lc // 2
     lx -= lx % t.grid
     li_rail = row["li_rail_width"]
@@ -183,6 +199,25 @@ def draw_tapsleep(tech: Tech | None = None) -> RowLayout:
             x = k * t.site_width + (t.site_width - mc) // 2
             x -= x % t.grid
             c.rect("mcon", x, y - mc // 2, x + mc, y + mc // 2 + mc % 2)
+    return by_net
+
+
+def _rail_pins(c: Canvas, W: int) -> None:
+    t = c.tech
+    rw, H = t.row["rail_width"], t.row_height
+    for net, y in (("VGND", 0), ("VPWR", H)):
+        c.rect("met1_pin", 0, y - rw // 2, W, y + rw // 2)
+        c.label("met1_label", net, W // 2 - (W // 2) % t.grid, y)
+        c.add_port(net, Rect("met1", 0, y - rw // 2, W, y + rw // 2))
+
+
+def draw_tapsleep(tech: Tech | None = None) -> RowLayout:
+    """The slice's tap and strap cell (4 sites), see the module text."""
+    t = tech or default_tech()
+    H, W = t.row_height, TAP_SITES * t.site_width
+    c = Canvas(t)
+    xc = STRAPS["KAPWR"]
+    by_net = _well_taps(c, W, xc)
     # KAPWR: n-tap li1 -> mcon -> met1 -> via -> met2 -> via2 -> met3 strap
     ky = KAPWR_DROP_Y
     st = _stack(c, "li1", "met3", xc, ky)
@@ -203,10 +238,26 @@ def draw_tapsleep(tech: Tech | None = None) -> RowLayout:
         c.label("met3_label", net, x, H // 2)
         c.add_port(net, s)
         by_net.setdefault(net, []).append(s)
-    for net, y in (("VGND", 0), ("VPWR", H)):
-        c.rect("met1_pin", 0, y - rw // 2, W, y + rw // 2)
-        c.label("met1_label", net, W // 2 - (W // 2) % t.grid, y)
-        c.add_port(net, Rect("met1", 0, y - rw // 2, W, y + rw // 2))
+    _rail_pins(c, W)
+    c.rect("prboundary", 0, 0, W, H)
+    return RowLayout(c, W, H, by_net)
+
+
+def draw_welltap(tech: Tech | None = None) -> RowLayout:
+    """A well tap without straps (WELLTAP_SITES): substrate tap on the VGND
+    rail, n-tap on KAPWR (an li1 column with an mcon and a met1 pad at
+    KAPWR_DROP_Y, the slice router's terminal for the true supply)."""
+    t = tech or default_tech()
+    H, W = t.row_height, WELLTAP_SITES * t.site_width
+    c = Canvas(t)
+    by_net = _well_taps(c, W, W // 2)
+    st = _stack(c, "li1", "met1", W // 2, KAPWR_DROP_Y)
+    by_net["KAPWR"] += [st["li1"], st["met1"]]
+    pad = st["met1"]
+    c.rect("met1_pin", pad.x0, pad.y0, pad.x1, pad.y1)
+    c.label("met1_label", "KAPWR", pad.cx - pad.cx % t.grid, pad.cy - pad.cy % t.grid)
+    c.add_port("KAPWR", pad)
+    _rail_pins(c, W)
     c.rect("prboundary", 0, 0, W, H)
     return RowLayout(c, W, H, by_net)
 
@@ -223,8 +274,10 @@ def sleep_verilog(desc: SleepDesc) -> str:
              "`ifdef USE_POWER_PINS", f"module {desc.name} ({', '.join(order)});", "`else",
              f"module {desc.name} ({', '.join(signal)});", "`endif"]
     lines += [f"    input  {p};" for p in desc.inputs]
-    if desc.family == "tap":
+    if has_straps(desc):
         lines.append("    // no logic: taps and straps (SLEEP passes through on met3)")
+    elif desc.family == "tap":
+        lines.append("    // no logic: well taps only")
     if "Y" in desc.outputs:
         lines += ["    output Y;", "    // drives 0 while SLEEP = 1, nothing otherwise",
                   "    assign Y = (SLEEP === 1'b1) ? 1'b0 : 1'bz;",
@@ -243,4 +296,4 @@ def sleep_verilog(desc: SleepDesc) -> str:
 def cells() -> list[SleepDesc]:
     """The sleep cells the slice uses, at the sizes the sweep chose."""
     from .fa import HEADER_FINGERS, HEADER_W, CLAMP_W
-    return [header(HEADER_W, HEADER_FINGERS), clamp(CLAMP_W), tapsleep_desc()]
+    return [header(HEADER_W, HEADER_FINGERS), clamp(CLAMP_W), tapsleep_desc(), welltap_desc()]

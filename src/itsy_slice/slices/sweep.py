@@ -32,7 +32,7 @@ from . import fa, sleep
 from .bench import simulate_active, simulate_sleep
 from .model import Gate
 
-HEADERS = [(1, 0.84), (2, 0.84), (2, 1.0), (3, 1.0), (4, 1.0), (6, 1.0)]
+HEADERS = [(1, 0.84), (2, 0.84), (2, 1.0), (3, 1.0), (4, 1.0), (5, 1.0), (6, 1.0)]
 CLAMPS = [0.42, 0.64, 0.84]
 MAX_PENALTY, MAX_WAKE, MAX_CLAMP = 0.10, 2e-9, 0.5e-9
 

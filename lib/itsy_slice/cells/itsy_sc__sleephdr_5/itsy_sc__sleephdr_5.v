@@ -1,14 +1,14 @@
-// itsy_sc__sleephdr_2: functional model written by itsy-slice from the cell description
-`ifndef ITSY_ITSY_SC__SLEEPHDR_2_V
-`define ITSY_ITSY_SC__SLEEPHDR_2_V
+// itsy_sc__sleephdr_5: functional model written by itsy-slice from the cell description
+`ifndef ITSY_ITSY_SC__SLEEPHDR_5_V
+`define ITSY_ITSY_SC__SLEEPHDR_5_V
 
 `timescale 1ns / 1ps
 
 `celldefine
 `ifdef USE_POWER_PINS
-module itsy_sc__sleephdr_2 (SLEEP, KAPWR, VGND, VNB, VPB, VPWR);
+module itsy_sc__sleephdr_5 (SLEEP, KAPWR, VGND, VNB, VPB, VPWR);
 `else
-module itsy_sc__sleephdr_2 (SLEEP);
+module itsy_sc__sleephdr_5 (SLEEP);
 `endif
     input  SLEEP;
 `ifdef USE_POWER_PINS
@@ -23,4 +23,4 @@ module itsy_sc__sleephdr_2 (SLEEP);
 endmodule
 `endcelldefine
 
-`endif // ITSY_ITSY_SC__SLEEPHDR_2_V
+`endif // ITSY_ITSY_SC__SLEEPHDR_5_V

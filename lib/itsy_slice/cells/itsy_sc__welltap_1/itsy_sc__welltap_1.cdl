@@ -1,0 +1,3 @@
+* itsy_sc__welltap_1: written by itsy-slice from the cell description
+.subckt itsy_sc__welltap_1 KAPWR VGND VPWR
+.ends

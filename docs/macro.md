@@ -25,9 +25,9 @@ join the slice ports to the macro's boundary pins:
 |---|---|---|
 | a[k], b[k] | left, met3 | y = 0.68 + 2.72 k + 1.02 (a), + 1.70 (b): the same in every bit |
 | s[k] | right, met3 | y = 0.68 + 2.72 k + 1.02 |
-| ci | bottom, met2 | x = 19.55 |
-| co | top, met2 | x = 19.55 (the same x as ci: macros cascade by abutment) |
-| VGND, VPWR, SLEEP | met3 straps, bottom to top edge, 0.33 wide | x = 15.765, 16.395, 17.025 (left edges) |
+| ci | bottom, met2 | x = 22.31 |
+| co | top, met2 | x = 22.31 (the same x as ci: macros cascade by abutment) |
+| VGND, VPWR, SLEEP | met3 straps, bottom to top edge, 0.33 wide | x = 30.025, 30.655, 31.285 (left edges) |
 
 **Why the channels do real work.** The odd slices are mirrored, so their a and b pins arrive
 swapped (a above b). The macro gives every bit the same pin order (a at +1.02, b at +1.70 um in
@@ -37,7 +37,7 @@ cross a and b in every odd bit: a cyclic vertical constraint that the router bre
 side pins sit on the kit's hd met3 track grid (y = 0.34 + j 0.68 um) and ci / co on its met2 grid
 (x = 0.23 + j 0.46 um): every channel size is the smallest that routes in steps that keep them
 there. The slice's s pin (1.36 um) is off that grid; the right channel moves it to +1.02 um. The
-cost is area: the left channel is 3.68 um wide (11 % of the 8-bit macro); pins in the slices'
+cost is area: the left channel is 3.68 um wide (10 % of the 8-bit macro); pins in the slices'
 own order would need straight wires only.
 
 **Layers.** The side channels run vertically: they are routed as horizontal channels and
@@ -47,7 +47,7 @@ met3 pads, 0.51 um strip) sits between channel and slice. Bottom and top channel
 (horizontal), branches met2; the three met3 straps run on through them to the macro's edges and
 the router gets them as keep-outs (no router shape on met3 comes within the met3 spacing of a
 strap; met2 may cross under them). For odd N the top slice is an even slice whose co leaves at
-16.79 um: the top channel jogs it to 15.87 (one met3 track, the top channel is then 1.36 um high).
+19.55 um: the top channel jogs it to 18.63 (one met3 track, the top channel is then 1.36 um high).
 
 **Power.** VPWR and VGND are the slices' met3 straps, 0.33 um wide, continued to the top and
 bottom edges (LEF pins from edge to edge); VGND also runs on the met1 rails between slices. The

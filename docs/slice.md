@@ -24,20 +24,33 @@ signal pin, and the ports with layer and position:
 | gate | cell | pins | role |
 |---|---|---|---|
 | xp | itsy_sc__xor2_1 | A=a B=b Y=p | static CMOS |
-| vi | itsy_sc__sdpl_inhibit_pull_1 | A=p B=a Y=v | SDPL, v = !p & a (B source-connected) |
-| ua | itsy_sc__sdpl_and2_1 | A=p B=ci Y=u | SDPL, u = p & ci (B source-connected) |
-| tap | itsy_sc__tapsleep_4 | SLEEP | own well taps + met3 straps |
-| hdr | itsy_sc__sleephdr_2 | SLEEP | pfet_01v8_hvt header + rail discharge nfet |
-| cco | itsy_sc__sleepclamp_0p42 | SLEEP, Y=co | output clamp |
+| ib | itsy_sc__inv_2 | A=p Y=pb | static CMOS, drives pb across the slice |
+| cpb | itsy_sc__sleepclamp_0p42 | SLEEP, Y=pb | clamp of pb (see Sleep) |
+| wt | itsy_sc__welltap_1 | - | second well tap (see Layout) |
+| vi | itsy_sc__sdpl_and2_1 | A=pb B=a Y=v | SDPL, v = pb & a = !p & a (B source-connected) |
 | nr | itsy_sc__nor2_1 | A=u B=v Y=n | static CMOS |
 | ic | itsy_sc__inv_1 | A=n Y=co | static CMOS (drives the next slice's SDPL source input) |
-| xs | itsy_sc__xor2_1 | A=p B=ci Y=s | static CMOS |
+| cco | itsy_sc__sleepclamp_0p42 | SLEEP, Y=co | output clamp |
+| ua | itsy_sc__sdpl_inhibit_tg_1 | A=pb B=ci Y=u | SDPL, u = !pb & ci = p & ci (B source-connected) |
+| xs | itsy_sc__xor2_1 | A=pb B=ci Y=sn | static CMOS, sn = !s |
+| is | itsy_sc__inv_1 | A=sn Y=s | static CMOS, drives the s pin |
+| tap | itsy_sc__tapsleep_4 | SLEEP | own well taps + met3 straps |
+| hdr | itsy_sc__sleephdr_5 | SLEEP | pfet_01v8_hvt header + rail discharge nfet |
 | cs | itsy_sc__sleepclamp_0p42 | SLEEP, Y=s | output clamp |
-| cp | itsy_sc__sleepclamp_0p42 | SLEEP, Y=p | clamp of p (see Sleep) |
 
-co = p ? ci : a. SDPL is used wherever the source-input invariant allows: the family has no XOR, the
+co = p ? ci : a, s = !(pb ^ ci). SDPL is used wherever the source-input invariant allows: the family has no XOR, the
 OR of the two SDPL outputs cannot be SDPL (each would reach a source input), and co must be static
-CMOS because the next slice's SDPL AND takes it on its source input. The checker
+CMOS because the next slice's SDPL inhibit takes it on its source input.
+
+Why p is buffered: the xor2's output pull-up is two hvt pfets in series. In the first layout p
+ran from the xor2 to both SDPL gates (lvt inputs, 0.35 um long) and 23 um of met2 across the slice
+to the sum xor2; its rising edge took about 400 ps of the extracted slice's 851 ps worst delay
+(ngspice on the rc extraction, tt; the net's wiring capacitance alone added 170 ps). Now the xor2
+drives only the inv_2 beside it, and pb, pulled up by one hvt pfet per finger, runs the slice;
+the readers of pb take the other polarity (AND for v, inhibit for u, and the sum xor2 gives !s,
+which the inv at the right edge turns into s while driving the pin). The inhibit is the
+transmission-gate form, so ci passes to u through a pfet and an nfet (the pull form passed a
+falling ci through an lvt pfet alone: ci->co 314 ps against 252 ps in the extraction). The checker
 (`itsy_slice.invariant`) passes on the slice and on three stacked slices (Verilog through Yosys,
 `slices/netlist.py`), where ci of slices 1 and 2 is driven by the co inverter below; the macro's inputs
 a, b and the bottom ci are declared CMOS-driven outside the block.
@@ -52,15 +65,15 @@ own taps; the header's always-on supply KAPWR (kit lpflow naming) is the slice's
 |---|---|---|
 | a, b | met2 | left edge, y = 1.02, 1.70 |
 | s | met2 | right edge, y = 1.36 |
-| ci | met2 | bottom edge, x = 15.87 (odd slice: top edge, x = 16.79, before mirroring) |
-| co | met2 | top edge, x = 16.79 (odd slice: bottom edge, x = 15.87, before mirroring) |
-| VGND | met3 strap + met1 rail | strap x = 12.25, full pitch; rail at y = 0 |
-| VPWR | met3 strap | x = 12.88, full pitch (n-taps and header source) |
-| SLEEP | met3 strap | x = 13.51, full pitch |
+| ci | met2 | bottom edge, x = 18.63 (odd slice: top edge, x = 19.55, before mirroring) |
+| co | met2 | top edge, x = 19.55 (odd slice: bottom edge, x = 18.63, before mirroring) |
+| VGND | met3 strap + met1 rail | strap x = 26.51, full pitch; rail at y = 0 |
+| VPWR | met3 strap | x = 27.14, full pitch (n-taps and header source) |
+| SLEEP | met3 strap | x = 27.77, full pitch |
 | VVPWR | met1 rail | y = 2.72 (shared with the mirrored neighbour) |
 
 The odd slice is drawn from the same description with the carry ends exchanged and placed FS, so co(i)
-meets ci(i+1) by abutment at alternating x (16.79, 15.87, 16.79, ...). Carry and SLEEP never run on a
+meets ci(i+1) by abutment at alternating x (19.55, 18.63, 19.55, ...). Carry and SLEEP never run on a
 supply strap or rail: `checks.check_edges` finds every met2/met3 shape crossing the top and bottom
 edges, requires exactly the carry stubs and straps at their stated x on their own nets, and
 `checks.check_stack` requires co of each slice and ci of the slice above to be one net in a stack of
@@ -79,27 +92,38 @@ gaps left by joining shapes are mended (a square of the width rule, or a fill), 
 Why composition and not one flat CellDesc: the cells are already DRC/LVS clean and abutment-tested, the
 in-cell router has only li1/met1 for a 45-transistor row, and met2 gives the slice the room it needs.
 
-The tap/strap cell sits in the middle, so every diffusion is within the 15 um latch-up distance of its
-taps (Magic full DRC of the slice alone is clean). Its n-tap connects to the VPWR met3 strap through a
-via stack, never to the switched rail; its p-tap joins the VGND rail; the VGND strap drops onto a met1
-tab of the VGND rail; the SLEEP strap lands on a met2 pad that the router connects. If the gates left of
-the tap cell are narrower than its stated position, fill pads the gap; if wider, drawing stops with an
-error (the straps never move).
+Gate order (left to right, the description's order): xp, ib, cpb, wt, vi, nr, ic, cco, ua, xs, is,
+tap, hdr, cs; 32.66 um wide. It keeps the nets that slow the slice short: p (xor2 output) only
+reaches the inv_2 beside it; v, u, n sit between the two SDPL gates, nor2 and inverter; the carry
+(ic's co, ua's and xs's ci) lies within 7 um around the crossing points; s leaves from the inverter
+next to the right edge. pb (inv_2) is the long net.
+
+Taps: one column of tap contacts reaches 15 um (LU.2, LU.3), so one tap cell covers about 30 um of
+diffusion and this slice is wider. The tap/strap cell sits at the right (x = 26.22) and covers the
+right part; a one-site well tap (`itsy_sc__welltap_1`, x = 7.36) covers the left; Magic full DRC of
+the slice alone is clean. The tap/strap cell's n-tap connects to the VPWR met3 strap through a via
+stack, never to the switched rail; the well tap's n-tap has an mcon and a met1 pad that the router
+joins to the VPWR strap (its p-tap joins the VGND rail); the VGND strap drops onto a met1 tab of the
+VGND rail; the SLEEP strap lands on a met2 pad that the router connects. If the gates left of the tap
+cell are narrower than its stated position, fill pads the gap; if wider, drawing stops with an error
+(the straps never move).
 
 ## Sleep
 
-- Header (`itsy_sc__sleephdr_2`): pfet_01v8_hvt, 2 fingers x 1.0 um, between VPWR and VVPWR, gate SLEEP.
+- Header (`itsy_sc__sleephdr_5`): pfet_01v8_hvt, 5 fingers x 1.0 um, between VPWR and VVPWR, gate SLEEP,
+  the size the sweep's rule picks (`slices/sweep.py`: the narrowest header whose active-delay penalty
+  on the schematic is at most 10 % and whose wake-up is at most 2 ns; reports/slice.md).
   Its nwell stays on VPWR (a body on the switched rail would forward-bias the header's source junction
   in sleep). The same cell holds an nfet_01v8 (0.42 um) that discharges VVPWR while SLEEP = 1, on the n
   strip the header leaves empty. Without it the rail floated at about 0.4 V and the SDPL gates' source
   inputs, driven from the always-on side, leaked through lvt nfets whose gates sat at that level
   (36 nA from ci in one vector, more than the slice leaks awake).
-- Clamps (`itsy_sc__sleepclamp_0p42`): nfet_01v8 from s, co and p to VGND, gate SLEEP. **While SLEEP = 1,
+- Clamps (`itsy_sc__sleepclamp_0p42`): nfet_01v8 from s, co and pb to VGND, gate SLEEP. **While SLEEP = 1,
   s and co are held at 0 V** (the stated clamp level), so the next slice's carry input sees a defined 0.
-  The clamp on p closes the last sneak path: a stays driven from outside during sleep and reaches the
-  inhibit gate's source, whose lvt pull-down has p on its gate; p floated to about 0.2 V in the
-  extraction (the powered-down xor2 pulls it nowhere when a = 1, b = 0) and that nfet conducted about
-  20 nW.
+  The clamp on pb closes the last sneak path: a and ci stay driven from outside during sleep and reach
+  the SDPL gates' sources, whose lvt devices have pb on their gates; with pb floating (the powered-down
+  inv_2 pulls it nowhere) they conduct (in the first design, whose clamp held p for the same reason,
+  p floated to about 0.2 V and an lvt nfet conducted about 20 nW).
 - Stated times: with SLEEP asserted every output is within 10 % of Vdd of 0 V within 0.5 ns; after SLEEP
   falls, every output is within 10 % of its value within 2 ns (tt and ss, every input vector).
 - Sleep-leakage assertion: the mean sleep leakage over the 8 vectors is at most 10 % of the mean active

@@ -6,7 +6,7 @@ Written by `python -m itsy_slice.macro.signoff --width 8` from the results in bu
 
 ## Size
 
-32.660 x 23.120 um = **755.1 um2** (8 slices of 27.14 x 2.72 um = 590.6 um2, the rest channels: left 3.68 um, right 1.84 um, bottom 0.68 um, top 0.68 um).
+38.180 x 23.120 um = **882.7 um2** (8 slices of 32.66 x 2.72 um = 710.7 um2, the rest channels: left 3.68 um, right 1.84 um, bottom 0.68 um, top 0.68 um).
 
 | channel | result |
 |---|---|
@@ -21,8 +21,8 @@ Written by `python -m itsy_slice.macro.signoff --width 8` from the results in bu
 |---|---|
 | drc | magic DRC: CLEAN, 0 violations of 0 rules; klayout DRC: CLEAN, 0 violations of 0 rules |
 | lvs | netgen LVS: PASS: Circuits match uniquely. |
-| invariant | 0 violations (a, b, ci declared CMOS-driven outside the macro; ci of bits 1.. driven by the co inverter below) |
-| layout | placement, pins, slice pitch / edges / taps, stack of 8: no error |
+| invariant | 0 violations (a, b, ci declared CMOS-driven) |
+| layout | placement, pins, slice pitch / edges / taps, stack: no error |
 
 ## Extracted macro (R+C) against the Verilog model, and delays
 
@@ -30,10 +30,10 @@ Load: one sky130_fd_sc_hd__inv_1 input per output.  Drivers: one sky130_fd_sc_hd
 
 | corner | Vdd | T | vectors (delay + function) | mismatches | ci->co rise / fall | a[0]->s[N-1] rise / fall | input slew at ci, a[0] (10-90 %, rise / fall) | ngspice s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.8 V | 25 C | 9 + 202 | 0 | 2.664 / 2.604 ns | 2.642 / 2.847 ns | 0.231 / 0.092, 0.146 / 0.078 ns | 70 + 203 |
-| ss | 1.6 V | 100 C | 9 + 202 | 0 | 4.376 / 4.277 ns | 4.299 / 4.671 ns | 0.303 / 0.143, 0.198 / 0.122 ns | 54 + 177 |
+| tt | 1.8 V | 25 C | 9 + 202 | 0 | 2.470 / 2.522 ns | 2.530 / 2.801 ns | 0.205 / 0.080, 0.142 / 0.089 ns | 73 + 242 |
+| ss | 1.6 V | 100 C | 9 + 202 | 0 | 3.956 / 4.127 ns | 4.121 / 4.485 ns | 0.282 / 0.122, 0.194 / 0.139 ns | 73 + 206 |
 
-**Worst delay: 4.671 ns, a[0]->s[7] (fall of the output), corner ss (1.6 V, 100 C)**, load and slew as above.
+**Worst delay: 4.485 ns, a[0]->s[7] (fall of the output), corner ss (1.6 V, 100 C)**, load and slew as above.
 
 Integration: .options gmin=1e-15 klu reltol=1e-4 trtol=1 (delay run), .options gmin=1e-15 klu (function run), largest step 1 ns.  Netlist: Magic `extract all` + `extresist tolerance 10` (scripts/magic/extract.tcl, mode rc) on a flat copy of the macro.
 

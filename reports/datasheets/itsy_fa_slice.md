@@ -2,8 +2,8 @@
 
 **Function:** s = a ^ b ^ ci; co = (a & b) | (ci & (a ^ b)); while SLEEP = 1 every output is clamped to 0 (0 V).  
 **Bit pitch:** 2.72 um = 8 x 0.34 um (one unithd row); slices stack N / FS / N and connect carry, SLEEP and supplies by abutment.  
-**Area:** 73.82 um^2 (LEF SIZE), beside sky130_fd_sc_hd__fa_1 20.02 um^2.  
-**Transistors:** 42 (fa_1: 28)
+**Area:** 88.84 um^2 (LEF SIZE), beside sky130_fd_sc_hd__fa_1 20.02 um^2.  
+**Transistors:** 51 (fa_1: 28)
 
 Numbers: our ngspice runs on the Magic rc extraction of the drawn slice (reports/slice.json, [report](../slice.md)). Bench: inputs driven by sky130_fd_sc_hd__inv_1 (ideal 20 ps edges into the drivers), outputs loaded by one inv_1 (or FO4); P = Vdd*Idd + sum Vin*Iin - sum Vout*Iout at the slice's pins, the supply on the true VPWR (header included).
 
@@ -33,16 +33,19 @@ Numbers: our ngspice runs on the Magic rc extraction of the drawn slice (reports
 | instance | cell | connections |
 |---|---|---|
 | xp | [itsy_sc__xor2_1](itsy_sc__xor2_1.md) | A=a, B=b, Y=p |
-| vi | [itsy_sc__sdpl_inhibit_pull_1](itsy_sc__sdpl_inhibit_pull_1.md) | A=p, B=a, Y=v |
-| ua | [itsy_sc__sdpl_and2_1](itsy_sc__sdpl_and2_1.md) | A=p, B=ci, Y=u |
-| tap | [itsy_sc__tapsleep_4](itsy_sc__tapsleep_4.md) | SLEEP=SLEEP |
-| hdr | [itsy_sc__sleephdr_2](itsy_sc__sleephdr_2.md) | SLEEP=SLEEP |
-| cco | [itsy_sc__sleepclamp_0p42](itsy_sc__sleepclamp_0p42.md) | SLEEP=SLEEP, Y=co |
+| ib | [itsy_sc__inv_2](itsy_sc__inv_2.md) | A=p, Y=pb |
+| cpb | [itsy_sc__sleepclamp_0p42](itsy_sc__sleepclamp_0p42.md) | SLEEP=SLEEP, Y=pb |
+| wt | [itsy_sc__welltap_1](itsy_sc__welltap_1.md) |  |
+| vi | [itsy_sc__sdpl_and2_1](itsy_sc__sdpl_and2_1.md) | A=pb, B=a, Y=v |
 | nr | [itsy_sc__nor2_1](itsy_sc__nor2_1.md) | A=u, B=v, Y=n |
 | ic | [itsy_sc__inv_1](itsy_sc__inv_1.md) | A=n, Y=co |
-| xs | [itsy_sc__xor2_1](itsy_sc__xor2_1.md) | A=p, B=ci, Y=s |
+| cco | [itsy_sc__sleepclamp_0p42](itsy_sc__sleepclamp_0p42.md) | SLEEP=SLEEP, Y=co |
+| ua | [itsy_sc__sdpl_inhibit_tg_1](itsy_sc__sdpl_inhibit_tg_1.md) | A=pb, B=ci, Y=u |
+| xs | [itsy_sc__xor2_1](itsy_sc__xor2_1.md) | A=pb, B=ci, Y=sn |
+| is | [itsy_sc__inv_1](itsy_sc__inv_1.md) | A=sn, Y=s |
+| tap | [itsy_sc__tapsleep_4](itsy_sc__tapsleep_4.md) | SLEEP=SLEEP |
+| hdr | [itsy_sc__sleephdr_5](itsy_sc__sleephdr_5.md) | SLEEP=SLEEP |
 | cs | [itsy_sc__sleepclamp_0p42](itsy_sc__sleepclamp_0p42.md) | SLEEP=SLEEP, Y=s |
-| cp | [itsy_sc__sleepclamp_0p42](itsy_sc__sleepclamp_0p42.md) | SLEEP=SLEEP, Y=p |
 
 ## Schematic (every transistor, from the description; LVS compares the layout with it)
 
@@ -58,37 +61,41 @@ Numbers: our ngspice runs on the Magic rc extraction of the drawn slice (reports
 | xp_MP5 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | p | xp_nr | xp_x3 | VPWR | CMOS driver |
 | xp_MP3 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | xp_x3 | a | VVPWR | VPWR | CMOS driver |
 | xp_MP4 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | xp_x3 | b | VVPWR | VPWR | CMOS driver |
-| vi_MPL | sky130_fd_pr__pfet_01v8_lvt | 0.67 | 0.35 | 1 | v | p | a | VPWR | logic (lvt) |
-| vi_MNL | sky130_fd_pr__nfet_01v8_lvt | 0.5 | 0.35 | 1 | v | p | VGND | VGND | logic (lvt) |
-| vi_MNR | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | v | vi_Bb | VGND | VGND | restoration |
-| vi_MNI | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | vi_Bb | a | VGND | VGND | restoration |
-| vi_MPI | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 | 1 | vi_Bb | a | VVPWR | VPWR | restoration |
-| ua_MNI | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.35 | 1 | ua_Ab | p | VGND | VGND | logic (lvt) |
-| ua_MPI | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | ua_Ab | p | VVPWR | VPWR | logic (lvt) |
-| ua_MPL | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | u | ua_Ab | ci | VPWR | logic (lvt) |
-| ua_MNL | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.35 | 1 | u | ua_Ab | VGND | VGND | logic (lvt) |
-| ua_MNR | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | u | p | ci | VGND | restoration |
-| hdr_MH | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 2 | VVPWR | SLEEP | VPWR | VPWR | sleep header |
-| hdr_MD | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | VVPWR | SLEEP | VGND | VGND | clamp / rail discharge |
-| cco_MC | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | co | SLEEP | VGND | VGND | clamp / rail discharge |
+| ib_MN | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 2 | pb | p | VGND | VGND | CMOS driver |
+| ib_MP | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 2 | pb | p | VVPWR | VPWR | CMOS driver |
+| cpb_MC | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | pb | SLEEP | VGND | VGND | clamp / rail discharge |
+| vi_MNI | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.35 | 1 | vi_Ab | pb | VGND | VGND | logic (lvt) |
+| vi_MPI | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | vi_Ab | pb | VVPWR | VPWR | logic (lvt) |
+| vi_MPL | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | v | vi_Ab | a | VPWR | logic (lvt) |
+| vi_MNL | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.35 | 1 | v | vi_Ab | VGND | VGND | logic (lvt) |
+| vi_MNR | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | v | pb | a | VGND | restoration |
 | nr_MNA | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | n | u | VGND | VGND | CMOS driver |
 | nr_MNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | n | v | VGND | VGND | CMOS driver |
 | nr_MPA | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 1 | nr_x1 | u | VVPWR | VPWR | CMOS driver |
 | nr_MPB | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 1 | n | v | nr_x1 | VPWR | CMOS driver |
 | ic_MN | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | co | n | VGND | VGND | CMOS driver |
 | ic_MP | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 1 | co | n | VVPWR | VPWR | CMOS driver |
-| xs_MN1 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | xs_nr | p | VGND | VGND | CMOS driver |
+| cco_MC | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | co | SLEEP | VGND | VGND | clamp / rail discharge |
+| ua_MPL | sky130_fd_pr__pfet_01v8_lvt | 0.55 | 0.35 | 1 | u | pb | ci | VPWR | logic (lvt) |
+| ua_MNL | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.35 | 1 | u | pb | VGND | VGND | logic (lvt) |
+| ua_MNR | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | u | ua_Ab | ci | VGND | restoration |
+| ua_MNI | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | ua_Ab | pb | VGND | VGND | restoration |
+| ua_MPI | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 | 1 | ua_Ab | pb | VVPWR | VPWR | restoration |
+| xs_MN1 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | xs_nr | pb | VGND | VGND | CMOS driver |
 | xs_MN2 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | xs_nr | ci | VGND | VGND | CMOS driver |
-| xs_MP1 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | xs_x1 | p | VVPWR | VPWR | CMOS driver |
+| xs_MP1 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | xs_x1 | pb | VVPWR | VPWR | CMOS driver |
 | xs_MP2 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | xs_nr | ci | xs_x1 | VPWR | CMOS driver |
-| xs_MN5 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | s | xs_nr | VGND | VGND | CMOS driver |
-| xs_MN3 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | s | p | xs_x2 | VGND | CMOS driver |
+| xs_MN5 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | sn | xs_nr | VGND | VGND | CMOS driver |
+| xs_MN3 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | sn | pb | xs_x2 | VGND | CMOS driver |
 | xs_MN4 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | xs_x2 | ci | VGND | VGND | CMOS driver |
-| xs_MP5 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | s | xs_nr | xs_x3 | VPWR | CMOS driver |
-| xs_MP3 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | xs_x3 | p | VVPWR | VPWR | CMOS driver |
+| xs_MP5 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | sn | xs_nr | xs_x3 | VPWR | CMOS driver |
+| xs_MP3 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | xs_x3 | pb | VVPWR | VPWR | CMOS driver |
 | xs_MP4 | sky130_fd_pr__pfet_01v8_hvt | 0.84 | 0.15 | 1 | xs_x3 | ci | VVPWR | VPWR | CMOS driver |
+| is_MN | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | s | sn | VGND | VGND | CMOS driver |
+| is_MP | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 1 | s | sn | VVPWR | VPWR | CMOS driver |
+| hdr_MH | sky130_fd_pr__pfet_01v8_hvt | 1 | 0.15 | 5 | VVPWR | SLEEP | VPWR | VPWR | sleep header |
+| hdr_MD | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | VVPWR | SLEEP | VGND | VGND | clamp / rail discharge |
 | cs_MC | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | s | SLEEP | VGND | VGND | clamp / rail discharge |
-| cp_MC | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 1 | p | SLEEP | VGND | VGND | clamp / rail discharge |
 
 ## Layout
 
@@ -98,37 +105,37 @@ Numbers: our ngspice runs on the Magic rc extraction of the drawn slice (reports
 
 | port | direction | layer | edge | at um | note |
 |---|---|---|---|---|---|
-| a | input | met2 | left | 1.02 | **source-connected**: reaches vi.B (itsy_sc__sdpl_inhibit_pull_1); must be driven by static CMOS |
+| a | input | met2 | left | 1.02 | **source-connected**: reaches vi.B (itsy_sc__sdpl_and2_1); must be driven by static CMOS |
 | b | input | met2 | left | 1.7 |  |
-| ci | input | met2 | bottom | 15.87 | **source-connected**: reaches ua.B (itsy_sc__sdpl_and2_1); must be driven by static CMOS |
-| SLEEP | input | met3 | strap | 13.51 |  |
-| VGND | ground | met3 | strap | 12.25 |  |
-| VPWR | power | met3 | strap | 12.88 |  |
+| ci | input | met2 | bottom | 18.63 | **source-connected**: reaches ua.B (itsy_sc__sdpl_inhibit_tg_1); must be driven by static CMOS |
+| SLEEP | input | met3 | strap | 27.77 |  |
+| VGND | ground | met3 | strap | 26.51 |  |
+| VPWR | power | met3 | strap | 27.14 |  |
 | VVPWR | power | met1 | rail | 2.72 | switched supply of the slice's logic (driven by the header) |
 | s | output | met2 | right | 1.36 |  |
-| co | output | met2 | top | 16.79 | static CMOS (inv_1): may drive the next slice's source-connected ci |
+| co | output | met2 | top | 19.55 | static CMOS (inv_1): may drive the next slice's source-connected ci |
 
 ## Delay, energy and leakage per corner (awake, SLEEP = 0)
 
 | corner | load | a->s ps | b->s ps | ci->s ps | a->co ps | b->co ps | ci->co ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | one inv_1 | 841.2 | 813.0 | 286.2 | 719.2 | 850.7 | 265.0 | 62.22 | 90.52 | 5.341 |
-| ss (1.60 V, 100 C) | one inv_1 | 1329.3 | 1260.7 | 416.6 | 1154.0 | 1298.0 | 436.1 | 49.70 | 71.90 | 8.835 |
-| ff (1.95 V, -40 C) | one inv_1 | 622.6 | 600.0 | 220.8 | 510.9 | 632.3 | 186.9 | 72.13 | 105.87 | 3.355 |
-| tt (1.80 V, 25 C) | FO4 (four inv_1) | 1091.1 | 1027.3 | 480.6 | 755.9 | 888.6 | 329.1 | 77.43 | 113.21 | 5.341 |
+| tt (1.80 V, 25 C) | one inv_1 | 665.4 | 617.9 | 271.6 | 651.1 | 675.8 | 249.0 | 73.97 | 100.50 | 5.242 |
+| ss (1.60 V, 100 C) | one inv_1 | 1052.3 | 957.1 | 424.8 | 1016.5 | 1070.9 | 406.2 | 59.39 | 80.33 | 8.442 |
+| ff (1.95 V, -40 C) | one inv_1 | 486.4 | 459.6 | 201.8 | 477.9 | 484.0 | 177.3 | 85.10 | 116.25 | 3.315 |
+| tt (1.80 V, 25 C) | FO4 (four inv_1) | 748.6 | 685.8 | 336.9 | 687.5 | 712.3 | 301.0 | 91.45 | 125.31 | 5.242 |
 
 ## Leakage per input vector, awake and asleep (pW, inv_1 bench)
 
 | a b ci | awake tt | asleep tt | awake ss | asleep ss | awake ff | asleep ff |
 |---|---|---|---|---|---|---|
-| 0 0 0 | 9.2 | 5.55 | 34.8 | 56.40 | 27.6 | 19.88 |
-| 0 0 1 | 5602.1 | 14.44 | 8010.7 | 71.22 | 3837.0 | 48.03 |
-| 0 1 0 | 5601.1 | 11.09 | 8009.1 | 57.37 | 3829.4 | 37.88 |
-| 0 1 1 | 5601.6 | 19.99 | 8023.5 | 72.19 | 3828.7 | 66.03 |
-| 1 0 0 | 10148.1 | 22.63 | 19251.2 | 71.54 | 5715.4 | 66.57 |
-| 1 0 1 | 10148.6 | 31.29 | 19265.6 | 85.56 | 5714.8 | 94.25 |
-| 1 1 0 | 13.9 | 27.85 | 53.1 | 71.42 | 37.4 | 83.99 |
-| 1 1 1 | 5606.9 | 36.50 | 8029.0 | 85.45 | 3846.7 | 111.68 |
+| 0 0 0 | 5608.0 | 13.70 | 8016.2 | 71.68 | 3848.6 | 49.54 |
+| 0 0 1 | 9738.8 | 22.57 | 17652.4 | 86.03 | 5519.1 | 77.63 |
+| 0 1 0 | 14.6 | 19.22 | 45.6 | 72.65 | 45.2 | 67.51 |
+| 0 1 1 | 15.1 | 28.10 | 59.8 | 86.99 | 45.4 | 95.61 |
+| 1 0 0 | 5605.0 | 22.58 | 8023.0 | 86.50 | 3846.0 | 77.66 |
+| 1 0 1 | 5605.5 | 31.21 | 8037.1 | 100.05 | 3846.3 | 105.29 |
+| 1 1 0 | 5608.7 | 27.82 | 8034.6 | 86.39 | 3849.1 | 95.11 |
+| 1 1 1 | 9739.4 | 36.45 | 17670.8 | 99.94 | 5519.5 | 122.74 |
 
 ![leakage](../slice_leakage.png)
 
@@ -136,9 +143,9 @@ Numbers: our ngspice runs on the Magic rc extraction of the drawn slice (reports
 
 | corner | worst clamp time ps | worst wake-up time ps |
 |---|---|---|
-| tt (1.80 V, 25 C) | 125 | 1285 |
-| ss (1.60 V, 100 C) | 195 | 1895 |
-| ff (1.95 V, -40 C) | 85 | 1005 |
+| tt (1.80 V, 25 C) | 145 | 645 |
+| ss (1.60 V, 100 C) | 235 | 995 |
+| ff (1.95 V, -40 C) | 105 | 485 |
 
 Stated: outputs within 10 % of Vdd of 0 V within 0.5 ns of SLEEP rising, and back at their value within 2 ns of SLEEP falling (tt and ss, every vector; tests/test_slice.py).
 
