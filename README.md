@@ -82,8 +82,10 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
   ss against the model; the sleep-leakage assertion of the comparison catches a header tied on.
 
 At the end of the run pytest prints a one-screen summary: cells x checks, and every planted fault with
-whether it was caught. Measured: `make test` on a clean clone, pinned to 2 cores (`taskset -c 0,1`)
-on a machine busy with other jobs, took 33 min wall (311 tests at that commit); on 8 cores about 5 min.
+whether it was caught. Measured: `.ci/run` (= `make test`) on a clean clone, pinned to 2 cores
+(`taskset -c 0,1`) while `make compare` ran on the machine's other cores, took 30.5 min wall
+(511 tests, 23 min of them pytest); the slowest items are the ORFS reference builds (6 min) and the
+extracted macro and slice transients against their models (2-4.5 min each).
 
 ## Row architecture
 

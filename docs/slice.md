@@ -50,7 +50,12 @@ drives only the inv_2 beside it, and pb, pulled up by one hvt pfet per finger, r
 the readers of pb take the other polarity (AND for v, inhibit for u, and the sum xor2 gives !s,
 which the inv at the right edge turns into s while driving the pin). The inhibit is the
 transmission-gate form, so ci passes to u through a pfet and an nfet (the pull form passed a
-falling ci through an lvt pfet alone: ci->co 314 ps against 252 ps in the extraction). The checker
+falling ci through an lvt pfet alone: ci->co 314 ps against 252 ps in the extraction).
+The price, measured (reports/slice.md, reports/comparison.md, tt): the slice grew from 27.14 to 32.66 um
+(the inv_2, the output inv and a second well tap) and the 8-bit macro from 755 to 883 um2; the macro's
+worst ci->co fell from 2.93 to 2.69 ns, but its energy per addition rose from 507 to 597 fJ, so its
+energy x delay rose from 1.59e3 to 1.74e3 fJ ns. The slice alone on the paper's bench: worst arc
+851 -> 676 ps, PDP 1063 -> 1003 aJ. Speed was the aim; energy is the cost. The checker
 (`itsy_slice.invariant`) passes on the slice and on three stacked slices (Verilog through Yosys,
 `slices/netlist.py`), where ci of slices 1 and 2 is driven by the co inverter below; the macro's inputs
 a, b and the bottom ci are declared CMOS-driven outside the block.

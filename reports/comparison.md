@@ -8,7 +8,7 @@ Written by `make compare` (`python -m itsy_slice.compare`) from fresh runs; ever
 |---|---|---|---|---|
 | ref_fa | reference, fa_1 allowed | LVS: Circuits match uniquely.; Magic DRC (full): 0 errors | 11553 R, 4474 C, 224 FETs | Yosys SAT: equal to rtl/rca.v for every input |
 | ref_nofa | reference, no fa_1/ha_1 | LVS: Circuits match uniquely.; Magic DRC (full): 0 errors | 12763 R, 5588 C, 380 FETs | Yosys SAT: equal to rtl/rca.v for every input |
-| macro | itsy-slice macro itsy_rca8 | (issue 7 sign-off) | extraction: 3268 R, 2070 C, 336 FETs | Yosys SAT: equal to rtl/rca.v for every input; iverilog: 1009 vectors agree |
+| macro | itsy-slice macro itsy_rca8 | (issue 7 sign-off) | extraction: 4048 R, 2619 C, 408 FETs | Yosys SAT: equal to rtl/rca.v for every input; iverilog: 1009 vectors agree |
 
 ## Bench (the same for every design)
 
@@ -23,15 +23,15 @@ Written by `make compare` (`python -m itsy_slice.compare`) from fresh runs; ever
 
 | figure | conditions | ref_fa | ref_nofa | macro | macro / ref_fa | macro / ref_nofa | paper, 65 nm (comparison only) |
 |---|---|---|---|---|---|---|---|
-| area, µm² (macro outline; reference core) | layout, corner-independent; the reference core is set by CORE_AREA in flows/reference/config.mk (kept above the PDN strap pitch), not by its cells | 3.42e+03 | 3.42e+03 | 755 | 0.221 | 0.221 | not given |
-| area, µm² (macro outline; reference logic cells only) | layout, corner-independent; the macro's outline holds its routing, the cells' area none | 160 | 328 | 755 | 4.71 | 2.3 | not given |
-| worst delay ci→co, ns | tt 1.80 V 25 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 71-195 ps, ref_nofa 120-356 ps, macro 90-233 ps; load 1× inv_1 | 3.59 | 1.71 | 2.93 | 0.816 | 1.71 | gate delay comparable to CMOS (Table 1) |
-| worst delay a0→s7, ns | tt 1.80 V 25 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 71-195 ps, ref_nofa 120-356 ps, macro 90-233 ps; load 1× inv_1 | 3.71 | 1.52 | 3.15 | 0.848 | 2.07 | gate delay comparable to CMOS (Table 1) |
-| energy per addition, cell, fJ | tt 1.80 V 25 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 71-195 ps, ref_nofa 120-356 ps, macro 90-233 ps; load 1× inv_1; 200 changes, 8.38 input bits toggled on average | 315 | 541 | 507 | 1.61 | 0.936 | total power -44 % avg, up to -63 % (ISCAS'85) |
-| energy per addition, bench (incl. drivers, loads), fJ | tt 1.80 V 25 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 71-195 ps, ref_nofa 120-356 ps, macro 90-233 ps; load 1× inv_1; 200 changes | 515 | 835 | 652 | 1.27 | 0.781 | total power -44 % avg, up to -63 % (ISCAS'85) |
-| active leakage, nW, mean (min–max) | tt 1.80 V 25 °C; DC; inv_1 drivers, 1× inv_1 load | 0.0693 (0.0445–0.103) | 0.133 (0.0974–0.192) | 41.3 (0.072–72.1) | 596 | 312 | leakage -33 % avg, up to -49 % (ISCAS'85) |
-| sleep leakage, nW, mean (min–max) | tt 1.80 V 25 °C; DC; inv_1 drivers, 1× inv_1 load; SLEEP = Vdd | 0.0693 (0.0445–0.103) (no sleep: active) | 0.133 (0.0974–0.192) (no sleep: active) | 0.137 (0.0442–0.231) | 1.97 | 1.03 | no sleep mode in the paper |
-| energy × delay, fJ·ns | tt 1.80 V 25 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 71-195 ps, ref_nofa 120-356 ps, macro 90-233 ps; load 1× inv_1 | 1.17e+03 | 924 | 1.59e+03 | 1.36 | 1.72 | not given |
+| area, µm² (macro outline; reference core) | layout, corner-independent; the reference core is set by CORE_AREA in flows/reference/config.mk (kept above the PDN strap pitch), not by its cells | 3.42e+03 | 3.42e+03 | 883 | 0.258 | 0.258 | not given |
+| area, µm² (macro outline; reference logic cells only) | layout, corner-independent; the macro's outline holds its routing, the cells' area none | 160 | 328 | 883 | 5.51 | 2.69 | not given |
+| worst delay ci→co, ns | tt 1.80 V 25 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 71-195 ps, ref_nofa 120-356 ps, macro 79-205 ps; load 1× inv_1 | 3.59 | 1.71 | 2.69 | 0.749 | 1.57 | gate delay comparable to CMOS (Table 1) |
+| worst delay a0→s7, ns | tt 1.80 V 25 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 71-195 ps, ref_nofa 120-356 ps, macro 79-205 ps; load 1× inv_1 | 3.71 | 1.52 | 2.91 | 0.784 | 1.91 | gate delay comparable to CMOS (Table 1) |
+| energy per addition, cell, fJ | tt 1.80 V 25 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 71-195 ps, ref_nofa 120-356 ps, macro 79-205 ps; load 1× inv_1; 200 changes, 8.38 input bits toggled on average | 315 | 541 | 597 | 1.89 | 1.1 | total power -44 % avg, up to -63 % (ISCAS'85) |
+| energy per addition, bench (incl. drivers, loads), fJ | tt 1.80 V 25 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 71-195 ps, ref_nofa 120-356 ps, macro 79-205 ps; load 1× inv_1; 200 changes | 515 | 835 | 740 | 1.44 | 0.887 | total power -44 % avg, up to -63 % (ISCAS'85) |
+| active leakage, nW, mean (min–max) | tt 1.80 V 25 °C; DC; inv_1 drivers, 1× inv_1 load | 0.0693 (0.0445–0.103) | 0.133 (0.0974–0.192) | 42.3 (16.9–77.9) | 611 | 319 | leakage -33 % avg, up to -49 % (ISCAS'85) |
+| sleep leakage, nW, mean (min–max) | tt 1.80 V 25 °C; DC; inv_1 drivers, 1× inv_1 load; SLEEP = Vdd | 0.0693 (0.0445–0.103) (no sleep: active) | 0.133 (0.0974–0.192) (no sleep: active) | 0.17 (0.11–0.231) | 2.45 | 1.28 | no sleep mode in the paper |
+| energy × delay, fJ·ns | tt 1.80 V 25 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 71-195 ps, ref_nofa 120-356 ps, macro 79-205 ps; load 1× inv_1 | 1.17e+03 | 924 | 1.74e+03 | 1.49 | 1.88 | not given |
 
 Function: every vector of every design matches rtl/rca.v.
 
@@ -39,15 +39,15 @@ Function: every vector of every design matches rtl/rca.v.
 
 | figure | conditions | ref_fa | ref_nofa | macro | macro / ref_fa | macro / ref_nofa | paper, 65 nm (comparison only) |
 |---|---|---|---|---|---|---|---|
-| area, µm² (macro outline; reference core) | layout, corner-independent; the reference core is set by CORE_AREA in flows/reference/config.mk (kept above the PDN strap pitch), not by its cells | 3.42e+03 | 3.42e+03 | 755 | 0.221 | 0.221 | not given |
-| area, µm² (macro outline; reference logic cells only) | layout, corner-independent; the macro's outline holds its routing, the cells' area none | 160 | 328 | 755 | 4.71 | 2.3 | not given |
-| worst delay ci→co, ns | ss 1.60 V 100 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 104-263 ps, ref_nofa 180-477 ps, macro 129-304 ps; load 1× inv_1 | 6.03 | 2.66 | 4.77 | 0.791 | 1.79 | gate delay comparable to CMOS (Table 1) |
-| worst delay a0→s7, ns | ss 1.60 V 100 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 104-263 ps, ref_nofa 180-477 ps, macro 129-304 ps; load 1× inv_1 | 6.24 | 2.36 | 5.1 | 0.817 | 2.16 | gate delay comparable to CMOS (Table 1) |
-| energy per addition, cell, fJ | ss 1.60 V 100 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 104-263 ps, ref_nofa 180-477 ps, macro 129-304 ps; load 1× inv_1; 200 changes, 8.38 input bits toggled on average | 248 | 431 | 405 | 1.63 | 0.94 | total power -44 % avg, up to -63 % (ISCAS'85) |
-| energy per addition, bench (incl. drivers, loads), fJ | ss 1.60 V 100 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 104-263 ps, ref_nofa 180-477 ps, macro 129-304 ps; load 1× inv_1; 200 changes | 404 | 659 | 519 | 1.29 | 0.787 | total power -44 % avg, up to -63 % (ISCAS'85) |
-| active leakage, nW, mean (min–max) | ss 1.60 V 100 °C; DC; inv_1 drivers, 1× inv_1 load | 0.134 (0.105–0.166) | 0.411 (0.369–0.455) | 68 (0.277–132) | 509 | 166 | leakage -33 % avg, up to -49 % (ISCAS'85) |
-| sleep leakage, nW, mean (min–max) | ss 1.60 V 100 °C; DC; inv_1 drivers, 1× inv_1 load; SLEEP = Vdd | 0.134 (0.105–0.166) (no sleep: active) | 0.411 (0.369–0.455) (no sleep: active) | 0.519 (0.451–0.585) | 3.88 | 1.26 | no sleep mode in the paper |
-| energy × delay, fJ·ns | ss 1.60 V 100 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 104-263 ps, ref_nofa 180-477 ps, macro 129-304 ps; load 1× inv_1 | 1.55e+03 | 1.15e+03 | 2.07e+03 | 1.33 | 1.8 | not given |
+| area, µm² (macro outline; reference core) | layout, corner-independent; the reference core is set by CORE_AREA in flows/reference/config.mk (kept above the PDN strap pitch), not by its cells | 3.42e+03 | 3.42e+03 | 883 | 0.258 | 0.258 | not given |
+| area, µm² (macro outline; reference logic cells only) | layout, corner-independent; the macro's outline holds its routing, the cells' area none | 160 | 328 | 883 | 5.51 | 2.69 | not given |
+| worst delay ci→co, ns | ss 1.60 V 100 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 104-263 ps, ref_nofa 180-477 ps, macro 111-283 ps; load 1× inv_1 | 6.03 | 2.66 | 4.38 | 0.726 | 1.65 | gate delay comparable to CMOS (Table 1) |
+| worst delay a0→s7, ns | ss 1.60 V 100 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 104-263 ps, ref_nofa 180-477 ps, macro 111-283 ps; load 1× inv_1 | 6.24 | 2.36 | 4.63 | 0.743 | 1.96 | gate delay comparable to CMOS (Table 1) |
+| energy per addition, cell, fJ | ss 1.60 V 100 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 104-263 ps, ref_nofa 180-477 ps, macro 111-283 ps; load 1× inv_1; 200 changes, 8.38 input bits toggled on average | 248 | 431 | 478 | 1.93 | 1.11 | total power -44 % avg, up to -63 % (ISCAS'85) |
+| energy per addition, bench (incl. drivers, loads), fJ | ss 1.60 V 100 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 104-263 ps, ref_nofa 180-477 ps, macro 111-283 ps; load 1× inv_1; 200 changes | 404 | 659 | 591 | 1.46 | 0.896 | total power -44 % avg, up to -63 % (ISCAS'85) |
+| active leakage, nW, mean (min–max) | ss 1.60 V 100 °C; DC; inv_1 drivers, 1× inv_1 load | 0.134 (0.105–0.166) | 0.411 (0.369–0.455) | 68.2 (24.3–141) | 510 | 166 | leakage -33 % avg, up to -49 % (ISCAS'85) |
+| sleep leakage, nW, mean (min–max) | ss 1.60 V 100 °C; DC; inv_1 drivers, 1× inv_1 load; SLEEP = Vdd | 0.134 (0.105–0.166) (no sleep: active) | 0.411 (0.369–0.455) (no sleep: active) | 0.64 (0.574–0.705) | 4.79 | 1.56 | no sleep mode in the paper |
+| energy × delay, fJ·ns | ss 1.60 V 100 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 104-263 ps, ref_nofa 180-477 ps, macro 111-283 ps; load 1× inv_1 | 1.55e+03 | 1.15e+03 | 2.22e+03 | 1.43 | 1.93 | not given |
 
 Function: every vector of every design matches rtl/rca.v.
 
@@ -55,24 +55,24 @@ Function: every vector of every design matches rtl/rca.v.
 
 | figure | conditions | ref_fa | ref_nofa | macro | macro / ref_fa | macro / ref_nofa | paper, 65 nm (comparison only) |
 |---|---|---|---|---|---|---|---|
-| area, µm² (macro outline; reference core) | layout, corner-independent; the reference core is set by CORE_AREA in flows/reference/config.mk (kept above the PDN strap pitch), not by its cells | 3.42e+03 | 3.42e+03 | 755 | 0.221 | 0.221 | not given |
-| area, µm² (macro outline; reference logic cells only) | layout, corner-independent; the macro's outline holds its routing, the cells' area none | 160 | 328 | 755 | 4.71 | 2.3 | not given |
-| worst delay ci→co, ns | ff 1.95 V -40 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 55-184 ps, ref_nofa 92-326 ps, macro 64-214 ps; load 1× inv_1 | 2.45 | 1.22 | 2.11 | 0.862 | 1.73 | gate delay comparable to CMOS (Table 1) |
-| worst delay a0→s7, ns | ff 1.95 V -40 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 55-184 ps, ref_nofa 92-326 ps, macro 64-214 ps; load 1× inv_1 | 2.53 | 1.1 | 2.29 | 0.907 | 2.08 | gate delay comparable to CMOS (Table 1) |
-| energy per addition, cell, fJ | ff 1.95 V -40 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 55-184 ps, ref_nofa 92-326 ps, macro 64-214 ps; load 1× inv_1; 200 changes, 8.38 input bits toggled on average | 377 | 640 | 592 | 1.57 | 0.925 | total power -44 % avg, up to -63 % (ISCAS'85) |
-| energy per addition, bench (incl. drivers, loads), fJ | ff 1.95 V -40 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 55-184 ps, ref_nofa 92-326 ps, macro 64-214 ps; load 1× inv_1; 200 changes | 613 | 989 | 763 | 1.24 | 0.771 | total power -44 % avg, up to -63 % (ISCAS'85) |
-| active leakage, nW, mean (min–max) | ff 1.95 V -40 °C; DC; inv_1 drivers, 1× inv_1 load | 0.183 (0.156–0.229) | 0.423 (0.309–0.607) | 26 (0.22–42) | 142 | 61.5 | leakage -33 % avg, up to -49 % (ISCAS'85) |
-| sleep leakage, nW, mean (min–max) | ff 1.95 V -40 °C; DC; inv_1 drivers, 1× inv_1 load; SLEEP = Vdd | 0.183 (0.156–0.229) (no sleep: active) | 0.423 (0.309–0.607) (no sleep: active) | 0.426 (0.159–0.7) | 2.33 | 1.01 | no sleep mode in the paper |
-| energy × delay, fJ·ns | ff 1.95 V -40 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 55-184 ps, ref_nofa 92-326 ps, macro 64-214 ps; load 1× inv_1 | 952 | 782 | 1.36e+03 | 1.42 | 1.74 | not given |
+| area, µm² (macro outline; reference core) | layout, corner-independent; the reference core is set by CORE_AREA in flows/reference/config.mk (kept above the PDN strap pitch), not by its cells | 3.42e+03 | 3.42e+03 | 883 | 0.258 | 0.258 | not given |
+| area, µm² (macro outline; reference logic cells only) | layout, corner-independent; the macro's outline holds its routing, the cells' area none | 160 | 328 | 883 | 5.51 | 2.69 | not given |
+| worst delay ci→co, ns | ff 1.95 V -40 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 55-184 ps, ref_nofa 92-326 ps, macro 60-189 ps; load 1× inv_1 | 2.45 | 1.22 | 1.98 | 0.808 | 1.62 | gate delay comparable to CMOS (Table 1) |
+| worst delay a0→s7, ns | ff 1.95 V -40 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 55-184 ps, ref_nofa 92-326 ps, macro 60-189 ps; load 1× inv_1 | 2.53 | 1.1 | 2.15 | 0.851 | 1.95 | gate delay comparable to CMOS (Table 1) |
+| energy per addition, cell, fJ | ff 1.95 V -40 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 55-184 ps, ref_nofa 92-326 ps, macro 60-189 ps; load 1× inv_1; 200 changes, 8.38 input bits toggled on average | 377 | 640 | 692 | 1.83 | 1.08 | total power -44 % avg, up to -63 % (ISCAS'85) |
+| energy per addition, bench (incl. drivers, loads), fJ | ff 1.95 V -40 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 55-184 ps, ref_nofa 92-326 ps, macro 60-189 ps; load 1× inv_1; 200 changes | 613 | 989 | 858 | 1.4 | 0.867 | total power -44 % avg, up to -63 % (ISCAS'85) |
+| active leakage, nW, mean (min–max) | ff 1.95 V -40 °C; DC; inv_1 drivers, 1× inv_1 load | 0.183 (0.156–0.229) | 0.423 (0.309–0.607) | 26.8 (11.8–44.2) | 146 | 63.2 | leakage -33 % avg, up to -49 % (ISCAS'85) |
+| sleep leakage, nW, mean (min–max) | ff 1.95 V -40 °C; DC; inv_1 drivers, 1× inv_1 load; SLEEP = Vdd | 0.183 (0.156–0.229) (no sleep: active) | 0.423 (0.309–0.607) (no sleep: active) | 0.591 (0.397–0.789) | 3.23 | 1.4 | no sleep mode in the paper |
+| energy × delay, fJ·ns | ff 1.95 V -40 °C; inv_1 drivers, input slew at the pins (10-90 %): ref_fa 55-184 ps, ref_nofa 92-326 ps, macro 60-189 ps; load 1× inv_1 | 952 | 782 | 1.49e+03 | 1.56 | 1.9 | not given |
 
 Function: every vector of every design matches rtl/rca.v.
 
 ## Sleep-leakage assertion and planted fault
 
-- tt: pass: macro tt: mean sleep leakage 136.7 pW vs mean active 41294.5 pW (bound 10% = 4129.4 pW); worst vector 1: 231.4 pW
-- ss: pass: macro ss: mean sleep leakage 519.1 pW vs mean active 68014.9 pW (bound 10% = 6801.5 pW); worst vector 1: 585.3 pW
-- ff: pass: macro ff: mean sleep leakage 425.8 pW vs mean active 26015.3 pW (bound 10% = 2601.5 pW); worst vector 1: 699.7 pW
-- planted fault, headers tied on (itsy_fa_slice, itsy_fa_slice_odd): caught: macro_header_on tt: mean sleep leakage 893521122.6 pW vs mean active 41294.5 pW (bound 10% = 4129.4 pW); worst vector 5: 1345594719.8 pW
+- tt: pass: macro tt: mean sleep leakage 170.0 pW vs mean active 42334.4 pW (bound 10% = 4233.4 pW); worst vector 1: 231.2 pW
+- ss: pass: macro ss: mean sleep leakage 640.1 pW vs mean active 68210.2 pW (bound 10% = 6821.0 pW); worst vector 1: 704.8 pW
+- ff: pass: macro ff: mean sleep leakage 590.7 pW vs mean active 26759.1 pW (bound 10% = 2675.9 pW); worst vector 1: 788.8 pW
+- planted fault, headers tied on (itsy_fa_slice, itsy_fa_slice_odd): caught: macro_header_on tt: mean sleep leakage 2419150790.5 pW vs mean active 42334.4 pW (bound 10% = 4233.4 pW); worst vector 1: 3141300857.2 pW
 
 ## Plots
 
