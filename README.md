@@ -83,8 +83,8 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
 
 At the end of the run pytest prints a one-screen summary: cells x checks, and every planted fault with
 whether it was caught. Measured: `.ci/run` (= `make test`) on a clean clone, pinned to 2 cores
-(`taskset -c 0,1`) while `make compare` ran on the machine's other cores, took 30.5 min wall
-(511 tests, 23 min of them pytest); the slowest items are the ORFS reference builds (6 min) and the
+(`taskset -c 0,1`), took 28.2 min wall on an otherwise idle machine and 30.5 min while `make compare`
+ran on its other cores (511 tests, 23 min of them pytest); the slowest items are the ORFS reference builds (6 min) and the
 extracted macro and slice transients against their models (2-4.5 min each).
 
 ## Row architecture
