@@ -183,8 +183,20 @@ def test_sta_tt_and_ss(flow):
 
 
 # ------------------------------------------------------------------ hvtp-corner pass, planted corner
-VT_DEF = CASES / "vt_corner.def"
-VT_CORNER_UM = (4.60, 2.72)          # where the planted corner lies in vt_corner.def
+# The planted placement: two unithd rows sharing the VPWR edge at y = 2.72 um,
+# row_0 N, row_1 FS.  At x = 4.60 um (site 10) the banded inv_1 of row_0 ends
+# below-left and the banded inv_1 of row_1 starts above-right, with the
+# unbanded SDPL cells in the other two quadrants: the two hvtp bands touch at
+# one point (KLayout hvtp.1/2).  Site map (0.46 um sites):
+#   row_1 FS  tap | sdpl_and2_1 1..9  | inv_1 10..12 | free   | tap 29
+#   row_0 N   tap | free 1..6 | inv_1 7..9 | sdpl_or2_1 10..19 | free | tap 29
+# (instance, master, x nm, row); taps are FIXED, the rest PLACED.
+VT_SITES, VT_SITE_NM, VT_ROW_NM = 30, 460, 2720
+VT_PLACEMENT = (("tap_0_l", "itsy_sc__tap_1", 0, 0), ("tap_0_r", "itsy_sc__tap_1", 13340, 0),
+                ("tap_1_l", "itsy_sc__tap_1", 0, 1), ("tap_1_r", "itsy_sc__tap_1", 13340, 1),
+                ("inv_lo", "itsy_sc__inv_1", 3220, 0), ("sdpl_lo", "itsy_sc__sdpl_or2_1", 4600, 0),
+                ("sdpl_up", "itsy_sc__sdpl_and2_1", 460, 1), ("inv_up", "itsy_sc__inv_1", 4600, 1))
+VT_CORNER_UM = (4.60, 2.72)          # where the planted corner lies
 HVTP_RULE_NM = 380                   # hvtp.1 width and hvtp.2 spacing of the kit decks
 
 
@@ -252,40 +264,64 @@ def _covers(point, box, tol=1e-3) -> bool:
     return box[0] - tol <= point[0] <= box[2] + tol and box[1] - tol <= point[1] <= box[3] + tol
 
 
+def write_vt_def(out: Path, fixed: tuple[str, ...] = ()) -> Path:
+    """The planted placement as DEF (build/, never committed); `fixed`: instances
+    written FIXED besides the taps."""
+    orient = ("N", "FS")
+    lines = ["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN vt_corner ;",
+             "UNITS DISTANCE MICRONS 1000 ;",
+             f"DIEAREA ( 0 0 ) ( {VT_SITES * VT_SITE_NM} {2 * VT_ROW_NM} ) ;"]
+    lines += [f"ROW row_{r} unithd 0 {r * VT_ROW_NM} {orient[r]} DO {VT_SITES} BY 1 STEP {VT_SITE_NM} 0 ;"
+              for r in (0, 1)]
+    lines.append(f"COMPONENTS {len(VT_PLACEMENT)} ;")
+    for name, master, x, r in VT_PLACEMENT:
+        status = "FIXED" if master == "itsy_sc__tap_1" or name in fixed else "PLACED"
+        lines.append(f"    - {name} {master} + {status} ( {x} {r * VT_ROW_NM} ) {orient[r]} ;")
+    lines += ["END COMPONENTS", "END DESIGN", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out
+
+
+@pytest.fixture(scope="module")
+def vt_def() -> Path:
+    return write_vt_def(block.BUILD / "vt_case" / "vt_corner.def")
+
+
 @pytest.fixture(scope="module")
 def vt_masters():
     return block.hvtp_top_masters(["itsy_sc__inv_1", "itsy_sc__sdpl_and2_1", "itsy_sc__sdpl_or2_1",
                                    "itsy_sc__tap_1"])
 
 
-def test_planted_hvtp_corner_is_real(vt_masters):
+def test_planted_hvtp_corner_is_real(vt_def, vt_masters):
     """The planted placement really holds the corner: the decks' hvtp rules fire
     there, and the pass's own detector (count only, nothing moved) finds one
     corner, which is what makes pnr.tcl fail when a corner is left in."""
     assert vt_masters == ["itsy_sc__inv_1"]
-    bad = hvtp_violations(VT_DEF)
+    bad = hvtp_violations(vt_def)
     assert bad and all(_covers(VT_CORNER_UM, b) for b in bad), bad
-    rc, log, _ = vt_case(VT_DEF, "count", vt_masters, block.BUILD / "vt_case" / "count")
+    rc, log, _ = vt_case(vt_def, "count", vt_masters, block.BUILD / "vt_case" / "count")
     assert rc == 1, log[-1500:]
 
 
-def test_vt_corner_pass_pads_the_planted_corner(vt_masters):
+def test_vt_corner_pass_pads_the_planted_corner(vt_def, vt_masters):
     """vt_corners_fix finds the corner, pads both inv_1 by one site, places again:
     no corner left, by its own count and by the hvtp rules on the result."""
-    rc, log, out = vt_case(VT_DEF, "fix", vt_masters, block.BUILD / "vt_case" / "fix")
+    rc, log, out = vt_case(vt_def, "fix", vt_masters, block.BUILD / "vt_case" / "fix")
     assert rc == 0 and "PNR_VT_CORNERS found 1 padded 2 left 0" in log, log[-1500:]
     assert hvtp_violations(out) == []
-    before, after = placed(VT_DEF), placed(out)
+    before, after = placed(vt_def), placed(out)
     moved = sorted(n for n in before if before[n] != after[n])
     assert moved and set(moved) <= {"inv_lo", "inv_up"}, (before, after)
 
 
-def test_vt_corner_check_fails_with_detector_disabled(vt_masters):
+def test_vt_corner_check_fails_with_detector_disabled(vt_def, vt_masters):
     """With no banded masters given the detector sees nothing and moves nothing:
     the corner stays, and the hvtp rules on the result still find it."""
-    rc, log, out = vt_case(VT_DEF, "fix", [], block.BUILD / "vt_case" / "blind")
+    rc, log, out = vt_case(vt_def, "fix", [], block.BUILD / "vt_case" / "blind")
     assert rc == 0 and "PNR_VT_CORNERS found 0 padded 0 left 0" in log, log[-1500:]
-    assert placed(out) == placed(VT_DEF)
+    assert placed(out) == placed(vt_def)
     bad = hvtp_violations(out)
     assert bad and all(_covers(VT_CORNER_UM, b) for b in bad), bad
 
@@ -293,13 +329,8 @@ def test_vt_corner_check_fails_with_detector_disabled(vt_masters):
 def test_vt_corner_left_in_fails_the_pass(vt_masters, tmp_path):
     """Both inv_1 FIXED: the pass cannot move them, reports the corner as left
     and exits non-zero (pnr.tcl then fails with PNR_ERROR)."""
-    text = VT_DEF.read_text()
-    for inst in ("inv_lo", "inv_up"):
-        old = f"- {inst} itsy_sc__inv_1 + PLACED"
-        assert text.count(old) == 1, f"{VT_DEF} changed: no single {old!r}"
-        text = text.replace(old, f"- {inst} itsy_sc__inv_1 + FIXED")
-    fixed = tmp_path / "vt_corner_fixed.def"
-    fixed.write_text(text)
+    fixed = write_vt_def(tmp_path / "vt_corner_fixed.def", fixed=("inv_lo", "inv_up"))
+    assert fixed.read_text().count("itsy_sc__inv_1 + FIXED") == 2
     rc, log, out = vt_case(fixed, "fix", vt_masters, block.BUILD / "vt_case" / "stuck")
     assert rc == 1 and "PNR_VT_CORNERS found 1 padded 0 left 1" in log, log[-1500:]
     assert hvtp_violations(out) != []

@@ -37,4 +37,4 @@ the other two places is forbidden: the bands touch at one point (kit KLayout hvt
 flag it). No cell can avoid it alone, so the placer must: `flows/block/vt_corners.tcl` pads the banded cell one
 site away and places again, and P&R fails if a corner is left. Tests: `tests/test_cells.py`
 (`test_drc_diagonal_hvtp_corner_*`: the corner is flagged, the same cells one site apart are clean) and
-`tests/test_block.py` (`test_vt_corner_*`: a planted corner in `tests/cases/block/vt_corner.def`).
+`tests/test_block.py` (`test_vt_corner_*`: a planted corner described in the test and written as DEF into `build/block/vt_case/`).
