@@ -133,11 +133,13 @@ def draw_slice(desc: SliceDesc, variant: str = "even", tech: Tech | None = None,
     shapes: list[NetShape] = []
     groups: dict[str, list[list[Rect]]] = {}
     gates = []
-    tap_name = [g.name for g in desc.gates if sleep.has_straps(g.cell)]
+    tapg = [g for g in desc.gates if sleep.has_straps(g.cell)]
+    if len(tapg) != 1:
+        raise SliceError(f"{desc.name}: needs exactly one tap/strap cell, has {len(tapg)}")
     want_tap = nm(desc.port("VPWR").at) - sleep.STRAPS["KAPWR"]
     for g in desc.gates:
         lay = cells[g.cell.name]
-        if tap_name and g.name == tap_name[0] and x != want_tap:
+        if g.name == tapg[0].name and x != want_tap:
             # the straps sit at stated positions: pad with fill, never move them
             gap = want_tap - x
             if gap < 0 or gap % t.site_width:
@@ -179,9 +181,6 @@ def draw_slice(desc: SliceDesc, variant: str = "even", tech: Tech | None = None,
         x += lay.width
     W = x
     # the stated strap positions must be where the tap cell put its straps
-    tapg = [g for g in desc.gates if sleep.has_straps(g.cell)]
-    if len(tapg) != 1:
-        raise SliceError(f"{desc.name}: needs exactly one tap/strap cell, has {len(tapg)}")
     for pname, sname in (("SLEEP", "SLEEP"), ("VGND", "VGND"), ("VPWR", "KAPWR")):
         want = nm(desc.port(pname).at)
         have = offsets[tapg[0].name] + sleep.STRAPS[sname]

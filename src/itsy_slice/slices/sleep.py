@@ -130,7 +130,7 @@ def draw_sleep_cell(desc: SleepDesc, tech: Tech | None = None) -> RowLayout:
     """Header and clamp: drawn by the row-cell builder; the header's KAPWR
     (a supply pin the builder does not label) gets its li1 pin here."""
     if desc.family == "tap":
-        return draw_tapsleep(tech) if desc.name == tapsleep_desc().name else draw_welltap(tech)
+        return draw_tapsleep(tech) if has_straps(desc) else draw_welltap(tech)
     lay = draw_row_cell(desc, tech)
     if "KAPWR" in desc.order:
         _label_on_li1(lay.canvas, lay, "KAPWR", "KAPWR")
