@@ -51,7 +51,7 @@ the readers of pb take the other polarity (AND for v, inhibit for u, and the sum
 which the inv at the right edge turns into s while driving the pin). The inhibit is the
 transmission-gate form, so ci passes to u through a pfet and an nfet (the pull form passed a
 falling ci through an lvt pfet alone: ci->co 314 ps against 252 ps in the extraction).
-The price, measured (reports/slice.md, reports/comparison.md, tt): the slice grew from 27.14 to 32.66 um
+The price, measured (reports/slice.md, reports/comparison.md; tt, 1.80 V, 25 C, inputs driven by sky130_fd_sc_hd__inv_1, each output loading one inv_1): the slice grew from 27.14 to 32.66 um
 (the inv_2, the output inv and a second well tap) and the 8-bit macro from 755 to 883 um2; the macro's
 worst ci->co fell from 2.93 to 2.69 ns, but its energy per addition rose from 507 to 597 fJ, so its
 energy x delay rose from 1.59e3 to 1.74e3 fJ ns. The slice alone on the paper's bench: worst arc
