@@ -441,31 +441,36 @@ def drc(variant: str, gds: Path | None = None, tag: str = "drc") -> dict:
 
 # ---------------------------------------------------------------- PEX + ngspice
 def pex_gds(gds: Path, top: str, work: Path, parasitics: str = "rc") -> dict:
-    """Magic flat extraction of any GDS: the reference blocks and the macro go
-    through this same script.  parasitics: rc (lumped C + extresist R network,
-    for transients) or c (lumped C only, for DC leakage)."""
+    """Magic flat extraction of any GDS by the project's one extraction script
+    (verify.magic_extract, scripts/magic/extract.tcl): the reference blocks, the
+    macro and every cell go through it.  parasitics: rc (every capacitance once,
+    with the extresist R network, for transients) or c (capacitance only, for DC
+    leakage: a DC operating point cannot resolve pA supply currents through the
+    milliohm resistors of the R network)."""
+    import time
+    from .verify import magic_extract
     require_tools("magic")
     if parasitics not in ("rc", "c"):
         raise FlowError(f"parasitics must be rc or c, not {parasitics!r}")
     shutil.rmtree(work, ignore_errors=True)
-    out = work / f"{top}.{'pex' if parasitics == 'rc' else 'c'}.spice"
-    r = run(magic_cmd("magic_pex.tcl"), work, work / "magic_pex.log",
-            env={"GDS": str(Path(gds).resolve()), "TOP": top, "OUT": out.name, "PARASITICS": parasitics})
-    if r["rc"] or not out.exists():
-        raise FlowError(f"magic R+C extraction of {top} failed, see {r['log']}")
+    t0, c0 = time.time(), time.process_time()
+    try:
+        out = magic_extract(Path(gds).resolve(), top, work, parasitics)
+    except Exception as e:
+        raise FlowError(f"magic {parasitics} extraction of {top} failed: {e}") from None
     lines = out.read_text().splitlines()
     count = {k: sum(1 for ln in lines if ln[:1].upper() == k) for k in "RCX"}
     if not count["X"] or not count["C"] or (parasitics == "rc" and not count["R"]):
         raise FlowError(f"{out} has {count['R']} resistors, {count['C']} capacitors and {count['X']} "
                         f"devices: no {parasitics.upper()} extraction")
     return {"netlist": str(out), "resistors": count["R"], "capacitors": count["C"], "fets": count["X"],
-            "wall_s": r["wall_s"], "cpu_s": r["cpu_s"]}
+            "wall_s": round(time.time() - t0, 2), "cpu_s": round(time.process_time() - c0, 2)}
 
 
 def pex(variant: str) -> dict:
     """R+C extraction (transients) and the C-only one (DC leakage)."""
     gds = final_gds(variant)
-    log(f"pex {variant}: Magic flat R+C extraction (extresist), and C only")
+    log(f"pex {variant}: Magic flat rc extraction (each capacitance once, extresist R network), and C only")
     res = {"variant": variant, **pex_gds(gds, TOP, BUILD / variant / "pex")}
     res["c_only"] = pex_gds(gds, TOP, BUILD / variant / "pex_c", "c")
     write_json(result_path("pex", variant), res)
@@ -474,8 +479,7 @@ def pex(variant: str) -> dict:
 
 
 def pex_netlist(variant: str, parasitics: str = "rc") -> Path:
-    return BUILD / variant / ("pex" if parasitics == "rc" else "pex_c") / \
-        f"{TOP}.{'pex' if parasitics == 'rc' else 'c'}.spice"
+    return BUILD / variant / ("pex" if parasitics == "rc" else "pex_c") / f"{TOP}.{parasitics}.spice"
 
 
 def sim(variant: str, corner: str, n_random: int | None = None,

@@ -8,7 +8,7 @@ The macro column is wired to the macro build's output (issue 7):
 with <name> = itsy_rca8 by default; each can be given on the command line
 (python -m itsy_slice.compare --macro-gds ... --macro-model ... --macro-lef
 ... --macro-name ...).  The macro GDS is extracted here by the same Magic
-script as the reference blocks (flows/reference/magic_pex.tcl), so both
+script as the reference blocks (scripts/magic/extract.tcl via verify.magic_extract), so both
 sides of the table come from the same extraction and the same bench.
 """
 from __future__ import annotations

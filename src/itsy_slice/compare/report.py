@@ -63,7 +63,7 @@ def record(summary: dict, res: dict, fig: dict) -> dict:
                        "input_slew_ps": {n: res[f"{n}_{c}_tran"].get("input_slew_ps")
                                          for n in summary["designs"] if f"{n}_{c}_tran" in res}}
     return {"written_by": "make compare (python -m itsy_slice.compare)",
-            "extraction": "every design flat, Magic, flows/reference/magic_pex.tcl (rc for transients, "
+            "extraction": "every design flat, Magic, scripts/magic/extract.tcl via verify.magic_extract (rc: each capacitance once, with the extresist R network, for transients; "
                           "c for DC leakage)",
             "random_vectors": summary["random_vectors"], "leakage_vectors": summary["leakage_vectors"],
             "kinds": {n: d["kind"] for n, d in summary["designs"].items()},

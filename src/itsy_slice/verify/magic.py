@@ -4,6 +4,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from .parasitics import GraftError, graft
 from .shorts import BODY_JOINS, PortsShorted, port_shorts
 from .tools import (DrcReport, ToolFailed, input_file, log_tail, magicrc, make_workdir,
                     remove_stale, require_tool, run_tool, safe_name, script)
@@ -59,18 +60,43 @@ def magic_drc(gds: Path, cell: str, workdir: Path) -> DrcReport:
     return DrcReport("magic", count, violations, log, rules)
 
 
-def magic_extract(gds: Path, cell: str, workdir: Path, mode: str = "lvs", allowed_joins=BODY_JOINS) -> Path:
-    """Extract `cell` to SPICE: lvs (devices only), c (+caps) or rc (+caps, R network).
+def magic_extract(gds: Path, cell: str, workdir: Path, mode: str = "lvs", allowed_joins=BODY_JOINS,
+                  flatten: bool = True) -> Path:
+    """Extract `cell` to SPICE: lvs (devices only), c (+caps, flat) or rc (+caps and R network, flat).
 
-    Returns workdir/<cell>.<mode>.spice; scratch .ext/.sim files stay in workdir.
+    Returns workdir/<cell>.<mode>.spice.  Mode rc is the C netlist with the
+    extresist resistor network grafted in, each capacitance counted once
+    (verify/parasitics.py); its two parts stay in workdir/rc_parts.
     Mode rc first extracts in lvs mode (into workdir/shorts) and raises PortsShorted,
     naming the ports, if two ports are one net (beyond `allowed_joins`): extresist
     crashes on such a cell, and a crash would tell nobody which ports.
+    flatten=False (mode c only) extracts the cells as placed: only to measure what
+    the flat copy changes.
     """
     if mode not in EXTRACT_MODES:
         raise ValueError(f"extraction mode must be one of {EXTRACT_MODES}, not {mode!r}")
-    if mode == "rc":
-        _check_no_shorts(gds, cell, Path(workdir) / "shorts", allowed_joins)
+    if not flatten and mode != "c":
+        raise ValueError(f"flatten=False is for mode c only, not {mode!r}")
+    if mode != "rc":
+        return _run_extract(gds, cell, workdir, mode, {} if flatten else {"KEEP_HIERARCHY": "1"})
+    _check_no_shorts(gds, cell, Path(workdir) / "shorts", allowed_joins)
+    parts = Path(workdir) / "rc_parts"
+    c_net = _run_extract(gds, cell, parts / "c", "c")
+    raw = _run_extract(gds, cell, parts / "extresist", "rc")
+    out = make_workdir(workdir) / f"{safe_name(cell)}.rc.spice"
+    remove_stale(out)
+    try:
+        text = graft(c_net.read_text(), raw.read_text())
+    except GraftError as e:
+        raise ToolFailed(f"rc netlist of {cell}: {e} (parts in {parts})") from None
+    tmp = out.with_suffix(".spice.tmp")
+    tmp.write_text(text)
+    tmp.replace(out)
+    return out
+
+
+def _run_extract(gds: Path, cell: str, workdir: Path, mode: str, env: dict | None = None) -> Path:
+    """One run of scripts/magic/extract.tcl; workdir/<cell>.<mode>.spice, written whole or not at all."""
     argv = _magic_argv(script("magic", "extract.tcl"))
     gds = input_file(gds, "GDS file")
     workdir = make_workdir(workdir)
@@ -79,7 +105,7 @@ def magic_extract(gds: Path, cell: str, workdir: Path, mode: str = "lvs", allowe
     tmp = workdir / f"{name}.{mode}.spice.tmp"
     log = workdir / f"magic_extract_{name}_{mode}.log"
     remove_stale(out, tmp)
-    rc = run_tool(argv, workdir, log, {"GDS": str(gds), "CELL": cell, "MODE": mode, "OUT": str(tmp)})
+    rc = run_tool(argv, workdir, log, {"GDS": str(gds), "CELL": cell, "MODE": mode, "OUT": str(tmp), **(env or {})})
     text = log.read_text(errors="replace")
     err = re.search(r"^EXTRACT_ERROR: (.*)$", text, re.M)
     if err:
@@ -93,7 +119,7 @@ def magic_extract(gds: Path, cell: str, workdir: Path, mode: str = "lvs", allowe
 
 
 def _check_no_shorts(gds: Path, cell: str, workdir: Path, allowed_joins) -> None:
-    magic_extract(gds, cell, workdir, "lvs")
+    _run_extract(gds, cell, workdir, "lvs")
     errs = port_shorts(make_workdir(workdir) / f"{safe_name(cell)}.ext", cell, allowed_joins)
     if errs:
         raise PortsShorted("\n".join(f"{e}: rc extraction not attempted" for e in errs))

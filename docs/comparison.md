@@ -22,10 +22,11 @@ from fresh runs. The code is `src/itsy_slice/compare/`; the reference flow is
 `rtl/rca.v` through ORFS on sky130hd, built twice: `fa` (fa_1 allowed: 8 × fa_1) and `nofa`
 (fa_1/ha_1 forbidden: `ADDER_MAP_FILE` emptied, `DONT_USE_CELLS`); `flows/reference/config.mk`.
 Both: Magic DRC (full, hierarchical and flat) 0 errors, netgen LVS unique match against the
-powered netlist, Magic flat extraction (`flows/reference/magic_pex.tcl`):
+powered netlist, Magic flat extraction by the project's one script (`scripts/magic/extract.tcl` through
+`verify.magic_extract`, the same as every cell's; docs/extraction.md):
 
-- `PARASITICS=rc` (default): lumped C + `extresist` R network. Transients run on this.
-- `PARASITICS=c`: the same extraction without the R network. DC leakage runs on this. A DC
+- `rc`: every capacitance once, with the `extresist` R network grafted in. Transients run on this.
+- `c`: the same capacitances without the R network. DC leakage runs on this. A DC
   operating point cannot resolve pA supply currents through the R network's milliohm resistors:
   on the R+C netlist the fa block's supply current came out −0.76 nA (KLU) and −0.53 nA (Sparse),
   that is, power flowing *into* the supply. On the C-only netlist both solvers give +24.7 pA,
@@ -74,7 +75,7 @@ It is wired to the macro build of issue 7:
 | Verilog model (module `itsy_rca8`) | `lib/itsy_macro/itsy_rca8.v` | `--macro-model` |
 | LEF (`SIZE` = outline) | `lib/itsy_macro/itsy_rca8.lef` | `--macro-lef` |
 
-The macro GDS is extracted here with the same `magic_pex.tcl` as the reference blocks. Its
+The macro GDS is extracted here with the same script as the reference blocks. Its
 ports are mapped by name: `a[i] b[i] s[i] ci co SLEEP VPWR VGND` (also `VDD/VSS/VPB/VNB`).
 Any other port stops the run with an error naming it; `MacroPaths.port_overrides` can map it
 (e.g. `{"VVPWR": "float"}`). While the files are missing, `make compare` writes the reference
