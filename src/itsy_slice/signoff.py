@@ -337,20 +337,27 @@ def dc_tap_fill(with_taps: bool = True) -> list[Check]:
     return checks
 
 
-def _dc_sim(netlist: Path, ports: list[str], wd: Path) -> Check:
-    import subprocess
-    from .verify.tools import pdk_root, require_tool
-    require_tool("ngspice")
-    lib = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+def _dc_deck(netlist: Path, ports: list[str]) -> str:
+    """The tap/fill DC deck: tt section at 1.8 V, simsetup purpose default."""
+    from .characterize import simsetup as sim
     node = {p: p for p in ports}
     node.update({"VPB": "VPWR", "VNB": "VGND"})
-    lines = ["* DC test of tap and fill cells", f'.lib "{lib}" tt', f'.include "{netlist}"',
-             ".options gmin=1e-15", "VDD VPWR 0 1.8", "VSS VGND 0 0", "VA A 0 0",
+    lib, *setup = sim.deck_lines("tt", "default")
+    lines = ["* DC test of tap and fill cells", lib, f'.include "{netlist}"',
+             *setup, "VDD VPWR 0 1.8", "VSS VGND 0 0", "VA A 0 0",
              f"X1 {' '.join(node[p] for p in ports)} tapfill_row", ".control", "op", "print v(y) i(vdd)",
              "alter VA dc=1.8", "op", "print v(y) i(vdd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _dc_sim(netlist: Path, ports: list[str], wd: Path) -> Check:
+    import subprocess
+    from .characterize import simsetup as sim
+    from .verify.tools import require_tool
+    require_tool("ngspice")
     deck = wd / "dc.spice"
-    deck.write_text("\n".join(lines) + "\n")
-    p = subprocess.run(["ngspice", "-b", str(deck)], cwd=wd, capture_output=True, text=True,
+    deck.write_text(_dc_deck(netlist, ports))
+    p = subprocess.run(sim.batch_command(str(deck), wd), cwd=wd, capture_output=True, text=True,
                        timeout=300)
     vals = []
     for line in p.stdout.splitlines():

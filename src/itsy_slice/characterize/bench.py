@@ -30,24 +30,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import simsetup as sim
+from .simsetup import CORNERS, Corner, get_corner, model_lib  # noqa: F401 (the corners live in simsetup)
 from .spec import CellSpec, CharacterizationError, kit_spice_path
 
 BENCH_INV = "sky130_fd_sc_hd__inv_1"
 
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    model: str      # section of libs.tech/combined/sky130.lib.spice
-    vdd: float
-    temp: float
-
-
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.80, 25.0),
-    "ss": Corner("ss", "ss", 1.60, 100.0),
-    "ff": Corner("ff", "ff", 1.95, -40.0),
-}
 
 LOADS = {"inv": 1, "fo4": 4}
 
@@ -59,19 +47,6 @@ class Timing:
     hold: float = 2e-9         # time each vector is held; the transition is measured inside it
     first: float = 1e-9        # settle time of the starting vector
     tmax: float = 5e-12        # largest time step, keeps 50 % crossings and the energy integral fine
-
-
-def get_corner(corner: str | Corner) -> Corner:
-    if isinstance(corner, Corner):
-        return corner
-    if corner not in CORNERS:
-        raise CharacterizationError(f"unknown corner {corner!r}; known: {sorted(CORNERS)}")
-    return CORNERS[corner]
-
-
-def model_lib() -> str:
-    from ..verify.tools import kit_file
-    return str(kit_file("libs.tech", "combined", "sky130.lib.spice"))
 
 
 def extract_subckt(path: str, name: str) -> str | None:
@@ -115,6 +90,16 @@ def write_netlists(spec: CellSpec, workdir: str) -> list[str]:
     return files + includes
 
 
+def fresh_run_folder(workdir) -> "Path":
+    """The run folder, made if missing, without the waveforms of an earlier run (absolute Path)."""
+    from pathlib import Path
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    for old in workdir.glob("*.raw"):
+        old.unlink()
+    return workdir
+
+
 def write_atomic(path: str, text: str) -> None:
     fd, tmp = tempfile.mkstemp(dir=os.path.dirname(path) or ".", prefix=".tmp_")
     with os.fdopen(fd, "w") as f:
@@ -141,10 +126,10 @@ def deck_text(spec: CellSpec, corner: Corner, load: str, walk, tm: Timing, inclu
     n_load = LOADS[load]
     inv = BENCH_INV
     lines = [f"* characterisation bench: {spec.name}, corner {corner.name}, load {load}",
-             f'.lib "{model_lib()}" {corner.model}']
+             sim.lib_line(corner)]
     lines += [f'.include "{f}"' for f in includes]
-    lines += [".options gmin=1e-15", f".temp {corner.temp:g}",
-              f"Vdd_cell vddc 0 {vdd:g}", f"Vdd_bench vddb 0 {vdd:g}", "Vgnd_cell gndc 0 0"]
+    lines += sim.setup_lines(corner, "default")
+    lines += [f"Vdd_cell vddc 0 {vdd:g}", f"Vdd_bench vddb 0 {vdd:g}", "Vgnd_cell gndc 0 0"]
     for i, p in enumerate(spec.inputs):
         q = p.lower()
         lines += [f"Vs_{q} src_{q} 0 dc 0 pwl({pwl_points(walk, i, vdd, tm)})",
@@ -218,7 +203,7 @@ def read_raw(path: str) -> dict[str, np.ndarray]:
 def run_ngspice(deck_path: str, workdir: str, timeout: float = 600) -> str:
     """Run ngspice in batch mode with cwd=workdir (scratch like bsim4v5.out stays there)."""
     try:
-        p = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir,
+        p = subprocess.run(sim.batch_command(os.path.basename(deck_path), workdir), cwd=workdir,
                            capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise CharacterizationError("ngspice is not installed or not on PATH") from None

@@ -25,12 +25,14 @@ from pathlib import Path
 import numpy as np
 
 from . import bench
+from . import simsetup as sim
 from .kit import kit_cell_spec
 from .measures import measure_many
 from .nldm import NldmSetup, characterize_many
 from .ourlib import REPO, load_bench, logic_cells
 from .spec import CellSpec
 from .sweep import ALPHA, F_CLK, holds_default
+from ..verify.parasitics import RECIPE
 
 OUT = REPO / "reports"
 WORK = REPO / "build" / "compare"
@@ -246,24 +248,28 @@ LEAK_DEVICES = (("pfet_01v8_lvt", 0.35), ("pfet_01v8_lvt", 0.5), ("pfet_01v8_lvt
                 ("nfet_01v8", 0.15))
 
 
-def device_leakage(corner: str = "tt") -> dict[str, float]:
-    """Off current per um of width (A/um) of LEAK_DEVICES at `corner`, one ngspice DC run."""
-    import re
-    import subprocess
+def device_leakage_deck(corner: str = "tt") -> str:
+    """The deck of device_leakage (simsetup purpose default)."""
     c = bench.CORNERS[corner]
-    wd = WORK / "devleak"
-    wd.mkdir(parents=True, exist_ok=True)
-    lines = [f"* off current per um, {corner}", f'.lib "{bench.model_lib()}" {c.model}', f".temp {c.temp:g}",
-             f"Vdd vdd 0 {c.vdd:g}"]
+    lines = [f"* off current per um, {corner}", *sim.deck_lines(c, "default"), f"Vdd vdd 0 {c.vdd:g}"]
     for k, (dev, l) in enumerate(LEAK_DEVICES):
         if dev.startswith("nfet"):   # drain at Vdd, gate = source = body = 0
             lines += [f"Vm{k} vdd d{k} 0", f"X{k} d{k} 0 0 0 sky130_fd_pr__{dev} w=1 l={l:g}"]
         else:                        # drain at 0, gate = source = body = Vdd
             lines += [f"Vm{k} d{k} 0 0", f"X{k} d{k} vdd vdd vdd sky130_fd_pr__{dev} w=1 l={l:g}"]
     lines += [".control", "op", "print " + " ".join(f"i(vm{k})" for k in range(len(LEAK_DEVICES))), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def device_leakage(corner: str = "tt") -> dict[str, float]:
+    """Off current per um of width (A/um) of LEAK_DEVICES at `corner`, one ngspice DC run."""
+    import re
+    import subprocess
+    wd = WORK / "devleak"
+    wd.mkdir(parents=True, exist_ok=True)
     deck = wd / "devleak.spice"
-    bench.write_atomic(str(deck), "\n".join(lines) + "\n")
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True, text=True, timeout=300)
+    bench.write_atomic(str(deck), device_leakage_deck(corner))
+    p = subprocess.run(sim.batch_command(deck.name, wd), cwd=wd, capture_output=True, text=True, timeout=300)
     vals = dict(re.findall(r"i\(vm(\d+)\)\s*=\s*(\S+)", p.stdout))
     if len(vals) != len(LEAK_DEVICES):
         raise RuntimeError(f"device leakage run failed:\n{(p.stdout + p.stderr)[-1500:]}")
@@ -509,8 +515,8 @@ def conditions(corner: str, load: str) -> dict:
 def gates_record(meas: dict) -> dict:
     """reports/gates.json: per run the measures of ours, the kit (extracted) and the kit (schematic)."""
     out = {"written_by": "python -m itsy_slice.characterize.compare",
-           "netlists": {"ours": "Magic rc extraction of the drawn cell (scripts/magic/extract.tcl)",
-                        "kit": "Magic rc extraction of the kit's GDS cell, same script and mode",
+           "netlists": {"ours": f"{RECIPE}, of the drawn cell",
+                        "kit": f"{RECIPE}, of the kit's GDS cell",
                         "kit_schematic": "the kit's published SPICE netlist (reference only)"},
            "peer": dict(sorted(peers().items()))}
     for corner, load in RUNS:

@@ -36,6 +36,7 @@ from .measures import measure_cell
 from .ourlib import REPO
 from .spec import kit_spice_path
 from .sweep import ALPHA, F_CLK
+from ..verify.parasitics import RECIPE
 
 OUT = REPO / "reports"
 JSON_OUT = OUT / "slice.json"
@@ -147,8 +148,8 @@ def run(jobs: int, sweep: bool, progress=print) -> dict:
         "area_um2": {"slice": slice_area_um2(), "kit": kit_areas([KIT_FA])[KIT_FA], **areas},
         "transistors": {"slice": sum(f.fingers for _, f, _ in fa.description().flat_fets()),
                         "kit": _kit_transistors(KIT_FA)},
-        "netlists": {"slice": "Magic rc extraction of the drawn slice (scripts/magic/extract.tcl)",
-                     "kit": "Magic rc extraction of the kit's GDS cell, same script and mode",
+        "netlists": {"slice": f"{RECIPE}, of the drawn slice",
+                     "kit": f"{RECIPE}, of the kit's GDS cell",
                      "kit_schematic": "the kit's published SPICE netlist (reference only)"},
         "active": {f"{who}_{c}_{l}": v for (who, c, l), v in
                    ((k, v) for k, v in res.items() if k[0] in ("slice", "kit", "kit_schematic"))},

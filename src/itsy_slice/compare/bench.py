@@ -37,6 +37,7 @@ from pathlib import Path
 import numpy as np
 
 from ..characterize import bench as cb
+from ..characterize import simsetup as sim
 from .design import Design, node
 
 # vector period per corner (s): long enough for the slowest design's ripple
@@ -81,9 +82,9 @@ def _circuit(d: Design, corner: str, sources: dict[str, str], sleep_source: str,
     kfile = work / "kit_subckts.spice"
     cb.write_atomic(str(kfile), "* copied at run time from the kit's sky130_fd_sc_hd.spice\n" + kit)
     lines = [f"* {d.name}: comparison bench, corner {c.name} ({c.vdd:g} V, {c.temp:g} C)",
-             f'.lib "{cb.model_lib()}" {c.model}', f'.include "{kfile}"',
+             sim.lib_line(c), f'.include "{kfile}"',
              f'.include "{Path(netlist).resolve()}"',
-             f".options gmin=1e-15{' klu' if solver == 'klu' else ''}", f".temp {c.temp:g}",
+             *sim.setup_lines(c, "klu" if solver == "klu" else "default"),
              f"Vdd_cell vddc 0 {c.vdd:g}", f"Vdd_bench vddb 0 {c.vdd:g}", "Vgnd_cell gndc 0 0"]
     for r in d.inputs():
         q = node(r)
@@ -99,8 +100,6 @@ def _circuit(d: Design, corner: str, sources: dict[str, str], sleep_source: str,
     for p, r in d.ports.items():
         nets.append(conn.get(r) or (f"float_{p.lower()}" if r == "float" else f"pin_{node(r)}"))
     lines.append(f"Xdut {' '.join(nets)} {d.subckt}")
-    # ngspice otherwise runs OpenMP threads that cost CPU but save no time
-    (work / ".spiceinit").write_text("set num_threads=1\n")
     return lines
 
 
@@ -158,7 +157,9 @@ def _ngspice(deck: Path, work: Path, want: str, progress, log=print, label: str 
     logf = work / "ngspice.log"
     with open(logf, "w") as out:
         try:
-            p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+            # one OpenMP thread (simsetup's .spiceinit): more cost CPU but save no time
+            p = subprocess.Popen(sim.batch_command(deck.name, work), cwd=work, stdout=out,
+                                 stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise BenchError("ngspice is not installed or not on PATH") from None
         while True:      # wait4: this child's own CPU time, even with other benches running

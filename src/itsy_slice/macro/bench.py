@@ -43,26 +43,26 @@ from pathlib import Path
 import numpy as np
 
 from ..characterize import bench as cb
+from ..characterize import simsetup as sim
 from ..characterize.spec import read_subckt_ports
 from ..slices.model import SliceDesc
 from .views import RECORD_FORMAT, evaluate, record_path
+from ..verify.parasitics import RECIPE
 
 SEED = 20261216
 RANDOM_COUNT = 200
 SWING = 0.10
 EDGE = 20e-12
 # Integration (both runs: KLU solver, 1 ns largest step, so the steps crowd
-# at the edges and stretch while a vector is held):
-# - the delay run (ripple and a0 segments) with reltol 1e-4 and trtol 1,
-#   tighter than ngspice's defaults: on the ripple segments of the 8-bit macro
-#   (tt) that gave ci->co within 0.1 % of a 5 ps largest step at the default
-#   tolerances, in under a third of its time (signoff.step_check, in the report);
-# - the function run (random and sleep vectors, read when settled) with the
-#   defaults, reltol 1e-3 and trtol 7.
+# at the edges and stretch while a vector is held); the options and why are
+# stated in characterize/simsetup.py:
+# - the delay run (ripple and a0 segments): purpose macro_delay, reltol 1e-4 and
+#   trtol 1, tighter than ngspice's defaults (checked by signoff.step_check);
+# - the function run (random and sleep vectors, read when settled): purpose klu,
+#   ngspice's default tolerances.
 TMAX = 1e-9
 TSTEP = 10e-12
-OPTIONS = {"delay": ".options gmin=1e-15 klu reltol=1e-4 trtol=1",
-           "function": ".options gmin=1e-15 klu"}
+OPTIONS = {"delay": sim.options_line("macro_delay"), "function": sim.options_line("klu")}
 
 
 @dataclass(frozen=True)
@@ -152,8 +152,8 @@ def deck(desc: SliceDesc, netlist: Path, cell: str, n: int, corner, vecs: list[V
     if len(ports) - len(ins) - len(outs) != 2:
         raise ValueError(f"{netlist}: ports {ports} lack VGND / VPWR")
     L = [f"* macro bench: {cell}, corner {c.name}, {len(vecs)} vectors, hold {hold * 1e9:g} ns",
-         f'.lib "{cb.model_lib()}" {c.model}', f'.include "{kit_subckts}"',
-         f'.include "{Path(netlist).resolve()}"', options, f".temp {c.temp:g}",
+         sim.lib_line(c), f'.include "{kit_subckts}"',
+         f'.include "{Path(netlist).resolve()}"', options, sim.temp_line(c),
          f"Vdd_cell vddc 0 {vdd:g}", f"Vdd_bench vddb 0 {vdd:g}"]
     vals = [bit_values(desc, v, n) for v in vecs]
     for p in ins:
@@ -199,10 +199,7 @@ def run(desc: SliceDesc, netlist: Path, cell: str, n: int, corner: str, vecs: li
     """One transient: (waveforms, model outputs per vector, mismatches, ngspice CPU s)."""
     c = cb.get_corner(corner)
     vdd = c.vdd
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    for old in workdir.glob("*.raw"):
-        old.unlink()
+    workdir = cb.fresh_run_folder(workdir)
     hold = hold_time(n)
     kit = cb.extract_subckt(os.path.realpath(cb.kit_spice_path()), cb.BENCH_INV)
     kfile = workdir / "kit_subckts.spice"
@@ -342,7 +339,7 @@ def delay_record(res: MacroSim, load_pf: float) -> dict:
         raise ValueError(f"{res.cell} {res.corner}: paths without both output edges: {bad or 'none measured'}")
     return {"format": RECORD_FORMAT, "cell": res.cell, "n": res.n, "corner": res.corner,
             "vdd": res.vdd, "temp": res.temp,
-            "netlist": "Magic extract all + extresist (scripts/magic/extract.tcl, mode rc), flat copy",
+            "netlist": f"{RECIPE}, of a flat copy",
             "driver": res.driver, "load": res.load, "load_pf": load_pf,
             "load_pf_from": f"kit Liberty {res.corner}, {cb.BENCH_INV} pin A, larger of rise / fall capacitance",
             "delay": "50 % of the input pin to 50 % of the output pin, worst over the segments; "

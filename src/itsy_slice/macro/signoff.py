@@ -177,7 +177,8 @@ def report_text(name: str) -> str:
               f"{worst['corner']} ({worst['vdd']:g} V, {worst['temp']:g} C)**, load and slew as above.", "",
               f"Integration: {s0['options']['delay']} (delay run), {s0['options']['function']} "
               f"(function run), largest step {s0['tmax_ns']:g} ns.  Netlist: Magic `extract all` + "
-              "`extresist tolerance 10` (scripts/magic/extract.tcl, mode rc) on a flat copy of the macro."]
+              "`extresist tolerance 10` (scripts/magic/extract.tcl, mode rc) on a flat copy of the macro, every capacitance "
+              "once from the C netlist (verify/parasitics.py, docs/extraction.md)."]
     step = load(name, "step_check")
     if step:
         L += ["", f"Step check ({step['corner']}, ripple segments): {step['summary']}"]
@@ -194,7 +195,7 @@ def step_check(name: str, n: int, corner: str = "tt") -> dict:
     vecs = [v for v in bench.delay_vectors(n) if v.tag.startswith("ripple")][:6]
     out = {}
     for tag, opts, tmax in (("delay options", bench.OPTIONS["delay"], bench.TMAX),
-                            ("5 ps step", ".options gmin=1e-15 klu", 5e-12)):
+                            ("5 ps step", bench.sim.options_line("klu"), 5e-12)):
         keep = bench.TMAX
         bench.TMAX = tmax
         try:

@@ -27,6 +27,7 @@ import numpy as np
 
 from ..characterize import CellSpec, measure_cell
 from ..characterize import bench as cb
+from ..characterize import simsetup as sim
 from ..characterize.spec import CharacterizationError, FunctionMismatch, read_subckt_ports
 from .model import SliceDesc
 from .views import model_value
@@ -115,10 +116,10 @@ def sleep_deck(desc: SliceDesc, netlist: Path, cell: str, corner, tm: SleepTimin
     ports = read_subckt_ports([str(netlist)], cell)
     vecs = list(itertools.product((0, 1), repeat=len(ins)))
     seg = tm.awake + tm.sleep + tm.wake
-    lines = [f"* sleep bench: {cell}, corner {c.name}", f'.lib "{cb.model_lib()}" {c.model}']
+    lines = [f"* sleep bench: {cell}, corner {c.name}", sim.lib_line(c)]
     lines += [f'.include "{f}"' for f in includes]
-    lines += [".options gmin=1e-15", f".temp {c.temp:g}", f"Vdd_cell vddc 0 {vdd:g}",
-              f"Vdd_bench vddb 0 {vdd:g}", "Vgnd_cell gndc 0 0"]
+    lines += sim.setup_lines(c, "default")
+    lines += [f"Vdd_cell vddc 0 {vdd:g}", f"Vdd_bench vddb 0 {vdd:g}", "Vgnd_cell gndc 0 0"]
     # SLEEP: an ideal source, high in the middle of every segment
     pts = [(0.0, 0.0)]
     for k in range(len(vecs)):
@@ -183,10 +184,7 @@ def simulate_sleep(desc: SliceDesc, netlist: Path, cell: str, corner: str, workd
     tm = tm or SleepTiming()
     c = cb.get_corner(corner)
     vdd = c.vdd
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    for old in workdir.glob("*.raw"):
-        old.unlink()
+    workdir = cb.fresh_run_folder(workdir)
     kit = cb.extract_subckt(os.path.realpath(cb.kit_spice_path()), cb.BENCH_INV)
     kfile = workdir / "kit_subckts.spice"
     cb.write_atomic(str(kfile), "* copied at run time from the kit's sky130_fd_sc_hd.spice\n" + kit)
@@ -230,22 +228,16 @@ def simulate_sleep(desc: SliceDesc, netlist: Path, cell: str, corner: str, workd
 
 
 # -- Liberty leakage states (ideal sources, as the NLDM measurements) -----------------------
-def leakage_states(desc: SliceDesc, netlist: Path, cell: str, corner: str, workdir: Path) -> dict:
-    """Leakage of every state of (logic inputs, SLEEP), ideal voltage sources on
-    every input: P = Vdd*Idd + sum V(in)*I(in), W.  Also the SLEEP pin's input
-    capacitance (charge over a 100 ps ramp / Vdd, rise and fall, pF)."""
+def leakage_states_deck(desc: SliceDesc, netlist: Path, cell: str, corner) -> tuple[str, list]:
+    """The deck of leakage_states and its input states (logic inputs, SLEEP)."""
     import itertools
     c = cb.get_corner(corner)
     vdd = c.vdd
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    for old in workdir.glob("*.raw"):
-        old.unlink()
     ports = read_subckt_ports([str(netlist)], cell)
     ins = desc.logic_inputs + [desc.sleep_pin]
     states = list(itertools.product((0, 1), repeat=len(ins)))
-    lines = [f"* leakage states: {cell}, corner {c.name}", f'.lib "{cb.model_lib()}" {c.model}',
-             f'.include "{Path(netlist).resolve()}"', ".options gmin=1e-15", f".temp {c.temp:g}",
+    lines = [f"* leakage states: {cell}, corner {c.name}", sim.lib_line(c),
+             f'.include "{Path(netlist).resolve()}"', *sim.setup_lines(c, "default"),
              f"Vdd vddc 0 {vdd:g}", "Vss gndc 0 0"]
     ramp = 100e-12
     for p in ins:
@@ -266,8 +258,20 @@ def leakage_states(desc: SliceDesc, netlist: Path, cell: str, corner: str, workd
     for p in ins:
         ctrl.append(f"alter v{p.lower()} dc=0")
     ctrl += ["tran 1p 5n 0 5p", "write tran.raw", "quit", ".endc", ".end"]
+    return "\n".join(lines + ctrl) + "\n", states
+
+
+def leakage_states(desc: SliceDesc, netlist: Path, cell: str, corner: str, workdir: Path) -> dict:
+    """Leakage of every state of (logic inputs, SLEEP), ideal voltage sources on
+    every input: P = Vdd*Idd + sum V(in)*I(in), W.  Also the SLEEP pin's input
+    capacitance (charge over a 100 ps ramp / Vdd, rise and fall, pF)."""
+    c = cb.get_corner(corner)
+    vdd = c.vdd
+    workdir = cb.fresh_run_folder(workdir)
+    ins = desc.logic_inputs + [desc.sleep_pin]
+    text, states = leakage_states_deck(desc, netlist, cell, c)
     deck = workdir / "leakage.spice"
-    cb.write_atomic(str(deck), "\n".join(lines + ctrl) + "\n")
+    cb.write_atomic(str(deck), text)
     cb.run_ngspice(str(deck), str(workdir))
     leak = {}
     for k, st in enumerate(states):

@@ -165,6 +165,42 @@ def dc_clamp(netlist: Path, cell: str, corner: str, workdir: Path) -> Check:
                  f"SLEEP=0, Y at Vdd: {ioff * 1e12:.3f} pA (< 100 pA)")
 
 
+def dc_deck(netlist: Path, cell: str, corner, tag: str, ins: dict, loads: dict, measure,
+            ports: list[str]) -> tuple[str, dict]:
+    """The deck of one case of _dc (see there) and its port -> node map."""
+    from ..characterize import simsetup as sim
+    c = sim.get_corner(corner)
+    vdd = c.vdd
+    lines = [f"* DC test {cell} {tag}", sim.lib_line(c),
+             f'.include "{Path(netlist).resolve()}"', *sim.setup_lines(c, "default")]
+    node = {}
+    for p in ports:
+        n = f"n_{p.lower()}"
+        node[p] = n
+        if p in ins:
+            lines.append(f"V{p} {n} 0 {vdd * ins[p]:g}")
+        elif p in ("VGND", "VNB"):
+            lines.append(f"V{p} {n} 0 0")
+        elif p in loads:
+            kind = loads[p]
+            if kind.startswith("i "):
+                lines.append(f"I{p} {n} 0 {kind.split()[1]}")
+            elif kind.startswith("r "):
+                lines.append(f"R{p} {n} vtop {kind.split()[1]}")
+                lines.append("Vtop vtop 0 %g" % vdd)
+            elif kind == "v":
+                lines.append(f"V{p} {n} 0 {vdd:g}")
+            elif kind == "open":
+                lines.append(f"R{p} {n} 0 1e15")
+        else:
+            lines.append(f"V{p} {n} 0 {vdd:g}")
+    lines.append(f"Xdut {' '.join(node[p] for p in ports)} {cell}")
+    pr = " ".join(f"v({node[m]})" for m in measure if m in node)
+    pi = " ".join(f"i(V{m})" for m in measure if m in node and f"V{m} " in "\n".join(lines))
+    lines += [".control", "op", f"print {pr} {pi}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", node
+
+
 def _dc(netlist: Path, cell: str, corner: str, workdir: Path, cases, measure) -> dict:
     """One ngspice run: an operating point per case.  Supplies: KAPWR/VPB at Vdd
     (the header's always-on side), VGND/VNB at 0, VPWR at Vdd unless a case says
@@ -172,6 +208,7 @@ def _dc(netlist: Path, cell: str, corner: str, workdir: Path, cases, measure) ->
     "v" (held at Vdd through a 0 V ammeter)."""
     import subprocess
     from ..characterize import bench as cb
+    from ..characterize import simsetup as sim
     from ..characterize.spec import read_subckt_ports
     c = cb.get_corner(corner)
     vdd = c.vdd
@@ -180,36 +217,10 @@ def _dc(netlist: Path, cell: str, corner: str, workdir: Path, cases, measure) ->
     ports = read_subckt_ports([str(netlist)], cell)
     out = {"vdd": vdd}
     for tag, ins, loads in cases:
-        lines = [f"* DC test {cell} {tag}", f'.lib "{cb.model_lib()}" {c.model}',
-                 f'.include "{Path(netlist).resolve()}"', ".options gmin=1e-15", f".temp {c.temp:g}"]
-        node = {}
-        for p in ports:
-            n = f"n_{p.lower()}"
-            node[p] = n
-            if p in ins:
-                lines.append(f"V{p} {n} 0 {vdd * ins[p]:g}")
-            elif p in ("VGND", "VNB"):
-                lines.append(f"V{p} {n} 0 0")
-            elif p in loads:
-                kind = loads[p]
-                if kind.startswith("i "):
-                    lines.append(f"I{p} {n} 0 {kind.split()[1]}")
-                elif kind.startswith("r "):
-                    lines.append(f"R{p} {n} vtop {kind.split()[1]}")
-                    lines.append("Vtop vtop 0 %g" % vdd)
-                elif kind == "v":
-                    lines.append(f"V{p} {n} 0 {vdd:g}")
-                elif kind == "open":
-                    lines.append(f"R{p} {n} 0 1e15")
-            else:
-                lines.append(f"V{p} {n} 0 {vdd:g}")
-        lines.append(f"Xdut {' '.join(node[p] for p in ports)} {cell}")
-        pr = " ".join(f"v({node[m]})" for m in measure if m in node)
-        pi = " ".join(f"i(V{m})" for m in measure if m in node and f"V{m} " in "\n".join(lines))
-        lines += [".control", "op", f"print {pr} {pi}", ".endc", ".end"]
+        text, node = dc_deck(netlist, cell, c, tag, ins, loads, measure, ports)
         deck = workdir / f"dc_{tag}.spice"
-        deck.write_text("\n".join(lines) + "\n")
-        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
+        deck.write_text(text)
+        p = subprocess.run(sim.batch_command(str(deck), workdir), cwd=workdir, capture_output=True, text=True,
                            timeout=300)
         vals = {}
         for line in p.stdout.splitlines():

@@ -9,6 +9,33 @@ Source: `src/itsy_slice/characterize/`. Every number below comes from our own ng
 | ss | ss | 1.60 V | 100 C |
 | ff | ff | 1.95 V | -40 C |
 
+## Simulator setup
+
+Stated once in `src/itsy_slice/characterize/simsetup.py` (with the reason for each value); every bench
+writes its `.lib`/`.options`/`.temp` lines from there and starts ngspice through it
+(`tests/test_simsetup.py` checks each bench's deck, the Liberty header and this section against it).
+
+- Models: `.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" <section>`, section, Vdd and
+  `.temp` per corner as in the table above.
+- gmin = 1e-15 S. At ngspice's default 1e-12 S the leakage reads too high: on the paper's bench the kit's
+  inv_1, nand2_1 and xor2_1 leak 1.4x to 134x more per input vector (cell means 1.9x to 6.2x, tt/ss/ff).
+- Integration and solver, where a purpose sets them: trtol 1 (NLDM; the macro delay run), reltol 1e-4
+  (macro delay run), KLU (large flat R+C extractions). Elsewhere ngspice's defaults: reltol 1e-3,
+  abstol 1e-12, trtol 7, its own Sparse solver.
+- Every run folder gets a `.spiceinit` with `set num_threads=1`: one thread per ngspice run, and
+  ngspice then reads no `~/.spiceinit`.
+
+| purpose | deck lines after the includes | used by |
+|---|---|---|
+| default | `.options gmin=1e-15`, `.temp` of the corner | characterize/bench.py (paper's bench), slices/bench.py (sleep bench, leakage states), slices/signoff.py (header and clamp DC tests), compare/bench.py leakage (Sparse solver), characterize/compare.py device_leakage (off current per um), signoff.py tap/fill DC check |
+| nldm | `.options gmin=1e-15 trtol=1`, `.temp` of the corner | characterize/nldm.py (Liberty tables, its DC leakage points) |
+| klu | `.options gmin=1e-15 klu`, `.temp` of the corner | macro/bench.py function run, macro/signoff.py step check reference, compare/bench.py transient |
+| macro_delay | `.options gmin=1e-15 klu reltol=1e-4 trtol=1`, `.temp` of the corner | macro/bench.py delay run |
+
+Every bench runs with gmin 1e-15 and the corner's `.temp`. Until the re-measurement of issue 24 the
+off-current deck of reports/gates.md ran at ngspice's default gmin (nfet_01v8 L 0.15 um at tt read
+2.0 pA/um there, 0.22 pA/um at 1e-15) and the tap/fill DC check at ngspice's 27 C.
+
 ## Two benches
 
 **The paper's bench** (`bench.py`, `measures.py`; section 3 of ../shared/references/000_*.txt). Every input of
