@@ -7,9 +7,12 @@ Definitions (units: W, J, s, V):
   equal weights.
 - Switching energy of u -> v: integral of P over [t_start, t_end]. t_start is the start
   of the PWL source edge (before the driver moves the cell pin). t_end is the last time
-  any cell pin (inputs and outputs) is more than 1 % of Vdd away from the level it holds
-  at the end of the hold; so it is the end of the output transition, or of the input
-  transition if that ends later. Transitions are 2^n(2^n-1); multi-input ones switch all
+  any cell pin (inputs and outputs) is more than ENERGY_SETTLE_FRACTION (0.1 %) of Vdd
+  away from the level it holds at the end of the hold; so it is the end of the output
+  transition, or of the input transition if that ends later. t_end must fall in the first
+  3/4 of the hold; if it does not for some transition, the run is repeated with the hold
+  doubled, at most HOLD_DOUBLINGS times, then CharacterizationError names the transition.
+  Transitions are 2^n(2^n-1); multi-input ones switch all
   changing inputs at once. The same window is used for the all-supplies energy.
 - Delay of input i (to output o): the largest 50 %-50 % delay, from the last crossing
   of V(pin_i) to the last crossing of V(pin_o), over the transitions in which i is the
@@ -25,7 +28,7 @@ import glob
 import os
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 
 import numpy as np
 
@@ -34,7 +37,12 @@ from .sequence import euler_walk, transitions
 from .spec import (CellSpec, CharacterizationError, FunctionMismatch, all_vectors,
                    vector_key)
 
-SETTLE_FRACTION = 0.01
+ENERGY_SETTLE_FRACTION = 0.001  # the energy window ends when every pin is within 0.1 % of Vdd of its end level
+HOLD_DOUBLINGS = 2              # bounded retries of a run whose hold is too short for that window
+
+
+class HoldTooShort(CharacterizationError):
+    pass
 
 
 @dataclass
@@ -124,17 +132,34 @@ def check_function(spec: CellSpec, measures: CellMeasures) -> None:
 
 
 def measure_cell(spec: CellSpec, corner="tt", load: str = "inv", workdir: str = "build/characterize",
-                 timing: bench.Timing | None = None, check: bool = True) -> CellMeasures:
+                 timing: bench.Timing | None = None, check: bool = True,
+                 doublings: int = HOLD_DOUBLINGS) -> CellMeasures:
     """Simulate `spec` once (all DC points and all transitions) and compute the measures.
 
+    If a transition's energy window does not end within 3/4 of the hold, the run is repeated with
+    the hold doubled, at most `doublings` times (the Timing used is in the result).
     Raises FunctionMismatch if check and an output is off its expected rail (DC or transient),
     CharacterizationError on bad input, a failed run, or a transition that does not settle.
     """
     t_begin = time.time()
+    tm = timing or bench.Timing()
+    for n in range(doublings + 1):
+        try:
+            res = _measure_once(spec, corner, load, workdir, tm, check)
+            break
+        except HoldTooShort as exc:
+            if n == doublings:
+                raise HoldTooShort(f"{exc} (after {n} doubling(s) of the hold, the limit)") from exc
+            tm = replace(tm, hold=2 * tm.hold)
+    res.runtime_s = time.time() - t_begin
+    return res
+
+
+def _measure_once(spec: CellSpec, corner, load: str, workdir: str, tm: bench.Timing, check: bool) -> CellMeasures:
+    t_begin = time.time()
     corner = bench.get_corner(corner)
     if load not in bench.LOADS:
         raise CharacterizationError(f"unknown load {load!r}; choose from {sorted(bench.LOADS)}")
-    tm = timing or bench.Timing()
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     for old in glob.glob(os.path.join(workdir, "*.raw")):
@@ -175,14 +200,15 @@ def measure_cell(spec: CellSpec, corner="tt", load: str = "inv", workdir: str = 
         dev = np.zeros(ts.size, dtype=bool)
         for name in pins:
             vs = w[name][sel]
-            dev |= np.abs(vs - vs[-1]) > SETTLE_FRACTION * vdd
+            dev |= np.abs(vs - vs[-1]) > ENERGY_SETTLE_FRACTION * vdd
         idx = np.nonzero(dev)[0]
         t_end = ts[min(idx[-1] + 1, ts.size - 1)] if idx.size else t0 + tm.edge
         tag = f"{vector_key(u)}->{vector_key(v)}"
         if t_end > t0 + 0.75 * tm.hold:
-            raise CharacterizationError(
-                f"{spec.name} {corner.name}: transition {tag} not settled within 1 % of Vdd by "
-                f"{(t_end - t0) * 1e9:.2f} ns of a {tm.hold * 1e9:.2f} ns hold; use a longer Timing.hold")
+            raise HoldTooShort(
+                f"{spec.name} {corner.name} load {load}: transition {tag} not settled within "
+                f"{ENERGY_SETTLE_FRACTION:.1%} of Vdd by {(t_end - t0) * 1e9:.2f} ns of a {tm.hold * 1e9:.2f} ns "
+                f"hold (must settle in the first 3/4); use a longer Timing.hold")
         window_max = max(window_max, t_end - t0)
         e_cell[tag] = integrate(t, p_cell, t0, t_end)
         e_all[tag] = integrate(t, p_all, t0, t_end)

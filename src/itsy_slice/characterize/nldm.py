@@ -19,8 +19,19 @@ Conventions (the Liberty header states them too):
   both input edges of a non-unate arc) are merged as the worst case: largest
   delay and largest transition per table point; internal energy is their mean.
 - Internal energy of an output edge (Liberty rise_power/fall_power, pJ):
-  integral of Vdd*Idd over the step, less the static power times the step
-  length, less C_load*Vdd^2/2 (the load's switching energy, counted by the tool).
+  integral of Vdd*Idd over the energy window, less the static power times the
+  window length, less C_load*Vdd^2/2 (the load's switching energy, counted by the
+  tool). The window starts with the input ramp and ends when every output of the
+  copy is within ENERGY_SETTLE (0.1 %) of Vdd of its final level (the DC output
+  of the end vector) and stays there to the end of the step, or when the input
+  ramp ends if that is later. The static power is the DC supply current of the
+  end vector (copy 0's operating point; every copy is the same cell), never the
+  current at the end of the window: a load still charging there is not leakage.
+- Every output of every copy must be within ENERGY_SETTLE of its final level at
+  the end of every step (and within SETTLE = 1 % of the rail: the function
+  check); otherwise the run is repeated with the hold doubled, at most
+  NldmSetup.doublings times, then NotSettled names cell, corner, slew, load,
+  step and voltage.
 - Input capacitance: charge the pin draws over its own ramps (all steps where
   only it changes), divided by Vdd, at the middle slew and the smallest load;
   rise and fall separately.
@@ -45,7 +56,8 @@ from .spec import CellSpec, CharacterizationError, all_vectors, vector_key
 FORMAT = "itsy_slice.nldm/1"
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8          # slew thresholds (fraction of Vdd)
 RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)  # 0-100 % ramp time per 20-80 % slew
-SETTLE = 0.01                           # outputs must be within 1 % of the rail at the end of a step
+SETTLE = 0.01                           # outputs must be within 1 % of the rail at the end of a step (function)
+ENERGY_SETTLE = 0.001                   # ... and within 0.1 % of Vdd of their DC level: ends the energy window
 # A hang guard, not a measure: a 3-input cell's 49-copy deck (24 steps of 20 ns) runs 8-10 min on a busy
 # 8-core machine, so ngspice's default 600 s stopped sound runs.
 NGSPICE_TIMEOUT_S = 3600
@@ -65,7 +77,8 @@ DEFAULT_LOADS_PF = [_sig(x) for x in np.geomspace(0.0005, 0.166636, 7)]
 class NldmSetup:
     slews_ns: tuple = tuple(DEFAULT_SLEWS_NS)
     loads_pf: tuple = tuple(DEFAULT_LOADS_PF)
-    hold_ns: float = 10.0       # length of one input step; doubled (once) if an output has not settled
+    hold_ns: float = 10.0       # length of one input step; doubled if an output has not settled ...
+    doublings: int = 3          # ... at most this many times (then NotSettled)
     first_ns: float = 1.0       # settling of the start vector
     # Time steps. Checked on nand2_1 against 2 ps steps: delays within 1 % (4 % where |delay| < 15 ps),
     # transitions within 5 %, in 11 s; a plain 10 ps limit gave 7 % in 15 s.
@@ -74,7 +87,6 @@ class NldmSetup:
     # Forced with the breakpoints of a dummy PWL source; after the last window tmax_ps applies.
     grid: tuple = ((0.3, 10.0),)
     leakage: bool = True
-    options: str = "trtol=1"    # tighter truncation-error control: fine steps on fast edges only
 
 
 @dataclass
@@ -173,9 +185,9 @@ def deck_text(spec: CellSpec, corner: bench.Corner, setup: NldmSetup, walk, incl
               hold_ns: float) -> str:
     vdd = corner.vdd
     lines = [f"* NLDM bench: {spec.name}, corner {corner.name}; one cell copy per (slew, load)",
-             f'.lib "{bench.model_lib()}" {corner.model}']
+             bench.sim.lib_line(corner)]
     lines += [f'.include "{f}"' for f in includes]
-    lines += [f".options gmin=1e-15 {setup.options}", f".temp {corner.temp:g}"]
+    lines += bench.sim.setup_lines(corner, "nldm")
     saves = []
     t_first, hold = setup.first_ns * 1e-9, hold_ns * 1e-9
     mid = _mid_copy(setup)
@@ -208,11 +220,11 @@ def deck_text(spec: CellSpec, corner: bench.Corner, setup: NldmSetup, walk, incl
         saves.append(f"i(vdd_{c})")
         lines.append(f"X{c} {' '.join(conn[p] for p in spec.ports)} {spec.subckt}")
     ctrl = [".control", "set noaskquit", "set filetype=binary", "save " + " ".join(saves)]
-    if setup.leakage:
-        for k, vec in enumerate(all_vectors(len(spec.inputs))):
-            for p, bit in zip(spec.inputs, vec):
-                ctrl.append(f"alter vin_0_{p.lower()} dc={bit * vdd:g}")
-            ctrl += ["op", f"write op_{k}.raw"]
+    # DC points always: leakage (if asked), and the static current and final output levels of the energy window
+    for k, vec in enumerate(all_vectors(len(spec.inputs))):
+        for p, bit in zip(spec.inputs, vec):
+            ctrl.append(f"alter vin_0_{p.lower()} dc={bit * vdd:g}")
+        ctrl += ["op", f"write op_{k}.raw"]
     t_stop = t_first + (len(walk) - 1) * hold
     if setup.grid:
         pts, start = [], 0.0
@@ -233,6 +245,21 @@ class NotSettled(CharacterizationError):
     pass
 
 
+def energy_window_end(t: np.ndarray, outputs: list[np.ndarray], final: list[float], tol: float,
+                      not_before: float) -> float:
+    """End of the energy window of one step (samples t of that step): the first time after which every
+    output stays within tol of its final level, but not before `not_before` (the input ramp's end).
+
+    The end is the sample after the last one outside the band (at most t[-1]).
+    """
+    out = np.zeros(t.size, dtype=bool)
+    for v, f in zip(outputs, final):
+        out |= np.abs(v - f) > tol
+    idx = np.nonzero(out)[0]
+    t_end = float(t[min(int(idx[-1]) + 1, t.size - 1)]) if idx.size else float(t[0])
+    return min(max(t_end, not_before), float(t[-1]))
+
+
 def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: float | None = None) -> dict:
     """Run the deck once and reduce the waveforms to tables (see module doc). Returns the JSON-able result."""
     corner = bench.get_corner(corner)
@@ -250,11 +277,13 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
     vdd = corner.vdd
     t_first, hold = setup.first_ns * 1e-9, hold_ns * 1e-9
 
-    leakage = {}
-    if setup.leakage:
-        for k, vec in enumerate(all_vectors(len(spec.inputs))):
-            w = bench.read_raw(os.path.join(workdir, f"op_{k}.raw"))
-            p = vdd * -w["i(vdd_0)"][0]
+    leakage, i_static, v_final = {}, {}, {}
+    for k, vec in enumerate(all_vectors(len(spec.inputs))):
+        w = bench.read_raw(os.path.join(workdir, f"op_{k}.raw"))
+        i_static[vec] = float(-w["i(vdd_0)"][0])  # A, from Vdd: the static current of every copy in vec
+        v_final[vec] = [float(w[f"v(o0_{o.lower()})"][0]) for o in spec.outputs]
+        if setup.leakage:
+            p = vdd * i_static[vec]
             for p_name, bit in zip(spec.inputs, vec):
                 p += bit * vdd * -w[f"i(vin_0_{p_name.lower()})"][0]
             leakage[vector_key(vec)] = float(p) * 1e9  # nW
@@ -265,31 +294,43 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
     ns, nl = len(setup.slews_ns), len(setup.loads_pf)
     cases = arc_cases(spec, walk)
 
-    # Settling: every output of every copy near its expected rail at the end of every step.
+    # Settling: every output of every copy near its expected rail (1 %, the function check) and near its
+    # DC level (0.1 %, the end of the energy window) at the end of every step.
     ends = t_first + np.arange(1, len(walk)) * hold
     for c in range(len(copies)):
         for j, o in enumerate(spec.outputs):
             v_end = np.interp(ends, t, w[f"v(o{c}_{o.lower()})"])
             want = np.array([spec.table[walk[k]][j] * vdd for k in range(1, len(walk))])
-            bad = np.nonzero(np.abs(v_end - want) > SETTLE * vdd)[0]
+            final = np.array([v_final[walk[k]][j] for k in range(1, len(walk))])
+            bad = np.nonzero((np.abs(v_end - want) > SETTLE * vdd)
+                             | (np.abs(v_end - final) > ENERGY_SETTLE * vdd))[0]
             if bad.size:
                 k = int(bad[0]) + 1
                 si, li = copies[c]
                 raise NotSettled(
                     f"{spec.name} {corner.name}: output {o} at slew {setup.slews_ns[si]} ns, load "
-                    f"{setup.loads_pf[li]} pF is {v_end[k - 1]:.3f} V at the end of step "
-                    f"{vector_key(walk[k - 1])}->{vector_key(walk[k])}, expected {want[k - 1]:.2f} V "
-                    f"(hold {hold_ns} ns too short, or the cell does not match its function)")
+                    f"{setup.loads_pf[li]} pF is {v_end[k - 1]:.5f} V at the end of step {k - 1} "
+                    f"({vector_key(walk[k - 1])}->{vector_key(walk[k])}, hold {hold_ns:g} ns); it must be within "
+                    f"{ENERGY_SETTLE * vdd * 1e3:.2f} mV of its DC level {final[k - 1]:.5f} V and within "
+                    f"{SETTLE * vdd * 1e3:.0f} mV of {want[k - 1]:.2f} V (hold too short, or the cell does not "
+                    f"match its function)")
 
-    per_case = {}  # (case idx) -> arrays (ns, nl) of delay, transition, energy
+    # The static current is copy 0's DC point; at the end of every step the transient current of copy 0
+    # (fastest slew, smallest load: settled longest) shows whether that holds in the transient.
+    idd0_end = np.interp(ends, t, -w["i(vdd_0)"])
+    static_dev = max(abs(float(i_end) - i_static[walk[k]]) for k, i_end in enumerate(idd0_end, 1))
+
+    per_case = {}  # (case idx) -> arrays (ns, nl) of delay, transition, energy, energy window
     for n_case, cs in enumerate(cases):
         t0 = t_first + cs.step * hold
         t1 = t0 + hold
         sel = (t >= t0) & (t <= t1)
         ts = t[sel]
+        end_vec = walk[cs.step + 1]
         d = np.empty((ns, nl))
         tr = np.empty((ns, nl))
         en = np.empty((ns, nl))
+        win = np.empty((ns, nl))
         for c, (si, li) in enumerate(copies):
             ramp = setup.slews_ns[si] * 1e-9 * RAMP_PER_SLEW
             v = w[f"v(o{c}_{cs.output.lower()})"][sel]
@@ -300,12 +341,14 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
                                             f"{cs.input}->{cs.output} step {cs.step}, copy {c}")
             d[si, li] = (t50 - (t0 + ramp / 2)) * 1e9
             tr[si, li] = abs(hi - lo) * 1e9
-            idd = -w[f"i(vdd_{c})"]
-            e = integrate(t, vdd * idd, t0, t1)
-            e -= vdd * float(np.interp(t1, t, idd)) * hold  # static part
+            t_end = energy_window_end(ts, [w[f"v(o{c}_{o.lower()})"][sel] for o in spec.outputs],
+                                      v_final[end_vec], ENERGY_SETTLE * vdd, t0 + ramp)
+            e = integrate(t, vdd * -w[f"i(vdd_{c})"], t0, t_end)
+            e -= vdd * i_static[end_vec] * (t_end - t0)  # static part: DC current of the end state
             e -= 0.5 * setup.loads_pf[li] * 1e-12 * vdd ** 2
             en[si, li] = e * 1e12  # pJ
-        per_case[n_case] = (d, tr, en)
+            win[si, li] = (t_end - t0) * 1e9
+        per_case[n_case] = (d, tr, en, win)
 
     arcs = []
     for inp in spec.inputs:
@@ -322,6 +365,7 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
                 arc[f"cell_{edge}"] = np.max([per_case[k][0] for k in sel_cases], axis=0).tolist()
                 arc[f"{edge}_transition"] = np.max([per_case[k][1] for k in sel_cases], axis=0).tolist()
                 arc[f"{edge}_power"] = np.mean([per_case[k][2] for k in sel_cases], axis=0).tolist()
+                arc[f"{edge}_power_window_ns"] = np.max([per_case[k][3] for k in sel_cases], axis=0).round(4).tolist()
                 arc["cases"][edge] = [f"{vector_key(cases[k].start)}:{inp}{'r' if cases[k].in_rise else 'f'}"
                                       for k in sel_cases]
             arcs.append(arc)
@@ -338,7 +382,14 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
                 charge = integrate(t, i_in, t0, t0 + hold)
                 q["rise" if walk[k][idx] else "fall"].append(abs(charge))
         cap[p] = {e: float(np.mean(q[e])) / vdd * 1e12 for e in q}
+    windows = [per_case[k][3] for k in per_case]
+    energy_window = {
+        "settle": ENERGY_SETTLE, "settle_of": "every output of the copy, to its DC level at the end vector",
+        "static_current": "DC supply current of the end vector (copy 0)",
+        "max_window_ns": round(float(np.max(windows)), 4) if windows else None,
+        "static_current_check_na": _sig(static_dev * 1e9, 3)}
     return {"input_cap_pf": cap, "leakage_nw": leakage, "arcs": arcs, "hold_ns": hold_ns,
+            "energy_window": energy_window,
             "cap_from": {"slew_ns": setup.slews_ns[len(setup.slews_ns) // 2], "load_pf": setup.loads_pf[0]}}
 
 
@@ -348,10 +399,16 @@ def characterize_cell(spec: CellSpec, corner="tt", workdir: str = "build/nldm", 
     t_begin = time.time()
     setup = setup or NldmSetup()
     corner = bench.get_corner(corner)
-    try:
-        res = simulate(spec, corner, setup, workdir)
-    except NotSettled:
-        res = simulate(spec, corner, setup, workdir, hold_ns=2 * setup.hold_ns)
+    hold = setup.hold_ns
+    for n in range(setup.doublings + 1):
+        try:
+            res = simulate(spec, corner, setup, workdir, hold_ns=hold)
+            break
+        except NotSettled as exc:
+            if n == setup.doublings:
+                raise NotSettled(f"not settled after {n} doubling(s) of the hold (limit "
+                                 f"NldmSetup.doublings={setup.doublings}): {exc}") from exc
+            hold *= 2
     return {
         "format": FORMAT, "cell": spec.name, "subckt": spec.subckt, "corner": corner.name,
         "model": corner.model, "vdd": corner.vdd, "temp": corner.temp, "area": area,

@@ -36,7 +36,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import bench
-from .measures import measure_many
+from .measures import ENERGY_SETTLE_FRACTION, measure_many
 from .spec import CharacterizationError
 from .ourlib import REPO, logic_cells, spec_for, truth_table
 
@@ -141,7 +141,7 @@ def _cache_key(spec) -> str:
     for path in spec.netlists:
         h.update(Path(path).read_bytes())
     h.update(repr((spec.subckt, spec.inputs, spec.outputs, sorted(spec.table.items()), CORNER, LOAD,
-                   bench.Timing(), SLOW_HOLD, bench.CORNERS[CORNER])).encode())
+                   bench.Timing(), SLOW_HOLD, bench.CORNERS[CORNER], ENERGY_SETTLE_FRACTION)).encode())
     return h.hexdigest()
 
 
