@@ -10,9 +10,10 @@ import numpy as np
 import pytest
 
 from itsy_slice.characterize import CellSpec
-from itsy_slice.characterize.liberty import (LibertyCheckError, corner_suffix, delay_tables, halve_delays,
-                                             output_function, read_library, regenerate, resim_check,
-                                             stand_in_spec, sta_check, write_liberty, write_liberty_file)
+from itsy_slice.characterize.liberty import (LibertyCheckError, MaxCapacitanceError, corner_suffix, delay_tables,
+                                             halve_delays, output_function, output_limits, read_library,
+                                             regenerate, resim_check, stand_in_spec, sta_check, write_liberty,
+                                             write_liberty_file)
 from itsy_slice.characterize.nldm import (characterize_many, cube_walk, load_result, result_path,
                                           timing_sense)
 
@@ -208,6 +209,51 @@ def test_committed_case_regenerates_identically():
     assert text == (CASES / "itsy_case__tt_025C_1v80.lib").read_text(), \
         "writer output changed: regenerate tests/cases/liberty (python tests/cases/liberty/make_case.py)"
     assert load_result(str(CASES / f"{NAND2}__tt.json"))["cell"] == NAND2
+
+
+def test_output_limits_from_the_tables():
+    """max_transition = the slowest slew; at max_capacitance the worst arc's transition, read at that slew
+    linear in load (as STA reads the table), is max_transition; the Liberty states exactly these; a table
+    that ends below max_transition is limited by its largest load; a pass-gate output above it at the
+    slowest slew is read at the next slew; above it at every slew is an error naming cell, pin, corner."""
+    from liberty.types import select_cell
+    rec = load_result(str(CASES / f"{NAND2}__tt.json"))
+    lim = output_limits(rec, "Y")
+    loads = rec["loads_pf"]
+    assert lim["max_transition"] == max(rec["slews_ns"]) == 1.5
+    assert loads[0] < lim["max_capacitance"] < loads[-1]
+    at_cap = {(a["input"], e): float(np.interp(lim["max_capacitance"], loads, a[f"{e}_transition"][-1]))
+              for a in rec["arcs"] for e in ("rise", "fall")}
+    assert max(at_cap.values()) == pytest.approx(1.5, rel=1e-9)
+    assert max(at_cap, key=at_cap.get) == (lim["input"], lim["edge"])
+    below = lim["max_capacitance"] * (1 - 1e-3)   # just below: every arc is faster than the limit
+    assert all(np.interp(below, loads, a[f"{e}_transition"][-1]) < 1.5 for a in rec["arcs"] for e in ("rise", "fall"))
+    pin = next(p for p in select_cell(read_library(str(CASES / "itsy_case__tt_025C_1v80.lib")), NAND2).get_groups("pin")
+               if str(p.args[0]).strip('"') == "Y")
+    assert float(pin["max_capacitance"]) == pytest.approx(lim["max_capacitance"], rel=1e-5)
+    assert float(pin["max_transition"]) == 1.5
+
+    def scaled(f, slowest_only=False):
+        def row(t):
+            t = np.array(t)
+            if slowest_only:
+                t[-1] *= f
+                return t.tolist()
+            return (t * f).tolist()
+        return dict(rec, arcs=[dict(a, rise_transition=row(a["rise_transition"]),
+                                    fall_transition=row(a["fall_transition"])) for a in rec["arcs"]])
+    # a table that ends below max_transition: its largest load is the limit, nothing extrapolated
+    short = output_limits(scaled(0.5), "Y")       # the largest load gives 0.88 ns < 1.5 ns
+    assert (short["limited_by"], short["max_capacitance"], short["slew"]) == ("table", loads[-1], 1.5)
+    assert short["transition"] == pytest.approx(max(max(a[f"{e}_transition"][-1][-1] for e in ("rise", "fall"))
+                                                    for a in scaled(0.5)["arcs"]))
+    assert "table's largest load" in write_liberty("x", "tt", [scaled(0.5)])
+    # a pass-gate output, slower than max_transition at the slowest slew whatever the load: the next slew
+    passing = output_limits(scaled(12.0, slowest_only=True), "Y")   # 1.8 ns at 0.5 fF, 1.5 ns slew only
+    assert passing["slew"] == rec["slews_ns"][-2] and passing["passes"] == ["A", "B"]
+    assert "passes through slower than max_transition" in write_liberty("x", "tt", [scaled(12.0, True)])
+    with pytest.raises(MaxCapacitanceError, match=rf"{NAND2} pin Y \(tt\).*at every input slew"):
+        write_liberty("x", "tt", [scaled(400.0)])     # above 1.5 ns at 0.5 fF at every slew
 
 
 def test_writer_refuses_bad_records():

@@ -12,6 +12,17 @@ measurement" is a cheap check, and re-measuring is the slow one.
 
     python -m itsy_slice.characterize.liberty --kit sky130_fd_sc_hd__nand2_1 --corners tt ss ff
     python -m itsy_slice.characterize.liberty --from-json build/nldm --corners tt --out build/lib
+
+Output limits, the kit's convention (sky130_fd_sc_hd: max_capacitance is the load at
+which the cell's worst output transition at the 1.5 ns input slew reaches 1.5 ns):
+max_transition of every pin is the largest input slew of the cell's table;
+max_capacitance of an output pin is the load at which the worst output transition
+(rise or fall, any arc into the pin) at that slowest slew reaches max_transition,
+each arc's transition taken linear in load between the two bracketing table points
+(as an STA tool reads the table). Nothing is extrapolated: where no arc reaches
+max_transition inside the table, the table's largest load is the limit. A pass-gate
+output whose edge at the slowest slew is slower than max_transition at any load is
+read at the next faster slew that fits (output_limits; a comment in the pin says so).
 """
 from __future__ import annotations
 
@@ -114,6 +125,86 @@ def _check_result(res: dict, corner: bench.Corner) -> None:
                                         "a leakage state must be a positive number")
 
 
+class MaxCapacitanceError(CharacterizationError):
+    """An output's transition table does not cross max_transition inside its load range."""
+
+
+def output_limits(r: dict, output: str) -> dict:
+    """max_transition and max_capacitance of output pin `output` of the measurement record `r`.
+
+    max_transition = the largest input slew of the table. max_capacitance is read in one slew row,
+    the slowest slew at which every arc into the pin is below max_transition at the smallest load:
+    that is the slowest slew of the table, the kit's convention, except for an output whose arc
+    passes its input edge through a pass gate (an SDPL TG input: at a 1.5 ns input the output edge
+    is slower than 1.5 ns at any load), where it is the next faster slew that lets a load fit.
+    In that row, max_capacitance = the smallest load at which one arc's rise_transition or
+    fall_transition reaches max_transition, each arc linear in load between the two bracketing
+    table loads (as an STA tool reads the table); if no arc reaches it inside the table, the
+    largest table load (the table's edge is then the limit: nothing is extrapolated).
+    Returns {"max_transition", "max_capacitance", "slew", "limited_by" ("transition" | "table"),
+    "transition" (the worst arc's transition there), "input", "edge", "passes" (inputs whose arc is
+    above max_transition at the slowest slew and smallest load)}. MaxCapacitanceError if even
+    the fastest slew leaves no load below max_transition.
+    """
+    where = f"{r['cell']} pin {output} ({r['corner']})"
+    slews = np.asarray(r["slews_ns"], dtype=float)
+    loads = np.asarray(r["loads_pf"], dtype=float)
+    if not (np.all(np.diff(slews) > 0) and np.all(np.diff(loads) > 0)):
+        raise CharacterizationError(f"{where}: table indices are not increasing: {slews}, {loads}")
+    mt = float(slews[-1])
+    arcs = [a for a in r["arcs"] if a["output"] == output]
+    if not arcs:
+        raise MaxCapacitanceError(f"{where}: no timing arc into the pin")
+    rows = {(a["input"], edge): np.asarray(a[f"{edge}_transition"], dtype=float) for a in arcs
+            for edge in ("rise", "fall")}
+    fits = [si for si in range(len(slews)) if all(t[si][0] < mt for t in rows.values())]
+    if not fits:
+        raise MaxCapacitanceError(
+            f"{where}: the output transition is above max_transition {fmt(mt)} ns at the smallest table load "
+            f"{fmt(loads[0])} pF at every input slew: no load fits")
+    si = fits[-1]
+    passes = sorted({inp for (inp, _), t in rows.items() if t[-1][0] >= mt})
+
+    def at(row: np.ndarray, c: float) -> float:
+        return float(np.interp(c, loads, row))
+
+    best = None
+    for (inp, edge), t in rows.items():
+        row = t[si]
+        hit = np.nonzero(row >= mt)[0]
+        if hit.size:
+            k = int(hit[0])
+            c = float(loads[k - 1] + (mt - row[k - 1]) * (loads[k] - loads[k - 1]) / (row[k] - row[k - 1]))
+            if best is None or c < best[0]:
+                best = (c, inp, edge)
+    if best is None:
+        c = float(loads[-1])
+        inp, edge = max(rows, key=lambda key: rows[key][si][-1])
+        limited = "table"
+    else:
+        c, inp, edge = best
+        limited = "transition"
+    worst = max(at(t[si], c) for t in rows.values())
+    return {"max_transition": mt, "max_capacitance": c, "slew": float(slews[si]), "limited_by": limited,
+            "transition": worst, "input": inp, "edge": edge, "passes": passes}
+
+
+def all_output_limits(cells_results: list[dict]) -> dict:
+    """{(cell, output): output_limits} of every output of every record; one MaxCapacitanceError
+    listing every failing (cell, pin, corner)."""
+    out, errors = {}, []
+    for r in cells_results:
+        for o in r["outputs"]:
+            try:
+                out[(r["cell"], o)] = output_limits(r, o)
+            except MaxCapacitanceError as e:
+                errors.append(str(e))
+    if errors:
+        raise MaxCapacitanceError(f"{len(errors)} output(s) without a max_capacitance inside their table:\n"
+                                  + "\n".join(errors))
+    return out
+
+
 def write_liberty(library_name: str, corner, cells_results: list[dict]) -> str:
     """Liberty text of one corner from the JSON records of nldm.characterize_cell."""
     corner = bench.get_corner(corner)
@@ -123,6 +214,7 @@ def write_liberty(library_name: str, corner, cells_results: list[dict]) -> str:
         raise CharacterizationError(f"cell given twice: {sorted(n for n in names if names.count(n) > 1)}")
     for r in cells:
         _check_result(r, corner)
+    all_output_limits(cells)   # every failing output named at once, before any text
     oc = corner_suffix(corner)
     templates = {}  # (slews, loads) -> suffix, in order of first use
     for r in cells:
@@ -145,13 +237,19 @@ def write_liberty(library_name: str, corner, cells_results: list[dict]) -> str:
     L = [
         "/* Liberty of our own cells, written by itsy_slice.characterize.liberty from ngspice",
         f"   measurements (itsy_slice.characterize.nldm). Corner {corner.name}: section {corner.model} of",
-        f"   libs.tech/combined/sky130.lib.spice, {corner.vdd:.2f} V, {corner.temp:g} C.",
+        *bench.sim.liberty_lines(corner, "nldm"),
         "   Inputs: ideal linear ramps, 0-100 % in slew/" + fmt(1 / th["ramp_0_100_per_slew"])
         + "; loads: ideal capacitors on every output.",
         f"   Delay {fmt(d_in)} %-{fmt(d_out)} %; transition {fmt(s_lo)} %-{fmt(s_hi)} % of Vdd, "
         f"slew_derate_from_library {fmt(th['slew_derate'])}.",
         "   An arc with several sensitising conditions gets the worst case of them (delay, transition);",
-        "   internal energy (rise_power/fall_power, pJ) = supply energy - static part - C_load*Vdd^2/2, their mean.",
+        "   internal energy (rise_power/fall_power, pJ) = supply energy over a window that ends when every output",
+        "   is within 0.1 % of Vdd of its DC level, less the end state's DC supply current x window, less",
+        "   C_load*Vdd^2/2; their mean.",
+        "   Output pins: max_transition = the largest input slew of the table; max_capacitance = the load",
+        "   at which the worst output transition (any arc, rise or fall) at that slew reaches max_transition,",
+        "   each arc's transition linear in load between the two bracketing table loads, or the largest",
+        "   table load if none reaches it there (a comment in the pin gives the slew and the reason).",
         "   Leakage per input state at the DC point; cell_leakage_power is their equal-weight mean. */",
         f'library ("{library_full_name(library_name, corner)}") {{',
         '  technology ("cmos");',
@@ -231,9 +329,17 @@ def _cell(r: dict, sfx: str) -> list[str]:
               f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
               f"      max_transition : {fmt(max(slews))};"] + related + ["    }"]
     for j, o in enumerate(outs):
+        lim = output_limits(r, o)
         L += [f'    pin ("{o}") {{', "      direction : output;",
+              f"      /* max_capacitance at input slew {fmt(lim['slew'])} ns, limited by the "
+              + ("output transition reaching max_transition" if lim["limited_by"] == "transition"
+                 else "table's largest load (the transition is " + fmt(round(lim["transition"], 6)) + " ns there)")
+              + (f"; the slowest slew where a load fits: at {fmt(lim['max_transition'])} ns the edge of "
+                 f"{', '.join(lim['passes'])} passes through slower than max_transition at any load"
+                 if lim["passes"] else "") + " */",
               f'      function : "{output_function(ins, r["truth_table"], j)}";',
-              f"      max_capacitance : {fmt(max(loads))};", f"      max_transition : {fmt(max(slews))};"] + related
+              f"      max_capacitance : {fmt(lim['max_capacitance'])};",
+              f"      max_transition : {fmt(lim['max_transition'])};"] + related
         arcs = [a for a in r["arcs"] if a["output"] == o]
         for a in sorted(arcs, key=lambda a: ins.index(a["input"])):
             L += ["      timing () {", f'        related_pin : "{a["input"]}";',
@@ -297,14 +403,15 @@ def read_library(path: str):
         return parse_liberty(f.read())
 
 
-def delay_tables(library, cell: str) -> list[dict]:
-    """Every cell_rise/cell_fall table of `cell`: output, input, edge, slews, loads, values."""
+def delay_tables(library, cell: str, kind: str = "cell") -> list[dict]:
+    """Every cell_rise/cell_fall table of `cell` (kind "cell"), or rise/fall_transition (kind
+    "transition"): output, input, edge, slews, loads, values."""
     from liberty.types import select_cell
     out = []
     for pin in select_cell(library, cell).get_groups("pin"):
         for timing in pin.get_groups("timing"):
             for edge in ("rise", "fall"):
-                for tab in timing.get_groups(f"cell_{edge}"):
+                for tab in timing.get_groups(f"cell_{edge}" if kind == "cell" else f"{edge}_transition"):
                     out.append({"output": str(pin.args[0]).strip('"'),
                                 "input": str(timing["related_pin"]).strip('"'), "edge": edge,
                                 "slews": tab.get_array("index_1")[0].tolist(),

@@ -22,6 +22,7 @@ import json
 import os
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import replace
 from pathlib import Path
 
 from . import bench
@@ -29,6 +30,7 @@ from .liberty import library_full_name, regenerate, sta_check, write_liberty_fil
 from .measures import measure_many
 from .nldm import NldmSetup, characterize_many, load_result, result_path
 from .spec import CellSpec, CharacterizationError
+from ..verify.parasitics import RECIPE as EXTRACTION
 
 LIB = "itsy_sc"
 REPO = Path(__file__).resolve().parents[3]
@@ -39,9 +41,11 @@ WORK = REPO / "build" / "ourlib"
 CORNERS = ("tt", "ss", "ff")
 # bench runs: (corner, load); the Liberty corners with one inv_1 load, and FO4 at tt
 BENCH_RUNS = (("tt", "inv"), ("ss", "inv"), ("ff", "inv"), ("tt", "fo4"))
-# Our x1 cells driving the largest load (0.167 pF) at ss need more than the default 10 ns step to
-# settle within 1 % of the rail; starting at 20 ns saves the failed first run (nldm retries at 40 ns).
+# Our x1 cells driving the largest load (0.167 pF) need more than the default 10 ns step for the
+# energy window to close (output within 0.1 % of its rail): 20 ns at tt and ff, 40 ns at ss. Starting
+# there saves the failed first runs (nldm doubles the hold when an output has not settled).
 NLDM_SETUP = NldmSetup(hold_ns=20.0)
+FIRST_HOLD_NS = {"ss": 40.0}
 
 
 def logic_cells():
@@ -179,13 +183,15 @@ def characterize(corners=CORNERS, jobs: int = os.cpu_count() or 2, names: list[s
                 todo[c].append(n)
     for c in corners:   # one pool per corner, so a corner's records are all in place before the next
         if todo[c]:
-            res.update(characterize_many([specs[n] for n in todo[c]], [c], jobs, str(nldm_work), NLDM_SETUP,
+            setup = replace(NLDM_SETUP, hold_ns=FIRST_HOLD_NS.get(c, NLDM_SETUP.hold_ns))
+            res.update(characterize_many([specs[n] for n in todo[c]], [c], jobs, str(nldm_work), setup,
                                          areas=areas, progress=progress))
     t_nldm = time.time() - t0 - t_ext
     JSON_DIR.mkdir(parents=True, exist_ok=True)
     for (name, corner), r in res.items():   # compact: the committed records stay small
         bench.write_atomic(result_path(str(JSON_DIR), name, corner),
-                           json.dumps(_stable(r), sort_keys=True, separators=(",", ":")) + "\n")
+                           json.dumps(dict(_stable(r), extraction=EXTRACTION), sort_keys=True,
+                                      separators=(",", ":")) + "\n")
     for c in corners:
         path = lib_path(c)
         write_liberty_file(str(path), regenerate_liberty(c))
@@ -203,7 +209,7 @@ def characterize(corners=CORNERS, jobs: int = os.cpu_count() or 2, names: list[s
         known = {d.name for d in logic_cells()}
         data = {n: r for n, r in data.items() if n in known}
         for n in names:
-            data[n] = dict(_stable(m[(n, corner)].to_dict()), area_um2=areas[n])
+            data[n] = dict(_stable(m[(n, corner)].to_dict()), area_um2=areas[n], extraction=EXTRACTION)
         data = dict(sorted(data.items()))
         bench.write_atomic(str(out), json.dumps(data, indent=1, sort_keys=True) + "\n")
         progress(f"wrote {out.relative_to(REPO)}")

@@ -28,6 +28,7 @@ from ..characterize.liberty import library_full_name, regenerate, sta_check, wri
 from ..characterize.nldm import NldmSetup, characterize_cell, load_result, save_result
 from ..library import REPO
 from ..verify import magic_extract
+from ..verify.parasitics import RECIPE
 from . import fa
 from .bench import awake_wrapper, leakage_states, truth_table
 from .signoff import SLICE_BUILD
@@ -68,6 +69,7 @@ def measure(corner: str, area: float | None = None) -> dict:
     rec["sleep"] = {"pin": desc.sleep_pin, "clamp_level": desc.clamp_level,
                     "leakage_nw": {k: v * 1e9 for k, v in extra["leakage_w"].items()},
                     "cap_pf": extra["sleep_cap_pf"]}
+    rec["extraction"] = RECIPE
     save_result(rec, str(json_path(corner)))
     return rec
 

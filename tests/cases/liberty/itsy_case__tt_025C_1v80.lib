@@ -1,10 +1,17 @@
 /* Liberty of our own cells, written by itsy_slice.characterize.liberty from ngspice
    measurements (itsy_slice.characterize.nldm). Corner tt: section tt of
-   libs.tech/combined/sky130.lib.spice, 1.80 V, 25 C.
+   libs.tech/combined/sky130.lib.spice, 1.80 V, 25 C. ngspice: .options gmin=1e-15 trtol=1, .temp 25,
+   one thread per run (itsy_slice.characterize.simsetup, purpose nldm).
    Inputs: ideal linear ramps, 0-100 % in slew/0.6; loads: ideal capacitors on every output.
    Delay 50 %-50 %; transition 20 %-80 % of Vdd, slew_derate_from_library 1.
    An arc with several sensitising conditions gets the worst case of them (delay, transition);
-   internal energy (rise_power/fall_power, pJ) = supply energy - static part - C_load*Vdd^2/2, their mean.
+   internal energy (rise_power/fall_power, pJ) = supply energy over a window that ends when every output
+   is within 0.1 % of Vdd of its DC level, less the end state's DC supply current x window, less
+   C_load*Vdd^2/2; their mean.
+   Output pins: max_transition = the largest input slew of the table; max_capacitance = the load
+   at which the worst output transition (any arc, rise or fall) at that slew reaches max_transition,
+   each arc's transition linear in load between the two bracketing table loads, or the largest
+   table load if none reaches it there (a comment in the pin gives the slew and the reason).
    Leakage per input state at the DC point; cell_leakage_power is their equal-weight mean. */
 library ("itsy_case__tt_025C_1v80") {
   technology ("cmos");
@@ -114,8 +121,9 @@ library ("itsy_case__tt_025C_1v80") {
     }
     pin ("Y") {
       direction : output;
+      /* max_capacitance at input slew 1.5 ns, limited by the output transition reaching max_transition */
       function : "!(A&B)";
-      max_capacitance : 0.166636;
+      max_capacitance : 0.138426;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
