@@ -40,13 +40,15 @@ sweep: lib
 	$(PY) -m itsy_slice.characterize.sweep --jobs $(JOBS)
 	$(PY) -m itsy_slice.characterize.sweep --confirm --jobs $(JOBS)
 
-# Liberty at tt/ss/ff and the bench records of our cells (lib/itsy_sc/liberty; slow: about 4 CPU-hours,
-# 72 min with --jobs 4 on a busy 8-core machine)
+# Liberty at tt/ss/ff and the bench records of our cells (lib/itsy_sc/liberty; measured: 25 min
+# with --jobs 4 on a busy 8-core machine)
 characterize: lib
 	$(PY) -m itsy_slice.characterize.ourlib --jobs $(JOBS)
 
-# reports/*.md: areas, SDPL swing, our gates beside the kit (gates.md), the slice beside fa_1 (slice.md)
-reports: lib slice
+# reports/*.md: areas, SDPL swing, our gates beside the kit (gates.md), the slice beside fa_1 (slice.md);
+# reports/parasitics.json: every net's rc capacitance against an independent C-only extraction
+reports: lib slice macro
+	$(PY) -m itsy_slice.capcheck --jobs $(JOBS)
 	$(PY) -m itsy_slice.reports
 	$(PY) -m itsy_slice.characterize.compare --jobs $(JOBS)
 	$(PY) -m itsy_slice.characterize.slicereport --jobs $(JOBS)

@@ -41,13 +41,13 @@ module itsy_fa_slice (a, b, ci, SLEEP, s, co);
         //   delay 50 % in to 50 % out, worst over the sensitising vectors; (rise, fall) = edge of the output.
         //   SLEEP -> outputs: no delay measured in the record (the sign-off bounds the clamp and
         //   wake settle times instead): 0 here, not a delay.
-        (a => s) = (0.751, 0.710);
-        (b => s) = (0.733, 0.690);
-        (ci => s) = (0.362, 0.343);
+        (a => s) = (0.797, 0.757);
+        (b => s) = (0.771, 0.732);
+        (ci => s) = (0.376, 0.342);
         (SLEEP => s) = (0:0:0, 0:0:0);
-        (a => co) = (0.624, 0.739);
-        (b => co) = (0.623, 0.774);
-        (ci => co) = (0.290, 0.321);
+        (a => co) = (0.658, 0.806);
+        (b => co) = (0.661, 0.825);
+        (ci => co) = (0.293, 0.335);
         (SLEEP => co) = (0:0:0, 0:0:0);
     endspecify
 endmodule

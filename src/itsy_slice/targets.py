@@ -6,6 +6,7 @@
     python -m itsy_slice.targets --release  # exit 1 while any row is unmet (make release)
 
 Every measured value comes from a committed record written by a run (never typed in here):
+reports/parasitics.json (python -m itsy_slice.capcheck: each capacitance counted once, every cell),
 reports/gates.json (make reports: our gates and the kit's, both Magic-extracted), reports/slice.json
 (make reports: the slice and fa_1, both extracted), reports/comparison.json (make compare: the macro
 and the two ORFS reference blocks, all extracted by one script) and reports/ci_time.json (a clean-clone
@@ -33,6 +34,8 @@ FA_SLICE = {"worst delay": 0.8, "ci->co delay": 0.8, "switching energy": 0.8, "a
 MACRO = {"worst delay": 0.8, "energy per addition": 0.75, "area": 1.2,   # against the better reference block
          "sleep leakage": 0.1}                                           # against the references' active leakage
 CI_MINUTES = 30.0                                                        # clean clone, pinned to 2 cores
+CAP_ONCE_PCT = 2.0        # every net's rc total capacitance against an independent C-only extraction
+CMOS_PIN_CAP = 1.1        # input capacitance of a CMOS row cell against the kit cell of the same name
 
 
 @dataclass
@@ -96,6 +99,42 @@ def gate_rows() -> list[Row]:
                 rows.append(_ratio_row(f"{cell} {fig} / {peer} ({against})", cond, limit, ours, kit, unit,
                                        "reports/gates.json"))
     return rows
+
+
+def pin_cap_rows() -> list[Row]:
+    """Input capacitance of every CMOS row cell's pins against the kit cell of the same name."""
+    rec = _load("gates.json")
+    if rec is None:
+        return _missing("CMOS row cell pin capacitance against the kit", "reports/gates.json")
+    rows = []
+    for cell in sorted(c for c in rec["tt_inv"]["ours"] if "sdpl_" not in c):
+        peer = rec["peer"][cell]
+        for c in CORNERS:
+            run = rec.get(f"{c}_inv", {})
+            ours = run.get("ours", {}).get(cell, {}).get("pin_cap_fF", {})
+            kit = run.get("kit", {}).get(peer, {}).get("pin_cap_fF", {})
+            k = run.get("conditions", {})
+            p = k.get("pin_cap", {})
+            cond = (f"{CORNER_TEXT[c]}; ideal ramp {p.get('slew_ns', '?')} ns ({p.get('slew_thresholds', '?')}), "
+                    f"{p.get('load_fF', '?')} fF load, (rise + fall) / 2 as the Liberty capacitance; both extracted")
+            for pin in sorted(ours) or ["?"]:
+                rows.append(_ratio_row(f"{cell} pin {pin} capacitance / {peer} (same name)", cond, CMOS_PIN_CAP,
+                                       ours.get(pin), kit.get(pin), "fF", "reports/gates.json"))
+    return rows
+
+
+def capacitance_rows() -> list[Row]:
+    rec = _load("parasitics.json")
+    if rec is None:
+        return _missing("every net's rc capacitance counted once", "reports/parasitics.json")
+    cells = rec["cells"]
+    w = max(cells, key=lambda r: r["rc"]["deviation_pct"])
+    nets = sum(r["rc"]["nets"] for r in cells)
+    return [Row("rc total capacitance of every net / independent C-only extraction",
+                f"{len(cells)} cells ({', '.join(sorted({r['kind'] for r in cells}))}), {nets} nets; substrate plus "
+                "coupling, summed over each net's resistor subnodes", f"<= {CAP_ONCE_PCT:g} %",
+                f"worst {w['rc']['deviation_pct']:.3g} % ({w['cell']} net {w['rc']['net']})",
+                w["rc"]["deviation_pct"] <= CAP_ONCE_PCT and len(cells) > 0, "reports/parasitics.json")]
 
 
 def slice_rows() -> list[Row]:
@@ -165,7 +204,7 @@ def ci_rows() -> list[Row]:
 
 
 def all_rows() -> list[Row]:
-    return gate_rows() + slice_rows() + macro_rows() + ci_rows()
+    return capacitance_rows() + gate_rows() + pin_cap_rows() + slice_rows() + macro_rows() + ci_rows()
 
 
 def unmet(rows: list[Row] | None = None) -> list[Row]:

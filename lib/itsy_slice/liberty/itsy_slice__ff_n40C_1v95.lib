@@ -1,10 +1,17 @@
 /* Liberty of our own cells, written by itsy_slice.characterize.liberty from ngspice
    measurements (itsy_slice.characterize.nldm). Corner ff: section ff of
-   libs.tech/combined/sky130.lib.spice, 1.95 V, -40 C.
+   libs.tech/combined/sky130.lib.spice, 1.95 V, -40 C. ngspice: .options gmin=1e-15 trtol=1, .temp -40,
+   one thread per run (itsy_slice.characterize.simsetup, purpose nldm).
    Inputs: ideal linear ramps, 0-100 % in slew/0.6; loads: ideal capacitors on every output.
    Delay 50 %-50 %; transition 20 %-80 % of Vdd, slew_derate_from_library 1.
    An arc with several sensitising conditions gets the worst case of them (delay, transition);
-   internal energy (rise_power/fall_power, pJ) = supply energy - static part - C_load*Vdd^2/2, their mean.
+   internal energy (rise_power/fall_power, pJ) = supply energy over a window that ends when every output
+   is within 0.1 % of Vdd of its DC level, less the end state's DC supply current x window, less
+   C_load*Vdd^2/2; their mean.
+   Output pins: max_transition = the largest input slew of the table; max_capacitance = the load
+   at which the worst output transition (any arc, rise or fall) at that slew reaches max_transition,
+   each arc's transition linear in load between the two bracketing table loads, or the largest
+   table load if none reaches it there (a comment in the pin gives the slew and the reason).
    Leakage per input state at the DC point; cell_leakage_power is their equal-weight mean. */
 library ("itsy_slice__ff_n40C_1v95") {
   technology ("cmos");
@@ -54,66 +61,66 @@ library ("itsy_slice__ff_n40C_1v95") {
   }
   cell ("itsy_fa_slice") {
     area : 88.8352;
-    cell_leakage_power : 1.7008;
+    cell_leakage_power : 1.70081;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 3.84864;
+      value : 3.84866;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.0495389;
+      value : 0.0495387;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 5.51926;
+      value : 5.51929;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.0776299;
+      value : 0.0776301;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 0.0451805;
+      value : 0.0451995;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.0675156;
+      value : 0.0675154;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 0.0454318;
+      value : 0.0454504;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0956067;
+      value : 0.0956069;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 3.84706;
+      value : 3.84708;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0776566;
+      value : 0.0776565;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 3.84731;
+      value : 3.84733;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
-      value : 0.105283;
+      value : 0.105284;
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 3.84908;
+      value : 3.8491;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.0951119;
+      value : 0.0951118;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 5.5197;
+      value : 5.51972;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
@@ -129,42 +136,43 @@ library ("itsy_slice__ff_n40C_1v95") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0112773;
-      rise_capacitance : 0.0125584;
-      fall_capacitance : 0.00999613;
+      capacitance : 0.0105795;
+      rise_capacitance : 0.0121399;
+      fall_capacitance : 0.00901913;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00489143;
-      rise_capacitance : 0.00491191;
-      fall_capacitance : 0.00487095;
+      capacitance : 0.00430661;
+      rise_capacitance : 0.00432815;
+      fall_capacitance : 0.00428506;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.00918165;
-      rise_capacitance : 0.00919982;
-      fall_capacitance : 0.00916349;
+      capacitance : 0.00888384;
+      rise_capacitance : 0.00890379;
+      fall_capacitance : 0.0088639;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0212272;
-      rise_capacitance : 0.0212272;
-      fall_capacitance : 0.0212273;
+      capacitance : 0.0171595;
+      rise_capacitance : 0.0171577;
+      fall_capacitance : 0.0171612;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("s") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the table's largest load (the transition is 0.662826 ns there) */
       function : "(!a&!b&ci&!SLEEP) | (!a&b&!ci&!SLEEP) | (a&!b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
       max_capacitance : 0.05;
       max_transition : 0.8;
@@ -177,30 +185,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.453292, 0.528405, 0.90785", \
-            "0.481899, 0.556259, 0.935886", \
-            "0.673219, 0.734222, 1.09221");
+          values ("0.480825, 0.560644, 0.943563", \
+            "0.509373, 0.588819, 0.971611", \
+            "0.702569, 0.763646, 1.12309");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0759444, 0.164342, 0.6714", \
-            "0.0758969, 0.16438, 0.671406", \
-            "0.0759138, 0.165071, 0.671846");
+          values ("0.0654151, 0.155203, 0.662517", \
+            "0.0655296, 0.155311, 0.662555", \
+            "0.0654104, 0.155817, 0.662826");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.441382, 0.478861, 0.658439", \
-            "0.490007, 0.52713, 0.699127", \
-            "0.6499, 0.686758, 0.864249");
+          values ("0.474187, 0.512584, 0.682207", \
+            "0.521672, 0.559943, 0.729745", \
+            "0.687637, 0.726019, 0.896882");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0542719, 0.0949905, 0.32914", \
-            "0.0540659, 0.0952296, 0.329127", \
-            "0.0535008, 0.0950371, 0.328393");
+          values ("0.0507498, 0.0917349, 0.323941", \
+            "0.0495935, 0.0917033, 0.323947", \
+            "0.0496033, 0.0920081, 0.323225");
         }
       }
       timing () {
@@ -210,30 +218,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.450264, 0.513572, 0.872688", \
-            "0.498481, 0.5618, 0.920903", \
-            "0.691413, 0.754829, 1.11373");
+          values ("0.475936, 0.54036, 0.899965", \
+            "0.522221, 0.586452, 0.94606", \
+            "0.718855, 0.783416, 1.14297");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0759134, 0.1643, 0.671382", \
-            "0.076095, 0.164331, 0.671434", \
-            "0.0762836, 0.164858, 0.671479");
+          values ("0.0654603, 0.155233, 0.662525", \
+            "0.0654205, 0.155263, 0.662564", \
+            "0.0657099, 0.155769, 0.662617");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.424748, 0.462097, 0.634743", \
-            "0.476257, 0.513481, 0.686388", \
-            "0.653356, 0.68994, 0.863233");
+          values ("0.454327, 0.492702, 0.663031", \
+            "0.504326, 0.54251, 0.713409", \
+            "0.683957, 0.722144, 0.893093");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0541018, 0.0949159, 0.329184", \
-            "0.0538544, 0.0952898, 0.329172", \
-            "0.0537368, 0.0951868, 0.329135");
+          values ("0.0499469, 0.0904202, 0.323991", \
+            "0.0493909, 0.0906857, 0.323989", \
+            "0.0492542, 0.0907154, 0.323966");
         }
       }
       timing () {
@@ -243,30 +251,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.178314, 0.240708, 0.599894", \
-            "0.228887, 0.291049, 0.65002", \
-            "0.400874, 0.462535, 0.824148");
+          values ("0.185754, 0.249253, 0.609293", \
+            "0.236371, 0.299489, 0.659348", \
+            "0.416099, 0.478447, 0.841116");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0675564, 0.154738, 0.668146", \
-            "0.0674935, 0.154371, 0.668015", \
-            "0.0730502, 0.155462, 0.670149");
+          values ("0.0573993, 0.144904, 0.657597", \
+            "0.057216, 0.144444, 0.657444", \
+            "0.065001, 0.145536, 0.65946");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.174815, 0.213825, 0.393113", \
-            "0.221761, 0.261188, 0.440393", \
-            "0.396202, 0.440792, 0.626054");
+          values ("0.173035, 0.213021, 0.395519", \
+            "0.21862, 0.259187, 0.437543", \
+            "0.394377, 0.44081, 0.626352");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0480621, 0.0873428, 0.325152", \
-            "0.0504284, 0.0881762, 0.325117", \
-            "0.0604927, 0.0962072, 0.324161");
+          values ("0.0432666, 0.0840238, 0.321212", \
+            "0.0454514, 0.0848222, 0.321178", \
+            "0.0563656, 0.0923793, 0.318975");
         }
       }
       internal_power () {
@@ -274,16 +282,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.104852, 0.123794, 0.209644", \
-            "0.104208, 0.123135, 0.209038", \
-            "0.105055, 0.123804, 0.208788");
+          values ("0.114742, 0.134002, 0.221322", \
+            "0.113711, 0.133026, 0.22036", \
+            "0.114378, 0.13351, 0.219615");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0930678, 0.0982426, 0.10264", \
-            "0.092452, 0.0975989, 0.102087", \
-            "0.0931074, 0.098303, 0.103949");
+          values ("0.0965353, 0.102272, 0.108052", \
+            "0.0957917, 0.101321, 0.107303", \
+            "0.0958743, 0.101606, 0.108381");
         }
       }
       internal_power () {
@@ -291,16 +299,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.09556, 0.108354, 0.186135", \
-            "0.0952523, 0.108029, 0.185804", \
-            "0.096087, 0.108862, 0.186703");
+          values ("0.105715, 0.1186, 0.195926", \
+            "0.104967, 0.117874, 0.195215", \
+            "0.105657, 0.118541, 0.195937");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0841129, 0.0832046, 0.0805622", \
-            "0.0836813, 0.0827749, 0.0801485", \
-            "0.0845484, 0.0836529, 0.0810454");
+          values ("0.0880476, 0.0874009, 0.0845506", \
+            "0.087179, 0.0865975, 0.083859", \
+            "0.0878313, 0.0872987, 0.0845265");
         }
       }
       internal_power () {
@@ -308,21 +316,22 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.037733, 0.0511054, 0.130885", \
-            "0.0374198, 0.0508267, 0.13068", \
-            "0.0386305, 0.0520237, 0.131929");
+          values ("0.0388499, 0.0523784, 0.132012", \
+            "0.0383619, 0.0518903, 0.131647", \
+            "0.0394477, 0.0528348, 0.132777");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0274116, 0.0277228, 0.0280016", \
-            "0.0267481, 0.0270027, 0.0274171", \
-            "0.0278312, 0.0279222, 0.0281542");
+          values ("0.0249244, 0.0255891, 0.0260309", \
+            "0.0238029, 0.0244219, 0.0250471", \
+            "0.0250547, 0.0250133, 0.0256023");
         }
       }
     }
     pin ("co") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the table's largest load (the transition is 0.690471 ns there) */
       function : "(!a&b&ci&!SLEEP) | (a&!b&ci&!SLEEP) | (a&b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
       max_capacitance : 0.05;
       max_transition : 0.8;
@@ -335,30 +344,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.363986, 0.42648, 0.786062", \
-            "0.40438, 0.466991, 0.826678", \
-            "0.50631, 0.567417, 0.925583");
+          values ("0.386305, 0.448799, 0.806574", \
+            "0.424651, 0.48703, 0.844557", \
+            "0.526998, 0.588245, 0.94529");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0677173, 0.161985, 0.698529", \
-            "0.0670999, 0.162461, 0.698206", \
-            "0.0784707, 0.16494, 0.698289");
+          values ("0.0561593, 0.158399, 0.691327", \
+            "0.0561057, 0.159245, 0.690859", \
+            "0.073398, 0.163843, 0.690471");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.469627, 0.506326, 0.686759", \
-            "0.518087, 0.554372, 0.734493", \
-            "0.688048, 0.72492, 0.905181");
+          values ("0.516716, 0.556487, 0.737265", \
+            "0.56369, 0.603782, 0.784657", \
+            "0.735325, 0.775483, 0.957009");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0515233, 0.0911099, 0.326689", \
-            "0.050897, 0.0911606, 0.32669", \
-            "0.0613245, 0.0947832, 0.328191");
+          values ("0.0468255, 0.0890528, 0.324013", \
+            "0.0475762, 0.0890133, 0.323981", \
+            "0.0616883, 0.0944276, 0.328541");
         }
       }
       timing () {
@@ -368,30 +377,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.369971, 0.433452, 0.793925", \
-            "0.400549, 0.462741, 0.821754", \
-            "0.463702, 0.526353, 0.885897");
+          values ("0.391768, 0.455415, 0.817447", \
+            "0.422452, 0.485067, 0.843145", \
+            "0.487512, 0.549888, 0.907703");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0688942, 0.157499, 0.668503", \
-            "0.0685083, 0.157487, 0.668479", \
-            "0.0684093, 0.157326, 0.668362");
+          values ("0.0577464, 0.146533, 0.657579", \
+            "0.0576187, 0.14656, 0.65757", \
+            "0.0574505, 0.146333, 0.657366");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.481035, 0.517793, 0.700976", \
-            "0.52929, 0.566064, 0.74927", \
-            "0.721258, 0.757588, 0.940912");
+          values ("0.513904, 0.552676, 0.733753", \
+            "0.560234, 0.599133, 0.780481", \
+            "0.75758, 0.79608, 0.977278");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0513593, 0.0910801, 0.326639", \
-            "0.0506304, 0.091099, 0.326608", \
-            "0.0504552, 0.0912583, 0.3268");
+          values ("0.0483665, 0.0890231, 0.324126", \
+            "0.048358, 0.0889773, 0.324109", \
+            "0.0482699, 0.0889285, 0.324151");
         }
       }
       timing () {
@@ -401,30 +410,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.123794, 0.185955, 0.546135", \
-            "0.158268, 0.220065, 0.580279", \
-            "0.18992, 0.251026, 0.609507");
+          values ("0.122501, 0.185278, 0.546116", \
+            "0.157332, 0.219571, 0.580546", \
+            "0.197325, 0.259734, 0.618078");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.064651, 0.153812, 0.668061", \
-            "0.0653462, 0.153792, 0.667853", \
-            "0.0751178, 0.154255, 0.667607");
+          values ("0.0537939, 0.143292, 0.657416", \
+            "0.0545733, 0.143225, 0.657162", \
+            "0.0685268, 0.144522, 0.656248");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.161789, 0.199635, 0.39054", \
-            "0.204369, 0.242328, 0.43318", \
-            "0.36659, 0.410716, 0.608903");
+          values ("0.169151, 0.209312, 0.40144", \
+            "0.211176, 0.251382, 0.443483", \
+            "0.377609, 0.424749, 0.625494");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0460635, 0.0862866, 0.325357", \
-            "0.0468085, 0.0867692, 0.325238", \
-            "0.0593271, 0.0985248, 0.331965");
+          values ("0.0440145, 0.0849221, 0.322865", \
+            "0.0447116, 0.0853253, 0.32274", \
+            "0.0580883, 0.0977725, 0.330081");
         }
       }
       internal_power () {
@@ -432,16 +441,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0844226, 0.0962232, 0.17137", \
-            "0.0833318, 0.0950934, 0.170345", \
-            "0.0838198, 0.0955266, 0.170549");
+          values ("0.0859282, 0.0980164, 0.172468", \
+            "0.084582, 0.0965237, 0.171107", \
+            "0.0844096, 0.0963835, 0.170915");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.112781, 0.12542, 0.20271", \
-            "0.11247, 0.125145, 0.202476", \
-            "0.113989, 0.126591, 0.203851");
+          values ("0.125302, 0.137961, 0.214995", \
+            "0.124751, 0.137497, 0.214603", \
+            "0.126173, 0.138838, 0.215924");
         }
       }
       internal_power () {
@@ -449,16 +458,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0842718, 0.0968084, 0.174495", \
-            "0.0836131, 0.0961514, 0.17384", \
-            "0.0842708, 0.0968463, 0.174451");
+          values ("0.0857515, 0.0983639, 0.17566", \
+            "0.0846008, 0.0972941, 0.174707", \
+            "0.0849432, 0.097603, 0.174926");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.112348, 0.124408, 0.199827", \
-            "0.112297, 0.124344, 0.199767", \
-            "0.113505, 0.125507, 0.201022");
+          values ("0.125164, 0.137252, 0.211691", \
+            "0.124697, 0.136814, 0.211311", \
+            "0.12575, 0.137864, 0.212445");
         }
       }
       internal_power () {
@@ -466,82 +475,82 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0283674, 0.0423704, 0.123", \
-            "0.0272735, 0.0411322, 0.121991", \
-            "0.0292018, 0.0427031, 0.12312");
+          values ("0.0232883, 0.0374839, 0.118216", \
+            "0.0215713, 0.0356206, 0.116632", \
+            "0.0235019, 0.036704, 0.117255");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0589229, 0.0721275, 0.151627", \
-            "0.058701, 0.0720077, 0.151589", \
-            "0.0608134, 0.0742174, 0.153906");
+          values ("0.0645048, 0.0777976, 0.156941", \
+            "0.0641945, 0.0775656, 0.156843", \
+            "0.0659687, 0.0795176, 0.159159");
         }
       }
     }
   }
   cell ("itsy_fa_slice_odd") {
     area : 88.8352;
-    cell_leakage_power : 1.7008;
+    cell_leakage_power : 1.70081;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 3.84864;
+      value : 3.84866;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.0495389;
+      value : 0.0495387;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 5.51926;
+      value : 5.51929;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.0776299;
+      value : 0.0776301;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 0.0451805;
+      value : 0.0451995;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.0675156;
+      value : 0.0675154;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 0.0454318;
+      value : 0.0454504;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0956067;
+      value : 0.0956069;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 3.84706;
+      value : 3.84708;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0776566;
+      value : 0.0776565;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 3.84731;
+      value : 3.84733;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
-      value : 0.105283;
+      value : 0.105284;
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 3.84908;
+      value : 3.8491;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.0951119;
+      value : 0.0951118;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 5.5197;
+      value : 5.51972;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
@@ -557,42 +566,43 @@ library ("itsy_slice__ff_n40C_1v95") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0112773;
-      rise_capacitance : 0.0125584;
-      fall_capacitance : 0.00999613;
+      capacitance : 0.0105795;
+      rise_capacitance : 0.0121399;
+      fall_capacitance : 0.00901913;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00489143;
-      rise_capacitance : 0.00491191;
-      fall_capacitance : 0.00487095;
+      capacitance : 0.00430661;
+      rise_capacitance : 0.00432815;
+      fall_capacitance : 0.00428506;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.00918165;
-      rise_capacitance : 0.00919982;
-      fall_capacitance : 0.00916349;
+      capacitance : 0.00888384;
+      rise_capacitance : 0.00890379;
+      fall_capacitance : 0.0088639;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0212272;
-      rise_capacitance : 0.0212272;
-      fall_capacitance : 0.0212273;
+      capacitance : 0.0171595;
+      rise_capacitance : 0.0171577;
+      fall_capacitance : 0.0171612;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("s") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the table's largest load (the transition is 0.662826 ns there) */
       function : "(!a&!b&ci&!SLEEP) | (!a&b&!ci&!SLEEP) | (a&!b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
       max_capacitance : 0.05;
       max_transition : 0.8;
@@ -605,30 +615,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.453292, 0.528405, 0.90785", \
-            "0.481899, 0.556259, 0.935886", \
-            "0.673219, 0.734222, 1.09221");
+          values ("0.480825, 0.560644, 0.943563", \
+            "0.509373, 0.588819, 0.971611", \
+            "0.702569, 0.763646, 1.12309");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0759444, 0.164342, 0.6714", \
-            "0.0758969, 0.16438, 0.671406", \
-            "0.0759138, 0.165071, 0.671846");
+          values ("0.0654151, 0.155203, 0.662517", \
+            "0.0655296, 0.155311, 0.662555", \
+            "0.0654104, 0.155817, 0.662826");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.441382, 0.478861, 0.658439", \
-            "0.490007, 0.52713, 0.699127", \
-            "0.6499, 0.686758, 0.864249");
+          values ("0.474187, 0.512584, 0.682207", \
+            "0.521672, 0.559943, 0.729745", \
+            "0.687637, 0.726019, 0.896882");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0542719, 0.0949905, 0.32914", \
-            "0.0540659, 0.0952296, 0.329127", \
-            "0.0535008, 0.0950371, 0.328393");
+          values ("0.0507498, 0.0917349, 0.323941", \
+            "0.0495935, 0.0917033, 0.323947", \
+            "0.0496033, 0.0920081, 0.323225");
         }
       }
       timing () {
@@ -638,30 +648,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.450264, 0.513572, 0.872688", \
-            "0.498481, 0.5618, 0.920903", \
-            "0.691413, 0.754829, 1.11373");
+          values ("0.475936, 0.54036, 0.899965", \
+            "0.522221, 0.586452, 0.94606", \
+            "0.718855, 0.783416, 1.14297");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0759134, 0.1643, 0.671382", \
-            "0.076095, 0.164331, 0.671434", \
-            "0.0762836, 0.164858, 0.671479");
+          values ("0.0654603, 0.155233, 0.662525", \
+            "0.0654205, 0.155263, 0.662564", \
+            "0.0657099, 0.155769, 0.662617");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.424748, 0.462097, 0.634743", \
-            "0.476257, 0.513481, 0.686388", \
-            "0.653356, 0.68994, 0.863233");
+          values ("0.454327, 0.492702, 0.663031", \
+            "0.504326, 0.54251, 0.713409", \
+            "0.683957, 0.722144, 0.893093");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0541018, 0.0949159, 0.329184", \
-            "0.0538544, 0.0952898, 0.329172", \
-            "0.0537368, 0.0951868, 0.329135");
+          values ("0.0499469, 0.0904202, 0.323991", \
+            "0.0493909, 0.0906857, 0.323989", \
+            "0.0492542, 0.0907154, 0.323966");
         }
       }
       timing () {
@@ -671,30 +681,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.178314, 0.240708, 0.599894", \
-            "0.228887, 0.291049, 0.65002", \
-            "0.400874, 0.462535, 0.824148");
+          values ("0.185754, 0.249253, 0.609293", \
+            "0.236371, 0.299489, 0.659348", \
+            "0.416099, 0.478447, 0.841116");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0675564, 0.154738, 0.668146", \
-            "0.0674935, 0.154371, 0.668015", \
-            "0.0730502, 0.155462, 0.670149");
+          values ("0.0573993, 0.144904, 0.657597", \
+            "0.057216, 0.144444, 0.657444", \
+            "0.065001, 0.145536, 0.65946");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.174815, 0.213825, 0.393113", \
-            "0.221761, 0.261188, 0.440393", \
-            "0.396202, 0.440792, 0.626054");
+          values ("0.173035, 0.213021, 0.395519", \
+            "0.21862, 0.259187, 0.437543", \
+            "0.394377, 0.44081, 0.626352");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0480621, 0.0873428, 0.325152", \
-            "0.0504284, 0.0881762, 0.325117", \
-            "0.0604927, 0.0962072, 0.324161");
+          values ("0.0432666, 0.0840238, 0.321212", \
+            "0.0454514, 0.0848222, 0.321178", \
+            "0.0563656, 0.0923793, 0.318975");
         }
       }
       internal_power () {
@@ -702,16 +712,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.104852, 0.123794, 0.209644", \
-            "0.104208, 0.123135, 0.209038", \
-            "0.105055, 0.123804, 0.208788");
+          values ("0.114742, 0.134002, 0.221322", \
+            "0.113711, 0.133026, 0.22036", \
+            "0.114378, 0.13351, 0.219615");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0930678, 0.0982426, 0.10264", \
-            "0.092452, 0.0975989, 0.102087", \
-            "0.0931074, 0.098303, 0.103949");
+          values ("0.0965353, 0.102272, 0.108052", \
+            "0.0957917, 0.101321, 0.107303", \
+            "0.0958743, 0.101606, 0.108381");
         }
       }
       internal_power () {
@@ -719,16 +729,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.09556, 0.108354, 0.186135", \
-            "0.0952523, 0.108029, 0.185804", \
-            "0.096087, 0.108862, 0.186703");
+          values ("0.105715, 0.1186, 0.195926", \
+            "0.104967, 0.117874, 0.195215", \
+            "0.105657, 0.118541, 0.195937");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0841129, 0.0832046, 0.0805622", \
-            "0.0836813, 0.0827749, 0.0801485", \
-            "0.0845484, 0.0836529, 0.0810454");
+          values ("0.0880476, 0.0874009, 0.0845506", \
+            "0.087179, 0.0865975, 0.083859", \
+            "0.0878313, 0.0872987, 0.0845265");
         }
       }
       internal_power () {
@@ -736,21 +746,22 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.037733, 0.0511054, 0.130885", \
-            "0.0374198, 0.0508267, 0.13068", \
-            "0.0386305, 0.0520237, 0.131929");
+          values ("0.0388499, 0.0523784, 0.132012", \
+            "0.0383619, 0.0518903, 0.131647", \
+            "0.0394477, 0.0528348, 0.132777");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0274116, 0.0277228, 0.0280016", \
-            "0.0267481, 0.0270027, 0.0274171", \
-            "0.0278312, 0.0279222, 0.0281542");
+          values ("0.0249244, 0.0255891, 0.0260309", \
+            "0.0238029, 0.0244219, 0.0250471", \
+            "0.0250547, 0.0250133, 0.0256023");
         }
       }
     }
     pin ("co") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the table's largest load (the transition is 0.690471 ns there) */
       function : "(!a&b&ci&!SLEEP) | (a&!b&ci&!SLEEP) | (a&b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
       max_capacitance : 0.05;
       max_transition : 0.8;
@@ -763,30 +774,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.363986, 0.42648, 0.786062", \
-            "0.40438, 0.466991, 0.826678", \
-            "0.50631, 0.567417, 0.925583");
+          values ("0.386305, 0.448799, 0.806574", \
+            "0.424651, 0.48703, 0.844557", \
+            "0.526998, 0.588245, 0.94529");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0677173, 0.161985, 0.698529", \
-            "0.0670999, 0.162461, 0.698206", \
-            "0.0784707, 0.16494, 0.698289");
+          values ("0.0561593, 0.158399, 0.691327", \
+            "0.0561057, 0.159245, 0.690859", \
+            "0.073398, 0.163843, 0.690471");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.469627, 0.506326, 0.686759", \
-            "0.518087, 0.554372, 0.734493", \
-            "0.688048, 0.72492, 0.905181");
+          values ("0.516716, 0.556487, 0.737265", \
+            "0.56369, 0.603782, 0.784657", \
+            "0.735325, 0.775483, 0.957009");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0515233, 0.0911099, 0.326689", \
-            "0.050897, 0.0911606, 0.32669", \
-            "0.0613245, 0.0947832, 0.328191");
+          values ("0.0468255, 0.0890528, 0.324013", \
+            "0.0475762, 0.0890133, 0.323981", \
+            "0.0616883, 0.0944276, 0.328541");
         }
       }
       timing () {
@@ -796,30 +807,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.369971, 0.433452, 0.793925", \
-            "0.400549, 0.462741, 0.821754", \
-            "0.463702, 0.526353, 0.885897");
+          values ("0.391768, 0.455415, 0.817447", \
+            "0.422452, 0.485067, 0.843145", \
+            "0.487512, 0.549888, 0.907703");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0688942, 0.157499, 0.668503", \
-            "0.0685083, 0.157487, 0.668479", \
-            "0.0684093, 0.157326, 0.668362");
+          values ("0.0577464, 0.146533, 0.657579", \
+            "0.0576187, 0.14656, 0.65757", \
+            "0.0574505, 0.146333, 0.657366");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.481035, 0.517793, 0.700976", \
-            "0.52929, 0.566064, 0.74927", \
-            "0.721258, 0.757588, 0.940912");
+          values ("0.513904, 0.552676, 0.733753", \
+            "0.560234, 0.599133, 0.780481", \
+            "0.75758, 0.79608, 0.977278");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0513593, 0.0910801, 0.326639", \
-            "0.0506304, 0.091099, 0.326608", \
-            "0.0504552, 0.0912583, 0.3268");
+          values ("0.0483665, 0.0890231, 0.324126", \
+            "0.048358, 0.0889773, 0.324109", \
+            "0.0482699, 0.0889285, 0.324151");
         }
       }
       timing () {
@@ -829,30 +840,30 @@ library ("itsy_slice__ff_n40C_1v95") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.123794, 0.185955, 0.546135", \
-            "0.158268, 0.220065, 0.580279", \
-            "0.18992, 0.251026, 0.609507");
+          values ("0.122501, 0.185278, 0.546116", \
+            "0.157332, 0.219571, 0.580546", \
+            "0.197325, 0.259734, 0.618078");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.064651, 0.153812, 0.668061", \
-            "0.0653462, 0.153792, 0.667853", \
-            "0.0751178, 0.154255, 0.667607");
+          values ("0.0537939, 0.143292, 0.657416", \
+            "0.0545733, 0.143225, 0.657162", \
+            "0.0685268, 0.144522, 0.656248");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.161789, 0.199635, 0.39054", \
-            "0.204369, 0.242328, 0.43318", \
-            "0.36659, 0.410716, 0.608903");
+          values ("0.169151, 0.209312, 0.40144", \
+            "0.211176, 0.251382, 0.443483", \
+            "0.377609, 0.424749, 0.625494");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0460635, 0.0862866, 0.325357", \
-            "0.0468085, 0.0867692, 0.325238", \
-            "0.0593271, 0.0985248, 0.331965");
+          values ("0.0440145, 0.0849221, 0.322865", \
+            "0.0447116, 0.0853253, 0.32274", \
+            "0.0580883, 0.0977725, 0.330081");
         }
       }
       internal_power () {
@@ -860,16 +871,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0844226, 0.0962232, 0.17137", \
-            "0.0833318, 0.0950934, 0.170345", \
-            "0.0838198, 0.0955266, 0.170549");
+          values ("0.0859282, 0.0980164, 0.172468", \
+            "0.084582, 0.0965237, 0.171107", \
+            "0.0844096, 0.0963835, 0.170915");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.112781, 0.12542, 0.20271", \
-            "0.11247, 0.125145, 0.202476", \
-            "0.113989, 0.126591, 0.203851");
+          values ("0.125302, 0.137961, 0.214995", \
+            "0.124751, 0.137497, 0.214603", \
+            "0.126173, 0.138838, 0.215924");
         }
       }
       internal_power () {
@@ -877,16 +888,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0842718, 0.0968084, 0.174495", \
-            "0.0836131, 0.0961514, 0.17384", \
-            "0.0842708, 0.0968463, 0.174451");
+          values ("0.0857515, 0.0983639, 0.17566", \
+            "0.0846008, 0.0972941, 0.174707", \
+            "0.0849432, 0.097603, 0.174926");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.112348, 0.124408, 0.199827", \
-            "0.112297, 0.124344, 0.199767", \
-            "0.113505, 0.125507, 0.201022");
+          values ("0.125164, 0.137252, 0.211691", \
+            "0.124697, 0.136814, 0.211311", \
+            "0.12575, 0.137864, 0.212445");
         }
       }
       internal_power () {
@@ -894,16 +905,16 @@ library ("itsy_slice__ff_n40C_1v95") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0283674, 0.0423704, 0.123", \
-            "0.0272735, 0.0411322, 0.121991", \
-            "0.0292018, 0.0427031, 0.12312");
+          values ("0.0232883, 0.0374839, 0.118216", \
+            "0.0215713, 0.0356206, 0.116632", \
+            "0.0235019, 0.036704, 0.117255");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0589229, 0.0721275, 0.151627", \
-            "0.058701, 0.0720077, 0.151589", \
-            "0.0608134, 0.0742174, 0.153906");
+          values ("0.0645048, 0.0777976, 0.156941", \
+            "0.0641945, 0.0775656, 0.156843", \
+            "0.0659687, 0.0795176, 0.159159");
         }
       }
     }

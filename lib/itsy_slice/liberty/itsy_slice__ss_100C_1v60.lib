@@ -1,10 +1,17 @@
 /* Liberty of our own cells, written by itsy_slice.characterize.liberty from ngspice
    measurements (itsy_slice.characterize.nldm). Corner ss: section ss of
-   libs.tech/combined/sky130.lib.spice, 1.60 V, 100 C.
+   libs.tech/combined/sky130.lib.spice, 1.60 V, 100 C. ngspice: .options gmin=1e-15 trtol=1, .temp 100,
+   one thread per run (itsy_slice.characterize.simsetup, purpose nldm).
    Inputs: ideal linear ramps, 0-100 % in slew/0.6; loads: ideal capacitors on every output.
    Delay 50 %-50 %; transition 20 %-80 % of Vdd, slew_derate_from_library 1.
    An arc with several sensitising conditions gets the worst case of them (delay, transition);
-   internal energy (rise_power/fall_power, pJ) = supply energy - static part - C_load*Vdd^2/2, their mean.
+   internal energy (rise_power/fall_power, pJ) = supply energy over a window that ends when every output
+   is within 0.1 % of Vdd of its DC level, less the end state's DC supply current x window, less
+   C_load*Vdd^2/2; their mean.
+   Output pins: max_transition = the largest input slew of the table; max_capacitance = the load
+   at which the worst output transition (any arc, rise or fall) at that slew reaches max_transition,
+   each arc's transition linear in load between the two bracketing table loads, or the largest
+   table load if none reaches it there (a comment in the pin gives the slew and the reason).
    Leakage per input state at the DC point; cell_leakage_power is their equal-weight mean. */
 library ("itsy_slice__ss_100C_1v60") {
   technology ("cmos");
@@ -54,50 +61,50 @@ library ("itsy_slice__ss_100C_1v60") {
   }
   cell ("itsy_fa_slice") {
     area : 88.8352;
-    cell_leakage_power : 4.26617;
+    cell_leakage_power : 4.26619;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 8.01622;
+      value : 8.01626;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.0716847;
+      value : 0.071685;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 17.6611;
+      value : 17.6612;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.0860282;
+      value : 0.0860285;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 0.0456114;
+      value : 0.0456235;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.0726487;
+      value : 0.072649;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 0.0598126;
+      value : 0.0598245;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0869921;
+      value : 0.0869925;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 8.0287;
+      value : 8.02873;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0865011;
+      value : 0.0865014;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 8.0429;
+      value : 8.04293;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
@@ -105,19 +112,19 @@ library ("itsy_slice__ss_100C_1v60") {
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 8.03465;
+      value : 8.03469;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.0863854;
+      value : 0.0863857;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 17.6795;
+      value : 17.6796;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
-      value : 0.0999371;
+      value : 0.0999374;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -129,44 +136,45 @@ library ("itsy_slice__ss_100C_1v60") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0112032;
-      rise_capacitance : 0.0124168;
-      fall_capacitance : 0.00998969;
+      capacitance : 0.0104727;
+      rise_capacitance : 0.0119418;
+      fall_capacitance : 0.00900352;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00476867;
-      rise_capacitance : 0.00478812;
-      fall_capacitance : 0.00474922;
+      capacitance : 0.00418403;
+      rise_capacitance : 0.00420466;
+      fall_capacitance : 0.00416339;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.00921143;
-      rise_capacitance : 0.00923765;
-      fall_capacitance : 0.00918522;
+      capacitance : 0.00891374;
+      rise_capacitance : 0.00894185;
+      fall_capacitance : 0.00888562;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0209324;
-      rise_capacitance : 0.0209314;
-      fall_capacitance : 0.0209333;
+      capacitance : 0.0168448;
+      rise_capacitance : 0.0168405;
+      fall_capacitance : 0.0168492;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("s") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the output transition reaching max_transition */
       function : "(!a&!b&ci&!SLEEP) | (!a&b&!ci&!SLEEP) | (a&!b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
-      max_capacitance : 0.05;
+      max_capacitance : 0.0379417;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -177,30 +185,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.96899, 1.09418, 1.71667", \
-            "1.02558, 1.15076, 1.77581", \
-            "1.21919, 1.33005, 1.94764");
+          values ("1.04999, 1.17817, 1.81319", \
+            "1.10454, 1.23304, 1.87094", \
+            "1.29226, 1.42036, 2.05113");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.124493, 0.257437, 1.03648", \
-            "0.124447, 0.257447, 1.03648", \
-            "0.124501, 0.257445, 1.03648");
+          values ("0.108558, 0.243897, 1.02395", \
+            "0.1086, 0.243927, 1.02395", \
+            "0.108538, 0.243904, 1.02396");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.951093, 1.03039, 1.46672", \
-            "1.00617, 1.08549, 1.52163", \
-            "1.24328, 1.32255, 1.70264");
+          values ("1.03418, 1.11637, 1.5208", \
+            "1.08548, 1.16772, 1.57459", \
+            "1.32595, 1.40815, 1.78615");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.111937, 0.205084, 0.764187", \
-            "0.111862, 0.20509, 0.764187", \
-            "0.111977, 0.205137, 0.764201");
+          values ("0.10232, 0.196899, 0.753693", \
+            "0.102322, 0.196873, 0.753692", \
+            "0.102342, 0.196985, 0.753691");
         }
       }
       timing () {
@@ -210,30 +218,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.938073, 1.03836, 1.60635", \
-            "0.996732, 1.09708, 1.66513", \
-            "1.25183, 1.35217, 1.92019");
+          values ("1.00985, 1.11193, 1.68149", \
+            "1.06553, 1.16767, 1.73735", \
+            "1.32115, 1.42328, 1.99298");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.124455, 0.257435, 1.03647", \
-            "0.124486, 0.257419, 1.03647", \
-            "0.124472, 0.257419, 1.03647");
+          values ("0.10859, 0.243901, 1.02395", \
+            "0.108642, 0.243888, 1.02395", \
+            "0.108635, 0.243886, 1.02394");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.920699, 1.00008, 1.38419", \
-            "0.973708, 1.0531, 1.43384", \
-            "1.22564, 1.30499, 1.68602");
+          values ("0.995872, 1.07814, 1.45642", \
+            "1.0462, 1.12852, 1.507", \
+            "1.30668, 1.38896, 1.76781");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.111301, 0.204347, 0.764211", \
-            "0.111244, 0.204332, 0.76421", \
-            "0.1113, 0.204311, 0.764212");
+          values ("0.101758, 0.195947, 0.753723", \
+            "0.101839, 0.195936, 0.753721", \
+            "0.101798, 0.19591, 0.753715");
         }
       }
       timing () {
@@ -243,30 +251,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.369488, 0.466755, 1.03215", \
-            "0.422838, 0.519953, 1.08522", \
-            "0.678324, 0.776282, 1.34221");
+          values ("0.395803, 0.494793, 1.06102", \
+            "0.446493, 0.545413, 1.11161", \
+            "0.709092, 0.808677, 1.37566");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.110969, 0.241067, 1.02943", \
-            "0.111233, 0.240691, 1.02934", \
-            "0.115697, 0.241767, 1.02949");
+          values ("0.0962713, 0.226269, 1.01386", \
+            "0.0968661, 0.225958, 1.01378", \
+            "0.10217, 0.226519, 1.01382");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.36668, 0.449274, 0.882265", \
-            "0.424189, 0.507019, 0.937876", \
-            "0.672356, 0.757052, 1.1583");
+          values ("0.369824, 0.454761, 0.899446", \
+            "0.423481, 0.508769, 0.952979", \
+            "0.671473, 0.759064, 1.16024");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.104407, 0.19649, 0.759107", \
-            "0.104967, 0.196982, 0.75903", \
-            "0.106249, 0.192978, 0.759558");
+          values ("0.0953486, 0.188213, 0.749906", \
+            "0.0958276, 0.188686, 0.749769", \
+            "0.0965641, 0.183755, 0.750342");
         }
       }
       internal_power () {
@@ -274,16 +282,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.072508, 0.0856261, 0.146311", \
-            "0.0721514, 0.0852841, 0.146388", \
-            "0.0718487, 0.0849549, 0.144905");
+          values ("0.0793492, 0.0926983, 0.155004", \
+            "0.0788522, 0.0922084, 0.155004", \
+            "0.0783311, 0.0916765, 0.15339");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0648862, 0.068609, 0.0706448", \
-            "0.0645099, 0.068252, 0.0704309", \
-            "0.0640964, 0.0678228, 0.0693867");
+          values ("0.0676009, 0.0717528, 0.0750455", \
+            "0.067099, 0.0712513, 0.0746647", \
+            "0.0665492, 0.0706657, 0.0732797");
         }
       }
       internal_power () {
@@ -291,16 +299,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0657917, 0.0745627, 0.126946", \
-            "0.0655422, 0.0743129, 0.126701", \
-            "0.0653174, 0.0740828, 0.126489");
+          values ("0.0727665, 0.0816704, 0.133952", \
+            "0.072412, 0.0813239, 0.133598", \
+            "0.072033, 0.0809393, 0.133233");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0583942, 0.0579664, 0.056052", \
-            "0.0581045, 0.0576783, 0.0557701", \
-            "0.0578628, 0.0574278, 0.0555291");
+          values ("0.0612385, 0.0611311, 0.0591727", \
+            "0.0608573, 0.0607416, 0.0587924", \
+            "0.0604425, 0.0603326, 0.0583977");
         }
       }
       internal_power () {
@@ -308,23 +316,24 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0264088, 0.0353837, 0.0889924", \
-            "0.0261891, 0.035174, 0.0888081", \
-            "0.0260171, 0.0350525, 0.0887812");
+          values ("0.0272469, 0.0363519, 0.0898922", \
+            "0.0269296, 0.0360378, 0.0896159", \
+            "0.0265647, 0.0357326, 0.0894831");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0195637, 0.0197616, 0.0199412", \
-            "0.019147, 0.0193303, 0.0195643", \
-            "0.0187855, 0.0189391, 0.0191523");
+          values ("0.0179665, 0.0184254, 0.0187254", \
+            "0.0173811, 0.0178113, 0.0181828", \
+            "0.0167705, 0.0172032, 0.0176114");
         }
       }
     }
     pin ("co") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the output transition reaching max_transition */
       function : "(!a&b&ci&!SLEEP) | (a&!b&ci&!SLEEP) | (a&b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
-      max_capacitance : 0.05;
+      max_capacitance : 0.0357293;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -335,30 +344,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.821626, 0.917998, 1.48322", \
-            "0.873015, 0.969359, 1.53451", \
-            "1.11076, 1.20723, 1.77238");
+          values ("0.885076, 0.982287, 1.54484", \
+            "0.935742, 1.03295, 1.59544", \
+            "1.17324, 1.27058, 1.83318");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.107234, 0.247546, 1.09487", \
-            "0.107268, 0.246937, 1.09564", \
-            "0.112538, 0.251455, 1.09275");
+          values ("0.0929453, 0.242321, 1.08825", \
+            "0.0920217, 0.24058, 1.09023", \
+            "0.100969, 0.246879, 1.08466");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.985815, 1.06807, 1.48552", \
-            "1.04089, 1.12325, 1.54088", \
-            "1.27807, 1.36027, 1.778");
+          values ("1.0913, 1.18106, 1.60199", \
+            "1.14244, 1.23222, 1.65331", \
+            "1.38308, 1.47287, 1.89416");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.103599, 0.196842, 0.760389", \
-            "0.103625, 0.196778, 0.760378", \
-            "0.103583, 0.196855, 0.760365");
+          values ("0.0950994, 0.190132, 0.752707", \
+            "0.095053, 0.190098, 0.752709", \
+            "0.0955255, 0.190134, 0.752677");
         }
       }
       timing () {
@@ -368,30 +377,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.832853, 0.92932, 1.49464", \
-            "0.880743, 0.977203, 1.54245", \
-            "1.09247, 1.18899, 1.75425");
+          values ("0.900893, 0.998169, 1.56077", \
+            "0.947891, 1.04518, 1.60771", \
+            "1.15995, 1.25732, 1.81994");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.110495, 0.245062, 1.03044", \
-            "0.110565, 0.245072, 1.03044", \
-            "0.110459, 0.245073, 1.03044");
+          values ("0.0948061, 0.228646, 1.01437", \
+            "0.0949562, 0.228642, 1.01438", \
+            "0.0948752, 0.22863, 1.01437");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.05474, 1.13817, 1.56245", \
-            "1.11336, 1.19682, 1.62123", \
-            "1.36838, 1.45183, 1.87652");
+          values ("1.14149, 1.23071, 1.65197", \
+            "1.1973, 1.28649, 1.70787", \
+            "1.45274, 1.54203, 1.96368");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.103643, 0.196906, 0.76055", \
-            "0.103615, 0.19689, 0.760553", \
-            "0.103649, 0.196913, 0.76053");
+          values ("0.0958664, 0.190593, 0.753137", \
+            "0.0955165, 0.190625, 0.753137", \
+            "0.0958819, 0.19066, 0.753113");
         }
       }
       timing () {
@@ -401,30 +410,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.28677, 0.38495, 0.9532", \
-            "0.333994, 0.432084, 1.00088", \
-            "0.56934, 0.665677, 1.2321");
+          values ("0.298987, 0.398434, 0.967065", \
+            "0.342412, 0.441726, 1.01104", \
+            "0.585245, 0.682908, 1.2501");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.106945, 0.241499, 1.02989", \
-            "0.106969, 0.241814, 1.03004", \
-            "0.109089, 0.239313, 1.02892");
+          values ("0.09191, 0.225813, 1.01412", \
+            "0.0919235, 0.226101, 1.01428", \
+            "0.0951751, 0.22402, 1.01317");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.35851, 0.44165, 0.882947", \
-            "0.405028, 0.488091, 0.929602", \
-            "0.656865, 0.743572, 1.18744");
+          values ("0.379518, 0.467179, 0.909147", \
+            "0.424172, 0.511605, 0.953995", \
+            "0.678667, 0.769549, 1.21523");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.102279, 0.194363, 0.761367", \
-            "0.102038, 0.194071, 0.761394", \
-            "0.10688, 0.197821, 0.761838");
+          values ("0.0959422, 0.189322, 0.754197", \
+            "0.0958613, 0.189075, 0.754226", \
+            "0.100332, 0.191787, 0.754507");
         }
       }
       internal_power () {
@@ -432,16 +441,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0591414, 0.067402, 0.117507", \
-            "0.0585604, 0.066835, 0.116893", \
-            "0.0579196, 0.0661788, 0.116472");
+          values ("0.0602629, 0.068796, 0.118646", \
+            "0.0595294, 0.0680806, 0.117887", \
+            "0.0587799, 0.0672454, 0.117255");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0777661, 0.0864498, 0.13849", \
-            "0.0775911, 0.0862832, 0.138338", \
-            "0.0774905, 0.0862258, 0.138312");
+          values ("0.0864121, 0.0952343, 0.147254", \
+            "0.0861137, 0.0949404, 0.146993", \
+            "0.0857969, 0.0946827, 0.146817");
         }
       }
       internal_power () {
@@ -449,16 +458,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.058875, 0.0674763, 0.119554", \
-            "0.0585169, 0.0671225, 0.119203", \
-            "0.0581656, 0.0667529, 0.11885");
+          values ("0.0599064, 0.0686904, 0.120677", \
+            "0.0594406, 0.0682291, 0.120231", \
+            "0.0588823, 0.0676715, 0.119665");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.077446, 0.0859046, 0.136766", \
-            "0.0773003, 0.0857591, 0.136631", \
-            "0.0772332, 0.0856934, 0.13657");
+          values ("0.0862755, 0.0948756, 0.145415", \
+            "0.0860275, 0.0946336, 0.145173", \
+            "0.0858354, 0.0944309, 0.145007");
         }
       }
       internal_power () {
@@ -466,66 +475,66 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.02047, 0.0298581, 0.0841536", \
-            "0.0197476, 0.0290909, 0.0834815", \
-            "0.0191604, 0.0283719, 0.0826374");
+          values ("0.0170413, 0.0265763, 0.0809716", \
+            "0.0160999, 0.0255867, 0.0800848", \
+            "0.0151766, 0.0245471, 0.0789336");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0410573, 0.0499255, 0.103282", \
-            "0.0408116, 0.049701, 0.103096", \
-            "0.0407527, 0.0497653, 0.103307");
+          values ("0.0450653, 0.0540246, 0.107101", \
+            "0.0447514, 0.0537204, 0.106852", \
+            "0.0444642, 0.0535982, 0.107028");
         }
       }
     }
   }
   cell ("itsy_fa_slice_odd") {
     area : 88.8352;
-    cell_leakage_power : 4.26617;
+    cell_leakage_power : 4.26619;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 8.01622;
+      value : 8.01626;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.0716847;
+      value : 0.071685;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 17.6611;
+      value : 17.6612;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.0860282;
+      value : 0.0860285;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 0.0456114;
+      value : 0.0456235;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.0726487;
+      value : 0.072649;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 0.0598126;
+      value : 0.0598245;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0869921;
+      value : 0.0869925;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 8.0287;
+      value : 8.02873;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0865011;
+      value : 0.0865014;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 8.0429;
+      value : 8.04293;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
@@ -533,19 +542,19 @@ library ("itsy_slice__ss_100C_1v60") {
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 8.03465;
+      value : 8.03469;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.0863854;
+      value : 0.0863857;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 17.6795;
+      value : 17.6796;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
-      value : 0.0999371;
+      value : 0.0999374;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -557,44 +566,45 @@ library ("itsy_slice__ss_100C_1v60") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0112032;
-      rise_capacitance : 0.0124168;
-      fall_capacitance : 0.00998969;
+      capacitance : 0.0104727;
+      rise_capacitance : 0.0119418;
+      fall_capacitance : 0.00900352;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00476867;
-      rise_capacitance : 0.00478812;
-      fall_capacitance : 0.00474922;
+      capacitance : 0.00418403;
+      rise_capacitance : 0.00420466;
+      fall_capacitance : 0.00416339;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.00921143;
-      rise_capacitance : 0.00923765;
-      fall_capacitance : 0.00918522;
+      capacitance : 0.00891374;
+      rise_capacitance : 0.00894185;
+      fall_capacitance : 0.00888562;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0209324;
-      rise_capacitance : 0.0209314;
-      fall_capacitance : 0.0209333;
+      capacitance : 0.0168448;
+      rise_capacitance : 0.0168405;
+      fall_capacitance : 0.0168492;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("s") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the output transition reaching max_transition */
       function : "(!a&!b&ci&!SLEEP) | (!a&b&!ci&!SLEEP) | (a&!b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
-      max_capacitance : 0.05;
+      max_capacitance : 0.0379417;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -605,30 +615,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.96899, 1.09418, 1.71667", \
-            "1.02558, 1.15076, 1.77581", \
-            "1.21919, 1.33005, 1.94764");
+          values ("1.04999, 1.17817, 1.81319", \
+            "1.10454, 1.23304, 1.87094", \
+            "1.29226, 1.42036, 2.05113");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.124493, 0.257437, 1.03648", \
-            "0.124447, 0.257447, 1.03648", \
-            "0.124501, 0.257445, 1.03648");
+          values ("0.108558, 0.243897, 1.02395", \
+            "0.1086, 0.243927, 1.02395", \
+            "0.108538, 0.243904, 1.02396");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.951093, 1.03039, 1.46672", \
-            "1.00617, 1.08549, 1.52163", \
-            "1.24328, 1.32255, 1.70264");
+          values ("1.03418, 1.11637, 1.5208", \
+            "1.08548, 1.16772, 1.57459", \
+            "1.32595, 1.40815, 1.78615");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.111937, 0.205084, 0.764187", \
-            "0.111862, 0.20509, 0.764187", \
-            "0.111977, 0.205137, 0.764201");
+          values ("0.10232, 0.196899, 0.753693", \
+            "0.102322, 0.196873, 0.753692", \
+            "0.102342, 0.196985, 0.753691");
         }
       }
       timing () {
@@ -638,30 +648,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.938073, 1.03836, 1.60635", \
-            "0.996732, 1.09708, 1.66513", \
-            "1.25183, 1.35217, 1.92019");
+          values ("1.00985, 1.11193, 1.68149", \
+            "1.06553, 1.16767, 1.73735", \
+            "1.32115, 1.42328, 1.99298");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.124455, 0.257435, 1.03647", \
-            "0.124486, 0.257419, 1.03647", \
-            "0.124472, 0.257419, 1.03647");
+          values ("0.10859, 0.243901, 1.02395", \
+            "0.108642, 0.243888, 1.02395", \
+            "0.108635, 0.243886, 1.02394");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.920699, 1.00008, 1.38419", \
-            "0.973708, 1.0531, 1.43384", \
-            "1.22564, 1.30499, 1.68602");
+          values ("0.995872, 1.07814, 1.45642", \
+            "1.0462, 1.12852, 1.507", \
+            "1.30668, 1.38896, 1.76781");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.111301, 0.204347, 0.764211", \
-            "0.111244, 0.204332, 0.76421", \
-            "0.1113, 0.204311, 0.764212");
+          values ("0.101758, 0.195947, 0.753723", \
+            "0.101839, 0.195936, 0.753721", \
+            "0.101798, 0.19591, 0.753715");
         }
       }
       timing () {
@@ -671,30 +681,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.369488, 0.466755, 1.03215", \
-            "0.422838, 0.519953, 1.08522", \
-            "0.678324, 0.776282, 1.34221");
+          values ("0.395803, 0.494793, 1.06102", \
+            "0.446493, 0.545413, 1.11161", \
+            "0.709092, 0.808677, 1.37566");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.110969, 0.241067, 1.02943", \
-            "0.111233, 0.240691, 1.02934", \
-            "0.115697, 0.241767, 1.02949");
+          values ("0.0962713, 0.226269, 1.01386", \
+            "0.0968661, 0.225958, 1.01378", \
+            "0.10217, 0.226519, 1.01382");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.36668, 0.449274, 0.882265", \
-            "0.424189, 0.507019, 0.937876", \
-            "0.672356, 0.757052, 1.1583");
+          values ("0.369824, 0.454761, 0.899446", \
+            "0.423481, 0.508769, 0.952979", \
+            "0.671473, 0.759064, 1.16024");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.104407, 0.19649, 0.759107", \
-            "0.104967, 0.196982, 0.75903", \
-            "0.106249, 0.192978, 0.759558");
+          values ("0.0953486, 0.188213, 0.749906", \
+            "0.0958276, 0.188686, 0.749769", \
+            "0.0965641, 0.183755, 0.750342");
         }
       }
       internal_power () {
@@ -702,16 +712,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.072508, 0.0856261, 0.146311", \
-            "0.0721514, 0.0852841, 0.146388", \
-            "0.0718487, 0.0849549, 0.144905");
+          values ("0.0793492, 0.0926983, 0.155004", \
+            "0.0788522, 0.0922084, 0.155004", \
+            "0.0783311, 0.0916765, 0.15339");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0648862, 0.068609, 0.0706448", \
-            "0.0645099, 0.068252, 0.0704309", \
-            "0.0640964, 0.0678228, 0.0693867");
+          values ("0.0676009, 0.0717528, 0.0750455", \
+            "0.067099, 0.0712513, 0.0746647", \
+            "0.0665492, 0.0706657, 0.0732797");
         }
       }
       internal_power () {
@@ -719,16 +729,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0657917, 0.0745627, 0.126946", \
-            "0.0655422, 0.0743129, 0.126701", \
-            "0.0653174, 0.0740828, 0.126489");
+          values ("0.0727665, 0.0816704, 0.133952", \
+            "0.072412, 0.0813239, 0.133598", \
+            "0.072033, 0.0809393, 0.133233");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0583942, 0.0579664, 0.056052", \
-            "0.0581045, 0.0576783, 0.0557701", \
-            "0.0578628, 0.0574278, 0.0555291");
+          values ("0.0612385, 0.0611311, 0.0591727", \
+            "0.0608573, 0.0607416, 0.0587924", \
+            "0.0604425, 0.0603326, 0.0583977");
         }
       }
       internal_power () {
@@ -736,23 +746,24 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0264088, 0.0353837, 0.0889924", \
-            "0.0261891, 0.035174, 0.0888081", \
-            "0.0260171, 0.0350525, 0.0887812");
+          values ("0.0272469, 0.0363519, 0.0898922", \
+            "0.0269296, 0.0360378, 0.0896159", \
+            "0.0265647, 0.0357326, 0.0894831");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0195637, 0.0197616, 0.0199412", \
-            "0.019147, 0.0193303, 0.0195643", \
-            "0.0187855, 0.0189391, 0.0191523");
+          values ("0.0179665, 0.0184254, 0.0187254", \
+            "0.0173811, 0.0178113, 0.0181828", \
+            "0.0167705, 0.0172032, 0.0176114");
         }
       }
     }
     pin ("co") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the output transition reaching max_transition */
       function : "(!a&b&ci&!SLEEP) | (a&!b&ci&!SLEEP) | (a&b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
-      max_capacitance : 0.05;
+      max_capacitance : 0.0357293;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -763,30 +774,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.821626, 0.917998, 1.48322", \
-            "0.873015, 0.969359, 1.53451", \
-            "1.11076, 1.20723, 1.77238");
+          values ("0.885076, 0.982287, 1.54484", \
+            "0.935742, 1.03295, 1.59544", \
+            "1.17324, 1.27058, 1.83318");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.107234, 0.247546, 1.09487", \
-            "0.107268, 0.246937, 1.09564", \
-            "0.112538, 0.251455, 1.09275");
+          values ("0.0929453, 0.242321, 1.08825", \
+            "0.0920217, 0.24058, 1.09023", \
+            "0.100969, 0.246879, 1.08466");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.985815, 1.06807, 1.48552", \
-            "1.04089, 1.12325, 1.54088", \
-            "1.27807, 1.36027, 1.778");
+          values ("1.0913, 1.18106, 1.60199", \
+            "1.14244, 1.23222, 1.65331", \
+            "1.38308, 1.47287, 1.89416");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.103599, 0.196842, 0.760389", \
-            "0.103625, 0.196778, 0.760378", \
-            "0.103583, 0.196855, 0.760365");
+          values ("0.0950994, 0.190132, 0.752707", \
+            "0.095053, 0.190098, 0.752709", \
+            "0.0955255, 0.190134, 0.752677");
         }
       }
       timing () {
@@ -796,30 +807,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.832853, 0.92932, 1.49464", \
-            "0.880743, 0.977203, 1.54245", \
-            "1.09247, 1.18899, 1.75425");
+          values ("0.900893, 0.998169, 1.56077", \
+            "0.947891, 1.04518, 1.60771", \
+            "1.15995, 1.25732, 1.81994");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.110495, 0.245062, 1.03044", \
-            "0.110565, 0.245072, 1.03044", \
-            "0.110459, 0.245073, 1.03044");
+          values ("0.0948061, 0.228646, 1.01437", \
+            "0.0949562, 0.228642, 1.01438", \
+            "0.0948752, 0.22863, 1.01437");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("1.05474, 1.13817, 1.56245", \
-            "1.11336, 1.19682, 1.62123", \
-            "1.36838, 1.45183, 1.87652");
+          values ("1.14149, 1.23071, 1.65197", \
+            "1.1973, 1.28649, 1.70787", \
+            "1.45274, 1.54203, 1.96368");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.103643, 0.196906, 0.76055", \
-            "0.103615, 0.19689, 0.760553", \
-            "0.103649, 0.196913, 0.76053");
+          values ("0.0958664, 0.190593, 0.753137", \
+            "0.0955165, 0.190625, 0.753137", \
+            "0.0958819, 0.19066, 0.753113");
         }
       }
       timing () {
@@ -829,30 +840,30 @@ library ("itsy_slice__ss_100C_1v60") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.28677, 0.38495, 0.9532", \
-            "0.333994, 0.432084, 1.00088", \
-            "0.56934, 0.665677, 1.2321");
+          values ("0.298987, 0.398434, 0.967065", \
+            "0.342412, 0.441726, 1.01104", \
+            "0.585245, 0.682908, 1.2501");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.106945, 0.241499, 1.02989", \
-            "0.106969, 0.241814, 1.03004", \
-            "0.109089, 0.239313, 1.02892");
+          values ("0.09191, 0.225813, 1.01412", \
+            "0.0919235, 0.226101, 1.01428", \
+            "0.0951751, 0.22402, 1.01317");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.35851, 0.44165, 0.882947", \
-            "0.405028, 0.488091, 0.929602", \
-            "0.656865, 0.743572, 1.18744");
+          values ("0.379518, 0.467179, 0.909147", \
+            "0.424172, 0.511605, 0.953995", \
+            "0.678667, 0.769549, 1.21523");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.102279, 0.194363, 0.761367", \
-            "0.102038, 0.194071, 0.761394", \
-            "0.10688, 0.197821, 0.761838");
+          values ("0.0959422, 0.189322, 0.754197", \
+            "0.0958613, 0.189075, 0.754226", \
+            "0.100332, 0.191787, 0.754507");
         }
       }
       internal_power () {
@@ -860,16 +871,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0591414, 0.067402, 0.117507", \
-            "0.0585604, 0.066835, 0.116893", \
-            "0.0579196, 0.0661788, 0.116472");
+          values ("0.0602629, 0.068796, 0.118646", \
+            "0.0595294, 0.0680806, 0.117887", \
+            "0.0587799, 0.0672454, 0.117255");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0777661, 0.0864498, 0.13849", \
-            "0.0775911, 0.0862832, 0.138338", \
-            "0.0774905, 0.0862258, 0.138312");
+          values ("0.0864121, 0.0952343, 0.147254", \
+            "0.0861137, 0.0949404, 0.146993", \
+            "0.0857969, 0.0946827, 0.146817");
         }
       }
       internal_power () {
@@ -877,16 +888,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.058875, 0.0674763, 0.119554", \
-            "0.0585169, 0.0671225, 0.119203", \
-            "0.0581656, 0.0667529, 0.11885");
+          values ("0.0599064, 0.0686904, 0.120677", \
+            "0.0594406, 0.0682291, 0.120231", \
+            "0.0588823, 0.0676715, 0.119665");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.077446, 0.0859046, 0.136766", \
-            "0.0773003, 0.0857591, 0.136631", \
-            "0.0772332, 0.0856934, 0.13657");
+          values ("0.0862755, 0.0948756, 0.145415", \
+            "0.0860275, 0.0946336, 0.145173", \
+            "0.0858354, 0.0944309, 0.145007");
         }
       }
       internal_power () {
@@ -894,16 +905,16 @@ library ("itsy_slice__ss_100C_1v60") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.02047, 0.0298581, 0.0841536", \
-            "0.0197476, 0.0290909, 0.0834815", \
-            "0.0191604, 0.0283719, 0.0826374");
+          values ("0.0170413, 0.0265763, 0.0809716", \
+            "0.0160999, 0.0255867, 0.0800848", \
+            "0.0151766, 0.0245471, 0.0789336");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0410573, 0.0499255, 0.103282", \
-            "0.0408116, 0.049701, 0.103096", \
-            "0.0407527, 0.0497653, 0.103307");
+          values ("0.0450653, 0.0540246, 0.107101", \
+            "0.0447514, 0.0537204, 0.106852", \
+            "0.0444642, 0.0535982, 0.107028");
         }
       }
     }

@@ -1,10 +1,17 @@
 /* Liberty of our own cells, written by itsy_slice.characterize.liberty from ngspice
    measurements (itsy_slice.characterize.nldm). Corner tt: section tt of
-   libs.tech/combined/sky130.lib.spice, 1.80 V, 25 C.
+   libs.tech/combined/sky130.lib.spice, 1.80 V, 25 C. ngspice: .options gmin=1e-15 trtol=1, .temp 25,
+   one thread per run (itsy_slice.characterize.simsetup, purpose nldm).
    Inputs: ideal linear ramps, 0-100 % in slew/0.6; loads: ideal capacitors on every output.
    Delay 50 %-50 %; transition 20 %-80 % of Vdd, slew_derate_from_library 1.
    An arc with several sensitising conditions gets the worst case of them (delay, transition);
-   internal energy (rise_power/fall_power, pJ) = supply energy - static part - C_load*Vdd^2/2, their mean.
+   internal energy (rise_power/fall_power, pJ) = supply energy over a window that ends when every output
+   is within 0.1 % of Vdd of its DC level, less the end state's DC supply current x window, less
+   C_load*Vdd^2/2; their mean.
+   Output pins: max_transition = the largest input slew of the table; max_capacitance = the load
+   at which the worst output transition (any arc, rise or fall) at that slew reaches max_transition,
+   each arc's transition linear in load between the two bracketing table loads, or the largest
+   table load if none reaches it there (a comment in the pin gives the slew and the reason).
    Leakage per input state at the DC point; cell_leakage_power is their equal-weight mean. */
 library ("itsy_slice__tt_025C_1v80") {
   technology ("cmos");
@@ -54,70 +61,70 @@ library ("itsy_slice__tt_025C_1v80") {
   }
   cell ("itsy_fa_slice") {
     area : 88.8352;
-    cell_leakage_power : 2.634;
+    cell_leakage_power : 2.63401;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 5.60804;
+      value : 5.60806;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.0137004;
+      value : 0.0137002;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 9.7401;
+      value : 9.74013;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.0225731;
+      value : 0.0225729;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 0.0145924;
+      value : 0.014609;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.0192266;
+      value : 0.0192262;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 0.0151379;
+      value : 0.0151544;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0280992;
+      value : 0.0280989;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 5.60727;
+      value : 5.60729;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0225799;
+      value : 0.0225795;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 5.60781;
+      value : 5.60783;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
-      value : 0.0312121;
+      value : 0.0312118;
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 5.60868;
+      value : 5.60871;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.027817;
+      value : 0.0278167;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 9.74075;
+      value : 9.74078;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
-      value : 0.0364493;
+      value : 0.036449;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -129,42 +136,43 @@ library ("itsy_slice__tt_025C_1v80") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0112527;
-      rise_capacitance : 0.0125007;
-      fall_capacitance : 0.0100046;
+      capacitance : 0.0105342;
+      rise_capacitance : 0.012046;
+      fall_capacitance : 0.00902247;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00484084;
-      rise_capacitance : 0.00486085;
-      fall_capacitance : 0.00482082;
+      capacitance : 0.00425612;
+      rise_capacitance : 0.00427731;
+      fall_capacitance : 0.00423493;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.00920813;
-      rise_capacitance : 0.00922815;
-      fall_capacitance : 0.00918812;
+      capacitance : 0.00891037;
+      rise_capacitance : 0.00893218;
+      fall_capacitance : 0.00888856;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0211133;
-      rise_capacitance : 0.021113;
-      fall_capacitance : 0.0211137;
+      capacitance : 0.0170363;
+      rise_capacitance : 0.0170334;
+      fall_capacitance : 0.0170393;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("s") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the table's largest load (the transition is 0.751689 ns there) */
       function : "(!a&!b&ci&!SLEEP) | (!a&b&!ci&!SLEEP) | (a&!b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
       max_capacitance : 0.05;
       max_transition : 0.8;
@@ -177,30 +185,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.619233, 0.707857, 1.14946", \
-            "0.66196, 0.750622, 1.1928", \
-            "0.86205, 0.930768, 1.33702");
+          values ("0.663914, 0.755428, 1.20467", \
+            "0.705937, 0.797496, 1.24755", \
+            "0.904319, 0.97386, 1.38223");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.08889, 0.188338, 0.761066", \
-            "0.0887601, 0.188313, 0.761073", \
-            "0.0888859, 0.188409, 0.761087");
+          values ("0.076959, 0.178069, 0.751697", \
+            "0.0766971, 0.178028, 0.751693", \
+            "0.076787, 0.178079, 0.751689");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.606449, 0.657186, 0.920503", \
-            "0.659302, 0.710081, 0.961829", \
-            "0.853265, 0.903934, 1.14282");
+          values ("0.654451, 0.706845, 0.94984", \
+            "0.70478, 0.757076, 0.99312", \
+            "0.906753, 0.959016, 1.19525");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0715243, 0.129009, 0.464907", \
-            "0.0718217, 0.128992, 0.464909", \
-            "0.07176, 0.129151, 0.464805");
+          values ("0.0659343, 0.124086, 0.458054", \
+            "0.0657484, 0.124056, 0.458056", \
+            "0.0662679, 0.124341, 0.457991");
         }
       }
       timing () {
@@ -210,30 +218,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.607049, 0.679397, 1.08868", \
-            "0.660649, 0.732838, 1.14177", \
-            "0.886327, 0.958598, 1.3675");
+          values ("0.646679, 0.720201, 1.13039", \
+            "0.697835, 0.771187, 1.18123", \
+            "0.926832, 1.00027, 1.41037");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0888813, 0.188301, 0.761049", \
-            "0.0887169, 0.188293, 0.761063", \
-            "0.0888136, 0.188344, 0.761046");
+          values ("0.0769276, 0.178027, 0.751678", \
+            "0.0768008, 0.178029, 0.751688", \
+            "0.0768124, 0.178055, 0.751677");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.585539, 0.636232, 0.875081", \
-            "0.638603, 0.689562, 0.928671", \
-            "0.845953, 0.896742, 1.13604");
+          values ("0.627799, 0.680292, 0.916887", \
+            "0.680114, 0.732456, 0.969125", \
+            "0.898051, 0.950381, 1.18727");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0714932, 0.128975, 0.464945", \
-            "0.0715075, 0.129002, 0.464948", \
-            "0.0711993, 0.129078, 0.464965");
+          values ("0.0655133, 0.123141, 0.458096", \
+            "0.0654935, 0.123209, 0.458095", \
+            "0.0646644, 0.123095, 0.458111");
         }
       }
       timing () {
@@ -243,30 +251,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.237988, 0.308612, 0.716467", \
-            "0.291403, 0.361634, 0.769249", \
-            "0.501968, 0.572435, 0.982307");
+          values ("0.251666, 0.323605, 0.732306", \
+            "0.304593, 0.375857, 0.784239", \
+            "0.523729, 0.595268, 1.006");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0784738, 0.176682, 0.756421", \
-            "0.0781814, 0.176094, 0.756293", \
-            "0.0837427, 0.17792, 0.757576");
+          values ("0.0672855, 0.16571, 0.74473", \
+            "0.0675287, 0.165073, 0.744593", \
+            "0.0742477, 0.166636, 0.745593");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.237665, 0.290766, 0.547065", \
-            "0.290011, 0.343425, 0.593491", \
-            "0.501577, 0.559049, 0.813375");
+          values ("0.236993, 0.29149, 0.557815", \
+            "0.286824, 0.341629, 0.595569", \
+            "0.49941, 0.55917, 0.813979");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0644923, 0.121704, 0.460886", \
-            "0.0663227, 0.121987, 0.460889", \
-            "0.0734141, 0.123829, 0.459653");
+          values ("0.0589486, 0.116764, 0.455248", \
+            "0.0604182, 0.11702, 0.455249", \
+            "0.06771, 0.118188, 0.452498");
         }
       }
       internal_power () {
@@ -274,16 +282,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0906037, 0.10703, 0.182453", \
-            "0.0900838, 0.106528, 0.182121", \
-            "0.0899025, 0.106172, 0.179943");
+          values ("0.0990825, 0.115811, 0.192862", \
+            "0.0983073, 0.115042, 0.192349", \
+            "0.0978922, 0.114556, 0.189954");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0807593, 0.0853488, 0.0886571", \
-            "0.0802458, 0.0848408, 0.0883187", \
-            "0.079821, 0.084468, 0.0880017");
+          values ("0.083899, 0.0890143, 0.0938103", \
+            "0.0830905, 0.0882607, 0.0930992", \
+            "0.0826298, 0.0876667, 0.0922973");
         }
       }
       internal_power () {
@@ -291,16 +299,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0823893, 0.0934044, 0.159664", \
-            "0.0820476, 0.0930538, 0.159315", \
-            "0.0820822, 0.0930803, 0.15936");
+          values ("0.0910422, 0.102195, 0.168196", \
+            "0.0905365, 0.101686, 0.167684", \
+            "0.0903142, 0.101449, 0.167475");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0728286, 0.0721612, 0.0697841", \
-            "0.0724237, 0.0717623, 0.0693939", \
-            "0.0723034, 0.0717281, 0.0693744");
+          values ("0.0761456, 0.0758854, 0.0733829", \
+            "0.0755408, 0.0753293, 0.0728313", \
+            "0.0753132, 0.0750478, 0.07259");
         }
       }
       internal_power () {
@@ -308,21 +316,22 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0328367, 0.0442185, 0.112138", \
-            "0.0325211, 0.0439288, 0.111896", \
-            "0.0326108, 0.044071, 0.11216");
+          values ("0.0338274, 0.0453514, 0.113167", \
+            "0.0334091, 0.0449363, 0.112802", \
+            "0.0332526, 0.0448181, 0.112949");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0240687, 0.0243367, 0.0245809", \
-            "0.0234741, 0.0237074, 0.0240428", \
-            "0.0234714, 0.0236244, 0.0238902");
+          values ("0.0219569, 0.0225708, 0.02297", \
+            "0.0210036, 0.0216269, 0.0221311", \
+            "0.0207341, 0.0212439, 0.0217944");
         }
       }
     }
     pin ("co") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the table's largest load (the transition is 0.789309 ns there) */
       function : "(!a&b&ci&!SLEEP) | (a&!b&ci&!SLEEP) | (a&b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
       max_capacitance : 0.05;
       max_transition : 0.8;
@@ -335,30 +344,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.508593, 0.578575, 0.986604", \
-            "0.553693, 0.623956, 1.03214", \
-            "0.713506, 0.78346, 1.19114");
+          values ("0.543273, 0.613872, 1.02022", \
+            "0.587976, 0.658432, 1.06463", \
+            "0.745227, 0.81552, 1.22143");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0773543, 0.180981, 0.799574", \
-            "0.0772301, 0.180977, 0.799722", \
-            "0.0864471, 0.187363, 0.79729");
+          values ("0.065549, 0.177304, 0.793733", \
+            "0.0653916, 0.1768, 0.794217", \
+            "0.0802021, 0.185188, 0.789309");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.635215, 0.686403, 0.94196", \
-            "0.687628, 0.73903, 0.99469", \
-            "0.883429, 0.934558, 1.19008");
+          values ("0.700376, 0.756567, 1.01361", \
+            "0.750098, 0.806237, 1.06365", \
+            "0.952411, 1.00826, 1.26556");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0664282, 0.123603, 0.462113", \
-            "0.0667138, 0.123524, 0.462095", \
-            "0.0718436, 0.12363, 0.462115");
+          values ("0.0615864, 0.119778, 0.457764", \
+            "0.0611765, 0.119808, 0.457731", \
+            "0.0697729, 0.119867, 0.457761");
         }
       }
       timing () {
@@ -368,30 +377,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.514923, 0.584958, 0.9932", \
-            "0.55315, 0.623347, 1.03208", \
-            "0.682894, 0.753163, 1.16119");
+          values ("0.552175, 0.622557, 1.02991", \
+            "0.590148, 0.660531, 1.06831", \
+            "0.719963, 0.790628, 1.19687");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0794173, 0.179478, 0.75695", \
-            "0.0793993, 0.17944, 0.756926", \
-            "0.0791506, 0.179384, 0.756937");
+          values ("0.0673175, 0.167175, 0.744802", \
+            "0.0673339, 0.167181, 0.744796", \
+            "0.0670297, 0.167059, 0.744761");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.669787, 0.721257, 0.980691", \
-            "0.722184, 0.773791, 1.03365", \
-            "0.946971, 0.998414, 1.25835");
+          values ("0.718526, 0.773425, 1.03062", \
+            "0.769888, 0.824884, 1.08186", \
+            "0.998109, 1.05299, 1.31035");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0665095, 0.12359, 0.462179", \
-            "0.0667213, 0.123516, 0.46215", \
-            "0.0668, 0.123639, 0.462181");
+          values ("0.062099, 0.120034, 0.458106", \
+            "0.0622876, 0.119999, 0.458076", \
+            "0.0622816, 0.120068, 0.458096");
         }
       }
       timing () {
@@ -401,30 +410,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.175183, 0.245903, 0.655504", \
-            "0.220111, 0.290463, 0.700135", \
-            "0.345853, 0.41476, 0.822338");
+          values ("0.178552, 0.250105, 0.660292", \
+            "0.221765, 0.292871, 0.703244", \
+            "0.358387, 0.428351, 0.836037");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0758482, 0.176072, 0.756502", \
-            "0.0764408, 0.176023, 0.756386", \
-            "0.0814007, 0.17431, 0.755741");
+          values ("0.0641079, 0.164316, 0.744652", \
+            "0.0647305, 0.164315, 0.744537", \
+            "0.0726539, 0.163038, 0.743483");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.223069, 0.275392, 0.546329", \
-            "0.269052, 0.321455, 0.592293", \
-            "0.470456, 0.527942, 0.805308");
+          values ("0.234328, 0.289676, 0.56165", \
+            "0.279402, 0.334542, 0.606512", \
+            "0.484824, 0.54559, 0.825201");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0629012, 0.12012, 0.461659", \
-            "0.0640329, 0.119792, 0.461588", \
-            "0.0726098, 0.12794, 0.465649");
+          values ("0.0593136, 0.117599, 0.457563", \
+            "0.0602483, 0.11722, 0.457507", \
+            "0.0686779, 0.125296, 0.461566");
         }
       }
       internal_power () {
@@ -432,16 +441,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0734039, 0.0836752, 0.147235", \
-            "0.0725259, 0.0827997, 0.14639", \
-            "0.0720122, 0.0822238, 0.146048");
+          values ("0.074658, 0.0852692, 0.148384", \
+            "0.0735009, 0.0840825, 0.147228", \
+            "0.0727991, 0.0832524, 0.146651");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0973466, 0.108216, 0.174044", \
-            "0.0971179, 0.108018, 0.173871", \
-            "0.0972596, 0.108148, 0.174046");
+          values ("0.10808, 0.119066, 0.184773", \
+            "0.107662, 0.118681, 0.184433", \
+            "0.107605, 0.118669, 0.184518");
         }
       }
       internal_power () {
@@ -449,16 +458,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0731835, 0.0839509, 0.149964", \
-            "0.0726485, 0.0834292, 0.149448", \
-            "0.0723567, 0.0832161, 0.14921");
+          values ("0.0742794, 0.0852689, 0.151099", \
+            "0.0735516, 0.0845344, 0.150385", \
+            "0.0731226, 0.0840959, 0.149912");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0969442, 0.107457, 0.171717", \
-            "0.0967866, 0.107287, 0.171554", \
-            "0.0970566, 0.107525, 0.17182");
+          values ("0.107905, 0.118537, 0.182171", \
+            "0.107619, 0.118254, 0.181888", \
+            "0.107633, 0.118246, 0.181938");
         }
       }
       internal_power () {
@@ -466,86 +475,86 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.025028, 0.0369504, 0.105682", \
-            "0.0240212, 0.0358495, 0.104738", \
-            "0.0241011, 0.035716, 0.104356");
+          values ("0.02068, 0.0327955, 0.10163", \
+            "0.0192395, 0.031266, 0.100284", \
+            "0.0189219, 0.0306755, 0.0994738");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0511617, 0.0624056, 0.130046", \
-            "0.0508336, 0.0621424, 0.129845", \
-            "0.051245, 0.0627106, 0.130611");
+          values ("0.0560714, 0.067395, 0.134709", \
+            "0.0557253, 0.0670934, 0.134468", \
+            "0.0557851, 0.0673864, 0.135208");
         }
       }
     }
   }
   cell ("itsy_fa_slice_odd") {
     area : 88.8352;
-    cell_leakage_power : 2.634;
+    cell_leakage_power : 2.63401;
     leakage_power () {
       when : "!a&!b&!ci&!SLEEP";
-      value : 5.60804;
+      value : 5.60806;
     }
     leakage_power () {
       when : "!a&!b&!ci&SLEEP";
-      value : 0.0137004;
+      value : 0.0137002;
     }
     leakage_power () {
       when : "!a&!b&ci&!SLEEP";
-      value : 9.7401;
+      value : 9.74013;
     }
     leakage_power () {
       when : "!a&!b&ci&SLEEP";
-      value : 0.0225731;
+      value : 0.0225729;
     }
     leakage_power () {
       when : "!a&b&!ci&!SLEEP";
-      value : 0.0145924;
+      value : 0.014609;
     }
     leakage_power () {
       when : "!a&b&!ci&SLEEP";
-      value : 0.0192266;
+      value : 0.0192262;
     }
     leakage_power () {
       when : "!a&b&ci&!SLEEP";
-      value : 0.0151379;
+      value : 0.0151544;
     }
     leakage_power () {
       when : "!a&b&ci&SLEEP";
-      value : 0.0280992;
+      value : 0.0280989;
     }
     leakage_power () {
       when : "a&!b&!ci&!SLEEP";
-      value : 5.60727;
+      value : 5.60729;
     }
     leakage_power () {
       when : "a&!b&!ci&SLEEP";
-      value : 0.0225799;
+      value : 0.0225795;
     }
     leakage_power () {
       when : "a&!b&ci&!SLEEP";
-      value : 5.60781;
+      value : 5.60783;
     }
     leakage_power () {
       when : "a&!b&ci&SLEEP";
-      value : 0.0312121;
+      value : 0.0312118;
     }
     leakage_power () {
       when : "a&b&!ci&!SLEEP";
-      value : 5.60868;
+      value : 5.60871;
     }
     leakage_power () {
       when : "a&b&!ci&SLEEP";
-      value : 0.027817;
+      value : 0.0278167;
     }
     leakage_power () {
       when : "a&b&ci&!SLEEP";
-      value : 9.74075;
+      value : 9.74078;
     }
     leakage_power () {
       when : "a&b&ci&SLEEP";
-      value : 0.0364493;
+      value : 0.036449;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -557,42 +566,43 @@ library ("itsy_slice__tt_025C_1v80") {
     }
     pin ("a") {
       direction : input;
-      capacitance : 0.0112527;
-      rise_capacitance : 0.0125007;
-      fall_capacitance : 0.0100046;
+      capacitance : 0.0105342;
+      rise_capacitance : 0.012046;
+      fall_capacitance : 0.00902247;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("b") {
       direction : input;
-      capacitance : 0.00484084;
-      rise_capacitance : 0.00486085;
-      fall_capacitance : 0.00482082;
+      capacitance : 0.00425612;
+      rise_capacitance : 0.00427731;
+      fall_capacitance : 0.00423493;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("ci") {
       direction : input;
-      capacitance : 0.00920813;
-      rise_capacitance : 0.00922815;
-      fall_capacitance : 0.00918812;
+      capacitance : 0.00891037;
+      rise_capacitance : 0.00893218;
+      fall_capacitance : 0.00888856;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0211133;
-      rise_capacitance : 0.021113;
-      fall_capacitance : 0.0211137;
+      capacitance : 0.0170363;
+      rise_capacitance : 0.0170334;
+      fall_capacitance : 0.0170393;
       max_transition : 0.8;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("s") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the table's largest load (the transition is 0.751689 ns there) */
       function : "(!a&!b&ci&!SLEEP) | (!a&b&!ci&!SLEEP) | (a&!b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
       max_capacitance : 0.05;
       max_transition : 0.8;
@@ -605,30 +615,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.619233, 0.707857, 1.14946", \
-            "0.66196, 0.750622, 1.1928", \
-            "0.86205, 0.930768, 1.33702");
+          values ("0.663914, 0.755428, 1.20467", \
+            "0.705937, 0.797496, 1.24755", \
+            "0.904319, 0.97386, 1.38223");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.08889, 0.188338, 0.761066", \
-            "0.0887601, 0.188313, 0.761073", \
-            "0.0888859, 0.188409, 0.761087");
+          values ("0.076959, 0.178069, 0.751697", \
+            "0.0766971, 0.178028, 0.751693", \
+            "0.076787, 0.178079, 0.751689");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.606449, 0.657186, 0.920503", \
-            "0.659302, 0.710081, 0.961829", \
-            "0.853265, 0.903934, 1.14282");
+          values ("0.654451, 0.706845, 0.94984", \
+            "0.70478, 0.757076, 0.99312", \
+            "0.906753, 0.959016, 1.19525");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0715243, 0.129009, 0.464907", \
-            "0.0718217, 0.128992, 0.464909", \
-            "0.07176, 0.129151, 0.464805");
+          values ("0.0659343, 0.124086, 0.458054", \
+            "0.0657484, 0.124056, 0.458056", \
+            "0.0662679, 0.124341, 0.457991");
         }
       }
       timing () {
@@ -638,30 +648,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.607049, 0.679397, 1.08868", \
-            "0.660649, 0.732838, 1.14177", \
-            "0.886327, 0.958598, 1.3675");
+          values ("0.646679, 0.720201, 1.13039", \
+            "0.697835, 0.771187, 1.18123", \
+            "0.926832, 1.00027, 1.41037");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0888813, 0.188301, 0.761049", \
-            "0.0887169, 0.188293, 0.761063", \
-            "0.0888136, 0.188344, 0.761046");
+          values ("0.0769276, 0.178027, 0.751678", \
+            "0.0768008, 0.178029, 0.751688", \
+            "0.0768124, 0.178055, 0.751677");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.585539, 0.636232, 0.875081", \
-            "0.638603, 0.689562, 0.928671", \
-            "0.845953, 0.896742, 1.13604");
+          values ("0.627799, 0.680292, 0.916887", \
+            "0.680114, 0.732456, 0.969125", \
+            "0.898051, 0.950381, 1.18727");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0714932, 0.128975, 0.464945", \
-            "0.0715075, 0.129002, 0.464948", \
-            "0.0711993, 0.129078, 0.464965");
+          values ("0.0655133, 0.123141, 0.458096", \
+            "0.0654935, 0.123209, 0.458095", \
+            "0.0646644, 0.123095, 0.458111");
         }
       }
       timing () {
@@ -671,30 +681,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.237988, 0.308612, 0.716467", \
-            "0.291403, 0.361634, 0.769249", \
-            "0.501968, 0.572435, 0.982307");
+          values ("0.251666, 0.323605, 0.732306", \
+            "0.304593, 0.375857, 0.784239", \
+            "0.523729, 0.595268, 1.006");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0784738, 0.176682, 0.756421", \
-            "0.0781814, 0.176094, 0.756293", \
-            "0.0837427, 0.17792, 0.757576");
+          values ("0.0672855, 0.16571, 0.74473", \
+            "0.0675287, 0.165073, 0.744593", \
+            "0.0742477, 0.166636, 0.745593");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.237665, 0.290766, 0.547065", \
-            "0.290011, 0.343425, 0.593491", \
-            "0.501577, 0.559049, 0.813375");
+          values ("0.236993, 0.29149, 0.557815", \
+            "0.286824, 0.341629, 0.595569", \
+            "0.49941, 0.55917, 0.813979");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0644923, 0.121704, 0.460886", \
-            "0.0663227, 0.121987, 0.460889", \
-            "0.0734141, 0.123829, 0.459653");
+          values ("0.0589486, 0.116764, 0.455248", \
+            "0.0604182, 0.11702, 0.455249", \
+            "0.06771, 0.118188, 0.452498");
         }
       }
       internal_power () {
@@ -702,16 +712,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0906037, 0.10703, 0.182453", \
-            "0.0900838, 0.106528, 0.182121", \
-            "0.0899025, 0.106172, 0.179943");
+          values ("0.0990825, 0.115811, 0.192862", \
+            "0.0983073, 0.115042, 0.192349", \
+            "0.0978922, 0.114556, 0.189954");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0807593, 0.0853488, 0.0886571", \
-            "0.0802458, 0.0848408, 0.0883187", \
-            "0.079821, 0.084468, 0.0880017");
+          values ("0.083899, 0.0890143, 0.0938103", \
+            "0.0830905, 0.0882607, 0.0930992", \
+            "0.0826298, 0.0876667, 0.0922973");
         }
       }
       internal_power () {
@@ -719,16 +729,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0823893, 0.0934044, 0.159664", \
-            "0.0820476, 0.0930538, 0.159315", \
-            "0.0820822, 0.0930803, 0.15936");
+          values ("0.0910422, 0.102195, 0.168196", \
+            "0.0905365, 0.101686, 0.167684", \
+            "0.0903142, 0.101449, 0.167475");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0728286, 0.0721612, 0.0697841", \
-            "0.0724237, 0.0717623, 0.0693939", \
-            "0.0723034, 0.0717281, 0.0693744");
+          values ("0.0761456, 0.0758854, 0.0733829", \
+            "0.0755408, 0.0753293, 0.0728313", \
+            "0.0753132, 0.0750478, 0.07259");
         }
       }
       internal_power () {
@@ -736,21 +746,22 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0328367, 0.0442185, 0.112138", \
-            "0.0325211, 0.0439288, 0.111896", \
-            "0.0326108, 0.044071, 0.11216");
+          values ("0.0338274, 0.0453514, 0.113167", \
+            "0.0334091, 0.0449363, 0.112802", \
+            "0.0332526, 0.0448181, 0.112949");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0240687, 0.0243367, 0.0245809", \
-            "0.0234741, 0.0237074, 0.0240428", \
-            "0.0234714, 0.0236244, 0.0238902");
+          values ("0.0219569, 0.0225708, 0.02297", \
+            "0.0210036, 0.0216269, 0.0221311", \
+            "0.0207341, 0.0212439, 0.0217944");
         }
       }
     }
     pin ("co") {
       direction : output;
+      /* max_capacitance at input slew 0.8 ns, limited by the table's largest load (the transition is 0.789309 ns there) */
       function : "(!a&b&ci&!SLEEP) | (a&!b&ci&!SLEEP) | (a&b&!ci&!SLEEP) | (a&b&ci&!SLEEP)";
       max_capacitance : 0.05;
       max_transition : 0.8;
@@ -763,30 +774,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.508593, 0.578575, 0.986604", \
-            "0.553693, 0.623956, 1.03214", \
-            "0.713506, 0.78346, 1.19114");
+          values ("0.543273, 0.613872, 1.02022", \
+            "0.587976, 0.658432, 1.06463", \
+            "0.745227, 0.81552, 1.22143");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0773543, 0.180981, 0.799574", \
-            "0.0772301, 0.180977, 0.799722", \
-            "0.0864471, 0.187363, 0.79729");
+          values ("0.065549, 0.177304, 0.793733", \
+            "0.0653916, 0.1768, 0.794217", \
+            "0.0802021, 0.185188, 0.789309");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.635215, 0.686403, 0.94196", \
-            "0.687628, 0.73903, 0.99469", \
-            "0.883429, 0.934558, 1.19008");
+          values ("0.700376, 0.756567, 1.01361", \
+            "0.750098, 0.806237, 1.06365", \
+            "0.952411, 1.00826, 1.26556");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0664282, 0.123603, 0.462113", \
-            "0.0667138, 0.123524, 0.462095", \
-            "0.0718436, 0.12363, 0.462115");
+          values ("0.0615864, 0.119778, 0.457764", \
+            "0.0611765, 0.119808, 0.457731", \
+            "0.0697729, 0.119867, 0.457761");
         }
       }
       timing () {
@@ -796,30 +807,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.514923, 0.584958, 0.9932", \
-            "0.55315, 0.623347, 1.03208", \
-            "0.682894, 0.753163, 1.16119");
+          values ("0.552175, 0.622557, 1.02991", \
+            "0.590148, 0.660531, 1.06831", \
+            "0.719963, 0.790628, 1.19687");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0794173, 0.179478, 0.75695", \
-            "0.0793993, 0.17944, 0.756926", \
-            "0.0791506, 0.179384, 0.756937");
+          values ("0.0673175, 0.167175, 0.744802", \
+            "0.0673339, 0.167181, 0.744796", \
+            "0.0670297, 0.167059, 0.744761");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.669787, 0.721257, 0.980691", \
-            "0.722184, 0.773791, 1.03365", \
-            "0.946971, 0.998414, 1.25835");
+          values ("0.718526, 0.773425, 1.03062", \
+            "0.769888, 0.824884, 1.08186", \
+            "0.998109, 1.05299, 1.31035");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0665095, 0.12359, 0.462179", \
-            "0.0667213, 0.123516, 0.46215", \
-            "0.0668, 0.123639, 0.462181");
+          values ("0.062099, 0.120034, 0.458106", \
+            "0.0622876, 0.119999, 0.458076", \
+            "0.0622816, 0.120068, 0.458096");
         }
       }
       timing () {
@@ -829,30 +840,30 @@ library ("itsy_slice__tt_025C_1v80") {
         cell_rise ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.175183, 0.245903, 0.655504", \
-            "0.220111, 0.290463, 0.700135", \
-            "0.345853, 0.41476, 0.822338");
+          values ("0.178552, 0.250105, 0.660292", \
+            "0.221765, 0.292871, 0.703244", \
+            "0.358387, 0.428351, 0.836037");
         }
         rise_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0758482, 0.176072, 0.756502", \
-            "0.0764408, 0.176023, 0.756386", \
-            "0.0814007, 0.17431, 0.755741");
+          values ("0.0641079, 0.164316, 0.744652", \
+            "0.0647305, 0.164315, 0.744537", \
+            "0.0726539, 0.163038, 0.743483");
         }
         cell_fall ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.223069, 0.275392, 0.546329", \
-            "0.269052, 0.321455, 0.592293", \
-            "0.470456, 0.527942, 0.805308");
+          values ("0.234328, 0.289676, 0.56165", \
+            "0.279402, 0.334542, 0.606512", \
+            "0.484824, 0.54559, 0.825201");
         }
         fall_transition ("delay_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0629012, 0.12012, 0.461659", \
-            "0.0640329, 0.119792, 0.461588", \
-            "0.0726098, 0.12794, 0.465649");
+          values ("0.0593136, 0.117599, 0.457563", \
+            "0.0602483, 0.11722, 0.457507", \
+            "0.0686779, 0.125296, 0.461566");
         }
       }
       internal_power () {
@@ -860,16 +871,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0734039, 0.0836752, 0.147235", \
-            "0.0725259, 0.0827997, 0.14639", \
-            "0.0720122, 0.0822238, 0.146048");
+          values ("0.074658, 0.0852692, 0.148384", \
+            "0.0735009, 0.0840825, 0.147228", \
+            "0.0727991, 0.0832524, 0.146651");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0973466, 0.108216, 0.174044", \
-            "0.0971179, 0.108018, 0.173871", \
-            "0.0972596, 0.108148, 0.174046");
+          values ("0.10808, 0.119066, 0.184773", \
+            "0.107662, 0.118681, 0.184433", \
+            "0.107605, 0.118669, 0.184518");
         }
       }
       internal_power () {
@@ -877,16 +888,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0731835, 0.0839509, 0.149964", \
-            "0.0726485, 0.0834292, 0.149448", \
-            "0.0723567, 0.0832161, 0.14921");
+          values ("0.0742794, 0.0852689, 0.151099", \
+            "0.0735516, 0.0845344, 0.150385", \
+            "0.0731226, 0.0840959, 0.149912");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0969442, 0.107457, 0.171717", \
-            "0.0967866, 0.107287, 0.171554", \
-            "0.0970566, 0.107525, 0.17182");
+          values ("0.107905, 0.118537, 0.182171", \
+            "0.107619, 0.118254, 0.181888", \
+            "0.107633, 0.118246, 0.181938");
         }
       }
       internal_power () {
@@ -894,16 +905,16 @@ library ("itsy_slice__tt_025C_1v80") {
         rise_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.025028, 0.0369504, 0.105682", \
-            "0.0240212, 0.0358495, 0.104738", \
-            "0.0241011, 0.035716, 0.104356");
+          values ("0.02068, 0.0327955, 0.10163", \
+            "0.0192395, 0.031266, 0.100284", \
+            "0.0189219, 0.0306755, 0.0994738");
         }
         fall_power ("power_3x3_1") {
           index_1 ("0.02, 0.15, 0.8");
           index_2 ("0.001, 0.008, 0.05");
-          values ("0.0511617, 0.0624056, 0.130046", \
-            "0.0508336, 0.0621424, 0.129845", \
-            "0.051245, 0.0627106, 0.130611");
+          values ("0.0560714, 0.067395, 0.134709", \
+            "0.0557253, 0.0670934, 0.134468", \
+            "0.0557851, 0.0673864, 0.135208");
         }
       }
     }

@@ -231,24 +231,24 @@ library ("itsy_case__tt_025C_1v80") {
         rise_power ("power_7x7_1") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-          values ("0.00598505, 0.00755991, 0.0113258, 0.0206769, 0.0449071, 0.108526, 0.275934", \
-            "0.00576747, 0.00728135, 0.0110741, 0.0205427, 0.0448623, 0.108526, 0.275952", \
-            "0.00566325, 0.00709127, 0.0108004, 0.020306, 0.0447387, 0.10848, 0.275942", \
-            "0.00566661, 0.00702464, 0.0106115, 0.0200185, 0.0445078, 0.108361, 0.275889", \
-            "0.00585318, 0.00715602, 0.0106356, 0.019879, 0.0442519, 0.108164, 0.275781", \
-            "0.00645517, 0.00767941, 0.0110299, 0.0200745, 0.0441958, 0.107952, 0.275555", \
-            "0.00814499, 0.00919686, 0.0123114, 0.0210635, 0.0447752, 0.108089, 0.275024");
+          values ("0.00598144, 0.00755487, 0.0113128, 0.020652, 0.0448386, 0.108321, 0.275434", \
+            "0.00576277, 0.00727425, 0.0110601, 0.0205224, 0.0447821, 0.108327, 0.275459", \
+            "0.00565904, 0.00708457, 0.0107863, 0.0202791, 0.0446667, 0.108289, 0.27544", \
+            "0.00566219, 0.00701744, 0.0105971, 0.019997, 0.0444285, 0.108156, 0.275399", \
+            "0.00584866, 0.0071547, 0.0106301, 0.0198537, 0.0441745, 0.107968, 0.275299", \
+            "0.00645261, 0.00767281, 0.0110213, 0.0200531, 0.0441309, 0.107753, 0.275124", \
+            "0.00814976, 0.00921758, 0.0123292, 0.0210409, 0.0447223, 0.107905, 0.275041");
         }
         fall_power ("power_7x7_1") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-          values ("-0.00188465, -0.00306352, -0.00641043, -0.0155073, -0.0396239, -0.103197, -0.270621", \
-            "-0.00217219, -0.00332415, -0.00658737, -0.0156025, -0.0396752, -0.10323, -0.270646", \
-            "-0.0023876, -0.00357281, -0.00682109, -0.0157521, -0.039751, -0.103269, -0.270669", \
-            "-0.00247127, -0.0037268, -0.0070501, -0.0159632, -0.0398764, -0.103329, -0.270697", \
-            "-0.0023636, -0.00369035, -0.00713217, -0.0161549, -0.0400562, -0.103432, -0.270746", \
-            "-0.00180178, -0.00322919, -0.00683699, -0.0160792, -0.0401551, -0.103548, -0.270812", \
-            "-0.000105523, -0.0017011, -0.00560209, -0.0152397, -0.0397427, -0.103448, -0.270809");
+          values ("-0.00188525, -0.00306441, -0.0064111, -0.0155081, -0.0396246, -0.103198, -0.270622", \
+            "-0.00217281, -0.00332506, -0.00658827, -0.0156033, -0.039676, -0.103231, -0.270647", \
+            "-0.00238835, -0.00357346, -0.00682194, -0.0157528, -0.0397517, -0.103269, -0.27067", \
+            "-0.00247196, -0.00372762, -0.00705088, -0.0159639, -0.0398772, -0.10333, -0.270698", \
+            "-0.00236375, -0.00369082, -0.00713244, -0.0161554, -0.0400569, -0.103433, -0.270747", \
+            "-0.00180211, -0.00322987, -0.00683739, -0.0160796, -0.0401556, -0.103549, -0.270812", \
+            "-0.000122219, -0.00171831, -0.00561997, -0.015258, -0.039762, -0.103466, -0.270827");
         }
       }
       internal_power () {
@@ -256,24 +256,24 @@ library ("itsy_case__tt_025C_1v80") {
         rise_power ("power_7x7_1") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-          values ("0.00858874, 0.00996262, 0.0135064, 0.022723, 0.0468909, 0.11048, 0.277859", \
-            "0.00838121, 0.00977375, 0.0133624, 0.0226356, 0.0468439, 0.110453, 0.27784", \
-            "0.00823692, 0.00961423, 0.0132031, 0.0225161, 0.046781, 0.110427, 0.277829", \
-            "0.0081852, 0.00953089, 0.0130742, 0.0223638, 0.0466687, 0.110369, 0.277798", \
-            "0.00830551, 0.00962164, 0.0131038, 0.0223047, 0.0465566, 0.110285, 0.277745", \
-            "0.00880913, 0.0100768, 0.0134619, 0.0225166, 0.046595, 0.110217, 0.27762", \
-            "0.0102785, 0.0114609, 0.014685, 0.0234785, 0.0471992, 0.110457, 0.277211");
+          values ("0.00842, 0.00979568, 0.0133535, 0.0225928, 0.046758, 0.110253, 0.277391", \
+            "0.00821309, 0.00960785, 0.0132091, 0.0225105, 0.0466995, 0.110233, 0.27736", \
+            "0.00806678, 0.0094476, 0.01305, 0.0223787, 0.0466448, 0.110196, 0.277359", \
+            "0.00801682, 0.0093713, 0.012932, 0.0222375, 0.0465326, 0.110139, 0.277343", \
+            "0.00814996, 0.00946118, 0.0129548, 0.0221752, 0.0464166, 0.11007, 0.2773", \
+            "0.00866097, 0.009937, 0.0133254, 0.0223888, 0.0464545, 0.110002, 0.277233", \
+            "0.010187, 0.0113707, 0.0145961, 0.0233771, 0.0470936, 0.110269, 0.27728");
         }
         fall_power ("power_7x7_1") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-          values ("-0.00177615, -0.00299718, -0.00637834, -0.0154943, -0.0396189, -0.103195, -0.27062", \
-            "-0.00203069, -0.00320825, -0.00652079, -0.0155731, -0.0396637, -0.103225, -0.270644", \
-            "-0.00224405, -0.00343739, -0.00672058, -0.0156967, -0.0397272, -0.103259, -0.270665", \
-            "-0.00237249, -0.00361165, -0.00693747, -0.0158818, -0.0398334, -0.10331, -0.270689", \
-            "-0.00239583, -0.00368256, -0.00707781, -0.0160802, -0.0399989, -0.103402, -0.270732", \
-            "-0.00211435, -0.00347408, -0.00698391, -0.0161222, -0.0401357, -0.103521, -0.270792", \
-            "-0.000823273, -0.00234408, -0.00612654, -0.0155933, -0.0399154, -0.103501, -0.270795");
+          values ("-0.00177656, -0.00299803, -0.00637916, -0.0154952, -0.0396196, -0.103196, -0.270621", \
+            "-0.00203156, -0.00320911, -0.00652151, -0.015574, -0.0396644, -0.103226, -0.270645", \
+            "-0.00224445, -0.00343816, -0.00672134, -0.0156974, -0.0397279, -0.10326, -0.270666", \
+            "-0.00237292, -0.00361249, -0.00693813, -0.0158824, -0.0398342, -0.103311, -0.27069", \
+            "-0.00239642, -0.00368336, -0.00707835, -0.0160811, -0.0399997, -0.103402, -0.270733", \
+            "-0.00211316, -0.00347427, -0.00698271, -0.0161204, -0.0401363, -0.103521, -0.270793", \
+            "-0.000840454, -0.00236436, -0.00614453, -0.0156113, -0.0399335, -0.103519, -0.270812");
         }
       }
     }

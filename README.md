@@ -26,13 +26,13 @@ N-bit ripple-carry macro joined by its own channel router. The specification is
 | `slice` | the full-adder bit slice (even and odd), its sleep cells, a stack of three | `build/slice/`; views in `lib/itsy_slice/` |
 | `macro` | the ripple-carry macro at N = 4, 8, 16 (8 is the default) with a PNG | `build/macro/`; 8-bit views in `lib/itsy_macro/` |
 | `primitives` | the primitive sweep (all device types, W 0.42..5 um, 1/2/4 fingers, via stacks, taps) and a PNG of each | `build/primitives/` |
-| `reports` | cell area beside the kit; SDPL gates; our gates beside the kit (`gates.md`, `gates.json`); the slice beside fa_1 (`slice.md`, `slice.json`); the targets (`targets.md`) | `reports/` |
+| `reports` | every net's rc capacitance against a C-only run (`parasitics.json`); cell area beside the kit; SDPL gates; our gates beside the kit (`gates.md`, `gates.json`); the slice beside fa_1 (`slice.md`, `slice.json`); the targets (`targets.md`) | `reports/` |
 | `datasheets` | one page per cell, the slice and its sleep cells | `reports/datasheets/` |
 
 Longer runs, not part of `make`: `make compare` (both reference blocks rebuilt by ORFS, the macro and
-the references by the same bench at tt/ss/ff: `reports/comparison.md`; about 1 h on 2 jobs),
+the references by the same bench at tt/ss/ff: `reports/comparison.md`; 39 min on 2 jobs),
 `make characterize` (Liberty of every row cell at tt/ss/ff from its extraction into
-`lib/itsy_sc/liberty/`; about 4 CPU-hours), `make sweep` (the sizing sweep, `reports/sweeps/`).
+`lib/itsy_sc/liberty/`; 25 min with 4 jobs), `make sweep` (the sizing sweep, `reports/sweeps/`).
 The reports read the committed measurement records; CI checks those records against fresh runs
 (a re-simulated arc per cell, the slice and macro benches).
 
@@ -103,6 +103,22 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
   slice tap reach LU.2/LU.3 measured on the drawn GDS (`tests/test_tap_reach.py`; planted: a well tap
   not placed); shorted ports named before every rc extraction (`tests/test_short_check.py`; planted:
   two pins of a row cell bridged).
+- **Each capacitance counted once** (`tests/test_parasitics.py`, `tests/test_extract_caps.py`;
+  `docs/extraction.md`): every figure stands on one extraction (`scripts/magic/extract.tcl` through
+  `verify.magic_extract`), its rc netlist Magic's C netlist with the extresist resistor network grafted in
+  (Magic 8.3's extresist netlist counts every coupling capacitor twice). For every net of every row cell,
+  sleep cell, slice, compared kit cell and the macro, the rc total capacitance equals an independent
+  C-only extraction within 2 %; the macro's flat extraction agrees with a hierarchical one on every signal
+  net; metal-only structures drawn by the project match hand formulas from the kit's Magic tech file within
+  5 %. Planted: Magic's extresist netlist as it is, a dropped coupling capacitor, a doubled sidewall.
+- **Simulator setup stated once** (`tests/test_simsetup.py`): model section, supply, temperature and
+  `.options` (gmin 1e-15, solver, tolerances) per corner and purpose in `characterize/simsetup.py`; every
+  bench's deck, the Liberty header and docs/characterisation.md are compared with it; every run folder gets
+  a `.spiceinit` with `set num_threads=1`. Planted: gmin removed or changed, a wrong `.temp` or section.
+- **Energy windows and output limits** (`tests/test_energy_window.py`, `tests/test_maxcap.py`): Liberty
+  internal energy is integrated until every output is within 0.1 % of its DC level (sdpl_or2_1 at ss,
+  1.5 ns, 0.1666 pF against a 200 ns reference; planted: the old fixed window); `max_capacitance` of
+  every output at tt/ss/ff is re-simulated on the extraction at the limit's slew (planted: doubled, halved).
 - **Hygiene** (`tests/test_nokit.py`, `tests/test_targets.py`): with `PDK_ROOT` unset or empty, kit lookups
   and a kit-dependent test fail saying `nokit` and the path; the targets file equals its records, CI
   prints its unmet rows last, `make release` refuses while it has rows; no test anywhere skips or xfails.
@@ -119,12 +135,14 @@ transients (2 min per corner).
 
 `src/itsy_slice/targets.py` states every target in one table; `reports/targets.md` (`make targets`, also
 written by `make reports` and `make compare`) gives each row its condition, target, measured value from a
-committed record (`reports/gates.json`, `slice.json`, `comparison.json`, `ci_time.json`) and whether it is
+committed record (`reports/parasitics.json`, `gates.json`, `slice.json`, `comparison.json`, `ci_time.json`) and whether it is
 met. Ratios are ours / kit with both sides Magic-extracted by the same script on the same bench, at tt and
 ss, inv_1 drivers, FO1 inv_1 load:
 
 | what | against | targets |
 |---|---|---|
+| every net of every cell, slice and the macro | an independent C-only extraction | rc total capacitance within 2 % |
+| every CMOS row cell | kit cell of the same name | input pin capacitance <= 1.1x |
 | every CMOS row cell | kit cell of the same name | delay, switching energy, area <= 1.0x |
 | every SDPL gate | kit cell of the same function | delay <= 0.8x, switching energy <= 0.75x, area <= 1.0x |
 | FA slice | fa_1 | worst delay, ci->co <= 0.8x, switching energy <= 0.8x, area <= 1.5x |
@@ -165,11 +183,12 @@ characterisation (Liberty at tt/ss/ff, gates beside the kit, datasheets), the fu
 its sleep cells, the channel router and the N-bit macro, the row cells in an OpenROAD block with
 SDPL-aware synthesis, and the comparison with the reference on sky130_fd_sc_hd (`reports/comparison.md`).
 Measured result, stated plainly, with the kit extracted the same way as ours (tt, 1.80 V, 25 C, inv_1
-drivers, one inv_1 load): our CMOS cells are near the kit's in delay and switching energy (inv_1 0.90x /
-0.91x, xor2_1 1.18x / 0.95x) but larger; the SDPL inhibit and dual gates beat their kit peers (and2b_1,
-or2b_1) at 0.31-0.58x delay and 0.63-0.74x energy, with 1.8-2.8x heavier inputs; every SDPL gate leaks
-170-1400x its peer (the lvt pfet leaks about 1000x the hvt one at L = 0.35 um) and is 1.3-2x its area
-(lvt and hvt devices cannot share a diffusion). The FA slice's ci->co is 0.69x fa_1's, its worst arc
-1.21x, its switching energy 3.8x and its area 4.4x; its sleep mode brings the leakage back to about the
-kit's. Which targets are met: `reports/targets.md`. Details: `reports/gates.md`, `reports/slice.md`,
+drivers, one inv_1 load; every capacitance counted once, docs/extraction.md): our CMOS cells are near the
+kit's in delay and switching energy (inv_1 0.91x / 0.93x, nand2_1 1.05x / 0.94x, xor2_1 1.11x / 0.90x) with
+lighter inputs (0.76-0.91x) but are larger; the SDPL inhibit and dual gates beat their kit peers (and2b_1,
+or2b_1) at 0.27-0.52x delay and 0.57-0.65x energy, with 1.8-2.1x heavier inputs; every SDPL gate leaks
+170-1400x its peer (the lvt pfet leaks about 1000x the hvt one at L = 0.35 um) and is 1.3-2x its area (lvt
+and hvt devices cannot share a diffusion). The FA slice's ci->co is 0.69x fa_1's, its worst arc 1.20x, its
+switching energy 3.5x and its area 4.4x; its sleep mode brings the leakage back to about the kit's. Which
+targets are met: `reports/targets.md`. Details: `reports/gates.md`, `reports/slice.md`,
 `reports/comparison.md`.

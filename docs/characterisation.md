@@ -36,6 +36,45 @@ Every bench runs with gmin 1e-15 and the corner's `.temp`. Until the re-measurem
 off-current deck of reports/gates.md ran at ngspice's default gmin (nfet_01v8 L 0.15 um at tt read
 2.0 pA/um there, 0.22 pA/um at 1e-15) and the tap/fill DC check at ngspice's 27 C.
 
+## Before and after: each capacitance counted once (issue 24)
+
+Until issue 24 every rc netlist was Magic's extresist netlist as it is: every coupling capacitor counted a
+second time as substrate capacitance on both of its nets, and the coupling capacitors of every net extresist
+renames dropped (docs/extraction.md). Every record was re-measured on the new extraction, with the energy
+window ending at 0.1 % settling and max_capacitance fitted per pin. Liberty at tt (1.80 V, 25 C): pin
+capacitance (mean of the inputs, Liberty `capacitance`), worst delay and transition over every arc at slew
+0.122 ns and load 9.13 fF, max_capacitance of the output:
+
+| cell | pin cap (mean, fF) | worst delay (ps) | worst transition (ps) | max_capacitance Y (pF) |
+|---|---|---|---|---|
+| inv_1 | 2.15 -> 2.01 (-7%) | 146.1 -> 144.4 (-1%) | 119.8 -> 117.5 (-2%) | 0.1666 -> 0.1287 |
+| inv_2 | 4.01 -> 3.70 (-8%) | 123.2 -> 120.6 (-2%) | 89.3 -> 86.0 (-4%) | 0.1666 -> 0.1666 (table) |
+| nand2_1 | 1.88 -> 1.69 (-10%) | 179.7 -> 175.5 (-2%) | 161.6 -> 155.9 (-4%) | 0.1666 -> 0.1051 |
+| nor2_1 | 1.96 -> 1.77 (-9%) | 256.0 -> 248.0 (-3%) | 252.7 -> 241.9 (-4%) | 0.1666 -> 0.0665 |
+| sdpl_and2_1 | 3.54 -> 3.07 (-13%) | 242.6 -> 248.4 (+2%) | 274.4 -> 269.2 (-2%) | 0.1666 -> 0.0617 (at 0.650743 ns) |
+| sdpl_andn3_1 | 2.90 -> 2.62 (-10%) | 345.1 -> 333.0 (-4%) | 412.8 -> 393.0 (-5%) | 0.1666 -> 0.0389 |
+| sdpl_andp3_1 | 3.45 -> 3.10 (-10%) | 214.9 -> 209.4 (-3%) | 234.2 -> 224.2 (-4%) | 0.1666 -> 0.0726 |
+| sdpl_dual_pull_1 | 3.13 -> 2.94 (-6%) | 184.3 -> 178.0 (-3%) | 287.6 -> 282.4 (-2%) | 0.1666 -> 0.0455 |
+| sdpl_dual_tg_1 | 3.91 -> 3.40 (-13%) | 184.5 -> 175.5 (-5%) | 298.2 -> 288.6 (-3%) | 0.1666 -> 0.0544 (at 0.650743 ns) |
+| sdpl_inhibit_pull_1 | 3.67 -> 3.30 (-10%) | 167.9 -> 166.3 (-1%) | 170.9 -> 173.5 (+1%) | 0.1666 -> 0.0939 |
+| sdpl_inhibit_tg_1 | 4.37 -> 3.75 (-14%) | 174.7 -> 173.0 (-1%) | 239.7 -> 233.6 (-3%) | 0.1666 -> 0.0768 (at 0.650743 ns) |
+| sdpl_or2_1 | 3.54 -> 3.07 (-13%) | 272.1 -> 274.8 (+1%) | 286.4 -> 277.8 (-3%) | 0.1666 -> 0.0550 (at 0.650743 ns) |
+| sdpl_orn3_1 | 2.76 -> 2.46 (-11%) | 252.4 -> 242.0 (-4%) | 301.2 -> 291.9 (-3%) | 0.1666 -> 0.0485 |
+| sdpl_orp3_1 | 4.02 -> 3.62 (-10%) | 294.5 -> 277.5 (-6%) | 358.6 -> 344.8 (-4%) | 0.1666 -> 0.0418 |
+| xor2_1 | 4.53 -> 3.90 (-14%) | 353.6 -> 323.9 (-8%) | 346.9 -> 309.8 (-11%) | 0.1666 -> 0.0544 |
+
+The energy window: sdpl_or2_1 A->Y rise_power at ss (1.60 V, 100 C; slew 1.5 ns, load 0.1666 pF) was
+0.2030 pJ, is 0.2196 pJ (tests/test_energy_window.py holds the method to a 200 ns reference within 2 %).
+
+On the paper's bench (inv_1 drivers fed by 20 ps edges, one inv_1 load, tt) the kit's fa_1 went from 559 to
+605 ps worst delay and 19.4 to 23.0 fJ: the old netlist had lost every coupling capacitor of the carry node
+`a_76_199#`, 0.73 fF of it to input A (A->COUT 395 ps then; 428 ps on the C-only netlist, 445 ps rc), and
+the 0.1 % window adds about 5 % to its energy. The slice moved the same way (676 to 725 ps, 74.0 to 80.5
+fJ), so the ratios barely moved (worst arc 1.21x to 1.20x, ci->co 0.69x, energy 3.8x to 3.5x). In the
+comparison (make compare, tt) the macro's worst delay went from 2.908 to 2.745 ns and its energy per
+addition from 597 to 627 fJ; ref_fa 3.707 to 3.819 ns and 315 to 291 fJ; ref_nofa 1.707 to 1.556 ns and
+541 to 489 fJ.
+
 ## Two benches
 
 **The paper's bench** (`bench.py`, `measures.py`; section 3 of ../shared/references/000_*.txt). Every input of
@@ -48,7 +87,9 @@ Drivers and loads sit on their own supply. 0 V sources at every cell pin measure
 - leakage: static P at the DC point of each of the 2^n vectors, and their mean;
 - switching energy: the integral of P over each of the 2^n(2^n-1) ordered transitions (12 for two
   inputs, 56 for three; one transient follows an Eulerian walk that takes each ordered pair once), and
-  their mean; beside it the energy delivered by every supply of the bench over the same windows;
+  their mean; beside it the energy delivered by every supply of the bench over the same windows. A
+  window ends when every cell pin is within 0.1 % of Vdd of the level it holds at the end of the hold
+  (the hold is doubled, at most twice, if a window does not close inside it);
 - delay: per input the largest 50-50 delay over the single-input transitions that switch an output;
   the cell's delay is the largest of those;
 - every DC point and the end of every transition are checked against the cell's logic function.
@@ -56,7 +97,13 @@ Drivers and loads sit on their own supply. 0 V sources at every cell pin measure
 **The Liberty bench** (`nldm.py`, `liberty.py`): ideal ramps (20-80 % slew) and capacitor loads, 7 slews
 (0.01-1.5 ns) x 7 loads (0.5 fF-0.167 pF), one ngspice run per cell and corner with one cell copy per
 table point; NLDM delay and transition, internal power per edge, input capacitance rise/fall, leakage
-per input state with `when` and cell_leakage_power. 50-50 delays can be negative at a slow ramp and a
+per input state with `when` and cell_leakage_power. Internal energy is integrated until every output of
+the copy is within 0.1 % of Vdd of its DC level at the end vector, less the end state's DC supply current
+times the window, less C_load*Vdd^2/2 (the hold is doubled, at most 3 times, if an output has not settled
+by the end of a step). Output pins: max_transition = the table's largest slew; max_capacitance = the load
+at which the worst output transition at that slew reaches it (the kit's convention), or the table's largest
+load where it does not; the four pass-gate SDPL outputs (a TG input passes a 1.5 ns edge through slower
+than 1.5 ns at any load) are read at the next faster slew, and the pin's comment says so. 50-50 delays can be negative at a slow ramp and a
 light load (the output crosses 50 % before the input does); the kit's own ff_n40C_1v95 inv_1 has
 cell_fall = -0.121 ns at 1.5 ns, 0.5 fF. The tests require a positive delay at the fastest slew and
 a delay growing with load, not a positive delay everywhere.

@@ -20,25 +20,25 @@ One inv_1 load; < 1 favours the slice. Italic: divided by fa_1's schematic netli
 
 | corner | worst delay | ci->co | Esw (cell) | leakage awake | area (LEF) | *worst delay vs schematic* | *ci->co vs schematic* | *Esw vs schematic* |
 |---|---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | 1.21 | 0.69 | 3.80 | 600.13 | 4.44 | *1.93* | *1.09* | *5.45* |
-| ss (1.60 V, 100 C) | 1.12 | 0.66 | 3.94 | 503.40 | 4.44 | *1.80* | *1.04* | *5.70* |
+| tt (1.80 V, 25 C) | 1.20 | 0.69 | 3.50 | 599.57 | 4.44 | *2.07* | *1.14* | *5.66* |
+| ss (1.60 V, 100 C) | 1.10 | 0.66 | 3.60 | 503.14 | 4.44 | *1.94* | *1.10* | *5.93* |
 
 ## Delay per arc, energy and active leakage
 
 | corner | load | cell | a->s ps | b->s ps | ci->s ps | a->co ps | b->co ps | ci->co ps | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW | Ptot nW | PDP aJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | one inv_1 | itsy_fa_slice | 665.4 | 617.9 | 271.6 | 651.1 | 675.8 | 249.0 | 675.8 | 73.97 | 100.50 | 5.242 | 1484.6 | 1003.27 |
-| tt (1.80 V, 25 C) | one inv_1 | sky130_fd_sc_hd__fa_1 (extracted) | 554.4 | 559.1 | 516.6 | 395.5 | 401.5 | 358.6 | 559.1 | 19.44 | 46.13 | 0.008735 | 388.8 | 217.40 |
-| tt (1.80 V, 25 C) | one inv_1 | *sky130_fd_sc_hd__fa_1 schematic (reference only)* | 339.0 | 349.5 | 325.2 | 243.0 | 254.3 | 229.0 | 349.5 | 13.58 | 28.12 | 0.008905 | 271.5 | 94.89 |
-| ss (1.60 V, 100 C) | one inv_1 | itsy_fa_slice | 1052.3 | 957.1 | 424.8 | 1016.5 | 1070.9 | 406.2 | 1070.9 | 59.39 | 80.33 | 8.442 | 1196.2 | 1281.02 |
-| ss (1.60 V, 100 C) | one inv_1 | sky130_fd_sc_hd__fa_1 (extracted) | 949.6 | 956.8 | 886.5 | 679.3 | 688.6 | 616.3 | 956.8 | 15.09 | 36.02 | 0.01677 | 301.8 | 288.73 |
-| ss (1.60 V, 100 C) | one inv_1 | *sky130_fd_sc_hd__fa_1 schematic (reference only)* | 578.5 | 595.4 | 556.1 | 412.6 | 430.9 | 389.2 | 595.4 | 10.42 | 21.80 | 0.007623 | 208.4 | 124.06 |
-| ff (1.95 V, -40 C) | one inv_1 | itsy_fa_slice | 486.4 | 459.6 | 201.8 | 477.9 | 484.0 | 177.3 | 486.4 | 85.10 | 116.25 | 3.315 | 1705.3 | 829.45 |
-| ff (1.95 V, -40 C) | one inv_1 | sky130_fd_sc_hd__fa_1 (extracted) | 382.1 | 385.8 | 356.5 | 264.9 | 269.5 | 240.7 | 385.8 | 23.32 | 54.79 | 0.02293 | 466.5 | 179.98 |
-| ff (1.95 V, -40 C) | one inv_1 | *sky130_fd_sc_hd__fa_1 schematic (reference only)* | 234.8 | 242.3 | 225.5 | 164.0 | 172.0 | 154.6 | 242.3 | 16.43 | 33.61 | 0.02311 | 328.5 | 79.61 |
-| tt (1.80 V, 25 C) | FO4 (four inv_1) | itsy_fa_slice | 748.6 | 685.8 | 336.9 | 687.5 | 712.3 | 301.0 | 748.6 | 91.45 | 125.31 | 5.242 | 1834.2 | 1373.11 |
-| tt (1.80 V, 25 C) | FO4 (four inv_1) | sky130_fd_sc_hd__fa_1 (extracted) | 609.9 | 614.8 | 569.9 | 447.4 | 453.5 | 409.8 | 614.8 | 31.68 | 62.63 | 0.008735 | 633.5 | 389.50 |
-| tt (1.80 V, 25 C) | FO4 (four inv_1) | *sky130_fd_sc_hd__fa_1 schematic (reference only)* | 383.7 | 394.3 | 368.2 | 284.5 | 296.0 | 269.9 | 394.3 | 25.56 | 44.29 | 0.008905 | 511.3 | 201.60 |
+| tt (1.80 V, 25 C) | one inv_1 | itsy_fa_slice | 709.5 | 656.9 | 285.6 | 716.5 | 724.9 | 261.3 | 724.9 | 80.54 | 104.79 | 5.242 | 1616.1 | 1171.45 |
+| tt (1.80 V, 25 C) | one inv_1 | sky130_fd_sc_hd__fa_1 (extracted) | 604.7 | 569.9 | 539.6 | 443.2 | 409.5 | 378.5 | 604.7 | 23.01 | 44.91 | 0.008743 | 460.1 | 278.25 |
+| tt (1.80 V, 25 C) | one inv_1 | *sky130_fd_sc_hd__fa_1 schematic (reference only)* | 339.0 | 349.5 | 325.2 | 243.0 | 254.3 | 229.0 | 349.5 | 14.24 | 28.83 | 0.008905 | 284.7 | 99.51 |
+| ss (1.60 V, 100 C) | one inv_1 | itsy_fa_slice | 1130.8 | 1027.6 | 451.1 | 1121.6 | 1156.6 | 428.8 | 1156.6 | 64.77 | 83.90 | 8.442 | 1303.8 | 1508.01 |
+| ss (1.60 V, 100 C) | one inv_1 | sky130_fd_sc_hd__fa_1 (extracted) | 1048.1 | 985.2 | 936.1 | 766.2 | 705.4 | 653.3 | 1048.1 | 17.99 | 35.16 | 0.01678 | 359.9 | 377.17 |
+| ss (1.60 V, 100 C) | one inv_1 | *sky130_fd_sc_hd__fa_1 schematic (reference only)* | 578.5 | 595.4 | 556.1 | 412.6 | 430.9 | 389.2 | 595.4 | 10.91 | 22.33 | 0.007623 | 218.3 | 129.97 |
+| ff (1.95 V, -40 C) | one inv_1 | itsy_fa_slice | 514.8 | 484.4 | 209.4 | 525.4 | 516.7 | 185.5 | 525.4 | 92.59 | 121.11 | 3.315 | 1855.2 | 974.69 |
+| ff (1.95 V, -40 C) | one inv_1 | sky130_fd_sc_hd__fa_1 (extracted) | 412.6 | 389.6 | 368.6 | 296.6 | 274.2 | 253.5 | 412.6 | 27.36 | 53.12 | 0.02294 | 547.2 | 225.77 |
+| ff (1.95 V, -40 C) | one inv_1 | *sky130_fd_sc_hd__fa_1 schematic (reference only)* | 234.8 | 242.3 | 225.5 | 164.0 | 172.0 | 154.6 | 242.3 | 17.27 | 34.50 | 0.02311 | 345.4 | 83.70 |
+| tt (1.80 V, 25 C) | FO4 (four inv_1) | itsy_fa_slice | 794.1 | 725.5 | 351.6 | 756.5 | 763.9 | 305.3 | 794.1 | 98.11 | 129.91 | 5.242 | 1967.4 | 1562.22 |
+| tt (1.80 V, 25 C) | FO4 (four inv_1) | sky130_fd_sc_hd__fa_1 (extracted) | 656.8 | 622.1 | 589.6 | 497.0 | 463.3 | 431.6 | 656.8 | 35.00 | 61.80 | 0.008741 | 700.0 | 459.76 |
+| tt (1.80 V, 25 C) | FO4 (four inv_1) | *sky130_fd_sc_hd__fa_1 schematic (reference only)* | 383.7 | 394.3 | 368.2 | 284.5 | 296.0 | 269.9 | 394.3 | 25.79 | 44.65 | 0.008905 | 515.9 | 203.40 |
 
 ![delay per arc](slice_delay.png)
 
@@ -51,11 +51,11 @@ Static P at the cell's pins at the DC point of each vector (inputs from the inv_
 | 0 0 0 | 5608.0 | 13.70 | 5.6 | 8016.2 | 71.68 | 13.2 | 3848.6 | 49.54 | 19.8 |
 | 0 0 1 | 9738.8 | 22.57 | 11.1 | 17652.4 | 86.03 | 17.8 | 5519.1 | 77.63 | 28.5 |
 | 0 1 0 | 14.6 | 19.22 | 7.2 | 45.6 | 72.65 | 16.1 | 45.2 | 67.51 | 19.5 |
-| 0 1 1 | 15.1 | 28.10 | 11.1 | 59.8 | 86.99 | 17.3 | 45.4 | 95.61 | 28.5 |
+| 0 1 1 | 15.1 | 28.10 | 11.2 | 59.8 | 86.99 | 17.3 | 45.4 | 95.61 | 28.5 |
 | 1 0 0 | 5605.0 | 22.58 | 7.2 | 8023.0 | 86.50 | 16.1 | 3846.0 | 77.66 | 19.4 |
-| 1 0 1 | 5605.5 | 31.21 | 7.2 | 8037.1 | 100.05 | 16.1 | 3846.3 | 105.29 | 19.5 |
-| 1 1 0 | 5608.7 | 27.82 | 7.4 | 8034.6 | 86.39 | 16.9 | 3849.1 | 95.11 | 19.7 |
-| 1 1 1 | 9739.4 | 36.45 | 12.9 | 17670.8 | 99.94 | 20.7 | 5519.5 | 122.74 | 28.6 |
+| 1 0 1 | 5605.5 | 31.21 | 7.3 | 8037.2 | 100.05 | 16.1 | 3846.3 | 105.29 | 19.5 |
+| 1 1 0 | 5608.7 | 27.82 | 7.4 | 8034.7 | 86.39 | 16.9 | 3849.1 | 95.11 | 19.7 |
+| 1 1 1 | 9739.5 | 36.45 | 12.9 | 17670.9 | 99.94 | 20.7 | 5519.5 | 122.74 | 28.6 |
 | **mean** | **5241.9** | **25.21** | **8.7** | **8442.5** | **86.28** | **16.8** | **3314.9** | **86.39** | **22.9** |
 
 ![leakage per vector](slice_leakage.png)
@@ -66,9 +66,9 @@ Sleep bench: each vector is applied awake for 2 ns, SLEEP rises (20 ps edge) and
 
 | corner | worst t_clamp ps (vector) | worst t_wake ps (vector) | VVPWR asleep, worst mV | outputs asleep, worst mV | sleep-leakage bound (mean sleep <= 10 % of mean active) |
 |---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | 145 (010) | 645 (001) | 0.36 | 0.00 | met: itsy_fa_slice tt: mean sleep leakage 25.2 pW vs mean active 5241.9 pW (bound 10% = 524.2 pW); worst vector 111: 36.4 pW |
-| ss (1.60 V, 100 C) | 235 (010) | 995 (001) | 0.65 | 0.01 | met: itsy_fa_slice ss: mean sleep leakage 86.3 pW vs mean active 8442.4 pW (bound 10% = 844.2 pW); worst vector 101: 100.1 pW |
-| ff (1.95 V, -40 C) | 105 (010) | 485 (001) | 0.22 | 0.00 | met: itsy_fa_slice ff: mean sleep leakage 86.4 pW vs mean active 3314.9 pW (bound 10% = 331.5 pW); worst vector 111: 122.7 pW |
+| tt (1.80 V, 25 C) | 135 (010) | 635 (001) | 0.36 | 0.01 | met: itsy_fa_slice tt: mean sleep leakage 25.2 pW vs mean active 5241.9 pW (bound 10% = 524.2 pW); worst vector 111: 36.4 pW |
+| ss (1.60 V, 100 C) | 215 (010) | 995 (001) | 0.64 | 0.01 | met: itsy_fa_slice ss: mean sleep leakage 86.3 pW vs mean active 8442.5 pW (bound 10% = 844.2 pW); worst vector 101: 100.1 pW |
+| ff (1.95 V, -40 C) | 95 (010) | 475 (001) | 0.22 | 0.00 | met: itsy_fa_slice ff: mean sleep leakage 86.4 pW vs mean active 3314.9 pW (bound 10% = 331.5 pW); worst vector 111: 122.7 pW |
 
 Stated DC tests of the sleep cells on their own rc extraction:
 
@@ -85,23 +85,23 @@ Schematic of the slice (CDL from the description, no layout) with each header / 
 
 | point | header (fingers x W um) | clamp W um | delay ps | penalty | Esw fJ | active leakage pW | sleep leakage pW | t_wake ps | t_clamp ps | header cell width um |
 |---|---|---|---|---|---|---|---|---|---|---|
-| none | none (rail tied to VPWR) | 0.42 | 357.8 | +0.0% | 43.26 | 5242.5 | - | - | - | - |
-| h1x0.84 | 1 x 0.84 | 0.42 | 516.7 | +44.4% | 39.78 | 5242.7 | 15.02 | 675 | 65 | 1.38 |
-| h2x0.84 | 2 x 0.84 | 0.42 | 437.4 | +22.3% | 40.70 | 5242.6 | 17.69 | 435 | 65 | 1.84 |
-| h2x1.0 | 2 x 1 | 0.42 | 425.2 | +18.8% | 40.93 | 5242.6 | 17.81 | 405 | 65 | 1.84 |
-| h3x1.0 | 3 x 1 | 0.42 | 404.9 | +13.2% | 41.40 | 5242.6 | 20.54 | 355 | 65 | 2.30 |
-| h4x1.0 | 4 x 1 | 0.42 | 394.0 | +10.1% | 41.66 | 5242.6 | 23.26 | 325 | 65 | 2.76 |
-| h5x1.0 | 5 x 1 | 0.42 | 387.2 | +8.2% | 41.83 | 5242.6 | 25.99 | 315 | 65 | 3.22 |
-| c0.64 | 5 x 1 | 0.64 | 388.4 | +8.6% | 42.20 | 5242.8 | 25.99 | 315 | 45 | 3.22 |
-| c0.84 | 5 x 1 | 0.84 | 389.5 | +8.9% | 42.55 | 5242.9 | 25.99 | 315 | 35 | 3.22 |
-| h6x1.0 | 6 x 1 | 0.42 | 382.6 | +6.9% | 41.96 | 5242.6 | 28.72 | 305 | 75 | 4.14 |
+| none | none (rail tied to VPWR) | 0.42 | 357.8 | +0.0% | 43.58 | 5242.5 | - | - | - | - |
+| h1x0.84 | 1 x 0.84 | 0.42 | 516.7 | +44.4% | 40.82 | 5242.7 | 15.02 | 675 | 65 | 1.38 |
+| h2x0.84 | 2 x 0.84 | 0.42 | 437.4 | +22.3% | 41.52 | 5242.6 | 17.69 | 435 | 65 | 1.84 |
+| h2x1.0 | 2 x 1 | 0.42 | 425.2 | +18.8% | 41.72 | 5242.6 | 17.81 | 405 | 65 | 1.84 |
+| h3x1.0 | 3 x 1 | 0.42 | 404.9 | +13.2% | 42.13 | 5242.6 | 20.54 | 355 | 65 | 2.30 |
+| h4x1.0 | 4 x 1 | 0.42 | 394.0 | +10.1% | 42.38 | 5242.6 | 23.26 | 325 | 65 | 2.76 |
+| h5x1.0 | 5 x 1 | 0.42 | 387.2 | +8.2% | 42.57 | 5242.6 | 25.99 | 315 | 65 | 3.22 |
+| c0.64 | 5 x 1 | 0.64 | 388.4 | +8.6% | 42.93 | 5242.8 | 25.99 | 315 | 45 | 3.22 |
+| c0.84 | 5 x 1 | 0.84 | 389.5 | +8.9% | 43.27 | 5242.9 | 25.99 | 315 | 35 | 3.22 |
+| h6x1.0 | 6 x 1 | 0.42 | 382.6 | +6.9% | 42.70 | 5242.6 | 28.72 | 305 | 75 | 4.14 |
 
 Choice of the rule: header 5 x 1 um, clamp 0.42 um. The slice description (slices/fa.py) holds it.
 
 ## What the numbers say (tt, 1.80 V, 25 C, one inv_1 load; fa_1 extracted)
 
 - Area: the slice is 4.44 x fa_1's (88.8 against 20.0 um^2). It carries what fa_1 does not: its own well taps and met3 straps, a header, three clamps, and lvt devices that may not share a diffusion with standard-Vt or hvt ones (lvtn.9, lvtn.3a/3b) and are at least 0.35 um long.
-- Delay: worst arc 676 ps against 559 ps (1.21 x); carry ci->co 249 ps against CIN->COUT 359 ps (0.69 x). fa_1's schematic netlist alone would give 349 ps worst and 229 ps CIN->COUT; every ratio here uses its extraction. The sum goes through two static xor2 stages; the carry through an SDPL gate (L >= 0.35 um lvt pass devices), nor2 and inv. The schematic of the same slice (CDL: no wiring and no diffusion areas, sweep point h5x1.0) has a worst delay of 387 ps; the extraction is 1.75 x slower.
-- Switching energy: 74.0 fJ against 19.4 fJ per transition (cell only, 3.80 x); 100.5 against 46.1 fJ from all supplies of the bench (fa_1 schematic: 13.6 fJ, cell only).
-- Leakage awake: 5.24 nW against 0.008735 nW. The slice's two SDPL gates account for it: on the same bench alone they leak itsy_sc__sdpl_and2_1 4.20 nW, itsy_sc__sdpl_inhibit_tg_1 1.03 nW (their pfet_01v8_lvt logic devices; [gates.md](gates.md) gives the off currents). Asleep the slice leaks 25.2 pW on average, 2.89 x fa_1's active leakage: the header, not the logic, sets the slice's idle power.
+- Delay: worst arc 725 ps against 605 ps (1.20 x); carry ci->co 261 ps against CIN->COUT 378 ps (0.69 x). fa_1's schematic netlist alone would give 349 ps worst and 229 ps CIN->COUT; every ratio here uses its extraction. The sum goes through two static xor2 stages; the carry through an SDPL gate (L >= 0.35 um lvt pass devices), nor2 and inv. The schematic of the same slice (CDL: no wiring and no diffusion areas, sweep point h5x1.0) has a worst delay of 387 ps; the extraction is 1.87 x slower.
+- Switching energy: 80.5 fJ against 23.0 fJ per transition (cell only, 3.50 x); 104.8 against 44.9 fJ from all supplies of the bench (fa_1 schematic: 14.2 fJ, cell only).
+- Leakage awake: 5.24 nW against 0.008743 nW. The slice's two SDPL gates account for it: on the same bench alone they leak itsy_sc__sdpl_and2_1 4.20 nW, itsy_sc__sdpl_inhibit_tg_1 1.03 nW (their pfet_01v8_lvt logic devices; [gates.md](gates.md) gives the off currents). Asleep the slice leaks 25.2 pW on average, 2.88 x fa_1's active leakage: the header, not the logic, sets the slice's idle power.
 

@@ -119,10 +119,10 @@ Numbers: our ngspice runs on the Magic rc extraction of the drawn slice (reports
 
 | corner | load | a->s ps | b->s ps | ci->s ps | a->co ps | b->co ps | ci->co ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | one inv_1 | 665.4 | 617.9 | 271.6 | 651.1 | 675.8 | 249.0 | 73.97 | 100.50 | 5.242 |
-| ss (1.60 V, 100 C) | one inv_1 | 1052.3 | 957.1 | 424.8 | 1016.5 | 1070.9 | 406.2 | 59.39 | 80.33 | 8.442 |
-| ff (1.95 V, -40 C) | one inv_1 | 486.4 | 459.6 | 201.8 | 477.9 | 484.0 | 177.3 | 85.10 | 116.25 | 3.315 |
-| tt (1.80 V, 25 C) | FO4 (four inv_1) | 748.6 | 685.8 | 336.9 | 687.5 | 712.3 | 301.0 | 91.45 | 125.31 | 5.242 |
+| tt (1.80 V, 25 C) | one inv_1 | 709.5 | 656.9 | 285.6 | 716.5 | 724.9 | 261.3 | 80.54 | 104.79 | 5.242 |
+| ss (1.60 V, 100 C) | one inv_1 | 1130.8 | 1027.6 | 451.1 | 1121.6 | 1156.6 | 428.8 | 64.77 | 83.90 | 8.442 |
+| ff (1.95 V, -40 C) | one inv_1 | 514.8 | 484.4 | 209.4 | 525.4 | 516.7 | 185.5 | 92.59 | 121.11 | 3.315 |
+| tt (1.80 V, 25 C) | FO4 (four inv_1) | 794.1 | 725.5 | 351.6 | 756.5 | 763.9 | 305.3 | 98.11 | 129.91 | 5.242 |
 
 ## Leakage per input vector, awake and asleep (pW, inv_1 bench)
 
@@ -133,9 +133,9 @@ Numbers: our ngspice runs on the Magic rc extraction of the drawn slice (reports
 | 0 1 0 | 14.6 | 19.22 | 45.6 | 72.65 | 45.2 | 67.51 |
 | 0 1 1 | 15.1 | 28.10 | 59.8 | 86.99 | 45.4 | 95.61 |
 | 1 0 0 | 5605.0 | 22.58 | 8023.0 | 86.50 | 3846.0 | 77.66 |
-| 1 0 1 | 5605.5 | 31.21 | 8037.1 | 100.05 | 3846.3 | 105.29 |
-| 1 1 0 | 5608.7 | 27.82 | 8034.6 | 86.39 | 3849.1 | 95.11 |
-| 1 1 1 | 9739.4 | 36.45 | 17670.8 | 99.94 | 5519.5 | 122.74 |
+| 1 0 1 | 5605.5 | 31.21 | 8037.2 | 100.05 | 3846.3 | 105.29 |
+| 1 1 0 | 5608.7 | 27.82 | 8034.7 | 86.39 | 3849.1 | 95.11 |
+| 1 1 1 | 9739.5 | 36.45 | 17670.9 | 99.94 | 5519.5 | 122.74 |
 
 ![leakage](../slice_leakage.png)
 
@@ -143,9 +143,9 @@ Numbers: our ngspice runs on the Magic rc extraction of the drawn slice (reports
 
 | corner | worst clamp time ps | worst wake-up time ps |
 |---|---|---|
-| tt (1.80 V, 25 C) | 145 | 645 |
-| ss (1.60 V, 100 C) | 235 | 995 |
-| ff (1.95 V, -40 C) | 105 | 485 |
+| tt (1.80 V, 25 C) | 135 | 635 |
+| ss (1.60 V, 100 C) | 215 | 995 |
+| ff (1.95 V, -40 C) | 95 | 475 |
 
 Stated: outputs within 10 % of Vdd of 0 V within 0.5 ns of SLEEP rising, and back at their value within 2 ns of SLEEP falling (tt and ss, every vector; tests/test_slice.py).
 

@@ -29,7 +29,7 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00215 / 0.00215 |
+| A | input | input (gates only) | 0.00201 / 0.00201 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -42,10 +42,10 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 39.7 | 39.7 | 6.69 | 13.36 | 0.001385 | 2 |
-| ss (1.60 V, 100 C) | inv_1 | A 60.2 | 60.2 | 5.29 | 10.70 | 0.00284 | 2 |
-| ff (1.95 V, -40 C) | inv_1 | A 35.0 | 35.0 | 7.80 | 15.38 | 0.004943 | 2 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 89.8 | 89.8 | 16.50 | 26.79 | 0.001385 | 2 |
+| tt (1.80 V, 25 C) | inv_1 | A 37.5 | 37.5 | 6.37 | 12.84 | 0.001385 | 2 |
+| ss (1.60 V, 100 C) | inv_1 | A 57.0 | 57.0 | 5.04 | 10.30 | 0.00284 | 2 |
+| ff (1.95 V, -40 C) | inv_1 | A 33.0 | 33.0 | 7.43 | 14.77 | 0.004943 | 2 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 87.6 | 87.6 | 16.19 | 26.38 | 0.001385 | 2 |
 
 ## Leakage per input vector (static power at the cell's pins)
 

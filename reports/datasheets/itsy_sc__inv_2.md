@@ -29,7 +29,7 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00401 / 0.00401 |
+| A | input | input (gates only) | 0.00370 / 0.00370 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -42,10 +42,10 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 42.0 | 42.0 | 9.76 | 19.14 | 0.002712 | 2 |
-| ss (1.60 V, 100 C) | inv_1 | A 62.4 | 62.4 | 7.83 | 15.28 | 0.00544 | 2 |
-| ff (1.95 V, -40 C) | inv_1 | A 33.0 | 33.0 | 11.21 | 22.12 | 0.008766 | 2 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 73.7 | 73.7 | 19.66 | 32.69 | 0.002712 | 2 |
+| tt (1.80 V, 25 C) | inv_1 | A 38.4 | 38.4 | 8.96 | 17.86 | 0.002712 | 2 |
+| ss (1.60 V, 100 C) | inv_1 | A 57.5 | 57.5 | 7.21 | 14.30 | 0.00544 | 2 |
+| ff (1.95 V, -40 C) | inv_1 | A 30.2 | 30.2 | 10.25 | 20.58 | 0.008766 | 2 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 70.3 | 70.3 | 18.90 | 31.56 | 0.002712 | 2 |
 
 ## Leakage per input vector (static power at the cell's pins)
 

@@ -33,8 +33,8 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00183 / 0.00185 |
-| B | input | input (gates only) | 0.00193 / 0.00190 |
+| A | input | input (gates only) | 0.00164 / 0.00166 |
+| B | input | input (gates only) | 0.00175 / 0.00172 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -47,16 +47,16 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 58.3, B 62.6 | 62.6 | 4.67 | 12.05 | 0.001356 | 12 |
-| ss (1.60 V, 100 C) | inv_1 | A 101.2, B 109.6 | 109.6 | 3.68 | 9.67 | 0.003552 | 12 |
-| ff (1.95 V, -40 C) | inv_1 | A 45.7, B 51.9 | 51.9 | 5.48 | 13.84 | 0.004385 | 12 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 115.7, B 123.6 | 123.6 | 9.57 | 18.85 | 0.001356 | 12 |
+| tt (1.80 V, 25 C) | inv_1 | A 52.8, B 57.6 | 57.6 | 4.39 | 11.37 | 0.001356 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 92.1, B 100.8 | 100.8 | 3.47 | 9.14 | 0.003552 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 41.7, B 48.1 | 48.1 | 5.14 | 13.02 | 0.004385 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 111.0, B 118.8 | 118.8 | 9.29 | 18.22 | 0.001356 | 12 |
 
 ## Leakage per input vector (static power at the cell's pins)
 
 | A B | tt pW | ss pW | ff pW |
 |---|---|---|---|
-| 0 0 | 0.00916 | 1.76 | 0.00417 |
+| 0 0 | 0.00917 | 1.76 | 0.00418 |
 | 0 1 | 0.0587 | 1.77 | 0.00641 |
 | 1 0 | 0.0512 | 3.34 | 0.012 |
 | 1 1 | 5.31 | 7.33 | 17.5 |

@@ -33,8 +33,8 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00205 / 0.00208 |
-| B | input | input (gates only) | 0.00186 / 0.00183 |
+| A | input | input (gates only) | 0.00188 / 0.00191 |
+| B | input | input (gates only) | 0.00167 / 0.00164 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -47,16 +47,16 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 99.6, B 84.6 | 99.6 | 5.02 | 12.55 | 0.001416 | 12 |
-| ss (1.60 V, 100 C) | inv_1 | A 143.7, B 122.4 | 143.7 | 3.96 | 10.06 | 0.003979 | 12 |
-| ff (1.95 V, -40 C) | inv_1 | A 82.6, B 70.2 | 82.6 | 5.92 | 14.49 | 0.005005 | 12 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 208.8, B 194.2 | 208.8 | 9.92 | 19.50 | 0.001416 | 12 |
+| tt (1.80 V, 25 C) | inv_1 | A 91.5, B 76.7 | 91.5 | 4.74 | 11.89 | 0.001416 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 132.3, B 111.2 | 132.3 | 3.76 | 9.56 | 0.003979 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 75.8, B 63.5 | 75.8 | 5.59 | 13.68 | 0.005005 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 199.7, B 185.3 | 199.7 | 9.64 | 18.89 | 0.001416 | 12 |
 
 ## Leakage per input vector (static power at the cell's pins)
 
 | A B | tt pW | ss pW | ff pW |
 |---|---|---|---|
-| 0 0 | 0.117 | 3.54 | 0.0127 |
+| 0 0 | 0.117 | 3.54 | 0.0128 |
 | 0 1 | 2.71 | 3.91 | 9.88 |
 | 1 0 | 0.133 | 4.79 | 0.247 |
 | 1 1 | 2.7 | 3.67 | 9.88 |

@@ -34,8 +34,8 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00414 / 0.00414 |
-| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00295 / 0.00293 |
+| A | input | input (gates only) | 0.00372 / 0.00372 |
+| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00242 / 0.00241 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -48,10 +48,10 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 141.8, B 44.1 | 141.8 | 7.24 | 17.70 | 4.196 | 12 |
-| ss (1.60 V, 100 C) | inv_1 | A 227.7, B 78.0 | 227.7 | 5.79 | 14.12 | 5.992 | 12 |
-| ff (1.95 V, -40 C) | inv_1 | A 97.2, B 29.3 | 97.2 | 8.32 | 20.50 | 2.858 | 12 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 201.0, B 125.3 | 201.0 | 10.77 | 24.50 | 4.196 | 12 |
+| tt (1.80 V, 25 C) | inv_1 | A 146.5, B 40.8 | 146.5 | 8.13 | 17.38 | 4.196 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 236.9, B 72.0 | 236.9 | 6.50 | 13.88 | 5.992 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 99.6, B 26.9 | 99.6 | 9.30 | 20.08 | 2.858 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 201.6, B 122.0 | 201.6 | 11.85 | 24.40 | 4.196 | 12 |
 
 ## Leakage per input vector (static power at the cell's pins)
 

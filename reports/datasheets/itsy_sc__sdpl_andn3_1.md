@@ -40,9 +40,9 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00231 / 0.00231 |
-| B | input | input (gates only) | 0.00213 / 0.00212 |
-| C | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00456 / 0.00397 |
+| A | input | input (gates only) | 0.00210 / 0.00210 |
+| B | input | input (gates only) | 0.00189 / 0.00189 |
+| C | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00413 / 0.00362 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -55,10 +55,10 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 194.7, B 156.7, C 198.9 | 198.9 | 4.39 | 15.43 | 0.9971 | 56 |
-| ss (1.60 V, 100 C) | inv_1 | A 285.8, B 230.9, C 291.5 | 291.5 | 3.46 | 12.33 | 2.353 | 56 |
-| ff (1.95 V, -40 C) | inv_1 | A 144.8, B 115.4, C 150.7 | 150.7 | 5.13 | 17.89 | 0.4054 | 56 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 410.1, B 372.5, C 412.5 | 412.5 | 6.67 | 19.26 | 0.9971 | 56 |
+| tt (1.80 V, 25 C) | inv_1 | A 178.2, B 140.5, C 184.0 | 184.0 | 5.12 | 15.16 | 0.9971 | 56 |
+| ss (1.60 V, 100 C) | inv_1 | A 262.0, B 207.5, C 270.1 | 270.1 | 4.10 | 12.18 | 2.353 | 56 |
+| ff (1.95 V, -40 C) | inv_1 | A 132.7, B 103.4, C 139.7 | 139.7 | 5.92 | 17.49 | 0.4054 | 56 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 393.6, B 356.1, C 397.4 | 397.4 | 7.39 | 18.99 | 0.9971 | 56 |
 
 ## Leakage per input vector (static power at the cell's pins)
 

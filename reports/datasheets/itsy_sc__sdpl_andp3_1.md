@@ -40,9 +40,9 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00219 / 0.00220 |
-| B | input | input (gates only) | 0.00236 / 0.00235 |
-| C | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00662 / 0.00500 |
+| A | input | input (gates only) | 0.00196 / 0.00197 |
+| B | input | input (gates only) | 0.00213 / 0.00211 |
+| C | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00594 / 0.00450 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -55,16 +55,16 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 106.2, B 126.2, C 138.6 | 138.6 | 6.28 | 18.63 | 1.034 | 56 |
-| ss (1.60 V, 100 C) | inv_1 | A 157.1, B 181.3, C 199.6 | 199.6 | 5.03 | 14.94 | 2.412 | 56 |
-| ff (1.95 V, -40 C) | inv_1 | A 81.6, B 97.1, C 109.2 | 109.2 | 7.14 | 21.53 | 0.4224 | 56 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 232.8, B 253.7, C 264.2 | 264.2 | 10.74 | 26.21 | 1.034 | 56 |
+| tt (1.80 V, 25 C) | inv_1 | A 96.4, B 116.6, C 131.8 | 131.8 | 6.58 | 17.88 | 1.034 | 56 |
+| ss (1.60 V, 100 C) | inv_1 | A 142.2, B 167.4, C 190.6 | 190.6 | 5.31 | 14.38 | 2.412 | 56 |
+| ff (1.95 V, -40 C) | inv_1 | A 74.1, B 89.9, C 103.9 | 103.9 | 7.49 | 20.62 | 0.4224 | 56 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 222.9, B 243.9, C 256.8 | 256.8 | 11.00 | 25.45 | 1.034 | 56 |
 
 ## Leakage per input vector (static power at the cell's pins)
 
 | A B C | tt pW | ss pW | ff pW |
 |---|---|---|---|
-| 0 0 0 | 0.0718 | 2.61 | 0.0216 |
+| 0 0 0 | 0.0719 | 2.61 | 0.0216 |
 | 0 0 1 | 4.29 | 9.53 | 9.3 |
 | 0 1 0 | 0.0719 | 2.61 | 0.0216 |
 | 0 1 1 | 4.64 | 15 | 9.31 |

@@ -34,8 +34,8 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00253 / 0.00253 |
-| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00320 / 0.00427 |
+| A | input | input (gates only) | 0.00233 / 0.00233 |
+| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00301 / 0.00409 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -48,10 +48,10 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 70.4, B 57.5 | 70.4 | 5.90 | 15.01 | 1.036 | 12 |
-| ss (1.60 V, 100 C) | inv_1 | A 112.7, B 97.2 | 112.7 | 4.66 | 11.96 | 2.417 | 12 |
-| ff (1.95 V, -40 C) | inv_1 | A 52.8, B 38.4 | 52.8 | 6.87 | 17.39 | 0.4248 | 12 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 150.4, B 116.3 | 150.4 | 10.10 | 21.72 | 1.036 | 12 |
+| tt (1.80 V, 25 C) | inv_1 | A 63.3, B 56.4 | 63.3 | 6.35 | 14.83 | 1.036 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 102.2, B 99.0 | 102.2 | 5.11 | 11.90 | 2.417 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 47.6, B 36.9 | 47.6 | 7.34 | 17.12 | 0.4248 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 143.4, B 117.4 | 143.4 | 10.67 | 21.72 | 1.036 | 12 |
 
 ## Leakage per input vector (static power at the cell's pins)
 

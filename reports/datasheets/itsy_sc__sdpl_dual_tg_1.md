@@ -34,8 +34,8 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00422 / 0.00422 |
-| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00360 / 0.00361 |
+| A | input | input (gates only) | 0.00394 / 0.00394 |
+| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00284 / 0.00286 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -48,17 +48,17 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 73.1, B 54.0 | 73.1 | 5.75 | 16.45 | 1.036 | 12 |
-| ss (1.60 V, 100 C) | inv_1 | A 120.1, B 94.4 | 120.1 | 4.59 | 13.13 | 2.418 | 12 |
-| ff (1.95 V, -40 C) | inv_1 | A 54.2, B 35.3 | 54.2 | 6.65 | 19.07 | 0.4248 | 12 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 153.4, B 154.4 | 154.4 | 10.18 | 23.64 | 1.036 | 12 |
+| tt (1.80 V, 25 C) | inv_1 | A 65.6, B 47.6 | 65.6 | 5.78 | 15.36 | 1.036 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 106.4, B 83.3 | 106.4 | 4.67 | 12.32 | 2.418 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 47.1, B 31.1 | 47.1 | 6.64 | 17.72 | 0.4248 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 143.7, B 148.3 | 148.3 | 10.17 | 22.52 | 1.036 | 12 |
 
 ## Leakage per input vector (static power at the cell's pins)
 
 | A B | tt pW | ss pW | ff pW |
 |---|---|---|---|
 | 0 0 | 4.64 | 15 | 9.31 |
-| 0 1 | 0.0677 | 5.12 | 0.0145 |
+| 0 1 | 0.0675 | 5.12 | 0.0143 |
 | 1 0 | 4.14e+03 | 9.65e+03 | 1.68e+03 |
 | 1 1 | 4.07 | 6.17 | 9.3 |
 

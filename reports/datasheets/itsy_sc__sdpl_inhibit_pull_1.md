@@ -34,8 +34,8 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00278 / 0.00277 |
-| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00503 / 0.00412 |
+| A | input | input (gates only) | 0.00255 / 0.00255 |
+| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00448 / 0.00364 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -48,18 +48,18 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 90.7, B 102.3 | 102.3 | 5.64 | 15.99 | 1.138 | 12 |
-| ss (1.60 V, 100 C) | inv_1 | A 129.6, B 147.4 | 147.4 | 4.54 | 12.82 | 2.815 | 12 |
-| ff (1.95 V, -40 C) | inv_1 | A 69.8, B 81.6 | 81.6 | 6.44 | 18.52 | 0.4759 | 12 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 198.4, B 206.0 | 206.0 | 9.87 | 23.05 | 1.138 | 12 |
+| tt (1.80 V, 25 C) | inv_1 | A 82.9, B 99.8 | 99.8 | 6.39 | 15.82 | 1.138 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 118.3, B 144.8 | 144.8 | 5.14 | 12.70 | 2.815 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 63.9, B 79.4 | 79.4 | 7.27 | 18.27 | 0.4759 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 190.6, B 203.0 | 203.0 | 10.56 | 22.83 | 1.138 | 12 |
 
 ## Leakage per input vector (static power at the cell's pins)
 
 | A B | tt pW | ss pW | ff pW |
 |---|---|---|---|
 | 0 0 | 0.0653 | 2.51 | 0.014 |
-| 0 1 | 4.7 | 15.4 | 9.33 |
-| 1 0 | 0.0653 | 2.51 | 0.014 |
+| 0 1 | 4.71 | 15.4 | 9.33 |
+| 1 0 | 0.0653 | 2.51 | 0.0139 |
 | 1 1 | 4.55e+03 | 1.12e+04 | 1.89e+03 |
 
 ![leakage](itsy_sc__sdpl_inhibit_pull_1_leakage.png)

@@ -34,8 +34,8 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00527 / 0.00527 |
-| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00347 / 0.00346 |
+| A | input | input (gates only) | 0.00478 / 0.00478 |
+| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00274 / 0.00272 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -48,18 +48,18 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 97.6, B 40.1 | 97.6 | 5.34 | 17.61 | 1.035 | 12 |
-| ss (1.60 V, 100 C) | inv_1 | A 142.6, B 69.6 | 142.6 | 4.38 | 14.09 | 2.414 | 12 |
-| ff (1.95 V, -40 C) | inv_1 | A 73.6, B 27.0 | 73.6 | 6.00 | 20.39 | 0.4225 | 12 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 192.4, B 108.4 | 192.4 | 9.37 | 25.07 | 1.035 | 12 |
+| tt (1.80 V, 25 C) | inv_1 | A 86.6, B 35.2 | 86.6 | 5.96 | 16.60 | 1.035 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 126.7, B 61.1 | 126.7 | 4.87 | 13.30 | 2.414 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 65.7, B 23.7 | 65.7 | 6.72 | 19.17 | 0.4225 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 190.6, B 103.0 | 190.6 | 9.91 | 23.95 | 1.035 | 12 |
 
 ## Leakage per input vector (static power at the cell's pins)
 
 | A B | tt pW | ss pW | ff pW |
 |---|---|---|---|
 | 0 0 | 0.0653 | 2.44 | 0.014 |
-| 0 1 | 0.596 | 15.4 | 0.0311 |
-| 1 0 | 4.06 | 3.48 | 9.3 |
+| 0 1 | 0.596 | 15.4 | 0.0309 |
+| 1 0 | 4.06 | 3.48 | 9.29 |
 | 1 1 | 4.13e+03 | 9.64e+03 | 1.68e+03 |
 
 ![leakage](itsy_sc__sdpl_inhibit_tg_1_leakage.png)

@@ -34,8 +34,8 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00424 / 0.00424 |
-| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00284 / 0.00286 |
+| A | input | input (gates only) | 0.00381 / 0.00381 |
+| B | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00232 / 0.00234 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -48,10 +48,10 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 148.0, B 45.0 | 148.0 | 8.06 | 18.75 | 4.198 | 12 |
-| ss (1.60 V, 100 C) | inv_1 | A 231.9, B 80.2 | 231.9 | 6.33 | 14.82 | 5.995 | 12 |
-| ff (1.95 V, -40 C) | inv_1 | A 105.7, B 29.3 | 105.7 | 9.53 | 22.01 | 2.86 | 12 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 255.5, B 143.9 | 255.5 | 12.20 | 25.60 | 4.198 | 12 |
+| tt (1.80 V, 25 C) | inv_1 | A 148.6, B 39.6 | 148.6 | 8.88 | 18.26 | 4.198 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 234.7, B 70.3 | 234.7 | 7.01 | 14.50 | 5.995 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 105.4, B 25.9 | 105.4 | 10.36 | 21.29 | 2.86 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 257.3, B 138.1 | 257.3 | 13.04 | 25.18 | 4.198 | 12 |
 
 ## Leakage per input vector (static power at the cell's pins)
 

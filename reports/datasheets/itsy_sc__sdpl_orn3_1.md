@@ -40,9 +40,9 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00222 / 0.00222 |
-| B | input | input (gates only) | 0.00212 / 0.00214 |
-| C | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00360 / 0.00425 |
+| A | input | input (gates only) | 0.00199 / 0.00200 |
+| B | input | input (gates only) | 0.00186 / 0.00188 |
+| C | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00324 / 0.00381 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -55,10 +55,10 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 113.8, B 98.2, C 99.5 | 113.8 | 4.59 | 15.37 | 1.401 | 56 |
-| ss (1.60 V, 100 C) | inv_1 | A 191.1, B 168.1, C 172.7 | 191.1 | 3.56 | 12.24 | 2.003 | 56 |
-| ff (1.95 V, -40 C) | inv_1 | A 82.4, B 70.2, C 64.6 | 82.4 | 5.41 | 17.77 | 0.9584 | 56 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 221.8, B 203.7, C 173.0 | 221.8 | 6.89 | 18.91 | 1.401 | 56 |
+| tt (1.80 V, 25 C) | inv_1 | A 102.7, B 86.0, C 93.7 | 102.7 | 5.02 | 14.76 | 1.401 | 56 |
+| ss (1.60 V, 100 C) | inv_1 | A 170.8, B 147.6, C 163.5 | 170.8 | 4.00 | 11.87 | 2.003 | 56 |
+| ff (1.95 V, -40 C) | inv_1 | A 74.4, B 61.8, C 60.6 | 74.4 | 5.85 | 16.98 | 0.9584 | 56 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 210.6, B 192.1, C 168.8 | 210.6 | 7.35 | 18.36 | 1.401 | 56 |
 
 ## Leakage per input vector (static power at the cell's pins)
 

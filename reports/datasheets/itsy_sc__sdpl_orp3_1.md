@@ -40,9 +40,9 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00301 / 0.00301 |
-| B | input | input (gates only) | 0.00275 / 0.00274 |
-| C | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00505 / 0.00754 |
+| A | input | input (gates only) | 0.00275 / 0.00275 |
+| B | input | input (gates only) | 0.00247 / 0.00247 |
+| C | input | **source-connected input**: reaches a transistor source/drain; must be driven by static CMOS | 0.00443 / 0.00685 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -55,10 +55,10 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 152.7, B 129.5, C 79.2 | 152.7 | 7.27 | 20.89 | 1.104 | 56 |
-| ss (1.60 V, 100 C) | inv_1 | A 223.1, B 189.1, C 131.3 | 223.1 | 5.79 | 16.65 | 2.757 | 56 |
-| ff (1.95 V, -40 C) | inv_1 | A 110.5, B 93.6, C 53.6 | 110.5 | 8.49 | 24.32 | 0.4623 | 56 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 284.9, B 261.9, C 123.7 | 284.9 | 11.44 | 28.34 | 1.104 | 56 |
+| tt (1.80 V, 25 C) | inv_1 | A 135.1, B 112.1, C 74.6 | 135.1 | 7.54 | 19.92 | 1.104 | 56 |
+| ss (1.60 V, 100 C) | inv_1 | A 197.7, B 164.2, C 124.6 | 197.7 | 6.06 | 15.95 | 2.757 | 56 |
+| ff (1.95 V, -40 C) | inv_1 | A 97.5, B 80.8, C 50.2 | 97.5 | 8.73 | 23.10 | 0.4623 | 56 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 266.8, B 244.1, C 123.3 | 266.8 | 11.62 | 27.36 | 1.104 | 56 |
 
 ## Leakage per input vector (static power at the cell's pins)
 

@@ -35,7 +35,7 @@
 
 ## Size
 
-Sleep-cell sweep on the slice's schematic at tt (1.80 V, 25 C; every point in [reports/slice.md](../slice.md)): its rule (the narrowest clamp with a clamp time <= 0.5 ns) picks 0.42 um; this cell holds it. In the extracted slice with this cell, worst clamp / wake-up time: tt (1.80 V, 25 C) 145 / 645 ps, ss (1.60 V, 100 C) 235 / 995 ps, ff (1.95 V, -40 C) 105 / 485 ps.
+Sleep-cell sweep on the slice's schematic at tt (1.80 V, 25 C; every point in [reports/slice.md](../slice.md)): its rule (the narrowest clamp with a clamp time <= 0.5 ns) picks 0.42 um; this cell holds it. In the extracted slice with this cell, worst clamp / wake-up time: tt (1.80 V, 25 C) 135 / 635 ps, ss (1.60 V, 100 C) 215 / 995 ps, ff (1.95 V, -40 C) 95 / 475 ps.
 
 ## Notes and departures from the paper
 

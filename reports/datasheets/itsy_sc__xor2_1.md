@@ -39,8 +39,8 @@ Numbers: our ngspice runs on the Magic rc extraction (parasitic C and R) of the 
 
 | pin | direction | role | input capacitance tt, pF (rise / fall) |
 |---|---|---|---|
-| A | input | input (gates only) | 0.00422 / 0.00427 |
-| B | input | input (gates only) | 0.00484 / 0.00479 |
+| A | input | input (gates only) | 0.00379 / 0.00384 |
+| B | input | input (gates only) | 0.00402 / 0.00397 |
 | VGND | ground | ground (VGND) |  |
 | VNB | pwell | pwell bias (VNB) |  |
 | VPB | nwell | nwell bias (VPB) |  |
@@ -53,10 +53,10 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 | corner | load | delay ps (per input) | delay ps | Esw fJ (cell) | E fJ (all supplies) | leakage nW (mean) | transitions |
 |---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | inv_1 | A 181.4, B 172.3 | 181.4 | 11.39 | 24.76 | 0.002167 | 12 |
-| ss (1.60 V, 100 C) | inv_1 | A 275.9, B 248.5 | 275.9 | 9.12 | 19.71 | 0.008137 | 12 |
-| ff (1.95 V, -40 C) | inv_1 | A 137.6, B 136.3 | 137.6 | 13.21 | 28.83 | 0.006748 | 12 |
-| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 322.4, B 316.9 | 322.4 | 18.03 | 34.41 | 0.002167 | 12 |
+| tt (1.80 V, 25 C) | inv_1 | A 174.4, B 153.2 | 174.4 | 11.49 | 23.24 | 0.002166 | 12 |
+| ss (1.60 V, 100 C) | inv_1 | A 276.3, B 245.4 | 276.3 | 9.22 | 18.55 | 0.008137 | 12 |
+| ff (1.95 V, -40 C) | inv_1 | A 125.9, B 115.2 | 125.9 | 13.27 | 26.97 | 0.006748 | 12 |
+| tt (1.80 V, 25 C) | FO4 (4 inv_1) | A 299.8, B 283.1 | 299.8 | 18.10 | 32.88 | 0.002166 | 12 |
 
 ## Leakage per input vector (static power at the cell's pins)
 
