@@ -32,6 +32,8 @@ TOLERANCE = 0.02
 REF_WINDOW_NS = 200.0
 OLD_WINDOW_NS = 20.0
 
+pytestmark = pytest.mark.xdist_group("energy_window")   # one worker: one extraction, one scratch folder
+
 
 @pytest.fixture(scope="module")
 def spec():

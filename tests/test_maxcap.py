@@ -111,6 +111,30 @@ def limit_point(tables: list[dict], max_transition: float, max_cap: float) -> tu
     return float(slews[si]), worst
 
 
+def evaluate(function: str, values: dict[str, int]) -> int:
+    """A Liberty function (!, &, |, parentheses, pin names) at `values`."""
+    expr = re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda m: str(values[m.group(0)]), function)
+    expr = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(expr, {"__builtins__": {}})))
+
+
+def switching_cases(lc: dict) -> list[dict]:
+    """Every (start vector, changing input) whose change flips at least one output; inputs that are no
+    output's related pin are held at 0."""
+    switched = sorted({p for o in lc["outputs"].values() for p in o["related"]})
+    held = [p for p in lc["pins"] if p not in switched and p not in lc["outputs"]]
+    cases = []
+    for bits in product((0, 1), repeat=len(switched)):
+        start = dict(zip(switched, bits), **{p: 0 for p in held})
+        for p in switched:
+            end = dict(start, **{p: 1 - start[p]})
+            flips = {o: evaluate(d["function"], end) for o, d in lc["outputs"].items()
+                     if p in d["related"] and evaluate(d["function"], start) != evaluate(d["function"], end)}
+            if flips:
+                cases.append({"start": start, "input": p, "in_rise": bool(end[p]), "outputs": flips})
+    return cases
+
+
 # --- the simulation -------------------------------------------------------------------------------
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:

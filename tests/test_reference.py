@@ -177,7 +177,7 @@ def test_sim_planted_fault_caught(flow):
     (the .subckt port line kept) must make ngspice disagree with the model."""
     import re
     spec = json.loads((CASES / "sim_fault.json").read_text())
-    good = ref.BUILD / spec["variant"] / "pex" / f"{ref.TOP}.pex.spice"
+    good = ref.pex_netlist(spec["variant"])
     text = good.read_text()
     ports = re.search(r"^\.subckt .*?\n(?!\+)", text, re.S | re.M)
     x, y = spec["swap"]

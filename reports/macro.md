@@ -21,8 +21,8 @@ Written by `python -m itsy_slice.macro.signoff --width 8` from the results in bu
 |---|---|
 | drc | magic DRC: CLEAN, 0 violations of 0 rules; klayout DRC: CLEAN, 0 violations of 0 rules |
 | lvs | netgen LVS: PASS: Circuits match uniquely. |
-| invariant | 0 violations (a, b, ci declared CMOS-driven) |
-| layout | placement, pins, slice pitch / edges / taps, stack: no error |
+| invariant | 0 violations (a, b, ci declared CMOS-driven outside the macro; ci of bits 1.. driven by the co inverter below) |
+| layout | placement, pins, slice pitch / edges / taps, stack of 8: no error |
 
 ## Extracted macro (R+C) against the Verilog model, and delays
 
@@ -30,11 +30,11 @@ Load: one sky130_fd_sc_hd__inv_1 input per output.  Drivers: one sky130_fd_sc_hd
 
 | corner | Vdd | T | vectors (delay + function) | mismatches | ci->co rise / fall | a[0]->s[N-1] rise / fall | input slew at ci, a[0] (10-90 %, rise / fall) | ngspice s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.8 V | 25 C | 9 + 202 | 0 | 2.470 / 2.522 ns | 2.530 / 2.801 ns | 0.205 / 0.080, 0.142 / 0.089 ns | 73 + 242 |
-| ss | 1.6 V | 100 C | 9 + 202 | 0 | 3.956 / 4.127 ns | 4.121 / 4.485 ns | 0.282 / 0.122, 0.194 / 0.139 ns | 73 + 206 |
+| tt | 1.8 V | 25 C | 9 + 202 | 0 | 2.494 / 2.635 ns | 2.638 / 2.838 ns | 0.203 / 0.079, 0.122 / 0.079 ns | 19 + 71 |
+| ss | 1.6 V | 100 C | 9 + 202 | 0 | 4.055 / 4.362 ns | 4.349 / 4.608 ns | 0.283 / 0.119, 0.164 / 0.121 ns | 27 + 54 |
 
-**Worst delay: 4.485 ns, a[0]->s[7] (fall of the output), corner ss (1.6 V, 100 C)**, load and slew as above.
+**Worst delay: 4.608 ns, a[0]->s[7] (fall of the output), corner ss (1.6 V, 100 C)**, load and slew as above.
 
-Integration: .options gmin=1e-15 klu reltol=1e-4 trtol=1 (delay run), .options gmin=1e-15 klu (function run), largest step 1 ns.  Netlist: Magic `extract all` + `extresist tolerance 10` (scripts/magic/extract.tcl, mode rc) on a flat copy of the macro.
+Integration: .options gmin=1e-15 klu reltol=1e-4 trtol=1 (delay run), .options gmin=1e-15 klu (function run), largest step 1 ns.  Netlist: Magic `extract all` + `extresist tolerance 10` (scripts/magic/extract.tcl, mode rc) on a flat copy of the macro, every capacitance once from the C netlist (verify/parasitics.py, docs/extraction.md).
 
-Step check (tt, ripple segments): ci->co {'rise': 2.6638, 'fall': 2.6037} ns vs {'rise': 2.6648, 'fall': 2.6017} ns with a 5 ps step: {'rise': -0.04, 'fall': 0.08} %; ngspice 49 s vs 173 s
+Step check (tt, ripple segments): ci->co {'rise': 2.4944, 'fall': 2.6347} ns vs {'rise': 2.4946, 'fall': 2.6342} ns with a 5 ps step: {'rise': -0.01, 'fall': 0.02} %; ngspice 14 s vs 43 s
