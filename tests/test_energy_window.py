@@ -107,6 +107,16 @@ def test_reference_is_settled(ref):
     assert ref["i_old_end"] > 10 * ref["i_leak"], ref
 
 
+def agrees(got: float, want: float) -> bool:
+    """The gate of this module: within TOLERANCE (2 %) of the reference, either side."""
+    return abs(got - want) <= TOLERANCE * abs(want)
+
+
+@pytest.mark.parametrize("factor,ok", [(1.019, True), (1.021, False), (0.981, True), (0.979, False)])
+def test_gate_just_inside_and_past(factor, ok):
+    assert agrees(0.2 * factor, 0.2) is ok
+
+
 def test_settled_window_matches_reference(spec, ref, tmp_path):
     res = characterize_cell(spec, CORNER, str(SCRATCH / "nldm"), _setup())
     arc = next(a for a in res["arcs"] if a["input"] == "A" and a["output"] == "Y")
@@ -114,7 +124,7 @@ def test_settled_window_matches_reference(spec, ref, tmp_path):
     err = abs(got - ref["energy_pj"]) / ref["energy_pj"]
     print(f"\nA->Y rise_power: nldm {got:.5f} pJ, reference {ref['energy_pj']:.5f} pJ ({err:.2%}); "
           f"old method {ref['old_pj']:.5f} pJ; window {arc['rise_power_window_ns'][0][0]} ns, hold {res['hold_ns']} ns")
-    assert err < TOLERANCE, (got, ref)
+    assert agrees(got, ref["energy_pj"]), (got, ref)
     # The window used is recorded, and ends within the hold (settled before the step ended).
     ew = res["energy_window"]
     assert ew["settle"] == 0.001
@@ -126,8 +136,7 @@ def test_settled_window_matches_reference(spec, ref, tmp_path):
 
 def test_old_fixed_window_fails_the_check(ref):
     # Planted: the 20 ns window with the end current as static part is outside the 2 % tolerance.
-    err = abs(ref["old_pj"] - ref["energy_pj"]) / ref["energy_pj"]
-    assert err > TOLERANCE, ref
+    assert not agrees(ref["old_pj"], ref["energy_pj"]), ref
 
 
 @pytest.mark.parametrize("doublings", [0, 1])

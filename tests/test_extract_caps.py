@@ -292,3 +292,9 @@ def test_fault_coupling_removed_caught(extracted):
         damaged = {key: v for key, v in measured[sid].items() if sub in key}
         errs = mismatches(damaged, STRUCTURES[sid][1](k, sub))
         assert errs and errs[0].startswith("A-B: missing"), f"{sid}: removed coupling not caught"
+
+
+@pytest.mark.parametrize("factor,ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_gate_just_inside_and_past(factor, ok):
+    key = frozenset({"A", "B"})
+    assert (not mismatches({key: 100.0 * factor}, {key: 100.0})) is ok

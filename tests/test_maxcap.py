@@ -244,7 +244,7 @@ def check_max_capacitance(lib_file: Path, cell: str, gds: Path, corner: str, wor
                       "worst_transition_ns": round(worst["transition_ns"], 5), "rel_error": round(err, 5),
                       "worst_case": f"{worst['input']} {worst['in_edge']} ({worst['start']}) -> {o} "
                                     f"{worst['out_edge']}", "cases": len(mine)}
-        if not abs(err) <= TOLERANCE:
+        if not within(worst["transition_ns"], d["expected"]):
             bad.append(f"{cell} {corner} pin {o}: worst transition {worst['transition_ns']:.4g} ns "
                        f"({summary[o]['worst_case']}, input slew {d['slew']:g} ns) at max_capacitance "
                        f"{d['max_capacitance']:g} pF is {100 * err:+.1f} % off the {d['expected']:.4g} ns the Liberty "
@@ -255,6 +255,11 @@ def check_max_capacitance(lib_file: Path, cell: str, gds: Path, corner: str, wor
     if bad:
         raise MaxCapCheckError("\n".join(bad))
     return result
+
+
+def within(simulated: float, expected: float) -> bool:
+    """The gate of this module: the simulated transition within TOLERANCE (5 %) of the Liberty's, either side."""
+    return abs(simulated / expected - 1) <= TOLERANCE
 
 
 def _record(result: dict) -> None:
@@ -298,6 +303,11 @@ def _planted(factor: float, tag: str) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(bad)
     return out
+
+
+@pytest.mark.parametrize("factor,ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_gate_just_inside_and_past(factor, ok):
+    assert within(1.5 * factor, 1.5) is ok
 
 
 @pytest.mark.parametrize("factor,tag", [(2.0, "doubled"), (0.5, "halved")])

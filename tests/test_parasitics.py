@@ -63,6 +63,16 @@ def test_planted_dropped_coupling_cap_fails(kind, name):
     assert {re.sub(r"\.[tn]\d+$", "", a), re.sub(r"\.[tn]\d+$", "", b)} <= {re.sub("#$", "", n) for n in named} | named
 
 
+@pytest.mark.parametrize("factor,caught", [(1.019, False), (1.021, True), (0.981, False), (0.979, True)])
+def test_two_percent_gate_on_each_side(factor, caught):
+    """Every capacitor touching net Y (nand2_1) scaled: just inside 2 % passes, just past it fails."""
+    rc, c, _ = _extract("row", "itsy_sc__nand2_1", WORK / "gate_edges")
+    base = re.compile(r"^Y(\.[tn]\d+)?$")
+    rc.caps = [(a, b, v * factor if (base.match(a) or base.match(b)) else v) for a, b, v in rc.caps]
+    errs = compare_totals(c, rc, TOLERANCE)
+    assert any(e.startswith("net Y:") for e in errs) is caught, errs
+
+
 # ------------------------------------------------------------------ flat against hierarchical
 def test_slice_is_one_flat_cell():
     """The slice is drawn as one cell, so its hierarchical and flat extractions are one and the same."""

@@ -135,3 +135,25 @@ def test_slice_report_is_its_record():
     from itsy_slice.characterize.slicereport import report
     data = json.loads((REPO / "reports" / "slice.json").read_text())
     assert (REPO / "reports" / "slice.md").read_text() == report(data)
+
+
+@pytest.mark.parametrize("pct,met", [(1.99, True), (2.01, False)])
+def test_capacitance_row_just_inside_and_past(tmp_path, monkeypatch, pct, met):
+    cell = {"kind": "row", "cell": "c1", "rc": {"net": "Y", "deviation_pct": pct, "nets": 4},
+            "extresist_as_is": {"net": "Y", "deviation_pct": 50.0, "nets": 4}}
+    (tmp_path / "parasitics.json").write_text(json.dumps({"cells": [cell]}))
+    monkeypatch.setattr(targets, "REPORTS", tmp_path)
+    [row] = targets.capacitance_rows()
+    assert row.met is met and row.target == "<= 2 %", row
+
+
+@pytest.mark.parametrize("ratio,met", [(1.09, True), (1.11, False), (0.5, True)])
+def test_pin_cap_row_just_inside_and_past(tmp_path, monkeypatch, ratio, met):
+    def run(ours):
+        return {"conditions": {}, "ours": {"itsy_sc__inv_1": {"pin_cap_fF": {"A": ours}}},
+                "kit": {"kit_inv": {"pin_cap_fF": {"A": 2.0}}}}
+    rec = {"peer": {"itsy_sc__inv_1": "kit_inv"}, "tt_inv": run(2.0 * ratio), "ss_inv": run(2.0 * ratio)}
+    (tmp_path / "gates.json").write_text(json.dumps(rec))
+    monkeypatch.setattr(targets, "REPORTS", tmp_path)
+    rows = targets.pin_cap_rows()
+    assert len(rows) == 2 and all(r.met is met for r in rows), rows
