@@ -120,3 +120,19 @@ def test_macro_flat_against_hierarchical():
     bad = [f"{n}: flat {f[n] * 1e15:.4g} fF, hierarchical {h[n] * 1e15:.4g} fF" for n in signals
            if abs(h[n] - f[n]) > TOLERANCE * f[n] + 1e-18]
     assert not bad, "hierarchical extraction moves capacitance between signal nets:\n" + "\n".join(bad)
+
+
+def test_every_record_stands_on_this_extraction():
+    """Every committed Liberty measurement and bench record, and every Liberty file, names the
+    extraction it was measured on, and it is this one (a record made on another fails)."""
+    import json
+    from itsy_slice.verify.parasitics import RECIPE
+    root = Path(__file__).resolve().parents[1] / "lib"
+    records = sorted(root.glob("itsy_s*/liberty/json/*.json"))
+    assert len(records) >= 48, records
+    for p in records:
+        assert json.loads(p.read_text()).get("extraction") == RECIPE, p
+    for p in sorted(root.glob("itsy_sc/liberty/bench/*.json")):
+        assert {r.get("extraction") for r in json.loads(p.read_text()).values()} == {RECIPE}, p
+    libs = sorted(root.glob("itsy_s*/liberty/*.lib"))
+    assert len(libs) == 6 and all(f"Netlist: {RECIPE}." in p.read_text() for p in libs), libs

@@ -12,7 +12,9 @@
    at which the worst output transition (any arc, rise or fall) at that slew reaches max_transition,
    each arc's transition linear in load between the two bracketing table loads, or the largest
    table load if none reaches it there (a comment in the pin gives the slew and the reason).
-   Leakage per input state at the DC point; cell_leakage_power is their equal-weight mean. */
+   Leakage per input state at the DC point; cell_leakage_power is their equal-weight mean.
+   Netlist: Magic flat rc (scripts/magic/extract.tcl): extresist R network, every capacitance once from the C netlist (verify/parasitics.py).
+*/
 library ("itsy_slice__tt_025C_1v80") {
   technology ("cmos");
   delay_model : "table_lookup";
