@@ -117,4 +117,4 @@ Written by `python -m itsy_slice.targets` from the committed measurement records
 | itsy_sc__xor2_1 pin B capacitance / sky130_fd_sc_hd__xor2_1 (same name) | ss 1.60 V 100 C; ideal ramp 0.122474 ns (20-80 %), 0.5 fF load, (rise + fall) / 2 as the Liberty capacitance; both extracted | <= 1.1x | 0.938x (3.922 / 4.181 fF) | met | reports/gates.json |
 | itsy_fa_slice ci->co delay / sky130_fd_sc_hd__fa_1 | tt 1.80 V 25 C; inputs from inv_1 drivers fed by 20 ps edges, FO1 inv_1 load; both extracted | <= 0.8x | 0.691x (261.3 / 378.5 ps) | met | reports/slice.json |
 | itsy_fa_slice ci->co delay / sky130_fd_sc_hd__fa_1 | ss 1.60 V 100 C; inputs from inv_1 drivers fed by 20 ps edges, FO1 inv_1 load; both extracted | <= 0.8x | 0.656x (428.8 / 653.3 ps) | met | reports/slice.json |
-| CI (.ci/run) wall time on a clean clone | 2 cores: git clone of main at e2b679a into ../ci-clone, then `taskset -c 0,1 env CI=true bash .ci/run` (make test: setup, library, slice and macro builds, pytest -n 2, 720 tests) timed by the shell; make compare ran beside it on cores 2-7 | <= 30 min | 25.5 min (2026-12-16, e2b679a) | met | reports/ci_time.json |
+| CI (.ci/run) wall time on a clean clone | 2 cores: git clone of main at c14515d into ../ci-clone, then `HOME=$(mktemp -d) taskset -c 0,1 env CI=true bash .ci/run` (make test: setup, library, slice and macro builds, pytest -n 2, 911 tests) timed by the shell on an otherwise idle machine | <= 30 min | 27.3 min (2026-12-16, c14515d) | met | reports/ci_time.json |
