@@ -63,6 +63,7 @@ def test_planted_dropped_coupling_cap_fails(kind, name):
     assert {re.sub(r"\.[tn]\d+$", "", a), re.sub(r"\.[tn]\d+$", "", b)} <= {re.sub("#$", "", n) for n in named} | named
 
 
+@pytest.mark.xdist_group("parasitics_gate_edges")   # one worker: the four cases share one extraction folder
 @pytest.mark.parametrize("factor,caught", [(1.019, False), (1.021, True), (0.981, False), (0.979, True)])
 def test_two_percent_gate_on_each_side(factor, caught):
     """Every capacitor touching net Y (nand2_1) scaled: just inside 2 % passes, just past it fails."""
