@@ -86,14 +86,13 @@ NGSPICE_DEFAULTS = {"gmin": "1e-12", "reltol": "1e-3", "abstol": "1e-12", "trtol
 
 @dataclass(frozen=True)
 class Purpose:
-    options: str | None   # words of the .options line; None: no .options line (ngspice's defaults)
-    temp: bool            # a .temp line with the corner's temperature; False: none (ngspice's 27 C)
+    options: str          # words of the .options line (the corner's .temp line always follows)
     used_by: str          # the benches that run with it
 
 
 PURPOSES = {
     # DC points and transients at ngspice's tolerances, the leakage-accurate gmin only.
-    "default": Purpose(f"gmin={GMIN}", True,
+    "default": Purpose(f"gmin={GMIN}",
                        "characterize/bench.py (paper's bench), slices/bench.py (sleep bench, leakage states), "
                        "slices/signoff.py (header and clamp DC tests), compare/bench.py leakage (Sparse solver), "
                        "characterize/compare.py device_leakage (off current per um), signoff.py tap/fill DC check"),
@@ -101,18 +100,18 @@ PURPOSES = {
     # edges and stays long elsewhere; with nldm.NldmSetup's 25 ps largest step and 10 ps grid after
     # each input step it gave nand2_1's delays within 1 % (4 % below 15 ps) and transitions within
     # 5 % of a 2 ps-step run, in 11 s (a plain 10 ps limit: 7 % in 15 s).
-    "nldm": Purpose(f"gmin={GMIN} trtol=1", True, "characterize/nldm.py (Liberty tables, its DC leakage points)"),
+    "nldm": Purpose(f"gmin={GMIN} trtol=1", "characterize/nldm.py (Liberty tables, its DC leakage points)"),
     # KLU: ngspice's KLU sparse solver, for the large flat R+C extractions (macro, comparison adders).
     # At ngspice's default tolerances: the macro's function run (random and sleep vectors, read when
     # settled), the comparison's transients, and the macro delay check's 5 ps reference run.
     # Not for the comparison's DC leakage: there KLU returned an operating point that breaks KCL
     # (compare/bench.kcl_check), so that run uses ngspice's own Sparse solver ("default").
-    "klu": Purpose(f"gmin={GMIN} klu", True,
+    "klu": Purpose(f"gmin={GMIN} klu",
                    "macro/bench.py function run, macro/signoff.py step check reference, compare/bench.py transient"),
     # reltol 1e-4 (default 1e-3) and trtol 1 (default 7) with a 1 ns largest step: on the 8-bit
     # macro's ripple segments (tt) ci->co came within 0.1 % of a 5 ps largest step at the default
     # tolerances, in under a third of its time (macro/signoff.step_check, in the macro report).
-    "macro_delay": Purpose(f"gmin={GMIN} klu reltol=1e-4 trtol=1", True, "macro/bench.py delay run"),
+    "macro_delay": Purpose(f"gmin={GMIN} klu reltol=1e-4 trtol=1", "macro/bench.py delay run"),
 }
 
 
@@ -127,9 +126,8 @@ def lib_line(corner: str | Corner) -> str:
     return f'.lib "{model_lib()}" {c.model}'
 
 
-def options_line(purpose: str) -> str | None:
-    opts = _purpose(purpose).options
-    return None if opts is None else f".options {opts}"
+def options_line(purpose: str) -> str:
+    return f".options {_purpose(purpose).options}"
 
 
 def temp_line(corner: str | Corner) -> str:
@@ -137,10 +135,8 @@ def temp_line(corner: str | Corner) -> str:
 
 
 def setup_lines(corner: str | Corner, purpose: str) -> list[str]:
-    """The lines that follow the bench's .include lines: .options (if the purpose has one), .temp (if)."""
-    p = _purpose(purpose)
-    out = [options_line(purpose)] if p.options is not None else []
-    return out + ([temp_line(corner)] if p.temp else [])
+    """The lines that follow the bench's .include lines: .options of the purpose, .temp of the corner."""
+    return [options_line(purpose), temp_line(corner)]
 
 
 def deck_lines(corner: str | Corner, purpose: str) -> list[str]:
@@ -221,9 +217,8 @@ def batch_command(deck: str | os.PathLike, workdir: str | os.PathLike) -> list[s
 def liberty_lines(corner: str | Corner, purpose: str = "nldm") -> list[str]:
     """Lines of the Liberty header comment that state the simulator setup of `corner`."""
     c = get_corner(corner)
-    opts = options_line(purpose) or "(none: ngspice's defaults)"
-    return [f"   {'/'.join(MODEL_LIB)}, {c.vdd:.2f} V, {c.temp:g} C. ngspice: {opts}, "
-            f"{temp_line(c) if PURPOSES[purpose].temp else 'no .temp'},",
+    return [f"   {'/'.join(MODEL_LIB)}, {c.vdd:.2f} V, {c.temp:g} C. ngspice: {options_line(purpose)}, "
+            f"{temp_line(c)},",
             f"   one thread per run (itsy_slice.characterize.simsetup, purpose {purpose})."]
 
 
@@ -231,7 +226,5 @@ def doc_table() -> list[str]:
     """The table of docs/characterisation.md's "Simulator setup" section (a test compares them)."""
     rows = ["| purpose | deck lines after the includes | used by |", "|---|---|---|"]
     for name, p in PURPOSES.items():
-        lines = [f"`.options {p.options}`" if p.options else "no `.options` (ngspice's defaults)"]
-        lines.append("`.temp` of the corner" if p.temp else "no `.temp` (ngspice's 27 C)")
-        rows.append(f"| {name} | {', '.join(lines)} | {p.used_by} |")
+        rows.append(f"| {name} | `.options {p.options}`, `.temp` of the corner | {p.used_by} |")
     return rows
