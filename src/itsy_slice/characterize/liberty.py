@@ -214,7 +214,7 @@ def write_liberty(library_name: str, corner, cells_results: list[dict]) -> str:
         raise CharacterizationError(f"cell given twice: {sorted(n for n in names if names.count(n) > 1)}")
     for r in cells:
         _check_result(r, corner)
-    all_output_limits(cells)   # every failing output named at once, before any text
+    limits = all_output_limits(cells)   # every failing output named at once, before any text
     oc = corner_suffix(corner)
     templates = {}  # (slews, loads) -> suffix, in order of first use
     for r in cells:
@@ -292,12 +292,12 @@ def write_liberty(library_name: str, corner, cells_results: list[dict]) -> str:
                   else "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
                   f'    index_1 ("{i1}");', f'    index_2 ("{i2}");', "  }"]
     for r in cells:
-        L += _cell(r, templates[(tuple(r["slews_ns"]), tuple(r["loads_pf"]))])
+        L += _cell(r, templates[(tuple(r["slews_ns"]), tuple(r["loads_pf"]))], limits)
     L.append("}")
     return "\n".join(L) + "\n"
 
 
-def _cell(r: dict, sfx: str) -> list[str]:
+def _cell(r: dict, sfx: str, limits: dict) -> list[str]:
     pg = r["pg_pins"]
     ins, outs = r["inputs"], r["outputs"]
     slews, loads = r["slews_ns"], r["loads_pf"]
@@ -331,7 +331,7 @@ def _cell(r: dict, sfx: str) -> list[str]:
               f"      rise_capacitance : {fmt(c['rise'])};", f"      fall_capacitance : {fmt(c['fall'])};",
               f"      max_transition : {fmt(max(slews))};"] + related + ["    }"]
     for j, o in enumerate(outs):
-        lim = output_limits(r, o)
+        lim = limits[(r["cell"], o)]
         L += [f'    pin ("{o}") {{', "      direction : output;",
               f"      /* max_capacitance at input slew {fmt(lim['slew'])} ns, limited by the "
               + ("output transition reaching max_transition" if lim["limited_by"] == "transition"
