@@ -49,7 +49,7 @@ from itsy_slice.verify import magic_extract
 
 EXTRACT_MODE = "rc"         # Magic extraction of the simulated cell: the one the tables were measured on
 TOLERANCE = 0.05            # |worst simulated transition / max_transition - 1|
-SLICE_CORNERS = ("ss",)     # the slice is big (24 copies, ~4 min): one corner
+SLICE_CORNERS = CORNERS     # every shipped corner, as the row cells
 TMAX_PS = 10                # largest time step; the measured edges are >= 0.7 ns long
 ROOT = Path(__file__).resolve().parents[1]
 SCRATCH = ROOT / "build" / "test_maxcap"
@@ -193,7 +193,7 @@ def simulate(netlist: Path, cell: str, lc: dict, corner, workdir: Path, slew: fl
     corner = bench.get_corner(corner)
     cases = switching_cases(lc)
     t0 = 1.0
-    tstop = t0 + slew / 0.6 + 20 * slew   # the output settles long before (with a 2x load too)
+    tstop = t0 + slew / 0.6 + 8 * slew    # the output settles well before (with a 2x load too: ~3 transitions)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "out.txt").unlink(missing_ok=True)
     (workdir / "maxcap.spice").write_text(deck(netlist, cell, lc, cases, corner, slew, t0, tstop))
