@@ -48,11 +48,13 @@ def _setup(**kw) -> NldmSetup:
     return replace(ourlib.NLDM_SETUP, slews_ns=(SLEW_NS,), loads_pf=(LOAD_PF,), **kw)
 
 
-def reference(spec) -> dict:
-    """One transition A 0->1 with B=0 (Y rises), ideal ramp, ideal load; 200 ns window after the ramp starts."""
+def reference(spec, edge: str = "rise") -> dict:
+    """One transition of A with B=0 (A and Y rise, or both fall), ideal ramp, ideal load; 200 ns window
+    after the ramp starts."""
     corner = bench.get_corner(CORNER)
     vdd = corner.vdd
-    wd = SCRATCH / "reference"
+    wd = SCRATCH / f"reference_{edge}"
+    a0, a1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     wd.mkdir(parents=True, exist_ok=True)
     t0, ramp = 1e-9, SLEW_NS * 1e-9 * RAMP_PER_SLEW
     t_stop = t0 + REF_WINDOW_NS * 1e-9
@@ -64,16 +66,16 @@ def reference(spec) -> dict:
         conn[spec.vnb] = "0"
     # The simulator setup (model section, options, temperature) is the project's one statement of it,
     # simsetup's "default" purpose; the energy method is what is independent here.
-    lines = [f"* energy reference: {spec.name} A rise, B=0, {CORNER}", bench.sim.lib_line(corner)]
+    lines = [f"* energy reference: {spec.name} A {edge}, B=0, {CORNER}", bench.sim.lib_line(corner)]
     lines += [f'.include "{f}"' for f in spec.netlists]
     lines += bench.sim.setup_lines(corner, "default")
     lines += [f"Vdd vdd 0 {vdd:g}",
-              f"Va a 0 dc 0 pwl(0 0 {t0:.6e} 0 {t0 + ramp:.6e} {vdd:g})",
+              f"Va a 0 dc {a0:g} pwl(0 {a0:g} {t0:.6e} {a0:g} {t0 + ramp:.6e} {a1:g})",
               f"Cl y 0 {LOAD_PF * 1e-12:.6e}",
               f"X1 {' '.join(conn[p] for p in spec.ports)} {spec.subckt}",
               ".control", "set noaskquit", "set filetype=binary", "save time v(y) i(vdd)",
               f"tran 1p {t_stop:.6e} 0 10p", "write tran.raw",
-              f"alter va dc={vdd:g}", "op", "write ref_op.raw", "quit", ".endc", ".end"]
+              f"alter va dc={a1:g}", "op", "write ref_op.raw", "quit", ".endc", ".end"]
     deck = wd / "ref.spice"
     deck.write_text("\n".join(lines) + "\n")
     for f in ("tran.raw", "ref_op.raw"):
@@ -90,7 +92,7 @@ def reference(spec) -> dict:
     t_old = t0 + OLD_WINDOW_NS * 1e-9
     e_old = (integrate(t, vdd * idd, t0, t_old) - vdd * float(np.interp(t_old, t, idd)) * OLD_WINDOW_NS * 1e-9
              - half_cv2)
-    return {"energy_pj": e_new * 1e12, "old_pj": e_old * 1e12, "y_end": float(y[-1]), "vdd": vdd,
+    return {"energy_pj": e_new * 1e12, "old_pj": e_old * 1e12, "y_end": float(y[-1]), "y_want": float(op["v(y)"][0]), "vdd": vdd,
             "i_leak": i_leak, "i_end": float(idd[-1]), "i_old_end": float(np.interp(t_old, t, idd))}
 
 
@@ -99,9 +101,14 @@ def ref(spec):
     return reference(spec)
 
 
+@pytest.fixture(scope="module")
+def nldm_res(spec):
+    return characterize_cell(spec, CORNER, str(SCRATCH / "nldm"), _setup())
+
+
 def test_reference_is_settled(ref):
-    # The 200 ns reference ends settled: output at the rail, supply current = DC leakage.
-    assert abs(ref["y_end"] - ref["vdd"]) < 1e-5 * ref["vdd"], ref
+    # The 200 ns reference ends settled: output at its DC level (the rail), supply current = DC leakage.
+    assert abs(ref["y_end"] - ref["y_want"]) < 1e-5 * ref["vdd"] and abs(ref["y_want"] - ref["vdd"]) < 1e-3, ref
     assert abs(ref["i_end"] - ref["i_leak"]) < 0.01 * ref["i_leak"] + 1e-12, ref
     # ... while 20 ns after the edge the load still draws far more than the leakage (the old error).
     assert ref["i_old_end"] > 10 * ref["i_leak"], ref
@@ -117,8 +124,19 @@ def test_gate_just_inside_and_past(factor, ok):
     assert agrees(0.2 * factor, 0.2) is ok
 
 
-def test_settled_window_matches_reference(spec, ref, tmp_path):
-    res = characterize_cell(spec, CORNER, str(SCRATCH / "nldm"), _setup())
+def test_fall_edge_matches_reference(spec, nldm_res):
+    """The other edge: A falls with B=0, Y falls (its internal energy is negative at this load: the
+    load's charge goes out through the cell, so the supply gives less than C*Vdd^2/2)."""
+    fall = reference(spec, "fall")
+    assert abs(fall["y_end"] - fall["y_want"]) < 1e-5 * fall["vdd"] and abs(fall["y_want"]) < 1e-3, fall
+    arc = next(a for a in nldm_res["arcs"] if a["input"] == "A" and a["output"] == "Y")
+    got = arc["fall_power"][0][0]
+    print(f"\nA->Y fall_power: nldm {got:.5f} pJ, reference {fall['energy_pj']:.5f} pJ")
+    assert agrees(got, fall["energy_pj"]), (got, fall)
+
+
+def test_settled_window_matches_reference(spec, ref, nldm_res):
+    res = nldm_res
     arc = next(a for a in res["arcs"] if a["input"] == "A" and a["output"] == "Y")
     got = arc["rise_power"][0][0]
     err = abs(got - ref["energy_pj"]) / ref["energy_pj"]
