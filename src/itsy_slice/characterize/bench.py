@@ -90,6 +90,19 @@ def write_netlists(spec: CellSpec, workdir: str) -> list[str]:
     return files + includes
 
 
+def with_hold_doubled(run, hold, doublings: int, error: type, limit: str):
+    """run(hold); after each `error` (an output not settled) again with the hold doubled, at most
+    `doublings` times, then `error` once more, naming the count and its `limit` setting."""
+    for n in range(doublings + 1):
+        try:
+            return run(hold)
+        except error as exc:
+            if n == doublings:
+                raise error(f"not settled after {n} doubling(s) of the hold (limit {limit}={doublings}): "
+                            f"{exc}") from exc
+            hold = 2 * hold
+
+
 def fresh_run_folder(workdir) -> "Path":
     """The run folder, made if missing, without the waveforms of an earlier run (absolute Path)."""
     from pathlib import Path

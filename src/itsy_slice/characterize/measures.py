@@ -143,14 +143,8 @@ def measure_cell(spec: CellSpec, corner="tt", load: str = "inv", workdir: str = 
     """
     t_begin = time.time()
     tm = timing or bench.Timing()
-    for n in range(doublings + 1):
-        try:
-            res = _measure_once(spec, corner, load, workdir, tm, check)
-            break
-        except HoldTooShort as exc:
-            if n == doublings:
-                raise HoldTooShort(f"{exc} (after {n} doubling(s) of the hold, the limit)") from exc
-            tm = replace(tm, hold=2 * tm.hold)
+    res = bench.with_hold_doubled(lambda hold: _measure_once(spec, corner, load, workdir, replace(tm, hold=hold), check),
+                                  tm.hold, doublings, HoldTooShort, "doublings")
     res.runtime_s = time.time() - t_begin
     return res
 

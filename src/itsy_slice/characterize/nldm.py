@@ -399,16 +399,8 @@ def characterize_cell(spec: CellSpec, corner="tt", workdir: str = "build/nldm", 
     t_begin = time.time()
     setup = setup or NldmSetup()
     corner = bench.get_corner(corner)
-    hold = setup.hold_ns
-    for n in range(setup.doublings + 1):
-        try:
-            res = simulate(spec, corner, setup, workdir, hold_ns=hold)
-            break
-        except NotSettled as exc:
-            if n == setup.doublings:
-                raise NotSettled(f"not settled after {n} doubling(s) of the hold (limit "
-                                 f"NldmSetup.doublings={setup.doublings}): {exc}") from exc
-            hold *= 2
+    res = bench.with_hold_doubled(lambda hold: simulate(spec, corner, setup, workdir, hold_ns=hold),
+                                  setup.hold_ns, setup.doublings, NotSettled, "NldmSetup.doublings")
     return {
         "format": FORMAT, "cell": spec.name, "subckt": spec.subckt, "corner": corner.name,
         "model": corner.model, "vdd": corner.vdd, "temp": corner.temp, "area": area,
