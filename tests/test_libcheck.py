@@ -109,9 +109,9 @@ _damaged: dict[tuple[str, str], Path] = {}
 
 
 def _cell_caps_3x(orig):
-    def damaged(r, sfx):
+    def damaged(r, *rest):
         r = dict(r, input_cap_pf={p: {e: 3 * v for e, v in c.items()} for p, c in r["input_cap_pf"].items()})
-        return orig(r, sfx)
+        return orig(r, *rest)
     return damaged
 
 

@@ -50,7 +50,7 @@ from itsy_slice.verify import magic_extract
 EXTRACT_MODE = "rc"         # Magic extraction of the simulated cell: the one the tables were measured on
 TOLERANCE = 0.05            # |worst simulated transition / max_transition - 1|
 SLICE_CORNERS = CORNERS     # every shipped corner, as the row cells
-TMAX_PS = 10                # largest time step; the measured edges are >= 0.7 ns long
+TMAX_PS = 20                # largest time step; the measured edges are >= 0.66 ns long (10 ps: same within 0.02 %)
 ROOT = Path(__file__).resolve().parents[1]
 SCRATCH = ROOT / "build" / "test_maxcap"
 ROW_CELLS = [d.name for d in logic_cells()]
