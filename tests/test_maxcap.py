@@ -39,7 +39,7 @@ import numpy as np
 import pytest
 
 from itsy_slice.characterize import bench
-from itsy_slice.characterize import simsetup as sim
+from itsy_slice import simsetup as sim
 from itsy_slice.characterize.liberty import delay_tables, read_library
 from itsy_slice.characterize.ourlib import CORNERS, lib_path, logic_cells
 from itsy_slice.slices import fa

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from itsy_slice.simsetup import SimSetupError
 from itsy_slice.characterize import (KIT_CELLS, CellSpec, CharacterizationError, FunctionMismatch,
                                      check_function, euler_walk, kit_cell_spec, measure_cell,
                                      measure_many, transitions)
@@ -89,7 +90,7 @@ def test_input_pin_current_is_counted():
 
 
 def test_bad_input_is_refused():
-    with pytest.raises(CharacterizationError, match="unknown corner"):
+    with pytest.raises(SimSetupError, match="unknown corner"):
         measure_cell(kit_cell_spec("sky130_fd_sc_hd__nand2_1"), "xx", "inv", str(SCRATCH / "bad"))
     with pytest.raises(CharacterizationError, match="unknown ports"):
         CellSpec("sky130_fd_sc_hd__nand2_1", [os.path.expandvars(

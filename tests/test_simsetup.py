@@ -1,4 +1,4 @@
-"""The simulator setup is stated once (characterize/simsetup.py) and used by every bench.
+"""The simulator setup is stated once (simsetup.py) and used by every bench.
 
 Each bench's deck-writing function, called with a tiny spec or netlist (decks need the
 kit's paths only as text; no simulation except one ngspice run of a resistor), must emit
@@ -16,7 +16,7 @@ import pytest
 
 from itsy_slice.characterize import CellSpec
 from itsy_slice.characterize import bench as cb
-from itsy_slice.characterize import simsetup as sim
+from itsy_slice import simsetup as sim
 
 ROOT = Path(__file__).resolve().parents[1]
 SRC = ROOT / "src" / "itsy_slice"
@@ -203,18 +203,18 @@ def test_no_setup_outside_simsetup():
     hits = []
     for path in sorted(SRC.rglob("*.py")):
         rel = path.relative_to(SRC).as_posix()
-        if rel == "characterize/simsetup.py":
+        if rel == "simsetup.py":
             continue
         for k, line in enumerate(path.read_text().splitlines(), 1):
             if FORBIDDEN.search(line) and not any(rel == f and s in line for f, s in ALLOWED):
                 hits.append(f"{rel}:{k}: {line.strip()}")
-    assert not hits, "simulator setup or an ngspice run outside characterize/simsetup.py:\n" + "\n".join(hits)
+    assert not hits, "simulator setup or an ngspice run outside simsetup.py:\n" + "\n".join(hits)
 
 
 def test_simsetup_imports_only_downward():
-    text = (SRC / "characterize" / "simsetup.py").read_text()
+    text = (SRC / "simsetup.py").read_text()
     imports = re.findall(r"^\s*(?:from|import)\s+(\S+)", text, re.M)
-    assert imports and not [m for m in imports if re.search(r"slices|macro|compare|\.bench|nldm|liberty", m)], imports
+    assert imports and not [m for m in imports if re.search(r"characterize|slices|macro|compare|\.bench|nldm|liberty", m)], imports
 
 
 def test_checker_of_sources_catches_a_planted_line():

@@ -339,7 +339,7 @@ def dc_tap_fill(with_taps: bool = True) -> list[Check]:
 
 def _dc_deck(netlist: Path, ports: list[str]) -> str:
     """The tap/fill DC deck: tt section at 1.8 V, simsetup purpose default."""
-    from .characterize import simsetup as sim
+    from . import simsetup as sim
     node = {p: p for p in ports}
     node.update({"VPB": "VPWR", "VNB": "VGND"})
     lib, *setup = sim.deck_lines("tt", "default")
@@ -352,7 +352,7 @@ def _dc_deck(netlist: Path, ports: list[str]) -> str:
 
 def _dc_sim(netlist: Path, ports: list[str], wd: Path) -> Check:
     import subprocess
-    from .characterize import simsetup as sim
+    from . import simsetup as sim
     from .verify.tools import require_tool
     require_tool("ngspice")
     deck = wd / "dc.spice"

@@ -30,8 +30,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import simsetup as sim
-from .simsetup import CORNERS, Corner, get_corner, model_lib  # noqa: F401 (the corners live in simsetup)
+from .. import simsetup as sim
+from ..simsetup import CORNERS, Corner, get_corner, model_lib  # noqa: F401 (the corners live in simsetup)
 from .spec import CellSpec, CharacterizationError, kit_spice_path
 
 BENCH_INV = "sky130_fd_sc_hd__inv_1"

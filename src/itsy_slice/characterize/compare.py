@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench
-from . import simsetup as sim
+from .. import simsetup as sim
 from .kit import kit_cell_spec
 from .measures import measure_many
 from .nldm import NldmSetup, characterize_many

@@ -11,10 +11,12 @@ import re
 from dataclasses import dataclass, field
 from typing import Callable, Mapping
 
+from ..simsetup import SimSetupError
+
 PIN_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
-class CharacterizationError(Exception):
+class CharacterizationError(SimSetupError):
     """Bad input, a failed simulation, or a cell that does not behave."""
 
 

@@ -37,7 +37,7 @@ from pathlib import Path
 import numpy as np
 
 from ..characterize import bench as cb
-from ..characterize import simsetup as sim
+from .. import simsetup as sim
 from .design import Design, node
 
 # vector period per corner (s): long enough for the slowest design's ripple

@@ -43,7 +43,7 @@ from pathlib import Path
 import numpy as np
 
 from ..characterize import bench as cb
-from ..characterize import simsetup as sim
+from .. import simsetup as sim
 from ..characterize.spec import read_subckt_ports
 from ..slices.model import SliceDesc
 from .views import RECORD_FORMAT, evaluate, record_path
@@ -55,7 +55,7 @@ SWING = 0.10
 EDGE = 20e-12
 # Integration (both runs: KLU solver, 1 ns largest step, so the steps crowd
 # at the edges and stretch while a vector is held); the options and why are
-# stated in characterize/simsetup.py:
+# stated in simsetup.py:
 # - the delay run (ripple and a0 segments): purpose macro_delay, reltol 1e-4 and
 #   trtol 1, tighter than ngspice's defaults (checked by signoff.step_check);
 # - the function run (random and sleep vectors, read when settled): purpose klu,

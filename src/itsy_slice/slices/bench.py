@@ -27,7 +27,7 @@ import numpy as np
 
 from ..characterize import CellSpec, measure_cell
 from ..characterize import bench as cb
-from ..characterize import simsetup as sim
+from .. import simsetup as sim
 from ..characterize.spec import CharacterizationError, FunctionMismatch, read_subckt_ports
 from .model import SliceDesc
 from .views import model_value

@@ -168,7 +168,7 @@ def dc_clamp(netlist: Path, cell: str, corner: str, workdir: Path) -> Check:
 def dc_deck(netlist: Path, cell: str, corner, tag: str, ins: dict, loads: dict, measure,
             ports: list[str]) -> tuple[str, dict]:
     """The deck of one case of _dc (see there) and its port -> node map."""
-    from ..characterize import simsetup as sim
+    from .. import simsetup as sim
     c = sim.get_corner(corner)
     vdd = c.vdd
     lines = [f"* DC test {cell} {tag}", sim.lib_line(c),
@@ -208,7 +208,7 @@ def _dc(netlist: Path, cell: str, corner: str, workdir: Path, cases, measure) ->
     "v" (held at Vdd through a 0 V ammeter)."""
     import subprocess
     from ..characterize import bench as cb
-    from ..characterize import simsetup as sim
+    from .. import simsetup as sim
     from ..characterize.spec import read_subckt_ports
     c = cb.get_corner(corner)
     vdd = c.vdd

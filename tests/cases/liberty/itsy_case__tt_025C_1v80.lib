@@ -1,7 +1,7 @@
 /* Liberty of our own cells, written by itsy_slice.characterize.liberty from ngspice
    measurements (itsy_slice.characterize.nldm). Corner tt: section tt of
    libs.tech/combined/sky130.lib.spice, 1.80 V, 25 C. ngspice: .options gmin=1e-15 trtol=1, .temp 25,
-   one thread per run (itsy_slice.characterize.simsetup, purpose nldm).
+   one thread per run (itsy_slice.simsetup, purpose nldm).
    Inputs: ideal linear ramps, 0-100 % in slew/0.6; loads: ideal capacitors on every output.
    Delay 50 %-50 %; transition 20 %-80 % of Vdd, slew_derate_from_library 1.
    An arc with several sensitising conditions gets the worst case of them (delay, transition);

@@ -22,7 +22,8 @@ ngspice run (ngspice is built with OpenMP and would start several; the project r
 many ngspice processes side by side), and since ngspice reads the .spiceinit of its
 working folder instead of the one in $HOME, no user's ~/.spiceinit changes a run.
 
-Imports only downward (spec, verify.tools); nothing of slices, macro or compare.
+Below characterize/ (which re-exports the corners) so that a bench sharing no code with the
+characteriser (secondbench/) states its run by the same setup. Imports only verify.tools.
 """
 from __future__ import annotations
 
@@ -32,7 +33,10 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .spec import CharacterizationError
+
+
+class SimSetupError(ValueError):
+    """An unknown corner or purpose."""
 
 # -- corners: model section, supply, temperature -------------------------------------------
 
@@ -58,13 +62,13 @@ def get_corner(corner: str | Corner) -> Corner:
     if isinstance(corner, Corner):
         return corner
     if corner not in CORNERS:
-        raise CharacterizationError(f"unknown corner {corner!r}; known: {sorted(CORNERS)}")
+        raise SimSetupError(f"unknown corner {corner!r}; known: {sorted(CORNERS)}")
     return CORNERS[corner]
 
 
 def model_lib() -> str:
     """The kit's combined model library (must exist: NoKit otherwise)."""
-    from ..verify.tools import kit_file
+    from .verify.tools import kit_file
     return str(kit_file(*MODEL_LIB))
 
 
@@ -117,7 +121,7 @@ PURPOSES = {
 
 def _purpose(purpose: str) -> Purpose:
     if purpose not in PURPOSES:
-        raise CharacterizationError(f"unknown simulator purpose {purpose!r}; known: {sorted(PURPOSES)}")
+        raise SimSetupError(f"unknown simulator purpose {purpose!r}; known: {sorted(PURPOSES)}")
     return PURPOSES[purpose]
 
 
@@ -219,7 +223,7 @@ def liberty_lines(corner: str | Corner, purpose: str = "nldm") -> list[str]:
     c = get_corner(corner)
     return [f"   {'/'.join(MODEL_LIB)}, {c.vdd:.2f} V, {c.temp:g} C. ngspice: {options_line(purpose)}, "
             f"{temp_line(c)},",
-            f"   one thread per run (itsy_slice.characterize.simsetup, purpose {purpose})."]
+            f"   one thread per run (itsy_slice.simsetup, purpose {purpose})."]
 
 
 def doc_table() -> list[str]:

@@ -112,7 +112,7 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
   net; metal-only structures drawn by the project match hand formulas from the kit's Magic tech file within
   5 %. Planted: Magic's extresist netlist as it is, a dropped coupling capacitor, a doubled sidewall.
 - **Simulator setup stated once** (`tests/test_simsetup.py`): model section, supply, temperature and
-  `.options` (gmin 1e-15, solver, tolerances) per corner and purpose in `characterize/simsetup.py`; every
+  `.options` (gmin 1e-15, solver, tolerances) per corner and purpose in `simsetup.py`; every
   bench's deck, the Liberty header and docs/characterisation.md are compared with it; every run folder gets
   a `.spiceinit` with `set num_threads=1`. Planted: gmin removed or changed, a wrong `.temp` or section.
 - **Energy windows and output limits** (`tests/test_energy_window.py`, `tests/test_maxcap.py`): Liberty

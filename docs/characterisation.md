@@ -11,7 +11,7 @@ Source: `src/itsy_slice/characterize/`. Every number below comes from our own ng
 
 ## Simulator setup
 
-Stated once in `src/itsy_slice/characterize/simsetup.py` (with the reason for each value); every bench
+Stated once in `src/itsy_slice/simsetup.py` (with the reason for each value); every bench
 writes its `.lib`/`.options`/`.temp` lines from there and starts ngspice through it
 (`tests/test_simsetup.py` checks each bench's deck, the Liberty header and this section against it).
 
