@@ -538,7 +538,10 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     t0 = time.time()
     meas = load_cached() if a.reuse_kit and (WORK / "kit_measures.json").exists() else measure_kit(a.jobs)
-    bench.write_atomic(str(OUT / "gates.json"), json.dumps(gates_record(meas), indent=1, sort_keys=True) + "\n")
+    rec = gates_record(meas)
+    from ..remeasure import refuse_moved   # before anything is written: the committed record's sample must hold
+    refuse_moved("gates.json", rec, OUT / "gates.json")
+    bench.write_atomic(str(OUT / "gates.json"), json.dumps(rec, indent=1, sort_keys=True) + "\n")
     bench.write_atomic(str(OUT / "gates.md"), report(meas))
     print(f"wrote reports/gates.md, reports/gates.json and the plots in {time.time() - t0:.1f} s")
     return 0

@@ -159,6 +159,8 @@ def run(jobs: int, sweep: bool, progress=print) -> dict:
         "timing": {"active": vars(_active_timing()), "sleep": vars(_sleep_timing())},
         "seconds": round(time.time() - t0, 1),
     }
+    from ..remeasure import refuse_moved   # before anything is written: the committed record's sample must hold
+    refuse_moved("slice.json", _rounded(data), JSON_OUT)
     cb.write_atomic(str(JSON_OUT), json.dumps(_rounded(data), indent=1, sort_keys=True) + "\n")
     return data
 

@@ -23,6 +23,12 @@ PAPER = {
     "area": "not given",
     "edp": "not given",
 }
+# The part of each design's figures CI re-measures (itsy_slice.remeasure, tests/test_remeasure.py): the
+# cell energy per addition over the first CI_CHANGES random input changes and the power at the first
+# CI_LEAK_VECTORS leakage vectors (all-zeros, all-ones, ...); both vector lists of a short run are
+# prefixes of the long run's (compare.vectors), and each change's energy is integrated over its own period.
+CI_CHANGES = 4
+CI_LEAK_VECTORS = 4
 
 
 def _num(x, fmt="{:.3g}"):
@@ -52,6 +58,17 @@ def figures(res: dict, name: str, corner: str, area: dict) -> dict:
     return f
 
 
+def ci_sample(tr: dict, lk: dict) -> dict:
+    """One design's CI sample at one corner (see CI_CHANGES): fJ, nW."""
+    out = {"random_changes": CI_CHANGES, "leakage_vectors": CI_LEAK_VECTORS}
+    per = tr.get("energy", {}).get("per_change_cell_fj", [])[:CI_CHANGES]
+    if len(per) == CI_CHANGES:
+        out["energy_cell_fj"] = sum(per) / CI_CHANGES
+    for m in lk["modes"]:
+        out[f"leak_{m}_nw"] = [p * 1e9 for p in lk["power_w"][m][:CI_LEAK_VECTORS]]
+    return out
+
+
 def record(summary: dict, res: dict, fig: dict) -> dict:
     """The numbers of the report, machine-readable (reports/comparison.json: read by the targets)."""
     cond = {}
@@ -67,7 +84,9 @@ def record(summary: dict, res: dict, fig: dict) -> dict:
                           "c for DC leakage)",
             "random_vectors": summary["random_vectors"], "leakage_vectors": summary["leakage_vectors"],
             "kinds": {n: d["kind"] for n, d in summary["designs"].items()},
-            "conditions": cond, "figures": fig}
+            "conditions": cond, "figures": fig,
+            "ci_sample": {c: {n: ci_sample(res[f"{n}_{c}_tran"], res[f"{n}_{c}_leak"]) for n in summary["designs"]
+                              if f"{n}_{c}_tran" in res and f"{n}_{c}_leak" in res} for c in summary["corners"]}}
 
 
 def conditions(trs: dict, extra: str = "") -> str:
@@ -87,6 +106,9 @@ def write(summary: dict, res: dict) -> Path:
     macro = "macro" if "macro" in names else None
     corners = summary["corners"]
     fig = {c: {n: figures(res, n, c, summary["designs"][n]["area"]) for n in names} for c in corners}
+    numbers = record(summary, res, fig)
+    from ..remeasure import refuse_moved   # before anything is written: the committed record's sample must hold
+    refuse_moved("comparison.json", numbers, OUT / "comparison.json")
     pngs = plots(fig, res, names, corners)
     L = ["# itsy-slice macro against the same RTL on sky130_fd_sc_hd", "",
          "Written by `make compare` (`python -m itsy_slice.compare`) from fresh runs; every number below "
@@ -191,7 +213,7 @@ def write(summary: dict, res: dict) -> Path:
     import json
     rec = OUT / "comparison.json"
     tmp = rec.with_suffix(".tmp")
-    tmp.write_text(json.dumps(record(summary, res, fig), indent=1, sort_keys=True) + "\n")
+    tmp.write_text(json.dumps(numbers, indent=1, sort_keys=True) + "\n")
     tmp.replace(rec)
     path = OUT / "comparison.md"
     tmp = path.with_suffix(".tmp")

@@ -119,6 +119,24 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
   internal energy is integrated until every output is within 0.1 % of its DC level (sdpl_or2_1 at ss,
   1.5 ns, 0.1666 pF against a 200 ns reference; planted: the old fixed window); `max_capacitance` of
   every output at tt/ss/ff is re-simulated on the extraction at the limit's slew (planted: doubled, halved).
+- **Reported figures re-measured** (`src/itsy_slice/remeasure.py`, `tests/test_remeasure.py`): a fixed-seed
+  sample of every record the unmet list reads is run again on the bench that wrote it, at tt, ss and ff, within
+  2 %: of `reports/gates.json` a cell of ours and a kit cell per run (tt/ss/ff inv_1, tt FO4: worst delay, every
+  input's delay, both energies, leakage, Ptot, area, one pin capacitance), of `reports/slice.json` the slice and
+  fa_1 per corner (worst arc, every arc, energies, leakage, one vector's leakage, areas), of
+  `reports/comparison.json` the CI-sized part of the macro's bench per corner (carry-chain delays, the worst,
+  input slews, energy over the first 4 random changes and power at the first 4 leakage vectors, its `ci_sample`,
+  written by `make compare`); measured: every figure within 0.0002 %, about 8 CPU minutes. What is too long for
+  CI (the slice's FO4 and sleep runs, the comparison's 200-change energies, 256-vector leakages and reference
+  blocks) is checked by the make target that writes the record: `make reports` and `make compare` refuse to write
+  a record whose sample moved more than 2 % from the committed one (non-zero exit naming every figure; the
+  committed record untouched, the new one in `build/remeasure/refused/`; `ITSY_ACCEPT_MOVED=<record>` writes it
+  when the design changed on purpose). Every figure on every datasheet equals its record as formatted
+  (`tests/test_datasheet_figures.py`: bench and NLDM records, slice.json, the committed LEF and CDL views, the
+  sweep), and every worst figure of every committed record is the maximum over the arcs it holds
+  (`tests/test_worst_figures.py`). Planted: a committed figure 3 % off, the make targets against a planted
+  committed record (at 1.019/1.021/0.981/0.979), datasheets regenerated from a record with one figure moved,
+  min written for max in each record.
 - **Hygiene** (`tests/test_nokit.py`, `tests/test_targets.py`): with `PDK_ROOT` unset or empty, kit lookups
   and a kit-dependent test fail saying `nokit` and the path; the targets file equals its records, CI
   prints its unmet rows last, `make release` refuses while it has rows; no test anywhere skips or xfails.
