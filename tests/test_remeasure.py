@@ -207,6 +207,7 @@ def test_fault_make_reports_refuses_gates(tmp_path, monkeypatch):
     committed gates.json: it exits non-zero naming the figure, and neither gates.json nor gates.md is written."""
     from itsy_slice.characterize import compare
     monkeypatch.delenv(rm.ACCEPT_ENV, raising=False)
+    monkeypatch.setattr(rm, "REFUSED", tmp_path / "refused")
     monkeypatch.setattr(compare, "OUT", tmp_path)
     monkeypatch.setattr(compare, "measure_kit", lambda jobs: {})
     monkeypatch.setattr(compare, "gates_record", lambda meas: copy.deepcopy(RECS["gates.json"]))
@@ -252,6 +253,7 @@ def test_fault_make_reports_refuses_slice(tmp_path, monkeypatch):
     against a planted committed slice.json: refused naming the figure, slice.json left as it is."""
     from itsy_slice.characterize import slicereport as sr
     monkeypatch.delenv(rm.ACCEPT_ENV, raising=False)
+    monkeypatch.setattr(rm, "REFUSED", tmp_path / "refused")
     monkeypatch.setattr(sr, "JSON_OUT", tmp_path / "slice.json")
     monkeypatch.setattr(sr, "ProcessPoolExecutor", _Pool)
     monkeypatch.setattr("itsy_slice.verify.magic_extract", lambda *a, **k: tmp_path / "rc.spice")
@@ -297,6 +299,7 @@ def test_fault_make_compare_refuses_comparison(tmp_path, monkeypatch):
     written (no comparison.md, no plot, the record as it was)."""
     from itsy_slice.compare import report
     monkeypatch.delenv(rm.ACCEPT_ENV, raising=False)
+    monkeypatch.setattr(rm, "REFUSED", tmp_path / "refused")
     monkeypatch.setattr(report, "OUT", tmp_path)
     summary, res = _comparison_results()
     numbers = report.record(summary, res, {c: {n: report.figures(res, n, c, summary["designs"][n]["area"])
@@ -309,4 +312,5 @@ def test_fault_make_compare_refuses_comparison(tmp_path, monkeypatch):
     with pytest.raises(rm.RecordRefused, match=f.name):
         report.write(summary, res)
     assert (tmp_path / "comparison.json").read_bytes() == before
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["comparison.json"]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["comparison.json", "refused"]
+    assert [p.name for p in (tmp_path / "refused").iterdir()] == ["comparison.json"]

@@ -378,7 +378,7 @@ def accepted(record: str) -> bool:
     return record in {x.strip() for x in os.environ.get(ACCEPT_ENV, "").split(",")}
 
 
-def refuse_moved(record: str, new: dict, committed_path: Path, refused_dir: Path = REFUSED,
+def refuse_moved(record: str, new: dict, committed_path: Path, refused_dir: Path | None = None,
                  log=print) -> list[Row]:
     """Called by the make target that writes `record`, before it writes anything. The record's sample
     (drawn from the committed record, the long figures too) in `new` against the committed record:
@@ -401,7 +401,7 @@ def refuse_moved(record: str, new: dict, committed_path: Path, refused_dir: Path
         log(f"{record}: {len(bad)} sampled figures moved more than {LIMIT:.0%}; written anyway "
             f"({ACCEPT_ENV}={os.environ[ACCEPT_ENV]}):\n  {text}")
         return rs
-    refused_dir = Path(refused_dir)
+    refused_dir = Path(REFUSED if refused_dir is None else refused_dir)
     refused_dir.mkdir(parents=True, exist_ok=True)
     kept = refused_dir / record
     kept.write_text(json.dumps(new, indent=1, sort_keys=True, default=float) + "\n")
