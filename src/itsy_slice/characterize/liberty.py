@@ -246,6 +246,7 @@ def write_liberty(library_name: str, corner, cells_results: list[dict]) -> str:
         "   internal energy (rise_power/fall_power, pJ) = supply energy over a window that ends when every output",
         "   is within 0.1 % of Vdd of its DC level, less the end state's DC supply current x window, less",
         "   C_load*Vdd^2/2; their mean.",
+        *_source_energy_lines(cells),
         "   Output pins: max_transition = the largest input slew of the table; max_capacitance = the load",
         "   at which the worst output transition (any arc, rise or fall) at that slew reaches max_transition,",
         "   each arc's transition linear in load between the two bracketing table loads, or the largest",
@@ -295,6 +296,22 @@ def write_liberty(library_name: str, corner, cells_results: list[dict]) -> str:
         L += _cell(r, templates[(tuple(r["slews_ns"]), tuple(r["loads_pf"]))], limits)
     L.append("}")
     return "\n".join(L) + "\n"
+
+
+def _source_energy_lines(cells: list[dict]) -> list[str]:
+    """Header lines stating the energy booked for source-connected inputs (nldm.SOURCE_ENERGY_RULE),
+    with the cells and pins it applies to; none when no record has such an input."""
+    import textwrap
+    have = [(r["cell"], r["source_energy"]) for r in cells if r.get("source_energy")]
+    if not have:
+        return []
+    rules = sorted({s["rule"] for _, s in have})
+    pins = ", ".join(f"{c} {'/'.join(s['inputs'])}" for c, s in have)
+    text = (f"Source-connected inputs (the pin reaches a transistor source, so the load is charged from "
+            f"that input's driver, not from VPWR): {pins}. Their energy is added to the cell's internal "
+            f"energy (the format cannot book it on the driver's rail): {'; '.join(rules)}. An input edge "
+            f"that switches no output has no arc: its energy is only in the pin capacitance.")
+    return ["   " + ln for ln in textwrap.wrap(text, 100)]
 
 
 def _cell(r: dict, sfx: str, limits: dict) -> list[str]:

@@ -32,6 +32,20 @@ Conventions (the Liberty header states them too):
   check); otherwise the run is repeated with the hold doubled, at most
   NldmSetup.doublings times, then NotSettled names cell, corner, slew, load,
   step and voltage.
+- Energy through a source-connected input (an SDPL gate's B or C: the pin reaches a
+  transistor source, so the load is charged from that input's driver, not from
+  VPWR, and a VPWR-only figure misses it). Added to the internal energy of a step,
+  for every source-connected input s that is high at the end of the step (it rose
+  in the step or is held high): Vdd * (Q_s - I_s,dc * T_win - C_s,rise * Vdd if s
+  is the input that rose), where Q_s is the charge s's source delivers into the pin
+  over the same energy window T_win, I_s,dc the pin's DC current in the end state
+  (its static part, in leakage_power already) and C_s,rise the pin's rise
+  capacitance (its own charge, which a power tool counts as the switching energy of
+  the net that drives it). A source-connected input that falls or is held low adds
+  nothing: its charge returns to the driver's ground. That is the energy a real
+  driver's supply delivers through the pass device on the step. The added part of
+  each table is stored beside it ("<edge>_power_source"), so the VPWR-only part is
+  rise_power - rise_power_source. Inputs that are not source-connected add nothing.
 - Input capacitance: charge the pin draws over its own ramps (all steps where
   only it changes), divided by Vdd, at the middle slew and the smallest load;
   rise and fall separately.
@@ -173,6 +187,24 @@ def last_crossing(t: np.ndarray, v: np.ndarray, level: float) -> float:
     return float(t0 + dt * inside[0])
 
 
+SOURCE_ENERGY_RULE = (
+    "on a step, every source-connected input s high at its end (rose, or held high) adds "
+    "Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy "
+    "window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; "
+    "a falling or low source-connected input adds nothing")
+
+
+def source_connected_inputs(spec: CellSpec) -> tuple[str, ...]:
+    """The inputs of `spec` that reach a transistor source/drain: the source_connected pins of the
+    library's description of the subckt (an SDPL gate's B or C); none for a cell the library does
+    not describe (a kit stand-in, the slice)."""
+    from ..library import descriptions
+    desc = next((d for d in descriptions() if d.name == spec.subckt), None)
+    if desc is None:
+        return ()
+    return tuple(p.name for p in desc.pins if p.source_connected and p.name in spec.inputs)
+
+
 def _copies(setup: NldmSetup):
     return [(si, li) for si in range(len(setup.slews_ns)) for li in range(len(setup.loads_pf))]
 
@@ -184,6 +216,7 @@ def _mid_copy(setup: NldmSetup) -> int:
 def deck_text(spec: CellSpec, corner: bench.Corner, setup: NldmSetup, walk, includes: list[str],
               hold_ns: float) -> str:
     vdd = corner.vdd
+    through = source_connected_inputs(spec)
     lines = [f"* NLDM bench: {spec.name}, corner {corner.name}; one cell copy per (slew, load)",
              bench.sim.lib_line(corner)]
     lines += [f'.include "{f}"' for f in includes]
@@ -210,7 +243,7 @@ def deck_text(spec: CellSpec, corner: bench.Corner, setup: NldmSetup, walk, incl
                     pts += [(t0, a * vdd), (t0 + ramp, b * vdd)]
             pwl = " ".join(f"{t:.6e} {v:g}" for t, v in pts)
             lines.append(f"Vin_{c}_{p.lower()} {node} 0 dc 0 pwl({pwl})")
-            if c in (0, mid):
+            if c in (0, mid) or p in through:
                 saves.append(f"i(vin_{c}_{p.lower()})")
         for o in spec.outputs:
             node = f"o{c}_{o.lower()}"
@@ -277,10 +310,12 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
     vdd = corner.vdd
     t_first, hold = setup.first_ns * 1e-9, hold_ns * 1e-9
 
-    leakage, i_static, v_final = {}, {}, {}
+    through = source_connected_inputs(spec)
+    leakage, i_static, v_final, i_through_dc = {}, {}, {}, {}
     for k, vec in enumerate(all_vectors(len(spec.inputs))):
         w = bench.read_raw(os.path.join(workdir, f"op_{k}.raw"))
         i_static[vec] = float(-w["i(vdd_0)"][0])  # A, from Vdd: the static current of every copy in vec
+        i_through_dc[vec] = {p: float(-w[f"i(vin_0_{p.lower()})"][0]) for p in through}  # into the pin
         v_final[vec] = [float(w[f"v(o0_{o.lower()})"][0]) for o in spec.outputs]
         if setup.leakage:
             p = vdd * i_static[vec]
@@ -320,7 +355,20 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
     idd0_end = np.interp(ends, t, -w["i(vdd_0)"])
     static_dev = max(abs(float(i_end) - i_static[walk[k]]) for k, i_end in enumerate(idd0_end, 1))
 
-    per_case = {}  # (case idx) -> arrays (ns, nl) of delay, transition, energy, energy window
+    # Input capacitance from the middle-slew, smallest-load copy (saved input currents).
+    mid = _mid_copy(setup)
+    cap = {}
+    for idx, p in enumerate(spec.inputs):
+        i_in = -w[f"i(vin_{mid}_{p.lower()})"]
+        q = {"rise": [], "fall": []}
+        for k in range(1, len(walk)):
+            if walk[k - 1][idx] != walk[k][idx]:
+                t0 = t_first + (k - 1) * hold
+                charge = integrate(t, i_in, t0, t0 + hold)
+                q["rise" if walk[k][idx] else "fall"].append(abs(charge))
+        cap[p] = {e: float(np.mean(q[e])) / vdd * 1e12 for e in q}
+
+    per_case = {}  # (case idx) -> arrays (ns, nl) of delay, transition, energy, energy window, through part
     for n_case, cs in enumerate(cases):
         t0 = t_first + cs.step * hold
         t1 = t0 + hold
@@ -331,6 +379,8 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
         tr = np.empty((ns, nl))
         en = np.empty((ns, nl))
         win = np.empty((ns, nl))
+        src = np.zeros((ns, nl))
+        high = [p for p in through if end_vec[spec.inputs.index(p)]]   # source-connected, high at the end
         for c, (si, li) in enumerate(copies):
             ramp = setup.slews_ns[si] * 1e-9 * RAMP_PER_SLEW
             v = w[f"v(o{c}_{cs.output.lower()})"][sel]
@@ -346,9 +396,16 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
             e = integrate(t, vdd * -w[f"i(vdd_{c})"], t0, t_end)
             e -= vdd * i_static[end_vec] * (t_end - t0)  # static part: DC current of the end state
             e -= 0.5 * setup.loads_pf[li] * 1e-12 * vdd ** 2
-            en[si, li] = e * 1e12  # pJ
+            e_src = 0.0
+            for p in high:   # the energy the driver of a source-connected input delivers (module doc)
+                q = integrate(t, -w[f"i(vin_{c}_{p.lower()})"], t0, t_end) - i_through_dc[end_vec][p] * (t_end - t0)
+                if p == cs.input:   # it rose in this step: its own pin charge is the driving net's
+                    q -= cap[p]["rise"] * 1e-12 * vdd
+                e_src += vdd * q
+            en[si, li] = (e + e_src) * 1e12  # pJ
+            src[si, li] = e_src * 1e12
             win[si, li] = (t_end - t0) * 1e9
-        per_case[n_case] = (d, tr, en, win)
+        per_case[n_case] = (d, tr, en, win, src)
 
     arcs = []
     for inp in spec.inputs:
@@ -366,30 +423,21 @@ def simulate(spec: CellSpec, corner, setup: NldmSetup, workdir: str, hold_ns: fl
                 arc[f"{edge}_transition"] = np.max([per_case[k][1] for k in sel_cases], axis=0).tolist()
                 arc[f"{edge}_power"] = np.mean([per_case[k][2] for k in sel_cases], axis=0).tolist()
                 arc[f"{edge}_power_window_ns"] = np.max([per_case[k][3] for k in sel_cases], axis=0).round(4).tolist()
+                if through:
+                    arc[f"{edge}_power_source"] = np.mean([per_case[k][4] for k in sel_cases], axis=0).tolist()
                 arc["cases"][edge] = [f"{vector_key(cases[k].start)}:{inp}{'r' if cases[k].in_rise else 'f'}"
                                       for k in sel_cases]
             arcs.append(arc)
 
-    # Input capacitance from the middle-slew, smallest-load copy (saved input currents).
-    mid = _mid_copy(setup)
-    cap = {}
-    for idx, p in enumerate(spec.inputs):
-        i_in = -w[f"i(vin_{mid}_{p.lower()})"]
-        q = {"rise": [], "fall": []}
-        for k in range(1, len(walk)):
-            if walk[k - 1][idx] != walk[k][idx]:
-                t0 = t_first + (k - 1) * hold
-                charge = integrate(t, i_in, t0, t0 + hold)
-                q["rise" if walk[k][idx] else "fall"].append(abs(charge))
-        cap[p] = {e: float(np.mean(q[e])) / vdd * 1e12 for e in q}
     windows = [per_case[k][3] for k in per_case]
     energy_window = {
         "settle": ENERGY_SETTLE, "settle_of": "every output of the copy, to its DC level at the end vector",
         "static_current": "DC supply current of the end vector (copy 0)",
         "max_window_ns": round(float(np.max(windows)), 4) if windows else None,
         "static_current_check_na": _sig(static_dev * 1e9, 3)}
+    extra = {"source_energy": {"inputs": list(through), "rule": SOURCE_ENERGY_RULE}} if through else {}
     return {"input_cap_pf": cap, "leakage_nw": leakage, "arcs": arcs, "hold_ns": hold_ns,
-            "energy_window": energy_window,
+            "energy_window": energy_window, **extra,
             "cap_from": {"slew_ns": setup.slews_ns[len(setup.slews_ns) // 2], "load_pf": setup.loads_pf[0]}}
 
 

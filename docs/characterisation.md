@@ -108,6 +108,56 @@ light load (the output crosses 50 % before the input does); the kit's own ff_n40
 cell_fall = -0.121 ns at 1.5 ns, 0.5 fF. The tests require a positive delay at the fastest slew and
 a delay growing with load, not a positive delay everywhere.
 
+### Energy through a source-connected input (issue 25)
+
+An SDPL gate's B (or C) reaches a transistor source: when the output follows B, the load is charged
+from B's driver through the pass device, not from VPWR. A VPWR-only internal energy misses that charge
+(before issue 25 the B->Y rise_power of sdpl_and2_1 was -CV^2/2, and B's pin capacitance, 2.4 fF, is
+only the pin's own charge). `nldm.py` now adds, on every step and for every source-connected input s that
+is high at the end of the step (the input that rose, or one held high while another input switches):
+
+    Vdd * (Q_s - I_s,dc * T_win - [s rose] * C_s,rise * Vdd)
+
+Q_s is the charge the ideal source of s delivers into the pin over the step's energy window T_win (the
+same window as the supply), I_s,dc the pin's DC current in the end state (its static power is in
+`leakage_power` already), and C_s,rise the pin's rise capacitance (the pin's own charge, which a power
+tool counts as the switching energy of the net that drives it). A source-connected input that falls or is
+held low adds nothing: its charge returns to its driver's ground. The added part is signed and averaged
+over the cases of an arc like the rest. Which inputs: the `source_connected` pins of the cell's
+description (`lib/itsy_sc/roles.json`); nothing is added for the CMOS cells. Each record keeps the added
+part beside the table (`rise_power_source`, `fall_power_source`, so the VPWR-only figure is
+`rise_power - rise_power_source`) and states the rule (`source_energy`); the Liberty header states it.
+Delays, transitions, capacitances and leakage are unchanged by it.
+
+The effect at tt (records `lib/itsy_sc/liberty/json/`; the middle slew, the 24 fF load; C*Vdd^2/2 = 38.9 fJ):
+
+| cell (tt, slew 0.0531 ns, load 24.0 fF) | source->Y rise_power, fJ: VPWR-only -> Liberty | A->Y rise_power, fJ: VPWR-only -> Liberty (added part) |
+|---|---|---|
+| sdpl_and2_1 | B->Y: -41.23 -> 39.46 | -42.15 -> 44.85 (+87.00) |
+| sdpl_or2_1 | B->Y: -44.84 -> 35.84 | 43.68 -> 43.68 (+0.00) |
+| sdpl_inhibit_tg_1 | B->Y: -43.28 -> 37.86 | -32.15 -> 55.08 (+87.23) |
+| sdpl_inhibit_pull_1 | B->Y: -43.15 -> 38.65 | -40.02 -> 49.64 (+89.66) |
+| sdpl_dual_tg_1 | B->Y: -42.70 -> 38.20 | 51.73 -> 51.73 (+0.00) |
+| sdpl_dual_pull_1 | B->Y: 16.96 -> 41.48 | 46.76 -> 46.76 (+0.00) |
+| sdpl_andn3_1 | C->Y: -44.55 -> 42.47 | -41.09 -> 52.36 (+93.45) |
+| sdpl_andp3_1 | C->Y: -44.34 -> 34.47 | -40.62 -> 48.60 (+89.22) |
+| sdpl_orn3_1 | C->Y: 25.04 -> 44.71 | 48.84 -> 48.84 (+0.00) |
+| sdpl_orp3_1 | C->Y: 15.28 -> 42.55 | 53.88 -> 53.88 (+0.00) |
+
+What the format cannot say, and is left open:
+
+- the energy is booked on the SDPL cell, not on the rail of the driver that delivers it, so a per-rail
+  or per-instance power report moves it from the driver to the SDPL cell (the total is what agrees);
+- an edge of a source-connected input that switches no output has no timing arc and so no
+  internal_power entry; its energy is only in the averaged pin capacitance;
+- the slice (`lib/itsy_slice/`, `slices/liberty.py`) gets nothing added: its pins a and b feed SDPL
+  source inputs inside, and its internal energy is still the VPWR-only figure, so a power tool misses
+  what its a/b drivers deliver through it (stated in `docs/pathcheck.md` too).
+
+How far the Liberty figure then is from a simulation of the same cells, per SDPL cell and corner, is
+measured by the path check (`python -m itsy_slice.pathcheck`, `docs/pathcheck.md`, `reports/pathcheck.md`):
+each SDPL datasheet states its cell's gap, and a gap over 15 % is a row of the unmet list.
+
 ## The kit on the same footing
 
 Our cells are measured on their Magic rc extraction; so are the kit's cells every report sets beside

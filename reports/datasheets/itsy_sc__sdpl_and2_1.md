@@ -66,6 +66,31 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 00 0.0005, 01 5.5958, 10 5.5952, 11 5.5957
 
+## Energy through the source-connected input
+
+B reaches a transistor source: when Y follows it, the load is charged from that input's driver, not from VPWR, so a VPWR-only internal energy misses it. The Liberty's internal_power adds it (docs/characterisation.md): on a step, every source-connected input s high at its end (rose, or held high) adds Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; a falling or low source-connected input adds nothing. The format books it on this cell, not on the driver's rail; an input edge that switches no output has no arc, its energy is only in the pin capacitance.
+
+Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner's table: the VPWR-only part + the added part = the Liberty's figure.
+
+| corner | arc | edge | load 3.47 fF | load 24 fF |
+|---|---|---|---|---|
+| tt (1.80 V, 25 C) | A->Y | rise | -8.96 +22.36 = 13.40 | -42.26 +87.16 = 44.90 |
+| tt (1.80 V, 25 C) | A->Y | fall | 11.58 -0.64 = 10.94 | -21.71 -0.54 = -22.25 |
+| tt (1.80 V, 25 C) | B->Y | rise | -7.91 +14.13 = 6.22 | -41.23 +80.71 = 39.48 |
+| tt (1.80 V, 25 C) | B->Y | fall | -3.32 +0.00 = -3.32 | -36.64 +0.00 = -36.64 |
+| ss (1.60 V, 100 C) | A->Y | rise | -7.05 +17.44 = 10.39 | -33.36 +68.80 = 35.44 |
+| ss (1.60 V, 100 C) | A->Y | fall | 8.95 -0.44 = 8.52 | -17.34 -0.39 = -17.73 |
+| ss (1.60 V, 100 C) | B->Y | rise | -6.37 +11.10 = 4.73 | -32.70 +63.71 = 31.01 |
+| ss (1.60 V, 100 C) | B->Y | fall | -2.50 +0.00 = -2.50 | -28.83 +0.00 = -28.83 |
+| ff (1.95 V, -40 C) | A->Y | rise | -10.27 +26.74 = 16.48 | -49.34 +102.51 = 53.18 |
+| ff (1.95 V, -40 C) | A->Y | fall | 14.29 -0.78 = 13.51 | -24.77 -0.68 = -25.45 |
+| ff (1.95 V, -40 C) | B->Y | rise | -9.12 +16.52 = 7.40 | -48.22 +94.65 = 46.43 |
+| ff (1.95 V, -40 C) | B->Y | fall | -4.07 +0.00 = -4.07 | -43.17 +0.00 = -43.17 |
+
+Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
+
+not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+
 ## Size
 
 Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WNL = 0.42 um, LL = 0.35 um, WPL = 0.42 um, WNR = 0.42 um, LR = 0.15 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_and2_1.csv), [plot](../sweeps/itsy_sc__sdpl_and2_1.png).

@@ -77,6 +77,37 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 000 0.0001, 001 0.0052, 010 0.0001, 011 4.1332, 100 0.0001, 101 3.4586, 110 0.0001, 111 0.3818
 
+## Energy through the source-connected input
+
+C reaches a transistor source: when Y follows it, the load is charged from that input's driver, not from VPWR, so a VPWR-only internal energy misses it. The Liberty's internal_power adds it (docs/characterisation.md): on a step, every source-connected input s high at its end (rose, or held high) adds Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; a falling or low source-connected input adds nothing. The format books it on this cell, not on the driver's rail; an input edge that switches no output has no arc, its energy is only in the pin capacitance.
+
+Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner's table: the VPWR-only part + the added part = the Liberty's figure.
+
+| corner | arc | edge | load 3.47 fF | load 24 fF |
+|---|---|---|---|---|
+| tt (1.80 V, 25 C) | A->Y | rise | -7.77 +26.29 = 18.51 | -41.09 +93.31 = 52.21 |
+| tt (1.80 V, 25 C) | A->Y | fall | -3.54 -2.44 = -5.98 | -36.82 -2.33 = -39.14 |
+| tt (1.80 V, 25 C) | B->Y | rise | -6.18 +21.91 = 15.73 | -39.50 +88.75 = 49.25 |
+| tt (1.80 V, 25 C) | B->Y | fall | -5.05 -1.83 = -6.88 | -38.37 -1.40 = -39.77 |
+| tt (1.80 V, 25 C) | C->Y | rise | -11.39 +20.46 = 9.07 | -44.71 +87.07 = 42.36 |
+| tt (1.80 V, 25 C) | C->Y | fall | 6.57 +0.00 = 6.57 | -26.66 +0.00 = -26.66 |
+| ss (1.60 V, 100 C) | A->Y | rise | -6.27 +21.07 = 14.80 | -32.59 +73.97 = 41.38 |
+| ss (1.60 V, 100 C) | A->Y | fall | -2.67 -1.85 = -4.52 | -28.96 -1.76 = -30.71 |
+| ss (1.60 V, 100 C) | B->Y | rise | -4.95 +17.51 = 12.56 | -31.27 +70.37 = 39.09 |
+| ss (1.60 V, 100 C) | B->Y | fall | -3.92 -1.41 = -5.33 | -30.25 -1.07 = -31.32 |
+| ss (1.60 V, 100 C) | C->Y | rise | -9.09 +16.24 = 7.15 | -35.42 +68.85 = 33.43 |
+| ss (1.60 V, 100 C) | C->Y | fall | 5.47 +0.00 = 5.47 | -20.78 +0.00 = -20.78 |
+| ff (1.95 V, -40 C) | A->Y | rise | -8.95 +30.70 = 21.76 | -48.05 +109.19 = 61.14 |
+| ff (1.95 V, -40 C) | A->Y | fall | -4.32 -2.82 = -7.15 | -43.39 -2.79 = -46.18 |
+| ff (1.95 V, -40 C) | B->Y | rise | -7.16 +25.78 = 18.62 | -46.27 +103.91 = 57.64 |
+| ff (1.95 V, -40 C) | B->Y | fall | -6.02 -2.02 = -8.04 | -45.12 -1.64 = -46.76 |
+| ff (1.95 V, -40 C) | C->Y | rise | -13.09 +23.80 = 10.71 | -52.20 +101.96 = 49.76 |
+| ff (1.95 V, -40 C) | C->Y | fall | 7.41 +0.00 = 7.41 | -31.56 +0.00 = -31.56 |
+
+Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
+
+not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+
 ## Size
 
 Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WPL = 0.55 um, LL = 0.35 um, WNL = 0.42 um, WNR = 0.42 um, LR = 0.15 um, WPR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_andn3_1.csv), [plot](../sweeps/itsy_sc__sdpl_andn3_1.png).

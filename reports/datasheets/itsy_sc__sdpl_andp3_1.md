@@ -77,6 +77,37 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 000 0.0001, 001 0.0043, 010 0.0001, 011 0.0046, 100 0.0001, 101 0.0046, 110 0.0001, 111 8.2666
 
+## Energy through the source-connected input
+
+C reaches a transistor source: when Y follows it, the load is charged from that input's driver, not from VPWR, so a VPWR-only internal energy misses it. The Liberty's internal_power adds it (docs/characterisation.md): on a step, every source-connected input s high at its end (rose, or held high) adds Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; a falling or low source-connected input adds nothing. The format books it on this cell, not on the driver's rail; an input edge that switches no output has no arc, its energy is only in the pin capacitance.
+
+Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner's table: the VPWR-only part + the added part = the Liberty's figure.
+
+| corner | arc | edge | load 3.47 fF | load 24 fF |
+|---|---|---|---|---|
+| tt (1.80 V, 25 C) | A->Y | rise | -7.30 +22.26 = 14.96 | -40.62 +89.17 = 48.55 |
+| tt (1.80 V, 25 C) | A->Y | fall | -3.93 -2.21 = -6.15 | -37.25 -1.76 = -39.01 |
+| tt (1.80 V, 25 C) | B->Y | rise | -7.31 +25.01 = 17.70 | -40.63 +91.71 = 51.08 |
+| tt (1.80 V, 25 C) | B->Y | fall | -3.91 -2.29 = -6.21 | -37.23 -1.81 = -39.05 |
+| tt (1.80 V, 25 C) | C->Y | rise | -11.17 +12.96 = 1.79 | -44.49 +79.04 = 34.55 |
+| tt (1.80 V, 25 C) | C->Y | fall | 6.52 +0.00 = 6.52 | -26.71 +0.00 = -26.71 |
+| ss (1.60 V, 100 C) | A->Y | rise | -5.91 +17.78 = 11.87 | -32.24 +70.66 = 38.43 |
+| ss (1.60 V, 100 C) | A->Y | fall | -2.96 -1.66 = -4.62 | -29.29 -1.32 = -30.61 |
+| ss (1.60 V, 100 C) | B->Y | rise | -5.92 +19.90 = 13.98 | -32.25 +72.66 = 40.41 |
+| ss (1.60 V, 100 C) | B->Y | fall | -2.95 -1.68 = -4.63 | -29.28 -1.35 = -30.63 |
+| ss (1.60 V, 100 C) | C->Y | rise | -8.92 +10.10 = 1.18 | -35.25 +62.27 = 27.02 |
+| ss (1.60 V, 100 C) | C->Y | fall | 5.47 +0.00 = 5.47 | -20.80 +0.00 = -20.80 |
+| ff (1.95 V, -40 C) | A->Y | rise | -8.37 +26.20 = 17.83 | -47.47 +104.44 = 56.97 |
+| ff (1.95 V, -40 C) | A->Y | fall | -4.81 -2.52 = -7.33 | -43.92 -2.13 = -46.05 |
+| ff (1.95 V, -40 C) | B->Y | rise | -8.39 +29.46 = 21.08 | -47.49 +107.45 = 59.95 |
+| ff (1.95 V, -40 C) | B->Y | fall | -4.79 -2.67 = -7.47 | -43.90 -2.21 = -46.11 |
+| ff (1.95 V, -40 C) | C->Y | rise | -12.85 +15.19 = 2.34 | -51.95 +92.76 = 40.81 |
+| ff (1.95 V, -40 C) | C->Y | fall | 7.30 +0.00 = 7.30 | -31.66 +0.00 = -31.66 |
+
+Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
+
+not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+
 ## Size
 
 Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WPL = 0.55 um, LL = 0.35 um, WNL = 0.42 um, WNR = 0.42 um, LR = 0.15 um, WPR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_andp3_1.csv), [plot](../sweeps/itsy_sc__sdpl_andp3_1.png).

@@ -66,6 +66,31 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 00 0.0006, 01 0.0041, 10 4.1357, 11 0.0041
 
+## Energy through the source-connected input
+
+B reaches a transistor source: when Y follows it, the load is charged from that input's driver, not from VPWR, so a VPWR-only internal energy misses it. The Liberty's internal_power adds it (docs/characterisation.md): on a step, every source-connected input s high at its end (rose, or held high) adds Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; a falling or low source-connected input adds nothing. The format books it on this cell, not on the driver's rail; an input edge that switches no output has no arc, its energy is only in the pin capacitance.
+
+Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner's table: the VPWR-only part + the added part = the Liberty's figure.
+
+| corner | arc | edge | load 3.47 fF | load 24 fF |
+|---|---|---|---|---|
+| tt (1.80 V, 25 C) | A->Y | rise | 13.27 +0.00 = 13.27 | 46.71 +0.00 = 46.71 |
+| tt (1.80 V, 25 C) | A->Y | fall | -5.80 +0.00 = -5.80 | -38.71 +0.00 = -38.71 |
+| tt (1.80 V, 25 C) | B->Y | rise | 1.32 +6.72 = 8.03 | 14.35 +26.98 = 41.33 |
+| tt (1.80 V, 25 C) | B->Y | fall | 5.15 +0.00 = 5.15 | -29.62 +0.00 = -29.62 |
+| ss (1.60 V, 100 C) | A->Y | rise | 10.36 +0.00 = 10.36 | 36.89 +0.00 = 36.89 |
+| ss (1.60 V, 100 C) | A->Y | fall | -4.41 +0.00 = -4.41 | -30.40 +0.00 = -30.40 |
+| ss (1.60 V, 100 C) | B->Y | rise | 1.72 +4.85 = 6.57 | 13.96 +18.91 = 32.87 |
+| ss (1.60 V, 100 C) | B->Y | fall | 3.98 +0.00 = 3.98 | -23.25 +0.00 = -23.25 |
+| ff (1.95 V, -40 C) | A->Y | rise | 16.19 +0.00 = 16.19 | 55.00 +0.00 = 55.00 |
+| ff (1.95 V, -40 C) | A->Y | fall | -6.79 +0.00 = -6.79 | -45.64 +0.00 = -45.64 |
+| ff (1.95 V, -40 C) | B->Y | rise | 0.99 +8.33 = 9.32 | 13.10 +35.31 = 48.41 |
+| ff (1.95 V, -40 C) | B->Y | fall | 6.45 +0.00 = 6.45 | -34.79 +0.00 = -34.79 |
+
+Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
+
+not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+
 ## Size
 
 Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WNL = 0.42 um, LL = 0.35 um, WPL = 0.55 um, WPR = 0.42 um, LR = 0.15 um, WNR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_dual_pull_1.csv), [plot](../sweeps/itsy_sc__sdpl_dual_pull_1.png).

@@ -66,6 +66,31 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 00 0.0046, 01 0.0001, 10 4.1357, 11 0.0041
 
+## Energy through the source-connected input
+
+B reaches a transistor source: when Y follows it, the load is charged from that input's driver, not from VPWR, so a VPWR-only internal energy misses it. The Liberty's internal_power adds it (docs/characterisation.md): on a step, every source-connected input s high at its end (rose, or held high) adds Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; a falling or low source-connected input adds nothing. The format books it on this cell, not on the driver's rail; an input edge that switches no output has no arc, its energy is only in the pin capacitance.
+
+Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner's table: the VPWR-only part + the added part = the Liberty's figure.
+
+| corner | arc | edge | load 3.47 fF | load 24 fF |
+|---|---|---|---|---|
+| tt (1.80 V, 25 C) | A->Y | rise | 18.19 +0.00 = 18.19 | 51.64 +0.00 = 51.64 |
+| tt (1.80 V, 25 C) | A->Y | fall | -6.03 +0.00 = -6.03 | -38.93 +0.00 = -38.93 |
+| tt (1.80 V, 25 C) | B->Y | rise | -9.39 +14.35 = 4.96 | -42.71 +80.92 = 38.21 |
+| tt (1.80 V, 25 C) | B->Y | fall | -1.84 +0.00 = -1.84 | -35.16 +0.00 = -35.16 |
+| ss (1.60 V, 100 C) | A->Y | rise | 14.34 +0.00 = 14.34 | 40.88 +0.00 = 40.88 |
+| ss (1.60 V, 100 C) | A->Y | fall | -4.46 +0.00 = -4.46 | -30.43 +0.00 = -30.43 |
+| ss (1.60 V, 100 C) | B->Y | rise | -7.60 +11.38 = 3.78 | -33.92 +63.97 = 30.06 |
+| ss (1.60 V, 100 C) | B->Y | fall | -1.28 +0.00 = -1.28 | -27.61 +0.00 = -27.61 |
+| ff (1.95 V, -40 C) | A->Y | rise | 21.95 +0.00 = 21.95 | 60.74 +0.00 = 60.74 |
+| ff (1.95 V, -40 C) | A->Y | fall | -7.08 +0.00 = -7.08 | -45.93 +0.00 = -45.93 |
+| ff (1.95 V, -40 C) | B->Y | rise | -10.75 +16.75 = 5.99 | -49.86 +94.88 = 45.02 |
+| ff (1.95 V, -40 C) | B->Y | fall | -2.43 +0.00 = -2.43 | -41.53 +0.00 = -41.53 |
+
+Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
+
+not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+
 ## Size
 
 Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WNL = 0.42 um, LL = 0.35 um, WPL = 0.55 um, WPR = 0.42 um, LR = 0.15 um, WNR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_dual_tg_1.csv), [plot](../sweeps/itsy_sc__sdpl_dual_tg_1.png).

@@ -66,6 +66,31 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 00 0.0001, 01 0.0047, 10 0.0001, 11 4.5502
 
+## Energy through the source-connected input
+
+B reaches a transistor source: when Y follows it, the load is charged from that input's driver, not from VPWR, so a VPWR-only internal energy misses it. The Liberty's internal_power adds it (docs/characterisation.md): on a step, every source-connected input s high at its end (rose, or held high) adds Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; a falling or low source-connected input adds nothing. The format books it on this cell, not on the driver's rail; an input edge that switches no output has no arc, its energy is only in the pin capacitance.
+
+Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner's table: the VPWR-only part + the added part = the Liberty's figure.
+
+| corner | arc | edge | load 3.47 fF | load 24 fF |
+|---|---|---|---|---|
+| tt (1.80 V, 25 C) | A->Y | rise | -6.70 +22.85 = 16.15 | -40.02 +89.62 = 49.60 |
+| tt (1.80 V, 25 C) | A->Y | fall | -4.53 -2.87 = -7.40 | -37.85 -2.36 = -40.20 |
+| tt (1.80 V, 25 C) | B->Y | rise | -9.98 +15.97 = 5.99 | -43.29 +82.02 = 38.73 |
+| tt (1.80 V, 25 C) | B->Y | fall | 5.76 +0.00 = 5.76 | -27.38 +0.00 = -27.38 |
+| ss (1.60 V, 100 C) | A->Y | rise | -5.37 +18.07 = 12.70 | -31.70 +70.95 = 39.25 |
+| ss (1.60 V, 100 C) | A->Y | fall | -3.50 -2.22 = -5.72 | -29.83 -1.77 = -31.60 |
+| ss (1.60 V, 100 C) | B->Y | rise | -7.92 +12.53 = 4.61 | -34.25 +64.65 = 30.40 |
+| ss (1.60 V, 100 C) | B->Y | fall | 4.84 +0.00 = 4.84 | -21.39 +0.00 = -21.39 |
+| ff (1.95 V, -40 C) | A->Y | rise | -7.76 +27.24 = 19.47 | -46.87 +105.14 = 58.27 |
+| ff (1.95 V, -40 C) | A->Y | fall | -5.42 -3.14 = -8.56 | -44.52 -2.81 = -47.33 |
+| ff (1.95 V, -40 C) | B->Y | rise | -11.54 +18.62 = 7.08 | -50.64 +96.19 = 45.55 |
+| ff (1.95 V, -40 C) | B->Y | fall | 6.46 +0.00 = 6.46 | -32.39 +0.00 = -32.39 |
+
+Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
+
+not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+
 ## Size
 
 Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WPL = 0.67 um, LL = 0.35 um, WNL = 0.5 um, WNR = 0.42 um, LR = 0.15 um, WPR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_inhibit_pull_1.csv), [plot](../sweeps/itsy_sc__sdpl_inhibit_pull_1.png).

@@ -66,6 +66,31 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 00 0.0001, 01 0.0006, 10 0.0041, 11 4.1357
 
+## Energy through the source-connected input
+
+B reaches a transistor source: when Y follows it, the load is charged from that input's driver, not from VPWR, so a VPWR-only internal energy misses it. The Liberty's internal_power adds it (docs/characterisation.md): on a step, every source-connected input s high at its end (rose, or held high) adds Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; a falling or low source-connected input adds nothing. The format books it on this cell, not on the driver's rail; an input edge that switches no output has no arc, its energy is only in the pin capacitance.
+
+Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner's table: the VPWR-only part + the added part = the Liberty's figure.
+
+| corner | arc | edge | load 3.47 fF | load 24 fF |
+|---|---|---|---|---|
+| tt (1.80 V, 25 C) | A->Y | rise | 1.09 +20.33 = 21.42 | -32.23 +87.17 = 54.94 |
+| tt (1.80 V, 25 C) | A->Y | fall | -6.73 -2.10 = -8.83 | -40.04 -1.60 = -41.64 |
+| tt (1.80 V, 25 C) | B->Y | rise | -9.97 +14.59 = 4.62 | -43.29 +81.16 = 37.88 |
+| tt (1.80 V, 25 C) | B->Y | fall | -1.29 +0.00 = -1.29 | -34.59 +0.00 = -34.59 |
+| ss (1.60 V, 100 C) | A->Y | rise | 0.93 +16.15 = 17.08 | -25.39 +69.06 = 43.67 |
+| ss (1.60 V, 100 C) | A->Y | fall | -5.09 -1.62 = -6.71 | -31.40 -1.20 = -32.61 |
+| ss (1.60 V, 100 C) | B->Y | rise | -7.96 +11.42 = 3.46 | -34.28 +64.01 = 29.73 |
+| ss (1.60 V, 100 C) | B->Y | fall | -0.93 +0.00 = -0.93 | -27.24 +0.00 = -27.24 |
+| ff (1.95 V, -40 C) | A->Y | rise | 1.34 +24.20 = 25.53 | -37.79 +102.21 = 64.42 |
+| ff (1.95 V, -40 C) | A->Y | fall | -8.06 -2.24 = -10.30 | -47.15 -1.89 = -49.04 |
+| ff (1.95 V, -40 C) | B->Y | rise | -11.55 +17.06 = 5.51 | -50.66 +95.19 = 44.54 |
+| ff (1.95 V, -40 C) | B->Y | fall | -1.66 +0.00 = -1.66 | -40.73 +0.00 = -40.73 |
+
+Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
+
+not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+
 ## Size
 
 Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WPL = 0.55 um, LL = 0.35 um, WNL = 0.42 um, WNR = 0.42 um, LR = 0.15 um, WPR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_inhibit_tg_1.csv), [plot](../sweeps/itsy_sc__sdpl_inhibit_tg_1.png).

@@ -66,6 +66,31 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 00 5.5959, 01 0.0005, 10 5.5997, 11 5.5951
 
+## Energy through the source-connected input
+
+B reaches a transistor source: when Y follows it, the load is charged from that input's driver, not from VPWR, so a VPWR-only internal energy misses it. The Liberty's internal_power adds it (docs/characterisation.md): on a step, every source-connected input s high at its end (rose, or held high) adds Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; a falling or low source-connected input adds nothing. The format books it on this cell, not on the driver's rail; an input edge that switches no output has no arc, its energy is only in the pin capacitance.
+
+Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner's table: the VPWR-only part + the added part = the Liberty's figure.
+
+| corner | arc | edge | load 3.47 fF | load 24 fF |
+|---|---|---|---|---|
+| tt (1.80 V, 25 C) | A->Y | rise | 10.00 +0.00 = 10.00 | 43.50 +0.00 = 43.50 |
+| tt (1.80 V, 25 C) | A->Y | fall | 12.17 +0.00 = 12.17 | -22.05 +0.00 = -22.05 |
+| tt (1.80 V, 25 C) | B->Y | rise | -11.52 +14.12 = 2.60 | -44.84 +80.69 = 35.85 |
+| tt (1.80 V, 25 C) | B->Y | fall | 0.25 +0.00 = 0.25 | -33.03 +0.00 = -33.03 |
+| ss (1.60 V, 100 C) | A->Y | rise | 8.12 +0.00 = 8.12 | 34.46 +0.00 = 34.46 |
+| ss (1.60 V, 100 C) | A->Y | fall | 9.63 +0.00 = 9.63 | -17.40 +0.00 = -17.40 |
+| ss (1.60 V, 100 C) | B->Y | rise | -9.19 +11.20 = 2.00 | -35.52 +63.79 = 28.27 |
+| ss (1.60 V, 100 C) | B->Y | fall | 0.30 +0.00 = 0.30 | -26.01 +0.00 = -26.01 |
+| ff (1.95 V, -40 C) | A->Y | rise | 11.78 +0.00 = 11.78 | 51.17 +0.00 = 51.17 |
+| ff (1.95 V, -40 C) | A->Y | fall | 14.76 +0.00 = 14.76 | -25.48 +0.00 = -25.48 |
+| ff (1.95 V, -40 C) | B->Y | rise | -13.37 +16.50 = 3.13 | -52.47 +94.63 = 42.16 |
+| ff (1.95 V, -40 C) | B->Y | fall | 0.13 +0.00 = 0.13 | -38.92 +0.00 = -38.92 |
+
+Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
+
+not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+
 ## Size
 
 Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WNL = 0.42 um, LL = 0.35 um, WPL = 0.42 um, WPR = 0.42 um, LR = 0.15 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_or2_1.csv), [plot](../sweeps/itsy_sc__sdpl_or2_1.png).

@@ -77,6 +77,37 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 000 0.0002, 001 0.0041, 010 0.0006, 011 0.0041, 100 0.0006, 101 0.0041, 110 11.1934, 111 0.0041
 
+## Energy through the source-connected input
+
+C reaches a transistor source: when Y follows it, the load is charged from that input's driver, not from VPWR, so a VPWR-only internal energy misses it. The Liberty's internal_power adds it (docs/characterisation.md): on a step, every source-connected input s high at its end (rose, or held high) adds Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; a falling or low source-connected input adds nothing. The format books it on this cell, not on the driver's rail; an input edge that switches no output has no arc, its energy is only in the pin capacitance.
+
+Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner's table: the VPWR-only part + the added part = the Liberty's figure.
+
+| corner | arc | edge | load 3.47 fF | load 24 fF |
+|---|---|---|---|---|
+| tt (1.80 V, 25 C) | A->Y | rise | 15.39 +0.00 = 15.39 | 48.81 +0.00 = 48.81 |
+| tt (1.80 V, 25 C) | A->Y | fall | -4.16 +0.00 = -4.16 | -37.18 +0.00 = -37.18 |
+| tt (1.80 V, 25 C) | B->Y | rise | 12.66 +0.00 = 12.66 | 46.32 +0.00 = 46.32 |
+| tt (1.80 V, 25 C) | B->Y | fall | -4.15 +0.00 = -4.15 | -37.17 +0.00 = -37.17 |
+| tt (1.80 V, 25 C) | C->Y | rise | 3.55 +7.63 = 11.18 | 22.75 +21.83 = 44.58 |
+| tt (1.80 V, 25 C) | C->Y | fall | 4.88 +0.00 = 4.88 | -29.03 +0.00 = -29.03 |
+| ss (1.60 V, 100 C) | A->Y | rise | 12.13 +0.00 = 12.13 | 38.57 +0.00 = 38.57 |
+| ss (1.60 V, 100 C) | A->Y | fall | -3.02 +0.00 = -3.02 | -29.15 +0.00 = -29.15 |
+| ss (1.60 V, 100 C) | B->Y | rise | 10.02 +0.00 = 10.02 | 36.61 +0.00 = 36.61 |
+| ss (1.60 V, 100 C) | B->Y | fall | -3.04 +0.00 = -3.04 | -29.15 +0.00 = -29.15 |
+| ss (1.60 V, 100 C) | C->Y | rise | 3.72 +5.31 = 9.02 | 20.50 +14.92 = 35.42 |
+| ss (1.60 V, 100 C) | C->Y | fall | 3.97 +0.00 = 3.97 | -22.70 +0.00 = -22.70 |
+| ff (1.95 V, -40 C) | A->Y | rise | 18.37 +0.00 = 18.37 | 57.35 +0.00 = 57.35 |
+| ff (1.95 V, -40 C) | A->Y | fall | -5.10 +0.00 = -5.10 | -43.91 +0.00 = -43.91 |
+| ff (1.95 V, -40 C) | B->Y | rise | 15.15 +0.00 = 15.15 | 54.41 +0.00 = 54.41 |
+| ff (1.95 V, -40 C) | B->Y | fall | -5.03 +0.00 = -5.03 | -43.89 +0.00 = -43.89 |
+| ff (1.95 V, -40 C) | C->Y | rise | 3.20 +9.80 = 13.00 | 22.77 +29.43 = 52.20 |
+| ff (1.95 V, -40 C) | C->Y | fall | 5.84 +0.00 = 5.84 | -34.26 +0.00 = -34.26 |
+
+Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
+
+not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+
 ## Size
 
 Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WNL = 0.42 um, LL = 0.35 um, WPL = 0.42 um, WPR = 0.42 um, LR = 0.15 um, WNR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_orn3_1.csv), [plot](../sweeps/itsy_sc__sdpl_orn3_1.png).

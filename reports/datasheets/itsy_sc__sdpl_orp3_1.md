@@ -77,6 +77,37 @@ Delay: per input the largest 50-50 delay over single-input transitions that swit
 
 Liberty `leakage_power` per state (tt, ideal inputs at the rails; nW): 000 0.0012, 001 0.0041, 010 4.5479, 011 0.0041, 100 3.8219, 101 0.0041, 110 0.4482, 111 0.0041
 
+## Energy through the source-connected input
+
+C reaches a transistor source: when Y follows it, the load is charged from that input's driver, not from VPWR, so a VPWR-only internal energy misses it. The Liberty's internal_power adds it (docs/characterisation.md): on a step, every source-connected input s high at its end (rose, or held high) adds Vdd*(Q_s - I_s,dc*T_win - [s rose]*C_s,rise*Vdd): Q_s the charge s's source delivers over the energy window, I_s,dc the pin's DC current in the end state, C_s,rise its rise capacitance; a falling or low source-connected input adds nothing. The format books it on this cell, not on the driver's rail; an input edge that switches no output has no arc, its energy is only in the pin capacitance.
+
+Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner's table: the VPWR-only part + the added part = the Liberty's figure.
+
+| corner | arc | edge | load 3.47 fF | load 24 fF |
+|---|---|---|---|---|
+| tt (1.80 V, 25 C) | A->Y | rise | 19.90 +0.00 = 19.90 | 53.69 +0.00 = 53.69 |
+| tt (1.80 V, 25 C) | A->Y | fall | -4.26 +0.00 = -4.26 | -37.38 +0.00 = -37.38 |
+| tt (1.80 V, 25 C) | B->Y | rise | 16.40 +0.00 = 16.40 | 49.96 +0.00 = 49.96 |
+| tt (1.80 V, 25 C) | B->Y | fall | -5.27 +0.00 = -5.27 | -38.05 +0.00 = -38.05 |
+| tt (1.80 V, 25 C) | C->Y | rise | 2.96 +6.14 = 9.10 | 12.69 +29.72 = 42.41 |
+| tt (1.80 V, 25 C) | C->Y | fall | 7.00 +0.00 = 7.00 | -28.04 +0.00 = -28.04 |
+| ss (1.60 V, 100 C) | A->Y | rise | 15.78 +0.00 = 15.78 | 42.44 +0.00 = 42.44 |
+| ss (1.60 V, 100 C) | A->Y | fall | -3.06 +0.00 = -3.06 | -29.21 +0.00 = -29.21 |
+| ss (1.60 V, 100 C) | B->Y | rise | 12.99 +0.00 = 12.99 | 39.57 +0.00 = 39.57 |
+| ss (1.60 V, 100 C) | B->Y | fall | -3.98 +0.00 = -3.98 | -29.88 +0.00 = -29.88 |
+| ss (1.60 V, 100 C) | C->Y | rise | 3.09 +4.49 = 7.58 | 12.47 +21.42 = 33.89 |
+| ss (1.60 V, 100 C) | C->Y | fall | 5.45 +0.00 = 5.45 | -22.00 +0.00 = -22.00 |
+| ff (1.95 V, -40 C) | A->Y | rise | 23.56 +0.00 = 23.56 | 63.02 +0.00 = 63.02 |
+| ff (1.95 V, -40 C) | A->Y | fall | -5.25 +0.00 = -5.25 | -44.24 +0.00 = -44.24 |
+| ff (1.95 V, -40 C) | B->Y | rise | 19.55 +0.00 = 19.55 | 58.59 +0.00 = 58.59 |
+| ff (1.95 V, -40 C) | B->Y | fall | -6.25 +0.00 = -6.25 | -44.86 +0.00 = -44.86 |
+| ff (1.95 V, -40 C) | C->Y | rise | 2.84 +7.57 = 10.41 | 11.65 +37.86 = 49.51 |
+| ff (1.95 V, -40 C) | C->Y | fall | 8.62 +0.00 = 8.62 | -32.93 +0.00 = -32.93 |
+
+Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
+
+not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+
 ## Size
 
 Minimum power-delay-product point of the sizing sweep (pre-layout, tt, inv_1 load): WNL = 0.5 um, LL = 0.35 um, WPL = 0.67 um, WPR = 0.42 um, LR = 0.15 um, WNR = 0.42 um; the description holds it. No front point is 15 % faster, so no second drive is offered. Front: [CSV](../sweeps/itsy_sc__sdpl_orp3_1.csv), [plot](../sweeps/itsy_sc__sdpl_orp3_1.png).
