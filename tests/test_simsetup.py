@@ -21,6 +21,7 @@ from itsy_slice import simsetup as sim
 ROOT = Path(__file__).resolve().parents[1]
 SRC = ROOT / "src" / "itsy_slice"
 CORNERS = ["tt", "ss", "ff"]
+CORNER_FILES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 SETUP_LINE = re.compile(r"^\s*\.(lib|options?|opt|temp)\b", re.I)
 
 
@@ -119,9 +120,21 @@ def deck_compare_leakage(corner, tmp_path):
     return _compare_deck(corner, tmp_path, "sparse")
 
 
+def deck_second_bench(corner, tmp_path):
+    from itsy_slice.secondbench import deck as sbdeck
+    from itsy_slice.secondbench.libread import read
+    from itsy_slice.secondbench.plan import make_plan
+    lib = read(ROOT / "lib" / "itsy_sc" / "liberty" / f"itsy_sc__{CORNER_FILES[corner]}.lib")
+    plan = make_plan(lib.cells["itsy_sc__inv_1"], corner, lib.voltage)
+    net = _netlist(tmp_path, "itsy_sc__inv_1", "A VGND VNB VPB VPWR Y")
+    groups = sbdeck.decks(plan, 60)
+    tm = sbdeck.timing(lib, plan, {k: 1.0 for k in range(len(plan.copies))}, groups)
+    return sbdeck.PURPOSE, sbdeck.deck_text(lib, plan, net, corner, tm, groups[0])
+
+
 BENCHES = [deck_characterize_bench, deck_nldm, deck_device_leakage, deck_slice_sleep, deck_slice_leakage,
            deck_slice_signoff_dc, deck_macro_delay, deck_macro_function, deck_compare_transient,
-           deck_compare_leakage]
+           deck_compare_leakage, deck_second_bench]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -146,7 +159,8 @@ def test_the_stated_values():
     assert sim.GMIN == "1e-15"
     assert {k: sim.options_line(k) for k in sim.PURPOSES} == {
         "default": ".options gmin=1e-15", "nldm": ".options gmin=1e-15 trtol=1",
-        "klu": ".options gmin=1e-15 klu", "macro_delay": ".options gmin=1e-15 klu reltol=1e-4 trtol=1"}
+        "klu": ".options gmin=1e-15 klu", "second_bench": ".options gmin=1e-15 trtol=1 reltol=1e-4",
+        "macro_delay": ".options gmin=1e-15 klu reltol=1e-4 trtol=1"}
     assert [(c.name, c.model, c.vdd, c.temp) for c in sim.CORNERS.values()] == [
         ("tt", "tt", 1.8, 25.0), ("ss", "ss", 1.6, 100.0), ("ff", "ff", 1.95, -40.0)]
     assert [sim.temp_line(c) for c in CORNERS] == [".temp 25", ".temp 100", ".temp -40"]

@@ -115,6 +115,12 @@ PURPOSES = {
     # reltol 1e-4 (default 1e-3) and trtol 1 (default 7) with a 1 ns largest step: on the 8-bit
     # macro's ripple segments (tt) ci->co came within 0.1 % of a 5 ps largest step at the default
     # tolerances, in under a third of its time (macro/signoff.step_check, in the macro report).
+    # The second bench (secondbench/, shares no code with characterize/): its .meas crossings are
+    # linear between time points, so it needs small steps on its fast edges. reltol 1e-4 and
+    # trtol 1 with a 10 ps largest step (deck.TMAX_PS): nand2_1 at tt within 1.3 % of a 2 ps-step
+    # run on every entry (2 ps alone: 2.5x the time; 20 ps at reltol 1e-3: 3.4 % on a 54 ps edge).
+    "second_bench": Purpose(f"gmin={GMIN} trtol=1 reltol=1e-4",
+                            "secondbench/deck.py (every Liberty entry re-measured)"),
     "macro_delay": Purpose(f"gmin={GMIN} klu reltol=1e-4 trtol=1", "macro/bench.py delay run"),
 }
 

@@ -1,0 +1,109 @@
+"""python -m itsy_slice.secondbench: every cell of every committed Liberty file at every corner
+through the second bench; writes reports/second_bench.json and .md (what agrees, what does not).
+
+Exit status: the number of (cell, corner) pairs with an entry off its tolerance (0: all agree).
+One line of progress per finished pair; runs side by side in --jobs processes (one ngspice
+thread each).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from .. import simsetup as sim
+from .check import TOLERANCE
+from .libread import read
+from .run import REPO, check_cell
+
+RECORD = REPO / "reports" / "second_bench.json"
+REPORT = REPO / "reports" / "second_bench.md"
+WORK = REPO / "build" / "second_bench" / "cli"
+
+
+def liberty_files() -> list[Path]:
+    return sorted((REPO / "lib").glob("*/liberty/*.lib"))
+
+
+def tasks(corners: list[str], cells: list[str] | None) -> list[tuple[Path, str]]:
+    out = []
+    for f in liberty_files():
+        lib = read(f)
+        corner = lib.name.split("__", 1)[1].split("_", 1)[0]
+        if corner in corners:
+            out += [(f, c) for c in lib.cells if not cells or c in cells]
+    return out
+
+
+def _one(task):
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    lib, cell = task
+    t0 = time.time()
+    res = check_cell(lib, cell, WORK / cell)
+    worst = {}
+    for r in res.rows:
+        if isinstance(r.liberty, float) and r.measured:
+            worst[r.entry] = max(worst.get(r.entry, 0.0), abs(r.liberty - r.measured) / abs(r.measured))
+    return {"liberty": str(Path(lib).relative_to(REPO)), "cell": cell, "corner": res.corner,
+            "entries": len(res.rows), "off": [r.line() for r in res.bad],
+            "worst_rel_error": {k: round(v, 5) for k, v in sorted(worst.items())},
+            "seconds": round(time.time() - t0, 1)}
+
+
+def markdown(rec: dict) -> str:
+    rows = ["# Every Liberty entry against the second bench", "",
+            "Written by `python -m itsy_slice.secondbench` (src/itsy_slice/secondbench: its own Liberty reader, "
+            "deck, sources, loads and `.meas`; nothing of characterize/). Each cell's Magic rc extraction at the "
+            "Liberty's corner; one point per arc drawn with a fixed seed where rise and fall differ by more than "
+            "15 %. Tolerances: " + ", ".join(f"{k} {v:.0%}" for k, v in TOLERANCE.items()) + " (leakage: or 1 pW).",
+            "", "| cell | corner | entries | off | worst delay/transition | worst power | worst capacitance | "
+            "worst leakage |", "|---|---|---|---|---|---|---|---|"]
+    for r in rec["results"]:
+        w = r["worst_rel_error"]
+
+        def worst(*keys):
+            vals = [w[k] for k in keys if k in w]
+            return f"{100 * max(vals):.2f} %" if vals else "-"
+        rows.append(f"| {r['cell']} | {r['corner']} | {r['entries']} | {len(r['off'])} | "
+                    f"{worst('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')} | "
+                    f"{worst('rise_power', 'fall_power')} | "
+                    f"{worst('capacitance', 'rise_capacitance', 'fall_capacitance')} | "
+                    f"{worst('leakage_power', 'cell_leakage_power')} |")
+    off = [line for r in rec["results"] for line in r["off"]]
+    rows += ["", f"Entries off their tolerance: {len(off)}."] + [f"- {line}" for line in off]
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m itsy_slice.secondbench", description=__doc__.splitlines()[0])
+    ap.add_argument("--corners", nargs="+", default=list(sim.CORNERS), choices=list(sim.CORNERS))
+    ap.add_argument("--cells", nargs="+", default=None)
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--no-record", action="store_true", help="print only; leave reports/ as it is")
+    a = ap.parse_args(argv)
+    todo = tasks(a.corners, a.cells)
+    results, t0 = [], time.time()
+    with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+        futs = {pool.submit(_one, t): t for t in todo}
+        for k, fut in enumerate(as_completed(futs), 1):
+            r = fut.result()
+            results.append(r)
+            print(f"[{k}/{len(todo)}] {r['cell']} {r['corner']}: {r['entries']} entries, {len(r['off'])} off "
+                  f"({r['seconds']} s; {time.time() - t0:.0f} s elapsed)", flush=True)
+            for line in r["off"]:
+                print("    " + line, flush=True)
+    results.sort(key=lambda r: (r["liberty"], r["cell"]))
+    if not a.no_record and a.cells is None and set(a.corners) == set(sim.CORNERS):
+        rec = {"written_by": "python -m itsy_slice.secondbench", "results": results}
+        RECORD.write_text(json.dumps(rec, indent=1) + "\n")
+        REPORT.write_text(markdown(rec))
+        print(f"wrote {RECORD.relative_to(REPO)}, {REPORT.relative_to(REPO)}")
+    return sum(1 for r in results if r["off"])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
