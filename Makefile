@@ -6,7 +6,7 @@ PYTEST ?= $(PY) -m pytest
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup lib slice macro primitives reports datasheets sweep characterize compare targets release test clean
+.PHONY: all setup lib slice macro primitives reports datasheets sweep characterize compare pathcheck targets release test clean
 
 all: setup lib slice macro primitives reports datasheets
 
@@ -52,6 +52,13 @@ reports: lib slice macro
 	$(PY) -m itsy_slice.reports
 	$(PY) -m itsy_slice.characterize.compare --jobs $(JOBS)
 	$(PY) -m itsy_slice.characterize.slicereport --jobs $(JOBS)
+	$(PY) -m itsy_slice.targets
+
+# the path check (issue 25): two chains of our cells placed and routed by OpenROAD, ngspice on the
+# cells' extractions with the SPEF's wires against OpenSTA at tt and ss (timing, report_power), per
+# SDPL cell the energy gap: reports/pathcheck.{json,md}, then the targets
+pathcheck: lib
+	$(PY) -m itsy_slice.pathcheck
 	$(PY) -m itsy_slice.targets
 
 # reports/targets.md: every stated target with its measured value from the committed records

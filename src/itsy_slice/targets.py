@@ -36,6 +36,8 @@ MACRO = {"worst delay": 0.8, "energy per addition": 0.75, "area": 1.2,   # again
 CI_MINUTES = 30.0                                                        # clean clone, pinned to 2 cores
 CAP_ONCE_PCT = 2.0        # every net's rc total capacitance against an independent C-only extraction
 CMOS_PIN_CAP = 1.1        # input capacitance of a CMOS row cell against the kit cell of the same name
+PATH_CHECK_PCT = 10.0     # OpenSTA against ngspice on the routed chains: every stage's arrival and slew
+ENERGY_GAP_PCT = 15.0     # OpenSTA report_power against ngspice, per SDPL cell
 
 
 @dataclass
@@ -203,8 +205,49 @@ def ci_rows() -> list[Row]:
                 rec["cores"] <= 2 and m <= CI_MINUTES, "reports/ci_time.json")]
 
 
+def pathcheck_rows() -> list[Row]:
+    """The path check (reports/pathcheck.json, python -m itsy_slice.pathcheck): per corner every stage's
+    arrival and slew and the worst path; per SDPL cell the energy gap. Verdicts from the record's numbers."""
+    rec = _load("pathcheck.json")
+    if rec is None:
+        return _missing("path check: OpenSTA against ngspice on routed chains of our cells", "reports/pathcheck.json")
+    tol, lim = PATH_CHECK_PCT / 100, ENERGY_GAP_PCT / 100
+    rows = []
+    for c in CORNERS:
+        r = rec["corners"].get(c)
+        cond = (f"{CORNER_TEXT[c]}; chains S (SDPL through the source input) and G (through A) over every logic row "
+                "cell, OpenROAD-routed, OpenRCX SPEF; input slew 0.0531 ns")
+        if r is None:
+            rows.append(Row("path check: arrival and slew of every stage, OpenSTA / ngspice", cond,
+                            f"within {PATH_CHECK_PCT:g} %", "no measurement in the record", False,
+                            "reports/pathcheck.json"))
+            continue
+        errs = [(abs(s[e][f"{q}_err"]), s[e][f"{q}_err"], s["stage"], e, q)
+                for s in r["stages"] for e in ("rise", "fall") for q in ("arrival", "slew")]
+        worst = {q: max(x for x in errs if x[4] == q) for q in ("arrival", "slew")}
+        over = sum(1 for x in errs if x[0] > tol)
+        sw, tw = r["sim_worst"], r["sta_worst"]
+        same = (sw["endpoint"], sw["edge"]) == (tw["endpoint"], tw["edge"])
+        rows.append(Row("path check: arrival and slew of every stage (rise, fall) and the worst path, OpenSTA / ngspice",
+                        cond, f"within {PATH_CHECK_PCT:g} %; worst path = ngspice's slowest",
+                        "; ".join(f"worst {q} {100 * w[1]:+.1f} % ({w[2]} {w[3]})" for q, w in worst.items())
+                        + f"; {over} of {len(errs)} past; worst path {tw['endpoint']} {tw['edge']} "
+                        + ("= ngspice's" if same else f"!= ngspice's {sw['endpoint']} {sw['edge']}"),
+                        over == 0 and same and len(errs) > 0, "reports/pathcheck.json"))
+    for cell, d in sorted(rec["sdpl_energy"].items()):
+        gaps = [(abs(g["gap"]), g["gap"], c, e) for c, per in d["corners"].items() for e, g in per.items()]
+        w = max(gaps)
+        rows.append(Row(f"{cell} energy, OpenSTA report_power / ngspice",
+                        f"{', '.join(CORNER_TEXT[c] for c in sorted(d['corners']))}; bench inv_1 -> cell -> inv_1, "
+                        "entered through the source input and through A; activity from the simulation (VCD); gap "
+                        "over the cell's simulated share", f"gap within {ENERGY_GAP_PCT:g} %",
+                        f"worst {100 * w[1]:+.1f} % ({w[2]}, through {w[3]})", w[0] <= lim, "reports/pathcheck.json"))
+    return rows
+
+
 def all_rows() -> list[Row]:
-    return capacitance_rows() + gate_rows() + pin_cap_rows() + slice_rows() + macro_rows() + ci_rows()
+    return (capacitance_rows() + gate_rows() + pin_cap_rows() + slice_rows() + macro_rows() + ci_rows()
+            + pathcheck_rows())
 
 
 def unmet(rows: list[Row] | None = None) -> list[Row]:

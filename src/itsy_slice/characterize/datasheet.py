@@ -159,7 +159,8 @@ def source_energy_rows(desc, recs: dict, pathcheck: dict | None) -> list[str]:
         L.append("not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).")
         return L + [""]
     L += ["| corner | entered through | gap | gap with the VPWR-only Liberty |", "|---|---|---|---|"]
-    for c, per in sorted(cell["corners"].items()):
+    for c in [c for c in CORNERS if c in cell["corners"]]:
+        per = cell["corners"][c]
         for entry, g in sorted(per.items()):
             kind = "source input" if entry in src else "gate input"
             L.append(f"| {_corner_text(c)} | {entry} ({kind}) | {100 * g['gap']:+.1f} % | {100 * g['gap_vpwr_only']:+.1f} % |")

@@ -137,6 +137,16 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
   (`tests/test_worst_figures.py`). Planted: a committed figure 3 % off, the make targets against a planted
   committed record (at 1.019/1.021/0.981/0.979), datasheets regenerated from a record with one figure moved,
   min written for max in each record.
+- **Path check** (`tests/test_pathcheck.py`, `docs/pathcheck.md`): two chains through every logic row cell
+  (S enters each SDPL gate through its source input, driven by a CMOS cell; G through A), checked by the
+  invariant checker, placed and routed by OpenROAD with the block's recipe; ngspice of each cell's rc
+  extraction joined by the OpenRCX SPEF against OpenSTA on the same SPEF at tt and ss: arrival and slew of
+  every stage, rise and fall, and the worst path; `report_power` with the simulation's activity (VCD) against
+  the simulated energy, for the chain and per cell on a bench inv_1 -> cell -> inv_1. The committed record
+  (`reports/pathcheck.json`; the unmet list reads it: every stage within 10 %, each SDPL cell's energy gap
+  within 15 %) must be what the fresh run finds. Planted: OpenSTA's min path and a Liberty copy with rise and
+  fall confused (each fails where the real run passes), a Liberty without the source-input energy (an SDPL
+  cell past 15 % that is within it with that energy), an SDPL output on a source input (invariant checker).
 - **Hygiene** (`tests/test_nokit.py`, `tests/test_targets.py`): with `PDK_ROOT` unset or empty, kit lookups
   and a kit-dependent test fail saying `nokit` and the path; the targets file equals its records, CI
   prints its unmet rows last, `make release` refuses while it has rows; no test anywhere skips or xfails.

@@ -2,7 +2,7 @@
 
 Written by `python -m itsy_slice.targets` from the committed measurement records; do not edit. CI checks this file against the records and prints the unmet rows at the end of every run; `make release` refuses while any row is unmet. Ratios are ours / kit, both sides Magic-extracted by the same script and measured on the same bench. The paper's 65 nm figures are never pass marks.
 
-## Not yet met: 53 of 107
+## Not yet met: 57 of 119
 
 | figure | condition | target | measured (ours / kit) | status | record |
 |---|---|---|---|---|---|
@@ -59,8 +59,12 @@ Written by `python -m itsy_slice.targets` from the committed measurement records
 | macro sleep leakage / active leakage of the better reference (ref_fa) | ss 1.60 V 100 C; inputs from inv_1 drivers (input slew 10-90 % at the pins: macro 110-284 ps, ref_fa 79-212 ps, ref_nofa 139-391 ps), 1x inv_1 load per output; both Magic-extracted by one script | <= 0.1x | 4.786x (0.6401 / 0.1337 nW) | **not met** | reports/comparison.json |
 | macro area (outline) / placed cell area of the better reference (ref_fa) | layout | <= 1.2x | 5.512x (882.7 / 160.2 um^2) | **not met** | reports/comparison.json |
 | CI (.ci/run) wall time on a clean clone | 2 cores: git clone of main at b46f34b into ../ci-clone, then `HOME=$(mktemp -d) taskset -c 0,1 env CI=true bash .ci/run` (make test: setup, library, slice and macro builds, pytest -n 2, 915 tests) timed by the shell on an otherwise idle machine | <= 30 min | 31.6 min (2026-12-17, b46f34b) | **not met** | reports/ci_time.json |
+| path check: arrival and slew of every stage (rise, fall) and the worst path, OpenSTA / ngspice | tt 1.80 V 25 C; chains S (SDPL through the source input) and G (through A) over every logic row cell, OpenROAD-routed, OpenRCX SPEF; input slew 0.0531 ns | within 10 %; worst path = ngspice's slowest | worst arrival -25.2 % (s09_xor2_1 rise); worst slew -63.7 % (s08_sdpl_inhibit_pull_1 rise); 91 of 132 past; worst path out_s fall = ngspice's | **not met** | reports/pathcheck.json |
+| path check: arrival and slew of every stage (rise, fall) and the worst path, OpenSTA / ngspice | ss 1.60 V 100 C; chains S (SDPL through the source input) and G (through A) over every logic row cell, OpenROAD-routed, OpenRCX SPEF; input slew 0.0531 ns | within 10 %; worst path = ngspice's slowest | worst arrival -25.9 % (s09_xor2_1 rise); worst slew +67.5 % (s19_xor2_1 fall); 91 of 132 past; worst path out_s fall = ngspice's | **not met** | reports/pathcheck.json |
+| itsy_sc__sdpl_dual_pull_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst +16.2 % (ss, through B) | **not met** | reports/pathcheck.json |
+| itsy_sc__sdpl_orp3_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst +28.2 % (tt, through C) | **not met** | reports/pathcheck.json |
 
-## Met: 54 of 107
+## Met: 62 of 119
 
 | figure | condition | target | measured (ours / kit) | status | record |
 |---|---|---|---|---|---|
@@ -118,3 +122,11 @@ Written by `python -m itsy_slice.targets` from the committed measurement records
 | itsy_sc__xor2_1 pin B capacitance / sky130_fd_sc_hd__xor2_1 (same name) | ss 1.60 V 100 C; ideal ramp 0.122474 ns (20-80 %), 0.5 fF load, (rise + fall) / 2 as the Liberty capacitance; both extracted | <= 1.1x | 0.938x (3.922 / 4.181 fF) | met | reports/gates.json |
 | itsy_fa_slice ci->co delay / sky130_fd_sc_hd__fa_1 | tt 1.80 V 25 C; inputs from inv_1 drivers fed by 20 ps edges, FO1 inv_1 load; both extracted | <= 0.8x | 0.691x (261.3 / 378.5 ps) | met | reports/slice.json |
 | itsy_fa_slice ci->co delay / sky130_fd_sc_hd__fa_1 | ss 1.60 V 100 C; inputs from inv_1 drivers fed by 20 ps edges, FO1 inv_1 load; both extracted | <= 0.8x | 0.656x (428.8 / 653.3 ps) | met | reports/slice.json |
+| itsy_sc__sdpl_and2_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst -2.1 % (tt, through B) | met | reports/pathcheck.json |
+| itsy_sc__sdpl_andn3_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst -9.3 % (tt, through A) | met | reports/pathcheck.json |
+| itsy_sc__sdpl_andp3_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst -14.3 % (tt, through A) | met | reports/pathcheck.json |
+| itsy_sc__sdpl_dual_tg_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst -6.9 % (tt, through A) | met | reports/pathcheck.json |
+| itsy_sc__sdpl_inhibit_pull_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst -12.9 % (tt, through A) | met | reports/pathcheck.json |
+| itsy_sc__sdpl_inhibit_tg_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst -10.2 % (tt, through A) | met | reports/pathcheck.json |
+| itsy_sc__sdpl_or2_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst +2.2 % (tt, through A) | met | reports/pathcheck.json |
+| itsy_sc__sdpl_orn3_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst -7.5 % (tt, through A) | met | reports/pathcheck.json |

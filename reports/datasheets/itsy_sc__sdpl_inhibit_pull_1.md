@@ -89,7 +89,14 @@ Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner'
 
 Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
 
-not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+| corner | entered through | gap | gap with the VPWR-only Liberty |
+|---|---|---|---|
+| tt (1.80 V, 25 C) | A (gate input) | -12.9 % | -99.8 % |
+| tt (1.80 V, 25 C) | B (source input) | -0.7 % | -60.4 % |
+| ss (1.60 V, 100 C) | A (gate input) | -12.3 % | -98.8 % |
+| ss (1.60 V, 100 C) | B (source input) | -0.5 % | -59.4 % |
+
+Worst: -12.9 % (tt, A): within 15 %.
 
 ## Size
 

@@ -106,7 +106,14 @@ Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner'
 
 Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
 
-not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+| corner | entered through | gap | gap with the VPWR-only Liberty |
+|---|---|---|---|
+| tt (1.80 V, 25 C) | A (gate input) | -7.5 % | -7.5 % |
+| tt (1.80 V, 25 C) | C (source input) | +5.6 % | -18.9 % |
+| ss (1.60 V, 100 C) | A (gate input) | -7.2 % | -7.2 % |
+| ss (1.60 V, 100 C) | C (source input) | +6.7 % | -15.4 % |
+
+Worst: -7.5 % (tt, A): within 15 %.
 
 ## Size
 

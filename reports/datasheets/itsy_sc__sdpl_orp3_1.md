@@ -106,7 +106,14 @@ Internal energy (rise_power / fall_power, fJ) at the middle slew of each corner'
 
 Gap left, OpenSTA report_power against ngspice on a bench inv_1 -> cell -> inv_1 (reports/pathcheck.md; (OpenSTA - ngspice) over the cell's simulated share; beyond 15 % the cell is on the unmet list):
 
-not measured: run `python -m itsy_slice.pathcheck` (reports/pathcheck.json has no row for it).
+| corner | entered through | gap | gap with the VPWR-only Liberty |
+|---|---|---|---|
+| tt (1.80 V, 25 C) | A (gate input) | -7.4 % | -7.4 % |
+| tt (1.80 V, 25 C) | C (source input) | +28.2 % | +7.9 % |
+| ss (1.60 V, 100 C) | A (gate input) | -7.3 % | -7.3 % |
+| ss (1.60 V, 100 C) | C (source input) | +27.6 % | +9.1 % |
+
+Worst: +28.2 % (tt, C): over 15 %: a row of the unmet list (reports/targets.md).
 
 ## Size
 
