@@ -147,6 +147,41 @@ def check_schematic(p: Page, cell: str, rows) -> None:
     p.same("schematic roles hold no figure", [r[-1] for r in rows if re.search(r"\d", r[-1])], [])
 
 
+def check_source_energy(p: Page, name: str, head: list[str], rows) -> None:
+    """An SDPL page's internal energy with its source-input part (NLDM records, every corner, middle slew)."""
+    want = {}
+    for c in ("tt", "ss", "ff"):
+        r = nldm(name, c)
+        si = len(r["slews_ns"]) // 2
+        cols = [next(k for k, x in enumerate(r["loads_pf"]) if f"load {x * 1e3:.3g} fF" == h) for h in head[3:]]
+        for a in r["arcs"]:
+            for edge in ("rise", "fall"):
+                if f"{edge}_power_source" not in a:
+                    continue
+                cells = []
+                for li in cols:
+                    tot, s = a[f"{edge}_power"][si][li] * 1e3, a[f"{edge}_power_source"][si][li] * 1e3
+                    cells.append(f"{tot - s:.2f} {s:+.2f} = {tot:.2f}")
+                key = (corner_text(c, r), f"{a['input']}->{a['output']}", edge)
+                want[key] = list(key) + cells
+    p.table("source-input energy", rows, want, key=lambda row: tuple(row[:3]))
+
+
+def check_energy_gap(p: Page, name: str, rows) -> None:
+    """An SDPL page's energy gaps against reports/pathcheck.json."""
+    cell = json.loads((REPO / "reports" / "pathcheck.json").read_text())["sdpl_energy"][name]
+    src = nldm(name)["source_energy"]["inputs"]
+    want = {}
+    for c, per in cell["corners"].items():
+        for entry, g in per.items():
+            key = (corner_text(c, nldm(name, c)), f"{entry} ({'source input' if entry in src else 'gate input'})")
+            want[key] = list(key) + [f"{100 * g['gap']:+.1f} %", f"{100 * g['gap_vpwr_only']:+.1f} %"]
+    p.table("energy gap", rows, want, key=lambda row: tuple(row[:2]))
+    m = re.search(r"^Worst: (\S+) % \((\w+), (\w+)\)", p.text, re.M)
+    w = cell["worst"]
+    p.same("worst energy gap", m and m.groups(), (f"{100 * w['gap']:+.1f}", w["corner"], w["entry"]))
+
+
 def check_cell_page(name: str, text: str, rec: dict) -> list[str]:
     p = Page(name, text)
     bench = {run: rec["bench"][run][name] for run in RUNS}
@@ -180,11 +215,15 @@ def check_cell_page(name: str, text: str, rec: dict) -> list[str]:
             p.table("leakage per vector", rows, {
                 (" ".join(v),): [" ".join(v)] + [f"{bench[(c, 'inv')]['leakage_per_vector'][v] * 1e12:.3g}" for c in cols]
                 for v in bench[("tt", "inv")]["leakage_per_vector"]})
+        elif head[:3] == ["corner", "arc", "edge"]:
+            check_source_energy(p, name, head, rows)
+        elif head[:2] == ["corner", "entered through"]:
+            check_energy_gap(p, name, rows)
         else:
             p.bad.append(f"{name}: a table this test does not know: {head}")
             continue
         known += 1
-    p.same("tables checked", known, 5)
+    p.same("tables checked", known, 7 if tt.get("source_energy") else 5)
     m = re.search(r"Liberty `leakage_power` per state \(tt, [^)]*; nW\): (.*)$", text, re.M)
     p.same("Liberty leakage per state", m and m.group(1),
            ", ".join(f"{k} {v:.4f}" for k, v in sorted(tt["leakage_nw"].items())))

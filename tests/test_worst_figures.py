@@ -76,7 +76,21 @@ def nldm_json(rec: dict) -> list[str]:
     return worst(f"{rec['cell']} {rec['corner']} max_window_ns", rec["energy_window"]["max_window_ns"], wins)
 
 
-CHECKERS = {"reports/gates.json": gates_json, "reports/slice.json": slice_json,
+def pathcheck_json(rec: dict) -> list[str]:
+    """reports/pathcheck.json: per corner the worst arrival and slew error (by magnitude) over every stage and
+    edge; each SDPL cell's worst energy gap (by magnitude) over its corners and entries."""
+    out = []
+    for c, r in rec["corners"].items():
+        for q in ("arrival", "slew"):
+            out += worst(f"{c} max_{q}_err", abs(r[f"max_{q}_err"]["err"]),
+                         [abs(s[e][f"{q}_err"]) for s in r["stages"] for e in ("rise", "fall")])
+    for cell, d in rec["sdpl_energy"].items():
+        out += worst(f"{cell} worst gap", abs(d["worst"]["gap"]),
+                     [abs(g["gap"]) for per in d["corners"].values() for g in per.values()])
+    return out
+
+
+CHECKERS = {"reports/gates.json": gates_json, "reports/pathcheck.json": pathcheck_json, "reports/slice.json": slice_json,
             "reports/comparison.json": comparison_json, "lib/itsy_sc/liberty/bench/*.json": bench_json,
             "lib/itsy_sc/liberty/json/*.json": nldm_json, "lib/itsy_slice/liberty/json/*.json": nldm_json}
 NONE = {  # records with no worst figure over arcs they hold
@@ -84,7 +98,8 @@ NONE = {  # records with no worst figure over arcs they hold
     "reports/ci_time.json": "one wall time",
     "reports/sweeps/summary.json": "chosen sizes; the sweep points are in the CSVs",
     "lib/itsy_macro/itsy_rca8.delays.json": "each path is the worst over its segments, which it does not hold",
-    "lib/itsy_sc/roles.json": "device roles", "lib/itsy_slice/roles.json": "device roles"}
+    "lib/itsy_sc/roles.json": "device roles", "lib/itsy_slice/roles.json": "device roles",
+    "reports/second_bench.json": "each cell's worst error per entry kind; the entries are not in the record"}
 
 
 def record_files() -> dict[Path, str]:
@@ -150,7 +165,13 @@ def plant_nldm(rec):
     return rec["cell"]
 
 
-PLANTS = {"reports/gates.json": plant_gates, "lib/itsy_sc/liberty/bench/itsy_sc__ss_inv.json": plant_bench,
+def plant_pathcheck(rec):
+    r = rec["corners"]["tt"]
+    r["max_slew_err"]["err"] = min((s[e]["slew_err"] for s in r["stages"] for e in ("rise", "fall")), key=abs)
+    return "tt max_slew_err"
+
+
+PLANTS = {"reports/gates.json": plant_gates, "reports/pathcheck.json": plant_pathcheck, "lib/itsy_sc/liberty/bench/itsy_sc__ss_inv.json": plant_bench,
           "reports/slice.json": plant_slice, "reports/comparison.json": plant_comparison,
           "lib/itsy_sc/liberty/json/itsy_sc__xor2_1__ff.json": plant_nldm,
           "lib/itsy_slice/liberty/json/itsy_fa_slice__tt.json": plant_nldm}

@@ -38,6 +38,7 @@ CAP_ONCE_PCT = 2.0        # every net's rc total capacitance against an independ
 CMOS_PIN_CAP = 1.1        # input capacitance of a CMOS row cell against the kit cell of the same name
 PATH_CHECK_PCT = 10.0     # OpenSTA against ngspice on the routed chains: every stage's arrival and slew
 ENERGY_GAP_PCT = 15.0     # OpenSTA report_power against ngspice, per SDPL cell
+SECOND_BENCH_CORNERS = ("tt", "ss", "ff")   # every shipped Liberty corner (tolerances: secondbench/check.py)
 
 
 @dataclass
@@ -245,9 +246,29 @@ def pathcheck_rows() -> list[Row]:
     return rows
 
 
+def second_bench_rows() -> list[Row]:
+    """Every Liberty entry of every cell at every corner against the second bench
+    (reports/second_bench.json, python -m itsy_slice.secondbench): one row per corner."""
+    rec = _load("second_bench.json")
+    if rec is None:
+        return _missing("every Liberty entry against the second bench", "reports/second_bench.json")
+    rows = []
+    for c in SECOND_BENCH_CORNERS:
+        res = [r for r in rec["results"] if r["corner"] == c]
+        off = [line for r in res for line in r["off"]]
+        entries = sum(r["entries"] for r in res)
+        rows.append(Row("every Liberty entry of every cell against the second bench",
+                        f"{c}; {len(res)} cells of lib/*/liberty; rc extraction; one point per arc (fixed seed)",
+                        "delays and transitions within 5 %, power and capacitance 10 %, leakage 10 % or 1 pW, "
+                        "sense and type as the waveforms, transition at max_capacitance 5 %",
+                        f"{entries - len(off)} of {entries} entries agree" + (f"; first off: {off[0]}" if off else ""),
+                        bool(res) and not off, "reports/second_bench.json"))
+    return rows
+
+
 def all_rows() -> list[Row]:
     return (capacitance_rows() + gate_rows() + pin_cap_rows() + slice_rows() + macro_rows() + ci_rows()
-            + pathcheck_rows())
+            + pathcheck_rows() + second_bench_rows())
 
 
 def unmet(rows: list[Row] | None = None) -> list[Row]:
