@@ -341,11 +341,11 @@ def _record_mismatches(spec: dict, rec: dict) -> list[str]:
 
 @pytest.mark.parametrize("variant", ["even", "odd"])
 def test_specify_delays_equal_the_record(variant):
-    """The committed model's specify block holds the tt record's delays at the
-    stated table point (both slices are the same circuit), SLEEP paths 0 and
+    """The committed model's specify block holds its own slice's tt record's delays at the
+    stated table point (the odd slice is measured on its own layout), SLEEP paths 0 and
     the conditions stated in a comment."""
     n = NAMES[variant]
-    rec = slice_record("tt")
+    rec = slice_record("tt", n)
     text = (build.COMMITTED / f"{n}.v").read_text()
     spec = read_specify(build.COMMITTED / f"{n}.v", n)
     assert (rec["corner"], rec["vdd"], rec["temp"]) == ("tt", 1.8, 25.0)

@@ -35,19 +35,19 @@ module itsy_fa_slice_odd (a, b, ci, SLEEP, s, co);
 `endif
 
     specify
-        // specify: measured delays, corner tt 1.80 V 25 C, from lib/itsy_slice/liberty/json/itsy_fa_slice__tt.json
+        // specify: measured delays, corner tt 1.80 V 25 C, from lib/itsy_slice/liberty/json/itsy_fa_slice_odd__tt.json
         //   (ngspice on the Magic rc extraction of the slice, SLEEP low) at its table point
         //   input slew 0.15 ns (20%-80% of an ideal ramp), load 0.008 pF (a capacitor);
         //   delay 50 % in to 50 % out, worst over the sensitising vectors; (rise, fall) = edge of the output.
         //   SLEEP -> outputs: no delay measured in the record (the sign-off bounds the clamp and
         //   wake settle times instead): 0 here, not a delay.
-        (a => s) = (0.797, 0.757);
-        (b => s) = (0.771, 0.732);
-        (ci => s) = (0.376, 0.342);
+        (a => s) = (0.792, 0.758);
+        (b => s) = (0.768, 0.733);
+        (ci => s) = (0.378, 0.342);
         (SLEEP => s) = (0:0:0, 0:0:0);
-        (a => co) = (0.658, 0.806);
-        (b => co) = (0.661, 0.825);
-        (ci => co) = (0.293, 0.335);
+        (a => co) = (0.663, 0.836);
+        (b => co) = (0.672, 0.837);
+        (ci => co) = (0.299, 0.348);
         (SLEEP => co) = (0:0:0, 0:0:0);
     endspecify
 endmodule

@@ -1,19 +1,19 @@
 """Liberty of the slice at tt, ss, ff, from our own ngspice runs on its extraction.
 
-    python -m itsy_slice.slices.liberty [--corners tt ss ff] [--jobs N]
+    python -m itsy_slice.slices.liberty [--corners tt ss ff] [--cells ...] [--jobs N]
 
-1. The even slice (build/slice, `python -m itsy_slice.slices`) is extracted by
-   Magic with parasitics (rc).
+1. The even slice and the odd one (its mirror image; build/slice, `python -m
+   itsy_slice.slices`) are each extracted by Magic with parasitics (rc).
 2. NLDM tables (characterize.nldm: ideal ramps, capacitor loads) of the slice
    awake (SLEEP tied low in a wrapper), on a 3 x 3 slew x load grid.
 3. Leakage of all 16 states of (a, b, ci, SLEEP), ideal sources (bench.leakage_states),
    and the SLEEP pin's capacitance.
-4. One JSON record per corner goes to lib/itsy_slice/liberty/json/; the Liberty
+4. One JSON record per slice and corner goes to lib/itsy_slice/liberty/json/; the Liberty
    files lib/itsy_slice/liberty/itsy_slice__<corner>.lib are written from those
    records only, so regenerating them from the committed JSON is cheap and exact.
    SLEEP is an input pin with no timing arc (the clamp time is stated in the
    datasheet); the outputs' functions include it: s = !SLEEP & (a ^ b ^ ci) ...
-   The odd slice is the same circuit: it gets the same record under its name.
+   The odd slice is the same circuit but not the same layout: it has its own record.
 """
 from __future__ import annotations
 
@@ -41,45 +41,50 @@ CORNERS = ("tt", "ss", "ff")
 SETUP = NldmSetup(slews_ns=(0.02, 0.15, 0.8), loads_pf=(0.001, 0.008, 0.05))
 
 
-def json_path(corner: str) -> Path:
-    return JSON_DIR / f"{fa.NAME}__{corner}.json"
+# The even slice and its mirror image: each measured on its own GDS (the mirror's wiring differs:
+# the second bench found its co transitions 5-15 % and some SLEEP states' leakage 25-42 % off the
+# even slice's, which its Liberty had carried until then).
+CELLS = (fa.NAME, f"{fa.NAME}_odd")
+
+
+def json_path(corner: str, cell: str = fa.NAME) -> Path:
+    return JSON_DIR / f"{cell}__{corner}.json"
 
 
 def lib_path(corner: str) -> Path:
     return LIBERTY_DIR / f"{library_full_name(LIB, corner)}.lib"
 
 
-def awake_spec(netlist: Path, workdir: Path) -> CellSpec:
+def awake_spec(netlist: Path, workdir: Path, cell: str = fa.NAME) -> CellSpec:
     desc = fa.description()
-    wrap = workdir / f"{fa.NAME}_awake.spice"
+    wrap = workdir / f"{cell}_awake.spice"
     workdir.mkdir(parents=True, exist_ok=True)
-    name = awake_wrapper(netlist, fa.NAME, desc, wrap)
+    name = awake_wrapper(netlist, cell, desc, wrap)
     return CellSpec(subckt=name, netlists=[str(netlist), str(wrap)], inputs=desc.logic_inputs,
-                    outputs=desc.outputs, function=truth_table(desc), vpb=None, vnb=None, name=fa.NAME)
+                    outputs=desc.outputs, function=truth_table(desc), vpb=None, vnb=None, name=cell)
 
 
-def measure(corner: str, area: float | None = None) -> dict:
+def measure(corner: str, area: float | None = None, cell: str = fa.NAME) -> dict:
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     desc = fa.description()
-    gds = SLICE_BUILD / fa.NAME / f"{fa.NAME}.gds"
-    wd = WORK / corner
-    rc = magic_extract(gds, fa.NAME, wd / "extract", "rc")
-    rec = characterize_cell(awake_spec(rc, wd), corner, str(wd / "nldm"), SETUP, area)
-    extra = leakage_states(desc, rc, fa.NAME, corner, wd / "leakage")
+    gds = SLICE_BUILD / cell / f"{cell}.gds"
+    wd = WORK / cell / corner
+    rc = magic_extract(gds, cell, wd / "extract", "rc")
+    rec = characterize_cell(awake_spec(rc, wd, cell), corner, str(wd / "nldm"), SETUP, area)
+    extra = leakage_states(desc, rc, cell, corner, wd / "leakage")
     rec["sleep"] = {"pin": desc.sleep_pin, "clamp_level": desc.clamp_level,
                     "leakage_nw": {k: v * 1e9 for k, v in extra["leakage_w"].items()},
                     "cap_pf": extra["sleep_cap_pf"]}
     rec["extraction"] = RECIPE
-    save_result(rec, str(json_path(corner)))
+    save_result(rec, str(json_path(corner, cell)))
     return rec
 
 
-def with_sleep(rec: dict, name: str | None = None) -> dict:
+def with_sleep(rec: dict) -> dict:
     """The record as the Liberty writer takes it, with SLEEP as a fourth input."""
     r = copy.deepcopy(rec)
     s = r.pop("sleep")
     pin = s["pin"]
-    r["cell"] = name or r["cell"]
     r["inputs"] = r["inputs"] + [pin]
     clamp = str(s["clamp_level"]) * len(r["outputs"])
     tt = {}
@@ -93,9 +98,7 @@ def with_sleep(rec: dict, name: str | None = None) -> dict:
 
 
 def liberty_text(corner: str) -> str:
-    rec = load_result(str(json_path(corner)))
-    recs = [with_sleep(rec), with_sleep(rec, f"{fa.NAME}_odd")]
-    return write_liberty(LIB, corner, recs)
+    return write_liberty(LIB, corner, [with_sleep(load_result(str(json_path(corner, c)))) for c in CELLS])
 
 
 def main(argv=None) -> int:
@@ -103,15 +106,16 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--from-json", action="store_true", help="only rewrite the .lib files from the JSON")
+    ap.add_argument("--cells", nargs="+", default=list(CELLS), choices=list(CELLS), help="measure only these")
     a = ap.parse_args(argv)
     if not a.from_json:
         from .build import slice_area_um2
         area = slice_area_um2()
         with ProcessPoolExecutor(max_workers=a.jobs) as pool:
-            futs = {c: pool.submit(measure, c, area) for c in a.corners}
-            for c, f in futs.items():
+            futs = {(c, cell): pool.submit(measure, c, area, cell) for cell in a.cells for c in a.corners}
+            for (c, cell), f in futs.items():
                 f.result()
-                print(f"measured {c} -> {json_path(c).relative_to(REPO)}", flush=True)
+                print(f"measured {cell} {c} -> {json_path(c, cell).relative_to(REPO)}", flush=True)
     for c in a.corners:
         out = lib_path(c)
         write_liberty_file(str(out), liberty_text(c))

@@ -32,10 +32,11 @@ SPECIFY_POINT = (1, 1)     # (slew, load) index of the record's table: 0.15 ns, 
 
 
 # -- measured delays (the slice's NLDM record) --------------------------------------
-def slice_record(corner: str = SPECIFY_CORNER) -> dict:
-    """The committed NLDM record of the extracted slice at `corner`."""
+def slice_record(corner: str = SPECIFY_CORNER, cell: str | None = None) -> dict:
+    """The committed NLDM record of the extracted slice `cell` (default the even one) at `corner`."""
+    from . import fa
     from .liberty import json_path
-    p = json_path(corner)
+    p = json_path(corner, cell or fa.NAME)
     if not p.is_file():
         raise FileNotFoundError(f"{p} missing: python -m itsy_slice.slices.liberty --corners {corner}")
     return json.loads(p.read_text())
@@ -141,10 +142,10 @@ def slice_verilog(desc: SliceDesc, name: str | None = None, delays: dict | None 
     fills the specify block, `note` the comment stating their conditions; by
     default both come from the committed tt record (record_delays, record_note).
     A path missing from `delays` is written 0."""
-    if delays is None:
-        rec = slice_record()
-        delays, note = record_delays(rec), record_note(rec)
     name = name or desc.name
+    if delays is None:
+        rec = slice_record(cell=name)
+        delays, note = record_delays(rec), record_note(rec)
     guard = f"ITSY_{name.upper()}_V"
     order = desc.port_order()
     signal = [p for p in order if p not in POWER]
