@@ -6,7 +6,7 @@ PYTEST ?= $(PY) -m pytest
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup lib slice macro primitives reports datasheets sweep characterize compare pathcheck targets release test clean
+.PHONY: all setup lib slice macro primitives reports datasheets sweep characterize compare pathcheck secondbench targets release test clean
 
 all: setup lib slice macro primitives reports datasheets
 
@@ -60,6 +60,11 @@ reports: lib slice macro
 pathcheck: lib
 	$(PY) -m itsy_slice.pathcheck
 	$(PY) -m itsy_slice.targets
+
+# every Liberty entry of every cell at every corner against the second bench (src/itsy_slice/secondbench,
+# no code of characterize/): reports/second_bench.{json,md}, then the targets (measured: 10 min, 3 jobs)
+secondbench: lib slice
+	$(PY) -m itsy_slice.secondbench --jobs $(JOBS); status=$$?; $(PY) -m itsy_slice.targets; exit $$status
 
 # reports/targets.md: every stated target with its measured value from the committed records
 targets:

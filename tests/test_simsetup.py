@@ -128,7 +128,7 @@ def deck_second_bench(corner, tmp_path):
     plan = make_plan(lib.cells["itsy_sc__inv_1"], corner, lib.voltage)
     net = _netlist(tmp_path, "itsy_sc__inv_1", "A VGND VNB VPB VPWR Y")
     groups = sbdeck.decks(plan, 60)
-    tm = sbdeck.timing(lib, plan, {k: 1.0 for k in range(len(plan.copies))}, groups)
+    tm = sbdeck.timing(lib, plan, {k: (1.0, 0.1) for k in range(len(plan.copies))}, groups)
     return sbdeck.PURPOSE, sbdeck.deck_text(lib, plan, net, corner, tm, groups[0])
 
 

@@ -8,6 +8,7 @@ thread each).
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import os
 import sys
@@ -29,6 +30,11 @@ def liberty_files() -> list[Path]:
     return sorted((REPO / "lib").glob("*/liberty/*.lib"))
 
 
+def liberty_hash(path) -> str:
+    """What a result was compared with: the Liberty file's text (a record for an older file is stale)."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def tasks(corners: list[str], cells: list[str] | None) -> list[tuple[Path, str]]:
     out = []
     for f in liberty_files():
@@ -48,8 +54,11 @@ def _one(task):
     for r in res.rows:
         if isinstance(r.liberty, float) and r.measured:
             worst[r.entry] = max(worst.get(r.entry, 0.0), abs(r.liberty - r.measured) / abs(r.measured))
-    return {"liberty": str(Path(lib).relative_to(REPO)), "cell": cell, "corner": res.corner,
-            "entries": len(res.rows), "off": [r.line() for r in res.bad],
+    points = {f"{i}->{o}": {"slew_ns": p.slew_ns, "load_pf": p.load_pf, "rule": p.rule, "candidates": p.candidates}
+              for (i, o), p in sorted(res.points.items())}
+    return {"liberty": str(Path(lib).relative_to(REPO)), "liberty_sha256": liberty_hash(lib),
+            "cell": cell, "corner": res.corner,
+            "entries": len(res.rows), "off": [r.line() for r in res.bad], "points": points,
             "worst_rel_error": {k: round(v, 5) for k, v in sorted(worst.items())},
             "seconds": round(time.time() - t0, 1)}
 
@@ -75,6 +84,13 @@ def markdown(rec: dict) -> str:
                     f"{worst('leakage_power', 'cell_leakage_power')} |")
     off = [line for r in rec["results"] for line in r["off"]]
     rows += ["", f"Entries off their tolerance: {len(off)}."] + [f"- {line}" for line in off]
+    other = [(r["cell"], r["corner"], arc, p) for r in rec["results"] for arc, p in r["points"].items()
+             if not p["rule"].startswith("delays and transitions")]
+    rows += ["", "Points: one per arc, drawn with a fixed seed from the table points where delays and transitions "
+             "rise/fall differ by more than 15 % and both internal energies are at least 10 % of C Vdd^2/2. "
+             f"Arcs where no point meets that, and the rule their point was drawn by ({len(other)}):"]
+    rows += [f"- {c} {k} {arc}: slew {p['slew_ns']:g} ns, load {p['load_pf']:g} pF; {p['rule']} "
+             f"({p['candidates']} candidates)" for c, k, arc, p in other] or ["- none"]
     return "\n".join(rows) + "\n"
 
 

@@ -70,6 +70,7 @@ class Result:
     cell: str
     corner: str
     rows: list[Row] = field(default_factory=list)
+    points: dict = field(default_factory=dict)     # arc -> plan.ArcPoint
 
     @property
     def bad(self) -> list[Row]:
@@ -259,23 +260,28 @@ def compare(lib: Library, plan: Plan, tm: Timing, m: dict[str, float], source_pi
     return res
 
 
-def expected_transitions(lib: Library, plan: Plan) -> dict[int, float]:
-    """Per copy, the slowest output transition the Liberty states for it (sizes its run): at its
-    point (arc copies), max_transition (limit copies), at the table's nearest point (cap copies)."""
+def expected_transitions(lib: Library, plan: Plan) -> dict[int, tuple[float, float]]:
+    """Per copy, the (slowest, fastest) output transition the Liberty states for it, which size its
+    run and its time step: at its point (arc copies), at the table point nearest its slew and load
+    (cap copies: smallest load; limit copies: max_capacitance, slowest at least max_transition)."""
     cell = lib.cells[plan.cell]
+
+    def nearest(axis, x):
+        return int(np.argmin([abs(a - x) for a in axis]))
+
     out = {}
     for k, c in enumerate(plan.copies):
-        if c.kind == "limit":
-            out[k] = max(mt for _, _, mt in plan.limits.values())
-        elif c.kind in ("arc", "cap"):
-            vals = []
-            for a in cell.arcs.values():
-                for name in ("rise_transition", "fall_transition"):
-                    t = a.table(name)
-                    si, li = c.point if c.kind == "arc" else (
-                        int(np.argmin([abs(x - c.slew_ns) for x in t.slews])), 0)
-                    vals.append(t.at(si, li))
-            out[k] = max(vals)
+        if c.kind == "leak":
+            continue
+        vals = []
+        for a in cell.arcs.values():
+            for name in ("rise_transition", "fall_transition"):
+                t = a.table(name)
+                si, li = c.point if c.kind == "arc" else (
+                    nearest(t.slews, c.slew_ns), 0 if c.kind == "cap" else nearest(t.loads, max(c.loads_pf.values())))
+                vals.append(t.at(si, li))
+        slowest = max(vals + ([mt for _, _, mt in plan.limits.values()] if c.kind == "limit" else []))
+        out[k] = (slowest, min(vals))
     return out
 
 

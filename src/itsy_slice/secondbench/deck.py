@@ -31,8 +31,12 @@ DC_FROM_NS = 0.5        # leak copies: the DC currents are the mean over [DC_FRO
 SETTLE_PER_TRANSITION = 8
 SETTLE_MIN_NS = 2.0
 # Largest time step (with simsetup's purpose second_bench, reltol 1e-4): the .meas crossings
-# interpolate linearly between time points (see simsetup for the accuracy measured).
+# interpolate linearly between time points (see simsetup for the accuracy measured). A deck whose
+# fastest expected output edge is slow takes longer steps: that edge / STEPS_PER_EDGE, between
+# TMAX_PS and TMAX_SLOW_PS.
 TMAX_PS = 10.0
+TMAX_SLOW_PS = 40.0
+STEPS_PER_EDGE = 25
 RUN_PAST_NS = 0.01
 PURPOSE = "second_bench"
 NGSPICE_RUNS = 1        # one ngspice process per deck; the caller runs decks side by side
@@ -40,6 +44,16 @@ NGSPICE_RUNS = 1        # one ngspice process per deck; the caller runs decks si
 
 class BenchRunError(RuntimeError):
     pass
+
+
+class OperatingPointFailed(BenchRunError):
+    """ngspice found no DC point for the deck (gmin and source stepping failed) and fell back to a
+    "transient op": a steady state reached by ramping the sources, not the DC point of each copy."""
+
+
+# ngspice's words when every DC method failed; measured: the slice's 8 SLEEP-state copies at ff in one
+# deck (floating nodes behind the header) gave 0.13 instead of 0.077 nW, one copy alone the DC point
+OP_FAILED = "Transient op started"
 
 
 # Netlist elements (devices, R, C) per deck. One deck holds copies of one kind and slew up to this
@@ -54,6 +68,7 @@ ELEMENTS_PER_DECK = 9000
 class Timing:
     ramps_ns: dict[int, float]      # copy -> 0-100 % ramp time
     stops_ns: dict[int, float]      # copy -> end of its run (and of its energy and charge windows)
+    tmax_ps: dict[int, float]       # copy -> largest time step of its deck
 
 
 def ramp_ns(lib: Library, slew_ns: float, rise: bool) -> float:
@@ -80,19 +95,24 @@ def netlist_elements(netlist: Path) -> int:
     return sum(1 for line in Path(netlist).read_text().splitlines() if line[:1].upper() in "XRCM")
 
 
-def timing(lib: Library, plan: Plan, expected_ns: dict[int, float], groups: list[list[int]]) -> Timing:
+def timing(lib: Library, plan: Plan, expected_ns: dict[int, tuple[float, float]],
+           groups: list[list[int]]) -> Timing:
     """Ramps, and per deck (`groups`) one end: its longest ramp and SETTLE_PER_TRANSITION of the
-    slowest output transition the Liberty states for its copies (expected_ns), at least SETTLE_MIN_NS."""
+    slowest output transition the Liberty states for its copies (expected_ns: slowest, fastest), at
+    least SETTLE_MIN_NS; and one largest time step from the fastest (see TMAX_PS)."""
     ramps = {k: ramp_ns(lib, c.slew_ns, c.in_rise) for k, c in enumerate(plan.copies) if c.toggle}
-    stops = {}
+    stops, tmax = {}, {}
     for ks in groups:
-        if all(plan.copies[k].toggle is None for k in ks):
-            stop = T0_NS + SETTLE_MIN_NS / 4
+        edges = [expected_ns[k] for k in ks if k in expected_ns]
+        if not edges:
+            stop, step = T0_NS + SETTLE_MIN_NS / 4, TMAX_PS
         else:
             stop = T0_NS + max(ramps.get(k, 0.0) for k in ks) + max(
-                SETTLE_MIN_NS, SETTLE_PER_TRANSITION * max(expected_ns.get(k, 0.0) for k in ks))
+                SETTLE_MIN_NS, SETTLE_PER_TRANSITION * max(slow for slow, _ in edges))
+            step = min(TMAX_SLOW_PS, max(TMAX_PS, 1e3 * min(fast for _, fast in edges) / STEPS_PER_EDGE))
         stops.update({k: stop for k in ks})
-    return Timing(ramps, stops)
+        tmax.update({k: step for k in ks})
+    return Timing(ramps, stops, tmax)
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
@@ -153,7 +173,8 @@ def deck_text(lib: Library, plan: Plan, netlist: Path, corner: str, tm: Timing, 
             for name, pct in _levels(lib).items():
                 meas.append(f".meas tran m{k}_{o}_{name} when {v}={pct / 100 * vdd:.6g} cross=last td={t0:g}n")
     # the run goes a little past the end of the measured window, so a .meas at the end is inside it
-    ctrl = [".control", "set noaskquit", f"tran {TMAX_PS / 10:g}p {stop + RUN_PAST_NS:.7g}n 0 {TMAX_PS:g}p",
+    step = tm.tmax_ps[copies[0]]
+    ctrl = [".control", "set noaskquit", f"tran {step / 10:.4g}p {stop + RUN_PAST_NS:.7g}n 0 {step:.4g}p",
             "quit", ".endc"]
     return "\n".join(lines + meas + ctrl + [".end"]) + "\n"
 
@@ -177,6 +198,8 @@ def run(deck: str, workdir: Path) -> dict[str, float]:
     proc = subprocess.run(sim.batch_command("bench.spice", workdir), cwd=workdir, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (workdir / "ngspice.log").write_text(log)
+    if OP_FAILED in log:
+        raise OperatingPointFailed(f"ngspice found no DC point for {workdir / 'bench.spice'} (log: {OP_FAILED!r})")
     if proc.returncode != 0 or not _MEAS.search(log):
         raise BenchRunError(f"ngspice failed on {workdir / 'bench.spice'} (exit {proc.returncode}):\n"
                             + "\n".join(log.splitlines()[-20:]))

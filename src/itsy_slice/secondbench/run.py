@@ -19,7 +19,7 @@ from pathlib import Path
 from .. import simsetup as sim
 from ..verify import magic_extract
 from .check import Result, compare, expected_transitions
-from .deck import BenchRunError, deck_text, decks, netlist_elements, run, timing
+from .deck import BenchRunError, OperatingPointFailed, deck_text, decks, netlist_elements, run, timing
 from .libread import Library, read
 from .plan import make_plan
 
@@ -54,6 +54,8 @@ def netlist_of(cell: str, workdir: Path) -> Path:
 
 
 def check_cell(lib_path: str | Path, cell: str, workdir: Path) -> Result:
+    """Every entry of `cell` in `lib_path` against the bench (see the module doc); the Result also
+    carries the plan's points (Result.points: arc -> ArcPoint, with the rule it was drawn by)."""
     lib = read(lib_path)
     if cell not in lib.cells:
         raise BenchRunError(f"{lib_path}: no cell {cell}")
@@ -64,8 +66,22 @@ def check_cell(lib_path: str | Path, cell: str, workdir: Path) -> Result:
     tm = timing(lib, plan, expected_transitions(lib, plan), groups)
     m = {}
     for copies in groups:
-        m.update(_run_cached(deck_text(lib, plan, netlist, corner, tm, copies), Path(workdir) / corner))
-    return compare(lib, plan, tm, m, source_pins(cell))
+        m.update(_measure(lambda ks: deck_text(lib, plan, netlist, corner, tm, ks), copies, Path(workdir) / corner))
+    res = compare(lib, plan, tm, m, source_pins(cell))
+    res.points = plan.points
+    return res
+
+
+def _measure(text_of, copies: list[int], folder: Path) -> dict[str, float]:
+    """The measurements of `copies` in one deck; where ngspice finds no DC point for the deck, of its
+    two halves, each the same way (at most log2(len(copies)) + 1 levels: one copy is not split)."""
+    try:
+        return _run_cached(text_of(copies), folder)
+    except OperatingPointFailed:
+        if len(copies) == 1:
+            raise
+        half = len(copies) // 2
+        return {**_measure(text_of, copies[:half], folder), **_measure(text_of, copies[half:], folder)}
 
 
 def _run_cached(text: str, folder: Path) -> dict[str, float]:

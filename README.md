@@ -96,9 +96,7 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
 - **Checks that do not trust our generators** (each planted as damaged *generator output*, not a
   hand-edited file): LEF pin DIRECTION and USE of every row, sleep, slice and macro cell against its
   description (`tests/test_lef_pins.py`; planted: an input written as OUTPUT, a signal as POWER);
-  Liberty `capacitance` of every input re-measured on the extraction within 10 % and every
-  `leakage_power` `when` state re-simulated within 10 % or 1 pW (`tests/test_libcheck.py`; planted:
-  writer with 3x caps, writer with inverted `when`); CMOS roles in the device-rule checker ("device X
+  every Liberty entry against a second bench (below); CMOS roles in the device-rule checker ("device X
   must be pfet_01v8_hvt"; `tests/test_devicerules_cmos.py`; planted: a generator without the hvtp layer);
   slice tap reach LU.2/LU.3 measured on the drawn GDS (`tests/test_tap_reach.py`; planted: a well tap
   not placed); shorted ports named before every rc extraction (`tests/test_short_check.py`; planted:
@@ -115,10 +113,24 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
   `.options` (gmin 1e-15, solver, tolerances) per corner and purpose in `simsetup.py`; every
   bench's deck, the Liberty header and docs/characterisation.md are compared with it; every run folder gets
   a `.spiceinit` with `set num_threads=1`. Planted: gmin removed or changed, a wrong `.temp` or section.
-- **Energy windows and output limits** (`tests/test_energy_window.py`, `tests/test_maxcap.py`): Liberty
-  internal energy is integrated until every output is within 0.1 % of its DC level (sdpl_or2_1 at ss,
-  1.5 ns, 0.1666 pF against a 200 ns reference; planted: the old fixed window); `max_capacitance` of
-  every output at tt/ss/ff is re-simulated on the extraction at the limit's slew (planted: doubled, halved).
+- **Energy windows** (`tests/test_energy_window.py`): Liberty internal energy is integrated until every
+  output is within 0.1 % of its DC level (sdpl_or2_1 at ss, 1.5 ns, 0.1666 pF against a 200 ns reference;
+  planted: the old fixed window).
+- **Every Liberty entry against a second bench** (`src/itsy_slice/secondbench/`, `tests/test_second_bench.py`,
+  record `reports/second_bench.md`): a bench that imports nothing of `characterize/` (its own Liberty reading
+  with liberty-parser, deck writer, ramp sources at the Liberty's slew thresholds and slew_derate, load
+  capacitors, `.meas` in ngspice) simulates every cell of every committed Liberty file (15 row cells, the even
+  and the odd slice; the sleep cells through the slice's SLEEP pin and states) at tt, ss and ff on its rc
+  extraction: one point per arc, drawn with a fixed seed where cell_rise and cell_fall differ by more than 15 %
+  (and so do the transitions, and both internal energies are at least 10 % of C·Vdd²/2), each case from its
+  DC point: cell_rise/fall and rise/fall_transition within 5 %, rise/fall_power and every pin capacitance within
+  10 %, every leakage `when` state and cell_leakage_power within 10 % or 1 pW, timing_sense read from the
+  waveforms, timing_type, and the worst output transition at max_capacitance within 5 % of max_transition.
+  Planted as *writer output* (the Liberty writer with one function wrapped, regenerated from the committed
+  records): on every cell cell_rise/cell_fall exchanged, rise/fall_transition exchanged, one arc's timing_sense
+  flipped, input capacitances 3x, `when` inverted; on nand2_1 and sdpl_inhibit_tg_1 also tables x2 and x0.5,
+  rise_power x0.5, the ss tables written into the tt file, max_capacitance x2 and x0.5. Each must fail naming
+  the entry.
 - **Reported figures re-measured** (`src/itsy_slice/remeasure.py`, `tests/test_remeasure.py`): a fixed-seed
   sample of every record the unmet list reads is run again on the bench that wrote it, at tt, ss and ff, within
   2 %: of `reports/gates.json` a cell of ours and a kit cell per run (tt/ss/ff inv_1, tt FO4: worst delay, every

@@ -2,7 +2,7 @@
 
 Written by `python -m itsy_slice.targets` from the committed measurement records; do not edit. CI checks this file against the records and prints the unmet rows at the end of every run; `make release` refuses while any row is unmet. Ratios are ours / kit, both sides Magic-extracted by the same script and measured on the same bench. The paper's 65 nm figures are never pass marks.
 
-## Not yet met: 58 of 120
+## Not yet met: 57 of 122
 
 | figure | condition | target | measured (ours / kit) | status | record |
 |---|---|---|---|---|---|
@@ -63,9 +63,8 @@ Written by `python -m itsy_slice.targets` from the committed measurement records
 | path check: arrival and slew of every stage (rise, fall) and the worst path, OpenSTA / ngspice | ss 1.60 V 100 C; chains S (SDPL through the source input) and G (through A) over every logic row cell, OpenROAD-routed, OpenRCX SPEF; input slew 0.0531 ns | within 10 %; worst path = ngspice's slowest | worst arrival -25.9 % (s09_xor2_1 rise); worst slew +67.5 % (s19_xor2_1 fall); 91 of 132 past; worst path out_s fall = ngspice's | **not met** | reports/pathcheck.json |
 | itsy_sc__sdpl_dual_pull_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst +16.2 % (ss, through B) | **not met** | reports/pathcheck.json |
 | itsy_sc__sdpl_orp3_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst +28.2 % (tt, through C) | **not met** | reports/pathcheck.json |
-| every Liberty entry against the second bench | all | as stated in src/itsy_slice/targets.py | record reports/second_bench.json missing | **not met** | reports/second_bench.json |
 
-## Met: 62 of 120
+## Met: 65 of 122
 
 | figure | condition | target | measured (ours / kit) | status | record |
 |---|---|---|---|---|---|
@@ -131,3 +130,6 @@ Written by `python -m itsy_slice.targets` from the committed measurement records
 | itsy_sc__sdpl_inhibit_tg_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst -10.2 % (tt, through A) | met | reports/pathcheck.json |
 | itsy_sc__sdpl_or2_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst +2.2 % (tt, through A) | met | reports/pathcheck.json |
 | itsy_sc__sdpl_orn3_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst -7.5 % (tt, through A) | met | reports/pathcheck.json |
+| every Liberty entry of every cell against the second bench | tt; 17 cells of lib/*/liberty; rc extraction; one point per arc (fixed seed) | delays and transitions within 5 %, power and capacitance 10 %, leakage 10 % or 1 pW, sense and type as the waveforms, transition at max_capacitance 5 % | 612 of 612 entries agree | met | reports/second_bench.json |
+| every Liberty entry of every cell against the second bench | ss; 17 cells of lib/*/liberty; rc extraction; one point per arc (fixed seed) | delays and transitions within 5 %, power and capacitance 10 %, leakage 10 % or 1 pW, sense and type as the waveforms, transition at max_capacitance 5 % | 612 of 612 entries agree | met | reports/second_bench.json |
+| every Liberty entry of every cell against the second bench | ff; 17 cells of lib/*/liberty; rc extraction; one point per arc (fixed seed) | delays and transitions within 5 %, power and capacitance 10 %, leakage 10 % or 1 pW, sense and type as the waveforms, transition at max_capacitance 5 % | 612 of 612 entries agree | met | reports/second_bench.json |
