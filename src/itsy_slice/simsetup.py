@@ -104,7 +104,8 @@ PURPOSES = {
     # edges and stays long elsewhere; with nldm.NldmSetup's 25 ps largest step and 10 ps grid after
     # each input step it gave nand2_1's delays within 1 % (4 % below 15 ps) and transitions within
     # 5 % of a 2 ps-step run, in 11 s (a plain 10 ps limit: 7 % in 15 s).
-    "nldm": Purpose(f"gmin={GMIN} trtol=1", "characterize/nldm.py (Liberty tables, its DC leakage points)"),
+    "nldm": Purpose(f"gmin={GMIN} trtol=1", "characterize/nldm.py (Liberty tables, its DC leakage points), "
+                    "pathcheck/sim.py (the routed chains and the per-cell energy benches)"),
     # KLU: ngspice's KLU sparse solver, for the large flat R+C extractions (macro, comparison adders).
     # At ngspice's default tolerances: the macro's function run (random and sleep vectors, read when
     # settled), the comparison's transients, and the macro delay check's 5 ps reference run.

@@ -28,7 +28,7 @@ writes its `.lib`/`.options`/`.temp` lines from there and starts ngspice through
 | purpose | deck lines after the includes | used by |
 |---|---|---|
 | default | `.options gmin=1e-15`, `.temp` of the corner | characterize/bench.py (paper's bench), slices/bench.py (sleep bench, leakage states), slices/signoff.py (header and clamp DC tests), compare/bench.py leakage (Sparse solver), characterize/compare.py device_leakage (off current per um), signoff.py tap/fill DC check |
-| nldm | `.options gmin=1e-15 trtol=1`, `.temp` of the corner | characterize/nldm.py (Liberty tables, its DC leakage points) |
+| nldm | `.options gmin=1e-15 trtol=1`, `.temp` of the corner | characterize/nldm.py (Liberty tables, its DC leakage points), pathcheck/sim.py (the routed chains and the per-cell energy benches) |
 | klu | `.options gmin=1e-15 klu`, `.temp` of the corner | macro/bench.py function run, macro/signoff.py step check reference, compare/bench.py transient |
 | second_bench | `.options gmin=1e-15 trtol=1 reltol=1e-4`, `.temp` of the corner | secondbench/deck.py (every Liberty entry re-measured) |
 | macro_delay | `.options gmin=1e-15 klu reltol=1e-4 trtol=1`, `.temp` of the corner | macro/bench.py delay run |
