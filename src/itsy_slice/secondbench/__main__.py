@@ -19,7 +19,7 @@ from pathlib import Path
 from .. import simsetup as sim
 from .check import TOLERANCE
 from .libread import read
-from .run import REPO, check_cell
+from .run import REPO, check_cell, corner_of
 
 RECORD = REPO / "reports" / "second_bench.json"
 REPORT = REPO / "reports" / "second_bench.md"
@@ -39,8 +39,7 @@ def tasks(corners: list[str], cells: list[str] | None) -> list[tuple[Path, str]]
     out = []
     for f in liberty_files():
         lib = read(f)
-        corner = lib.name.split("__", 1)[1].split("_", 1)[0]
-        if corner in corners:
+        if corner_of(lib) in corners:
             out += [(f, c) for c in lib.cells if not cells or c in cells]
     return out
 

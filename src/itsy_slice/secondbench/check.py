@@ -30,9 +30,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .deck import T0_NS, Timing, ramp_ns
+from .deck import T0_NS, Timing
 from .libread import Cell, Library, parse_when
-from .plan import Copy, Plan
+from .plan import Plan
 
 TOLERANCE = {"cell_rise": 0.05, "cell_fall": 0.05, "rise_transition": 0.05, "fall_transition": 0.05,
              "rise_power": 0.10, "fall_power": 0.10, "capacitance": 0.10, "rise_capacitance": 0.10,
@@ -284,5 +284,3 @@ def expected_transitions(lib: Library, plan: Plan) -> dict[int, tuple[float, flo
         out[k] = (slowest, min(vals))
     return out
 
-
-__all__ = ["Copy", "Result", "Row", "SecondBenchError", "compare", "expected_transitions", "ramp_ns", "within"]

@@ -39,7 +39,6 @@ TMAX_SLOW_PS = 40.0
 STEPS_PER_EDGE = 25
 RUN_PAST_NS = 0.01
 PURPOSE = "second_bench"
-NGSPICE_RUNS = 1        # one ngspice process per deck; the caller runs decks side by side
 
 
 class BenchRunError(RuntimeError):
