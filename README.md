@@ -32,9 +32,12 @@ N-bit ripple-carry macro joined by its own channel router. The specification is
 Longer runs, not part of `make`: `make compare` (both reference blocks rebuilt by ORFS, the macro and
 the references by the same bench at tt/ss/ff: `reports/comparison.md`; 39 min on 2 jobs),
 `make characterize` (Liberty of every row cell at tt/ss/ff from its extraction into
-`lib/itsy_sc/liberty/`; 25 min with 4 jobs), `make sweep` (the sizing sweep, `reports/sweeps/`).
+`lib/itsy_sc/liberty/`; 25 min with 4 jobs; the slices' Liberty: `python -m itsy_slice.slices.liberty`),
+`make secondbench` (every Liberty entry against the second bench: `reports/second_bench.md`; 11 min with
+3 jobs), `make pathcheck` (`reports/pathcheck.md`), `make sweep` (the sizing sweep, `reports/sweeps/`).
 The reports read the committed measurement records; CI checks those records against fresh runs
-(a re-simulated arc per cell, the slice and macro benches).
+(the second bench on every Liberty cell and corner, a fixed-seed sample of every reported figure, the
+slice and macro benches).
 
 Nothing generated is committed except the small views in `lib/`, the measurement records and the short
 reports in `reports/`; GDS, extractions and simulation files stay in `build/` (git-ignored).
