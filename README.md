@@ -169,11 +169,11 @@ Every check is a pytest test that can fail; a missing tool fails with its name (
 At the end of the run pytest prints a one-screen summary: cells x checks, every planted fault with
 whether it was caught, and last the rows of `reports/targets.md` not yet met. Measured (record:
 `reports/ci_time.json`): `.ci/run` (= `make test`) on a clean clone with an empty HOME, pinned to 2 cores
-(`taskset -c 0,1 env CI=true bash .ci/run`, timed by the shell, machine otherwise idle), took 31.6 min wall
-(915 tests, 25.8 min of them pytest), over the 30 min target (a row of the unmet list); the slowest items
-are the ORFS reference builds (4.7 min), the extracted macro against its model (2.4-3 min per corner), the
-extracted slice transients (1.5-1.7 min per corner) and the slice's max_capacitance check (1.3 min per
-corner).
+(`taskset -c 0,1 env CI=true bash .ci/run`, timed by the shell, machine otherwise idle), took 38.8 min wall
+(1099 tests, 35.2 min of them pytest), under the 60 min limit but over the 30 min target (a row of the unmet
+list); the slowest items are the second bench on the slices (2.7-4.2 min per slice and corner), the ORFS
+reference builds (3.4 min), the extracted macro against its model (1.4-1.8 min per corner), the path check
+(1.4-1.6 min per corner) and the slice's re-measured figures (1.4-1.6 min per corner).
 
 ## Targets: one list of figures not yet met
 

@@ -58,7 +58,7 @@ Written by `python -m itsy_slice.targets` from the committed measurement records
 | macro energy per addition / energy per addition of the better reference (ref_fa) | ss 1.60 V 100 C; inputs from inv_1 drivers (input slew 10-90 % at the pins: macro 110-284 ps, ref_fa 79-212 ps, ref_nofa 139-391 ps), 1x inv_1 load per output; both Magic-extracted by one script | <= 0.75x | 2.215x (504.1 / 227.5 fJ) | **not met** | reports/comparison.json |
 | macro sleep leakage / active leakage of the better reference (ref_fa) | ss 1.60 V 100 C; inputs from inv_1 drivers (input slew 10-90 % at the pins: macro 110-284 ps, ref_fa 79-212 ps, ref_nofa 139-391 ps), 1x inv_1 load per output; both Magic-extracted by one script | <= 0.1x | 4.786x (0.6401 / 0.1337 nW) | **not met** | reports/comparison.json |
 | macro area (outline) / placed cell area of the better reference (ref_fa) | layout | <= 1.2x | 5.512x (882.7 / 160.2 um^2) | **not met** | reports/comparison.json |
-| CI (.ci/run) wall time on a clean clone | 2 cores: git clone of main at b46f34b into ../ci-clone, then `HOME=$(mktemp -d) taskset -c 0,1 env CI=true bash .ci/run` (make test: setup, library, slice and macro builds, pytest -n 2, 915 tests) timed by the shell on an otherwise idle machine | <= 30 min | 31.6 min (2026-12-17, b46f34b) | **not met** | reports/ci_time.json |
+| CI (.ci/run) wall time on a clean clone | 2 cores: git clone of main at 2ad49f5 into ../ci-clone, then `HOME=$(mktemp -d) taskset -c 0,1 env CI=true bash .ci/run` (make test: setup, library, slice and macro builds, pytest -n 2, 1099 tests) timed by the shell on an otherwise idle machine | <= 30 min | 38.8 min (2026-12-17, 2ad49f5) | **not met** | reports/ci_time.json |
 | path check: arrival and slew of every stage (rise, fall) and the worst path, OpenSTA / ngspice | tt 1.80 V 25 C; chains S (SDPL through the source input) and G (through A) over every logic row cell, OpenROAD-routed, OpenRCX SPEF; input slew 0.0531 ns | within 10 %; worst path = ngspice's slowest | worst arrival -25.2 % (s09_xor2_1 rise); worst slew -63.7 % (s08_sdpl_inhibit_pull_1 rise); 91 of 132 past; worst path out_s fall = ngspice's | **not met** | reports/pathcheck.json |
 | path check: arrival and slew of every stage (rise, fall) and the worst path, OpenSTA / ngspice | ss 1.60 V 100 C; chains S (SDPL through the source input) and G (through A) over every logic row cell, OpenROAD-routed, OpenRCX SPEF; input slew 0.0531 ns | within 10 %; worst path = ngspice's slowest | worst arrival -25.9 % (s09_xor2_1 rise); worst slew +67.5 % (s19_xor2_1 fall); 91 of 132 past; worst path out_s fall = ngspice's | **not met** | reports/pathcheck.json |
 | itsy_sc__sdpl_dual_pull_1 energy, OpenSTA report_power / ngspice | ss 1.60 V 100 C, tt 1.80 V 25 C; bench inv_1 -> cell -> inv_1, entered through the source input and through A; activity from the simulation (VCD); gap over the cell's simulated share | gap within 15 % | worst +16.2 % (ss, through B) | **not met** | reports/pathcheck.json |
