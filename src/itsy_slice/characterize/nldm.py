@@ -213,6 +213,18 @@ def _mid_copy(setup: NldmSetup) -> int:
     return (len(setup.slews_ns) // 2) * len(setup.loads_pf)
 
 
+def walk_pwl(bits, vdd: float, first_s: float, hold_s: float, ramp_s: float) -> str:
+    """The PWL points of one input over a walk of vectors (`bits`: its value in each): the first
+    value from time 0, then a linear ramp of ramp_s at the start of each step that changes it (step k
+    starts at first_s + (k - 1) * hold_s)."""
+    pts = [(0.0, bits[0] * vdd)]
+    for k in range(1, len(bits)):
+        if bits[k - 1] != bits[k]:
+            t0 = first_s + (k - 1) * hold_s
+            pts += [(t0, bits[k - 1] * vdd), (t0 + ramp_s, bits[k] * vdd)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+
+
 def deck_text(spec: CellSpec, corner: bench.Corner, setup: NldmSetup, walk, includes: list[str],
               hold_ns: float) -> str:
     vdd = corner.vdd
@@ -235,13 +247,7 @@ def deck_text(spec: CellSpec, corner: bench.Corner, setup: NldmSetup, walk, incl
         for idx, p in enumerate(spec.inputs):
             node = f"i{c}_{p.lower()}"
             conn[p] = node
-            pts = [(0.0, walk[0][idx] * vdd)]
-            for k in range(1, len(walk)):
-                a, b = walk[k - 1][idx], walk[k][idx]
-                if a != b:
-                    t0 = t_first + (k - 1) * hold
-                    pts += [(t0, a * vdd), (t0 + ramp, b * vdd)]
-            pwl = " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+            pwl = walk_pwl([v[idx] for v in walk], vdd, t_first, hold, ramp)
             lines.append(f"Vin_{c}_{p.lower()} {node} 0 dc 0 pwl({pwl})")
             if c in (0, mid) or p in through:
                 saves.append(f"i(vin_{c}_{p.lower()})")

@@ -20,7 +20,7 @@ import numpy as np
 from .. import simsetup
 from ..characterize import bench
 from ..characterize.measures import integrate
-from ..characterize.nldm import RAMP_PER_SLEW, SLEW_HIGH, SLEW_LOW, last_crossing
+from ..characterize.nldm import RAMP_PER_SLEW, SLEW_HIGH, SLEW_LOW, last_crossing, walk_pwl
 
 SEED = 20261225
 N_RANDOM = 16
@@ -81,13 +81,7 @@ def deck(circ: Circuit, netlists: dict[str, Path], corner: str, vecs, hold_ns: f
     for s in circ.supplies:
         lines.append(f"V{s} {s} 0 {vdd:g}")
     for j, n in enumerate(circ.switching):
-        pts = [(0.0, vecs[0][j] * vdd)]
-        for k in range(1, len(vecs)):
-            a, b = vecs[k - 1][j], vecs[k][j]
-            if a != b:
-                t0 = first + (k - 1) * hold
-                pts += [(t0, a * vdd), (t0 + ramp, b * vdd)]
-        lines.append(f"Vsw_{n} {n} 0 dc 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in pts) + ")")
+        lines.append(f"Vsw_{n} {n} 0 dc 0 pwl({walk_pwl([v[j] for v in vecs], vdd, first, hold, ramp)})")
     for n, bit in sorted(circ.side.items()):
         lines.append(f"Vside_{n} {n} 0 {bit * vdd:g}")
     for name, cell, nodes in circ.instances:
