@@ -17,13 +17,14 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import simsetup as sim
-from .check import TOLERANCE
+from .check import LEAK_FLOOR_NW, TOLERANCE
 from .libread import read
 from .run import REPO, check_cell, corner_of
 
 RECORD = REPO / "reports" / "second_bench.json"
 REPORT = REPO / "reports" / "second_bench.md"
 WORK = REPO / "build" / "second_bench" / "cli"
+LEAKAGE = ("leakage_power", "cell_leakage_power")
 
 
 def liberty_files() -> list[Path]:
@@ -49,16 +50,21 @@ def _one(task):
     lib, cell = task
     t0 = time.time()
     res = check_cell(lib, cell, WORK / cell)
-    worst = {}
+    worst, under_floor = {}, 0
     for r in res.rows:
-        if isinstance(r.liberty, float) and r.measured:
-            worst[r.entry] = max(worst.get(r.entry, 0.0), abs(r.liberty - r.measured) / abs(r.measured))
+        if not (isinstance(r.liberty, float) and r.measured):
+            continue
+        if r.entry in LEAKAGE and TOLERANCE[r.entry] * abs(r.measured) < LEAK_FLOOR_NW:
+            under_floor += 1    # judged by the 1 pW floor: a relative error says nothing there
+            continue
+        worst[r.entry] = max(worst.get(r.entry, 0.0), abs(r.liberty - r.measured) / abs(r.measured))
     points = {f"{i}->{o}": {"slew_ns": p.slew_ns, "load_pf": p.load_pf, "rule": p.rule, "candidates": p.candidates}
               for (i, o), p in sorted(res.points.items())}
     return {"liberty": str(Path(lib).relative_to(REPO)), "liberty_sha256": liberty_hash(lib),
             "cell": cell, "corner": res.corner,
             "entries": len(res.rows), "off": [r.line() for r in res.bad], "points": points,
             "worst_rel_error": {k: round(v, 5) for k, v in sorted(worst.items())},
+            "leakage_under_floor": under_floor,
             "seconds": round(time.time() - t0, 1)}
 
 
@@ -67,9 +73,11 @@ def markdown(rec: dict) -> str:
             "Written by `python -m itsy_slice.secondbench` (src/itsy_slice/secondbench: its own Liberty reader, "
             "deck, sources, loads and `.meas`; nothing of characterize/). Each cell's Magic rc extraction at the "
             "Liberty's corner; one point per arc drawn with a fixed seed where rise and fall differ by more than "
-            "15 %. Tolerances: " + ", ".join(f"{k} {v:.0%}" for k, v in TOLERANCE.items()) + " (leakage: or 1 pW).",
+            "15 %. Tolerances: " + ", ".join(f"{k} {v:.0%}" for k, v in TOLERANCE.items()) + " (leakage: or 1 pW). "
+            "Worst relative errors; leakage states whose 10 % is below 1 pW are judged by that floor and "
+            "counted in the last column instead.",
             "", "| cell | corner | entries | off | worst delay/transition | worst power | worst capacitance | "
-            "worst leakage |", "|---|---|---|---|---|---|---|---|"]
+            "worst leakage | leakage states under 1 pW |", "|---|---|---|---|---|---|---|---|---|"]
     for r in rec["results"]:
         w = r["worst_rel_error"]
 
@@ -80,7 +88,7 @@ def markdown(rec: dict) -> str:
                     f"{worst('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')} | "
                     f"{worst('rise_power', 'fall_power')} | "
                     f"{worst('capacitance', 'rise_capacitance', 'fall_capacitance')} | "
-                    f"{worst('leakage_power', 'cell_leakage_power')} |")
+                    f"{worst('leakage_power', 'cell_leakage_power')} | {r['leakage_under_floor']} |")
     off = [line for r in rec["results"] for line in r["off"]]
     rows += ["", f"Entries off their tolerance: {len(off)}."] + [f"- {line}" for line in off]
     other = [(r["cell"], r["corner"], arc, p) for r in rec["results"] for arc, p in r["points"].items()

@@ -42,8 +42,8 @@ SETUP = NldmSetup(slews_ns=(0.02, 0.15, 0.8), loads_pf=(0.001, 0.008, 0.05))
 
 
 # The even slice and its mirror image: each measured on its own GDS (the mirror's wiring differs:
-# the second bench found its co transitions 5-15 % and some SLEEP states' leakage 25-42 % off the
-# even slice's, which its Liberty had carried until then).
+# the second bench found its co transitions 5-15 %, ci->co cell_fall 5-6 % and rise_power 13 % off
+# the even slice's record, which its Liberty had carried until then).
 CELLS = (fa.NAME, f"{fa.NAME}_odd")
 
 

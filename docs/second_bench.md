@@ -37,11 +37,14 @@ of the extraction (`verify.magic_extract`, mode rc: the netlist the Liberty was 
 ## What it found
 
 - The odd slice's Liberty was the even slice's record under another name. Its co transitions were
-  5-15 % off and four SLEEP states' leakage at ff 26-42 % off; it is now measured on its own layout.
+  5-15 % off, ci->co cell_fall 5-6 % and rise_power 13 % (tt, ss); it is now measured on its own
+  layout, and every entry agrees. (Four SLEEP states at ff, 26-42 % off in the first runs, were the
+  bench's own fault: the fallback operating point above. The odd slice's own record gives within
+  0.4 % of the even slice's there.)
 - With the energy through source-connected inputs (docs/characterisation.md), every SDPL
-  rise_power agrees; with the VPWR-only definition before it, 1-5 entries per SDPL cell were off by
-  50-2700 % (the sign changes).
+  rise_power agrees; with the VPWR-only definition before it, 1-5 entries per SDPL cell and corner
+  were off by 20 % to 18 600 % (the sign changes).
 
-Result: `reports/second_bench.md` (all 51 cell-corner pairs, 1259 entries, 0 off); CI runs it on
+Result: `reports/second_bench.md` (all 51 cell-corner pairs, 1836 entries over 132 arc points, 0 off; worst: transitions 4.0 % (slice ff), internal energy 9.1 % (sdpl_dual_tg_1 ff), capacitance 2.4 %, leakage 1.7 % where 10 % exceeds 1 pW, 162 states judged by the 1 pW floor); CI runs it on
 every cell at every corner (`tests/test_second_bench.py`) and checks that the committed record was
 made on the same Liberty text.
